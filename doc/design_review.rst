@@ -1,0 +1,153 @@
+.. ==============================================================================
+.. design_review.rst  faults found in the plan and their cover
+.. ==============================================================================
+
+=======================
+orodac design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and reported faults with a failing case.
+The table below gives each finding, its severity, the fix taken into the plan
+and the test or run that covers it. A cover marked *not built yet* stands on
+the pending list (``signoff/pending``) until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - Every launch flop clocked on ld0, which also opens window 0, so input 0
+       moved while selected. At slow, window 0 kept about 75 ps and some
+       streams had no legal sampling phase (about 24 symbol errors in 127).
+     - Serious
+     - Inputs 2 and 3 launch on ld0 and inputs 0 and 1 on ld180. The retimer
+       has two ranks: rank 1 on one trained phase, rank 2 true and complement
+       on ck(k+2).
+     - clock_path bench (window spans, data-edge distance from pulse), lane at
+       every corner
+   * - R2
+     - Rail-to-rail 25% pulses crossed near 0.33 V at slow, below the common
+       node plus a threshold, so the current-source drain collapsed for about
+       12 ps of every UI.
+     - Serious
+     - Adjacent pulses overlap by 10 to 15 ps with a high crossing, and the
+       drain is held through every hand-over.
+     - cml_mux_tran bench (lowest drain, notch depth and width), clocks bench
+       (overlap, crossing), eye rows
+   * - R3
+     - Outer codes fixed at 0 and 31 cap the level-mismatch ratio at 0.935 on
+       a perfect DAC, so 0.03 LSB of INL fails the row.
+     - Serious
+     - Trim picks all four codes, the outer ones among 0 to 3 and 28 to 31,
+       to maximise the ratio of the measured levels. Systematic INL is held to
+       0.1 LSB.
+     - ratio unit tests, cocotb case needing code 30, rlm row over 16 seeds
+       (not built yet)
+   * - R4
+     - A readback on ld90 with an alternating pattern saw only a stale interval
+       of 10 to 25 ps, so training could leave a stream 14 ps from an edge.
+     - Serious
+     - Walking one in a single window, one trained rank-1 phase placed
+       mid-window, the model's pass set confirmed on transistors.
+     - cocotb cases and the lane's printed pass sets (not built yet)
+   * - R5
+     - No bias-settled signal reached the logic, so an open IREF could end in
+       trim done with zero swing.
+     - Serious
+     - The bias step holds code 31 and requires outn below the tap nearest
+       0.85 VDD in both polarities. Trim is flagged when full scale leaves its
+       window.
+     - cocotb cases IREF = 0, halved, nominal, and a bias start-up bench at
+       slow (not built yet)
+   * - R6
+     - The model took only the retimer and static-mux delays, so a phase
+       trained on it sampled 3 ps after a select edge on slow transistors.
+     - Serious
+     - Every clock and launch path delay is measured per corner for the
+       weight-16 and weight-1 cells, and the lane confirms the phase.
+     - clock_path bench, lane at slow and fast
+   * - R7
+     - Static levels with clocks running made the dac bench cost 270 to 540
+       CPU minutes, beyond the CI limit.
+     - Serious
+     - DC operating points by alterparam, one run a sample, checked once
+       against clocks-running levels at typical. Faults aim at short benches.
+     - ``make cpu-times``, per-bench times in the CI log
+   * - R8
+     - The far end was held at 50 ohm while the near end spread.
+     - Minor
+     - Far-end passives spread with the corner. The fast swing keeps about
+       10% margin.
+     - swing bench prints the lowest pad and the current-source drain
+   * - R9
+     - Sixteen fins a unit gave 3.5% unit sigma at fast and cold.
+     - Minor
+     - 24 to 32 fins a unit, sized at the fast corner.
+     - unit gm/I bench and the inl row at fast (not built yet)
+   * - R10
+     - A reset phase select with a select per stream could put a stream on its
+       own pulse.
+     - Minor
+     - The two-rank retimer removes the per-stream select. Rank 1 resets to
+       s = 2.
+     - Icarus reset test (not built yet)
+   * - R11
+     - The transmitter edge was not budgeted. A linear channel estimate at slow
+       gives eyes of 38, 30 and 18 mV for 15, 20 and 25 ps edges.
+     - Minor
+     - A 20-80% edge of 20 ps or faster at slow is a budget line.
+     - lane and cml_mux_tran print the pad edge
+
+2. Second review
+================
+
+A second reading of the plan found four more cases. Each was checked against
+the design as built, as the table below states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - For every phase s, the stream whose rank 2 follows ckr by 90 degrees
+       receives rank-1 data 40 to 45 ps after ckr's phase, on its own rank-2
+       edge. Fast parts take the new bit and slow parts the old one.
+     - Serious
+     - A latch after rank 1, transparent while ckr is low, is switched into
+       that stream only (input lat of the retimer), and its window shift is
+       set to match.
+     - retimer_tran bench (lat_ok), lane
+   * - S2
+     - Return loss judged at mid code hides the idle branches' internal
+       nodes, which connect to the lower pad at code 31.
+     - Serious
+     - The return_loss bench runs codes 0, 15 and 31 and reports the lowest.
+     - return_loss bench
+   * - S3
+     - Readback flops on a load phase have a deadline before the select edge,
+       so only two phases may pass and the middle of two is undefined.
+     - Serious
+     - Not built yet. The readback clock and the rule for two or four passing
+       phases belong to the training logic.
+     - listed as pending (training)
+   * - S4
+     - No row checks the transfer from the routed logic's word clock to the
+       launch flops on ld0 and ld180.
+     - Serious
+     - Not built yet. The logic's outputs will be constrained by the
+       divider's simulated delays at each corner.
+     - listed as pending (logic flow)
