@@ -10,7 +10,7 @@ CORNER      ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: venv test pytest signoff lane sim cpu-times clean
+.PHONY: venv test pytest signoff lane clock-path sim cpu-times clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -46,6 +46,14 @@ sim: venv
 
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+clock-path: venv
+	for corner in tt slow fast; do signoff sim $(CONFIG) clock_path --corner $$corner || exit 1; done
+
+BENCHES := swing return_loss clocks divider_tran retimer_tran cml_mux_tran clock_path lane
+
+cpu-times: venv
+	$(PY) -m benches.cpu_times --corner $(CORNER) $(BENCHES)
 
 clean:
 	rm -rf build
