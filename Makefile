@@ -10,7 +10,7 @@ CORNER      ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: venv test pytest signoff lane clock-path sim cpu-times clean
+.PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -24,15 +24,26 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Built views
+# ------------------------------------------------------------------------------
+
+KIT_CELLS := build/kit/DFFHQNx1_ASAP7_75t_R.sp
+
+netlists: $(KIT_CELLS)
+
+build/kit/%.sp: benches/kit_cell.py | venv
+	$(PY) -m benches.kit_cell $* $@
+
+# ------------------------------------------------------------------------------
 # Test command
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: netlists pytest signoff
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv netlists
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -41,18 +52,18 @@ signoff: venv
 # Benches
 # ------------------------------------------------------------------------------
 
-sim: venv
+sim: venv netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lane: venv
+lane: venv netlists
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-clock-path: venv
+clock-path: venv netlists
 	for corner in tt slow fast; do signoff sim $(CONFIG) clock_path --corner $$corner || exit 1; done
 
 BENCHES := swing return_loss clocks divider_tran retimer_tran cml_mux_tran clock_path lane
 
-cpu-times: venv
+cpu-times: venv netlists
 	$(PY) -m benches.cpu_times --corner $(CORNER) $(BENCHES)
 
 clean:

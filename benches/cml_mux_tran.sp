@@ -1,154 +1,327 @@
 orodac cml_mux transient bench
 * ==============================================================================
-* cml_mux_tran.sp  weight-16 cell through pulse hand-overs
+* cml_mux_tran.sp  weight-16 cell on the real clock path
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and reference current
+* Supplies, reference current and static controls
 * ------------------------------------------------------------------------------
-Vdd    vdd    0      {vdd}
-Vss    vss    0      0
-Ven    en     0      {vdd}
-Iref   0      iref   100u
-Rref   iref   0      {1meg*rscale}
+* The supply node is not called vdd, because parameter expansion turns that
+* name into {vdd} on long X lines and leaves the blocks unpowered.
+Vsupply  supply       0  {vdd}
+Vss      vss          0  0
+Vhigh    high_source  0  {vdd}
+Vlow     low_source   0  0
+Iref     0            iref  100u
+Rref     iref         0     1meg
+
+Ren      high_source  en    1k
+Rs0      low_source   s0    1k
+Rs1      high_source  s1    1k
+Rlat0    low_source   lat0  1k
+Rlat1    high_source  lat1  1k
+Rlat2    low_source   lat2  1k
+Rlat3    low_source   lat3  1k
 
 * ------------------------------------------------------------------------------
-* Quarter pulses
+* Quadrature clocks, 6.25 GHz
 * ------------------------------------------------------------------------------
-* Pulse k is 52 ps wide at half swing and centred on 160 + 40k + 20 ps, so
-* adjacent pulses overlap by 12 ps. Edges are 10 ps, source impedance 100 ohm.
-Vp0    p0src  0      pulse(0 {vdd} 149p 10p 10p 42p 160p)
-Vp1    p1src  0      pulse(0 {vdd} 189p 10p 10p 42p 160p)
-Vp2    p2src  0      pulse(0 {vdd} 229p 10p 10p 42p 160p)
-Vp3    p3src  0      pulse(0 {vdd} 269p 10p 10p 42p 160p)
-Rp0    p0src  p0     {100*rscale}
-Rp1    p1src  p1     {100*rscale}
-Rp2    p2src  p2     {100*rscale}
-Rp3    p3src  p3     {100*rscale}
+Vcki_p   cki_p_source  0  pulse(0 {vdd} 100p 25p 25p 55p 160p)
+Vckq_p   ckq_p_source  0  pulse(0 {vdd} 140p 25p 25p 55p 160p)
+Vcki_n   cki_n_source  0  pulse(0 {vdd} 180p 25p 25p 55p 160p)
+Vckq_n   ckq_n_source  0  pulse(0 {vdd} 220p 25p 25p 55p 160p)
+Rcki_p   cki_p_source  cki_p  100
+Rckq_p   ckq_p_source  ckq_p  100
+Rcki_n   cki_n_source  cki_n  100
+Rckq_n   ckq_n_source  ckq_n  100
 
 * ------------------------------------------------------------------------------
-* Data
+* Stream data
 * ------------------------------------------------------------------------------
-* Every branch toggles each period, 60 ps before its own pulse, so the output
-* holds four equal symbols and then makes a full transition at 160n ps.
-Vd0    d0src  0      pulse(0 {vdd} 95p  10p 10p 150p 320p)
-Vd1    d1src  0      pulse(0 {vdd} 135p 10p 10p 150p 320p)
-Vd2    d2src  0      pulse(0 {vdd} 175p 10p 10p 150p 320p)
-Vd3    d3src  0      pulse(0 {vdd} 215p 10p 10p 150p 320p)
-Vd0b   d0bsrc 0      pulse({vdd} 0 95p  10p 10p 150p 320p)
-Vd1b   d1bsrc 0      pulse({vdd} 0 135p 10p 10p 150p 320p)
-Vd2b   d2bsrc 0      pulse({vdd} 0 175p 10p 10p 150p 320p)
-Vd3b   d3bsrc 0      pulse({vdd} 0 215p 10p 10p 150p 320p)
-Rd0    d0src  d0     {100*rscale}
-Rd1    d1src  d1     {100*rscale}
-Rd2    d2src  d2     {100*rscale}
-Rd3    d3src  d3     {100*rscale}
-Rd0b   d0bsrc d0b    {100*rscale}
-Rd1b   d1bsrc d1b    {100*rscale}
-Rd2b   d2bsrc d2b    {100*rscale}
-Rd3b   d3bsrc d3b    {100*rscale}
+* PRBS7 at four offsets, one bit per 160 ps. Edges are centred on 6.5 ps + 160n,
+* half a period from the ckr rise at tt (84 ps + 160n). ckr is 15 ps later at
+* the slow corner, which leaves 67 ps of hold.
+Vd0      d0_source  0  PWL(0 0  954p 0  979p {vdd}  1114p {vdd}  1139p 0  1914p 0
++                      1939p {vdd}  2234p {vdd}  2259p 0)
+Vd1      d1_source  0  PWL(0 {vdd}  474p {vdd}  499p 0  634p 0  659p {vdd}  794p {vdd}
++                      819p 0  954p 0  979p {vdd}  1114p {vdd}  1139p 0  1434p 0  1459p {vdd}
++                      2234p {vdd}  2259p 0  2394p 0  2419p {vdd})
+Vd2      d2_source  0  PWL(0 {vdd}  314p {vdd}  339p 0  474p 0  499p {vdd}  1114p {vdd}
++                      1139p 0  1274p 0  1299p {vdd}  1594p {vdd}  1619p 0  2074p 0  2099p {vdd}
++                      2394p {vdd}  2419p 0)
+Vd3      d3_source  0  PWL(0 0  154p 0  179p {vdd}  634p {vdd}  659p 0  794p 0
++                      819p {vdd}  1274p {vdd}  1299p 0  1594p 0  1619p {vdd}  1914p {vdd}  1939p 0
++                      2234p 0  2259p {vdd}  2394p {vdd}  2419p 0)
+Rd0      d0_source  d0  100
+Rd1      d1_source  d1  100
+Rd2      d2_source  d2  100
+Rd3      d3_source  d3  100
 
 * ------------------------------------------------------------------------------
-* Cell, pads and far load
+* Clocking, bias and retimers
 * ------------------------------------------------------------------------------
-Xbias  iref en vbn vdd vss bias
-X16    d0 d0b d1 d1b d2 d2b d3 d3b p0 p1 p2 p3 vbn cellp celln vdd vss cml_mux w=16
-Vsp    padp   cellp  0
-Vsn    padn   celln  0
-Xout   padp padn vdd vss output_stage
-Vfar   vfar   0      {0.7 + 0}
-Rfarp  vfar   padp   {50*rscale}
-Rfarn  vfar   padn   {50*rscale}
+Xclock   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply vss clock_buffer
+Xpulse   ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply vss pulse_generator
+Xselect  ck0 ck90 ck180 ck270 s0 s1 ckr supply vss phase_select
+Xbias    iref en vbn supply vss bias
 
-* wire loads
-Cw_en      en      0 {cwire*cscale}
-Cw_p0src   p0src   0 {cwire*cscale}
-Cw_p1src   p1src   0 {cwire*cscale}
-Cw_p2src   p2src   0 {cwire*cscale}
-Cw_p3src   p3src   0 {cwire*cscale}
-Cw_p0      p0      0 {cwire*cscale}
-Cw_p1      p1      0 {cwire*cscale}
-Cw_p2      p2      0 {cwire*cscale}
-Cw_p3      p3      0 {cwire*cscale}
-Cw_d0src   d0src   0 {cwire*cscale}
-Cw_d1src   d1src   0 {cwire*cscale}
-Cw_d2src   d2src   0 {cwire*cscale}
-Cw_d3src   d3src   0 {cwire*cscale}
-Cw_d0bsrc  d0bsrc  0 {cwire*cscale}
-Cw_d1bsrc  d1bsrc  0 {cwire*cscale}
-Cw_d2bsrc  d2bsrc  0 {cwire*cscale}
-Cw_d3bsrc  d3bsrc  0 {cwire*cscale}
-Cw_d0      d0      0 {cwire*cscale}
-Cw_d1      d1      0 {cwire*cscale}
-Cw_d2      d2      0 {cwire*cscale}
-Cw_d3      d3      0 {cwire*cscale}
-Cw_d0b     d0b     0 {cwire*cscale}
-Cw_d1b     d1b     0 {cwire*cscale}
-Cw_d2b     d2b     0 {cwire*cscale}
-Cw_d3b     d3b     0 {cwire*cscale}
-Cw_vbn     vbn     0 {cwire*cscale}
-Cw_iref    iref    0 {cwire*cscale}
-Cw_cellp   cellp   0 {cwire*cscale}
-Cw_celln   celln   0 {cwire*cscale}
-Cw_padp    padp    0 {cwire*cscale}
-Cw_padn    padn    0 {cwire*cscale}
+* stream k retimes on ck(90(k+2)), stream 1 through the latch
+XR0      d0 ckr ck180 q0 qb0 r0 lat0 supply vss retimer w=16
+XR1      d1 ckr ck270 q1 qb1 r1 lat1 supply vss retimer w=16
+XR2      d2 ckr ck0   q2 qb2 r2 lat2 supply vss retimer w=16
+XR3      d3 ckr ck90  q3 qb3 r3 lat3 supply vss retimer w=16
+
+* ------------------------------------------------------------------------------
+* DAC cells and pads
+* ------------------------------------------------------------------------------
+X16      q0 qb0 q1 qb1 q2 qb2 q3 qb3 p0 p1 p2 p3 vbn cellp celln supply vss cml_mux w=16
+Vsensep  padp  cellp  0
+Vsensen  padn  celln  0
+
+* The other cells hold their data and load the pads and pulses as in the slice.
+Rhigh8   high_source  high8  1k
+Rlow8    low_source   low8   1k
+Rhigh4   high_source  high4  1k
+Rlow4    low_source   low4   1k
+Rhigh2   high_source  high2  1k
+Rlow2    low_source   low2   1k
+Rhigh1   high_source  high1  1k
+Rlow1    low_source   low1   1k
+X8       high8 low8 high8 low8 high8 low8 high8 low8 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=8
+X4       high4 low4 high4 low4 high4 low4 high4 low4 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=4
+X2       high2 low2 high2 low2 high2 low2 high2 low2 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=2
+X1       high1 low1 high1 low1 high1 low1 high1 low1 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=1
+
+Xout     padp padn supply vss output_stage
+
+* far end in place of the channel
+Vfar     vfar  0     {0.7 + 0}
+Rfarp    vfar  padp  {50*rscale}
+Rfarn    vfar  padn  {50*rscale}
+Cfarp    padp  0     {150f*cscale}
+Cfarn    padn  0     {150f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_supply        supply        0  {cwire*cscale}
+Cw_vss           vss           0  {cwire*cscale}
+Cw_high_source   high_source   0  {cwire*cscale}
+Cw_low_source    low_source    0  {cwire*cscale}
+Cw_iref          iref          0  {cwire*cscale}
+Cw_en            en            0  {cwire*cscale}
+Cw_s0            s0            0  {cwire*cscale}
+Cw_s1            s1            0  {cwire*cscale}
+Cw_lat0          lat0          0  {cwire*cscale}
+Cw_lat1          lat1          0  {cwire*cscale}
+Cw_lat2          lat2          0  {cwire*cscale}
+Cw_lat3          lat3          0  {cwire*cscale}
+Cw_cki_p_source  cki_p_source  0  {cwire*cscale}
+Cw_ckq_p_source  ckq_p_source  0  {cwire*cscale}
+Cw_cki_n_source  cki_n_source  0  {cwire*cscale}
+Cw_ckq_n_source  ckq_n_source  0  {cwire*cscale}
+Cw_cki_p         cki_p         0  {cwire*cscale}
+Cw_ckq_p         ckq_p         0  {cwire*cscale}
+Cw_cki_n         cki_n         0  {cwire*cscale}
+Cw_ckq_n         ckq_n         0  {cwire*cscale}
+Cw_ck0           ck0           0  {cwire*cscale}
+Cw_ck90          ck90          0  {cwire*cscale}
+Cw_ck180         ck180         0  {cwire*cscale}
+Cw_ck270         ck270         0  {cwire*cscale}
+Cw_ckr           ckr           0  {cwire*cscale}
+Cw_p0            p0            0  {cwire*cscale}
+Cw_p1            p1            0  {cwire*cscale}
+Cw_p2            p2            0  {cwire*cscale}
+Cw_p3            p3            0  {cwire*cscale}
+Cw_d0_source     d0_source     0  {cwire*cscale}
+Cw_d1_source     d1_source     0  {cwire*cscale}
+Cw_d2_source     d2_source     0  {cwire*cscale}
+Cw_d3_source     d3_source     0  {cwire*cscale}
+Cw_d0            d0            0  {cwire*cscale}
+Cw_d1            d1            0  {cwire*cscale}
+Cw_d2            d2            0  {cwire*cscale}
+Cw_d3            d3            0  {cwire*cscale}
+Cw_q0            q0            0  {cwire*cscale}
+Cw_q1            q1            0  {cwire*cscale}
+Cw_q2            q2            0  {cwire*cscale}
+Cw_q3            q3            0  {cwire*cscale}
+Cw_qb0           qb0           0  {cwire*cscale}
+Cw_qb1           qb1           0  {cwire*cscale}
+Cw_qb2           qb2           0  {cwire*cscale}
+Cw_qb3           qb3           0  {cwire*cscale}
+Cw_r0            r0            0  {cwire*cscale}
+Cw_r1            r1            0  {cwire*cscale}
+Cw_r2            r2            0  {cwire*cscale}
+Cw_r3            r3            0  {cwire*cscale}
+Cw_vbn           vbn           0  {cwire*cscale}
+Cw_cellp         cellp         0  {cwire*cscale}
+Cw_celln         celln         0  {cwire*cscale}
+Cw_padp          padp          0  {cwire*cscale}
+Cw_padn          padn          0  {cwire*cscale}
+Cw_vfar          vfar          0  {cwire*cscale}
+Cw_high8         high8         0  {cwire*cscale}
+Cw_low8          low8          0  {cwire*cscale}
+Cw_high4         high4         0  {cwire*cscale}
+Cw_low4          low4          0  {cwire*cscale}
+Cw_high2         high2         0  {cwire*cscale}
+Cw_low2          low2          0  {cwire*cscale}
+Cw_high1         high1         0  {cwire*cscale}
+Cw_low1          low1          0  {cwire*cscale}
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The run is resampled every 0.25 ps, so sample k lies at k/4 ps. Figures come
-* from 480 to 800 ps, which holds eight hand-overs at 480 + 40j ps and full
-* transitions at 480 ps (rising) and 640 ps (falling).
 .control
-tran 0.25p 840p
-let itot  = i(vsp) + i(vsn)
-let vdiff = v(padp) - v(padn)
-let drain = v(x16.tail)
-linearize itot vdiff drain
+tran 0.25p 2.5n
 
-* current-source drain
-let cs_drain_min_v = vecmin(drain[1920,3200])
+let half    = v(supply)[0]/2
+let current = i(vsensep) + i(vsensen)
+let vdiff   = v(padp) - v(padn)
+let drain   = v(x16.tail)
+let drawn   = -i(vsupply)
+let hand0   = v(p3) - v(p0)
+let hand1   = v(p0) - v(p1)
+let hand2   = v(p1) - v(p2)
+let hand3   = v(p2) - v(p3)
+
+* hand-overs of the first period after 1 ns
+meas tran rise_p0  when v(p0)=$&half rise=1 td=1n                        > /dev/null
+let a = rise_p0 - 20p
+let b = rise_p0 + 20p
+meas tran over0    when hand0=0 fall=1 from=$&a to=$&b                   > /dev/null
+let a = a + 40p
+let b = b + 40p
+meas tran rise_p1  when v(p1)=$&half rise=1 from=$&a to=$&b              > /dev/null
+let a = rise_p1 - 20p
+let b = rise_p1 + 20p
+meas tran over1    when hand1=0 fall=1 from=$&a to=$&b                   > /dev/null
+let a = a + 40p
+let b = b + 40p
+meas tran rise_p2  when v(p2)=$&half rise=1 from=$&a to=$&b              > /dev/null
+let a = rise_p2 - 20p
+let b = rise_p2 + 20p
+meas tran over2    when hand2=0 fall=1 from=$&a to=$&b                   > /dev/null
+let a = a + 40p
+let b = b + 40p
+meas tran rise_p3  when v(p3)=$&half rise=1 from=$&a to=$&b              > /dev/null
+let a = rise_p3 - 20p
+let b = rise_p3 + 20p
+meas tran over3    when hand3=0 fall=1 from=$&a to=$&b                   > /dev/null
+set over0 = "$&over0"
+set over1 = "$&over1"
+set over2 = "$&over2"
+set over3 = "$&over3"
+
+* The figures below index a 0.25 ps grid, sample k at k x 0.25 ps.
+linearize current vdiff drain drawn
+let step = 0.25p
+let over = vector(4)
+let over[0] = $over0
+let over[1] = $over1
+let over[2] = $over2
+let over[3] = $over3
+
+* window of 32 hand-overs, eight periods
+let first = floor(over[0]/step + 0.5)
+let last  = first + 5120
+let cs_drain_min_v = vecmin(drain[first, last])
+let supply_ma      = 1000*mean(drawn[first, last])
 
 * full current, middle 12 ps of each UI
-let full = 0
-let k = 0
-while k < 8
-  let full = full + mean(itot[1976 + 160*k, 2024 + 160*k])
-  let k = k + 1
+let place = vector(32)
+let full  = 0
+let j = 0
+while j lt 32
+  let phase = j - 4*floor(j/4)
+  let place[j] = floor((over[phase] + 160p*floor(j/4))/step + 0.5)
+  let full = full + mean(current[place[j] + 56, place[j] + 104])
+  let j = j + 1
 end
-let full = full/8
+let full = full/32
 
-* deepest notch, 20 ps either side of each hand-over
-let floor = full
+* deepest dip, 15 ps either side of each hand-over
+let lowest  = full
 let deepest = 0
-let k = 0
-while k < 8
-  let lowest = vecmin(itot[1840 + 160*k, 2000 + 160*k])
-  if lowest < floor
-    let floor = lowest
-    let deepest = k
+let j = 0
+while j lt 32
+  let dip = vecmin(current[place[j] - 60, place[j] + 60])
+  if dip lt lowest
+    let lowest  = dip
+    let deepest = j
   end
-  let k = k + 1
+  let j = j + 1
 end
-let notch_depth_pct = 100*(full - floor)/full
-let half  = (full + floor)/2
-let notch = itot[1840 + 160*deepest, 2000 + 160*deepest]
-let notch_width_ps = 0.25*mean(notch lt half)*length(notch)
+let notch_depth_pct = 100*(full - lowest)/full
 
-* 20-80 % edge, slower of the two transitions
-let low  = mean(vdiff[1760,1880])
-let high = mean(vdiff[2400,2520])
-let lower = low + 0.2*(high - low)
-let upper = low + 0.8*(high - low)
-let rising  = vdiff[1880,2160]
-let falling = vdiff[2520,2800]
-let rise_ps = 0.25*mean((rising gt lower) and (rising lt upper))*length(rising)
-let fall_ps = 0.25*mean((falling gt lower) and (falling lt upper))*length(falling)
-let out_edge_ps = rise_ps > fall_ps ? rise_ps : fall_ps
+* width at half depth around the lowest sample
+let notch_width_ps = 0
+if lowest lt full
+  let middle = (full + lowest)/2
+  let bottom = place[deepest] - 60
+  let k = bottom
+  while k le place[deepest] + 60
+    if current[k] lt current[bottom]
+      let bottom = k
+    end
+    let k = k + 1
+  end
+  let left = bottom
+  while current[left - 1] lt middle
+    let left = left - 1
+  end
+  let right = bottom
+  while current[right + 1] lt middle
+    let right = right + 1
+  end
+  let notch_width_ps = 1e12*step*(right - left + 1)
+end
+
+* Symbol levels are read 34 to 38 ps into each UI, just before the next
+* hand-over reaches the pad.
+let level = vector(32)
+let j = 0
+while j lt 32
+  let level[j] = mean(vdiff[place[j] + 136, place[j] + 152])
+  let j = j + 1
+end
+
+* largest transition
+let biggest = 0
+let largest = 0
+let j = 0
+while j lt 31
+  let size = abs(level[j + 1] - level[j])
+  if size gt largest
+    let largest = size
+    let biggest = j
+  end
+  let j = j + 1
+end
+
+* 20-80 % edge, interpolated between samples
+let before = level[biggest]
+let swing  = level[biggest + 1] - before
+let k = place[biggest] + 144
+let previous = (vdiff[k] - before)/swing
+let t20 = 0
+let t80 = 0
+while k lt place[biggest + 1] + 144
+  let k = k + 1
+  let now = (vdiff[k] - before)/swing
+  if (t20 eq 0) & (now ge 0.2)
+    let t20 = k - (now - 0.2)/(now - previous)
+  end
+  if (t80 eq 0) & (now ge 0.8)
+    let t80 = k - (now - 0.8)/(now - previous)
+  end
+  let previous = now
+end
+let out_edge_ps = 1e12*step*(t80 - t20)
 
 echo "cs_drain_min_v = $&cs_drain_min_v"
 echo "notch_depth_pct = $&notch_depth_pct"
 echo "notch_width_ps = $&notch_width_ps"
 echo "out_edge_ps = $&out_edge_ps"
+echo "supply_ma = $&supply_ma"
 .endc
 .end

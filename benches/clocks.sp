@@ -1,0 +1,229 @@
+clocks testbench of the clock buffer, pulse generator and phase select
+* ==============================================================================
+* clocks.sp  clock buffer, pulse generator and phase select bench
+* ==============================================================================
+
+* retimer phase s = 2 * s1 + s0, reset value first
+.param s0_level = 0
+.param s1_level = 1
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* Every block has its own source so that its power can be read alone.
+Vclock     vdd_clock   0           {vdd}
+Vpulse     vdd_pulse   0           {vdd}
+Vselect    vdd_select  0           {vdd}
+Vload      vdd         0           {vdd}
+
+* ------------------------------------------------------------------------------
+* Quadrature clocks, 6.25 GHz
+* ------------------------------------------------------------------------------
+* 25 ps ramps give 15 ps from 20% to 80%.
+Vcki_p     cki_p_source  0  pulse(0     {vdd} 20p 25p 25p 55p 160p)
+Vcki_n     cki_n_source  0  pulse({vdd} 0     20p 25p 25p 55p 160p)
+Vckq_p     ckq_p_source  0  pulse(0     {vdd} 60p 25p 25p 55p 160p)
+Vckq_n     ckq_n_source  0  pulse({vdd} 0     60p 25p 25p 55p 160p)
+Rcki_p     cki_p_source  cki_p  100
+Rcki_n     cki_n_source  cki_n  100
+Rckq_p     ckq_p_source  ckq_p  100
+Rckq_n     ckq_n_source  ckq_n  100
+
+Vs0        s0          0           {s0_level*vdd}
+Vs1        s1          0           {s1_level*vdd}
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+Xclock_buffer    cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd_clock 0 clock_buffer
+Xpulse_generator ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd_pulse 0 pulse_generator
+Xphase_select    ck0 ck90 ck180 ck270 s0 s1 ckr vdd_select 0 phase_select
+
+* ------------------------------------------------------------------------------
+* Phase loads
+* ------------------------------------------------------------------------------
+* ten rank-2 flop clocks of 4 + 4 fins on every phase
+Nflop_ck0_n     0    ck0    0    0    nmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck0_p     vdd  ck0    vdd  vdd  pmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck90_n    0    ck90   0    0    nmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck90_p    vdd  ck90   vdd  vdd  pmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck180_n   0    ck180  0    0    nmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck180_p   vdd  ck180  vdd  vdd  pmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck270_n   0    ck270  0    0    nmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+Nflop_ck270_p   vdd  ck270  vdd  vdd  pmos_slvt l=20n nfin=40  asej=1.16e-14  adej=1.16e-14  psej=4e-6   pdej=4e-6
+
+* divider clock input on ck0 alone
+Ndivider_n      0    ck0    0    0    nmos_slvt l=20n nfin=8   asej=2.32e-15  adej=2.32e-15  psej=8e-7   pdej=8e-7
+Ndivider_p      vdd  ck0    vdd  vdd  pmos_slvt l=20n nfin=8   asej=2.32e-15  adej=2.32e-15  psej=8e-7   pdej=8e-7
+
+* phase routing
+Croute_ck0      ck0    0    {10f*cscale}
+Croute_ck90     ck90   0    {10f*cscale}
+Croute_ck180    ck180  0    {10f*cscale}
+Croute_ck270    ck270  0    {10f*cscale}
+
+* ------------------------------------------------------------------------------
+* Pulse loads
+* ------------------------------------------------------------------------------
+* 31 units of 12 fins of pulse switch gate, and route
+Nswitch_p0      0    p0     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
+Nswitch_p1      0    p1     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
+Nswitch_p2      0    p2     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
+Nswitch_p3      0    p3     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
+Croute_p0       p0     0    {15f*cscale}
+Croute_p1       p1     0    {15f*cscale}
+Croute_p2       p2     0    {15f*cscale}
+Croute_p3       p3     0    {15f*cscale}
+
+* ------------------------------------------------------------------------------
+* Retimer clock load
+* ------------------------------------------------------------------------------
+* twenty rank-1 flop clocks of 4 + 4 fins, and route
+Nflop_ckr_n     0    ckr    0    0    nmos_slvt l=20n nfin=80  asej=2.32e-14  adej=2.32e-14  psej=8e-6   pdej=8e-6
+Nflop_ckr_p     vdd  ckr    vdd  vdd  pmos_slvt l=20n nfin=80  asej=2.32e-14  adej=2.32e-14  psej=8e-6   pdej=8e-6
+Croute_ckr      ckr    0    {20f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cvdd_clock      vdd_clock     0  {cwire*cscale}
+Cvdd_pulse      vdd_pulse     0  {cwire*cscale}
+Cvdd_select     vdd_select    0  {cwire*cscale}
+Cvdd            vdd           0  {cwire*cscale}
+Ccki_p_source   cki_p_source  0  {cwire*cscale}
+Ccki_n_source   cki_n_source  0  {cwire*cscale}
+Cckq_p_source   ckq_p_source  0  {cwire*cscale}
+Cckq_n_source   ckq_n_source  0  {cwire*cscale}
+Ccki_p          cki_p         0  {cwire*cscale}
+Ccki_n          cki_n         0  {cwire*cscale}
+Cckq_p          ckq_p         0  {cwire*cscale}
+Cckq_n          ckq_n         0  {cwire*cscale}
+Cs0             s0            0  {cwire*cscale}
+Cs1             s1            0  {cwire*cscale}
+Cck0            ck0           0  {cwire*cscale}
+Cck90           ck90          0  {cwire*cscale}
+Cck180          ck180         0  {cwire*cscale}
+Cck270          ck270         0  {cwire*cscale}
+Cp0             p0            0  {cwire*cscale}
+Cp1             p1            0  {cwire*cscale}
+Cp2             p2            0  {cwire*cscale}
+Cp3             p3            0  {cwire*cscale}
+Cckr            ckr           0  {cwire*cscale}
+
+.tran 0.5p 840p
+
+.control
+set noaskquit
+
+* ------------------------------------------------------------------------------
+* Clock buffer and pulse generator, s = 2
+* ------------------------------------------------------------------------------
+run
+let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.2
+let high = v(vdd)[0] * 0.8
+
+* edges in the fourth period, after the locks have settled
+meas tran in_rise      when v(cki_p)=$&half  rise=1 td=480p           > /dev/null
+meas tran ck0_rise     when v(ck0)=$&half    rise=1 td=$&in_rise      > /dev/null
+let before_ck0 = ck0_rise - 10p
+meas tran ck90_rise    when v(ck90)=$&half   rise=1 td=$&before_ck0   > /dev/null
+meas tran ck180_rise   when v(ck180)=$&half  rise=1 td=$&before_ck0   > /dev/null
+meas tran ck270_rise   when v(ck270)=$&half  rise=1 td=$&before_ck0   > /dev/null
+meas tran ck0_fall     when v(ck0)=$&half    fall=1 td=$&ck0_rise     > /dev/null
+meas tran ck0_low      when v(ck0)=$&low     rise=1 td=$&in_rise      > /dev/null
+meas tran ck0_high     when v(ck0)=$&high    rise=1 td=$&in_rise      > /dev/null
+
+meas tran p0_rise      when v(p0)=$&half     rise=1 td=$&in_rise      > /dev/null
+meas tran p0_fall      when v(p0)=$&half     fall=1 td=$&p0_rise      > /dev/null
+meas tran p1_rise      when v(p1)=$&half     rise=1 td=$&p0_rise      > /dev/null
+meas tran p0_low_rise  when v(p0)=$&low      rise=1 td=$&in_rise      > /dev/null
+meas tran p0_high_rise when v(p0)=$&high     rise=1 td=$&in_rise      > /dev/null
+meas tran p0_high_fall when v(p0)=$&high     fall=1 td=$&p0_rise      > /dev/null
+meas tran p0_low_fall  when v(p0)=$&low      fall=1 td=$&p0_rise      > /dev/null
+let handover = v(p0) - v(p1)
+let before_p1 = p1_rise - 10p
+meas tran cross_time   when handover=0       fall=1 td=$&before_p1    > /dev/null
+meas tran cross_level  find v(p0) at=$&cross_time                     > /dev/null
+
+meas tran ckr_from2    when v(ck180)=$&half  rise=1 td=$&in_rise      > /dev/null
+meas tran ckr_to2      when v(ckr)=$&half    rise=1 td=$&ckr_from2    > /dev/null
+meas tran ckr_low      when v(ckr)=$&low     rise=1 td=$&ckr_from2    > /dev/null
+meas tran ckr_high     when v(ckr)=$&high    rise=1 td=$&ckr_from2    > /dev/null
+
+* two whole periods of supply current
+let window_end = in_rise + 320p
+meas tran clock_current  avg i(vclock)  from=$&in_rise to=$&window_end > /dev/null
+meas tran pulse_current  avg i(vpulse)  from=$&in_rise to=$&window_end > /dev/null
+meas tran select_current avg i(vselect) from=$&in_rise to=$&window_end > /dev/null
+
+let ck_delay_ps = (ck0_rise - in_rise) * 1e12
+let error90 = ck90_rise - ck0_rise - 40p
+let error180 = ck180_rise - ck0_rise - 80p
+let error270 = ck270_rise - ck0_rise - 120p
+let latest = max(max(max(0, error90), error180), error270)
+let earliest = min(min(min(0, error90), error180), error270)
+let ck_skew_ps = (latest - earliest) * 1e12
+let ck_duty_pct = (ck0_fall - ck0_rise) / 160p * 100
+let ck_edge_ps = (ck0_high - ck0_low) * 1e12
+let pulse_width_ps = (p0_fall - p0_rise) * 1e12
+let pulse_overlap_ps = (p0_fall - p1_rise) * 1e12
+let pulse_cross_v = cross_level
+let pulse_edge_ps = max(p0_high_rise - p0_low_rise, p0_low_fall - p0_high_fall) * 1e12
+let pulse_delay_ps = (p0_rise - in_rise) * 1e12
+let ckr_delay_s2_ps = (ckr_to2 - ckr_from2) * 1e12
+let ckr_edge_ps = (ckr_high - ckr_low) * 1e12
+let clock_buffer_mw = -clock_current * 2 * half * 1e3
+let pulse_generator_mw = -pulse_current * 2 * half * 1e3
+let phase_select_mw = -select_current * 2 * half * 1e3
+echo "ck_delay_ps = $&ck_delay_ps"
+echo "ck_skew_ps = $&ck_skew_ps"
+echo "ck_duty_pct = $&ck_duty_pct"
+echo "ck_edge_ps = $&ck_edge_ps"
+echo "pulse_width_ps = $&pulse_width_ps"
+echo "pulse_overlap_ps = $&pulse_overlap_ps"
+echo "pulse_cross_v = $&pulse_cross_v"
+echo "pulse_edge_ps = $&pulse_edge_ps"
+echo "pulse_delay_ps = $&pulse_delay_ps"
+echo "ckr_delay_s2_ps = $&ckr_delay_s2_ps"
+echo "ckr_edge_ps = $&ckr_edge_ps"
+echo "clock_buffer_mw = $&clock_buffer_mw"
+echo "pulse_generator_mw = $&pulse_generator_mw"
+echo "phase_select_mw = $&phase_select_mw"
+
+* ------------------------------------------------------------------------------
+* Phase select, s = 0, 1 and 3
+* ------------------------------------------------------------------------------
+alterparam s1_level = 0
+reset
+run
+let half = v(vdd)[0] / 2
+meas tran in_rise0     when v(cki_p)=$&half  rise=1 td=480p           > /dev/null
+meas tran ckr_from0    when v(ck0)=$&half    rise=1 td=$&in_rise0     > /dev/null
+meas tran ckr_to0      when v(ckr)=$&half    rise=1 td=$&ckr_from0    > /dev/null
+let ckr_delay_s0_ps = (ckr_to0 - ckr_from0) * 1e12
+echo "ckr_delay_s0_ps = $&ckr_delay_s0_ps"
+
+alterparam s0_level = 1
+reset
+run
+let half = v(vdd)[0] / 2
+meas tran in_rise1     when v(cki_p)=$&half  rise=1 td=480p           > /dev/null
+meas tran ckr_from1    when v(ck90)=$&half   rise=1 td=$&in_rise1     > /dev/null
+meas tran ckr_to1      when v(ckr)=$&half    rise=1 td=$&ckr_from1    > /dev/null
+let ckr_delay_s1_ps = (ckr_to1 - ckr_from1) * 1e12
+echo "ckr_delay_s1_ps = $&ckr_delay_s1_ps"
+
+alterparam s1_level = 1
+reset
+run
+let half = v(vdd)[0] / 2
+meas tran in_rise3     when v(cki_p)=$&half  rise=1 td=480p           > /dev/null
+meas tran ckr_from3    when v(ck270)=$&half  rise=1 td=$&in_rise3     > /dev/null
+meas tran ckr_to3      when v(ckr)=$&half    rise=1 td=$&ckr_from3    > /dev/null
+let ckr_delay_s3_ps = (ckr_to3 - ckr_from3) * 1e12
+echo "ckr_delay_s3_ps = $&ckr_delay_s3_ps"
+
+.endc
+
+.end

@@ -1,0 +1,216 @@
+divider_tran  load-clock divider with launch, readback and select loads
+* ==============================================================================
+* divider_tran.sp  divider transient with its real loads
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* The divider has its own source so that divider_mw excludes the loads.
+Vdiv    vdd    vss   {vdd}
+Vload   vddl   vss   {vdd}
+Vgnd    vss    0     0
+
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+Vck     cks    vss   pulse(0 {vdd} 20p 10p 10p 70p 160p)
+Rck     cks    ckr   100
+
+* stand-in for the clock buffer
+Nbpa    ckm    ckr   vddl  vddl pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nbna    ckm    ckr   vss   vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nbpb    ck0    ckm   vddl  vddl pmos_slvt l=20n nfin=12 asej=3.48e-15 adej=3.48e-15 psej=1.2e-06 pdej=1.2e-06
+Nbnb    ck0    ckm   vss   vss  nmos_slvt l=20n nfin=12 asej=3.48e-15 adej=3.48e-15 psej=1.2e-06 pdej=1.2e-06
+
+* Release falls midway through ck0 low, ahead of the seventh rising edge.
+Vrst    rsts   vss   pwl(0 0 900p 0 910p {vdd})
+Rrst    rsts   rst_n 100
+
+* ------------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------------
+Xdiv    ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd vss divider
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+.subckt launch_bank ck vddl vss
+X1   vss vddl ck vss qn1  DFFHQNx1_ASAP7_75t_R
+X2   vss vddl ck vss qn2  DFFHQNx1_ASAP7_75t_R
+X3   vss vddl ck vss qn3  DFFHQNx1_ASAP7_75t_R
+X4   vss vddl ck vss qn4  DFFHQNx1_ASAP7_75t_R
+X5   vss vddl ck vss qn5  DFFHQNx1_ASAP7_75t_R
+X6   vss vddl ck vss qn6  DFFHQNx1_ASAP7_75t_R
+X7   vss vddl ck vss qn7  DFFHQNx1_ASAP7_75t_R
+X8   vss vddl ck vss qn8  DFFHQNx1_ASAP7_75t_R
+X9   vss vddl ck vss qn9  DFFHQNx1_ASAP7_75t_R
+X10  vss vddl ck vss qn10 DFFHQNx1_ASAP7_75t_R
+Cw_qn1   qn1   vss {cwire*cscale}
+Cw_qn2   qn2   vss {cwire*cscale}
+Cw_qn3   qn3   vss {cwire*cscale}
+Cw_qn4   qn4   vss {cwire*cscale}
+Cw_qn5   qn5   vss {cwire*cscale}
+Cw_qn6   qn6   vss {cwire*cscale}
+Cw_qn7   qn7   vss {cwire*cscale}
+Cw_qn8   qn8   vss {cwire*cscale}
+Cw_qn9   qn9   vss {cwire*cscale}
+Cw_qn10  qn10  vss {cwire*cscale}
+.ends launch_bank
+
+* launch flops, 40 on each of ld0 and ld180
+XB0a    ld0    vddl vss launch_bank
+XB0b    ld0    vddl vss launch_bank
+XB0c    ld0    vddl vss launch_bank
+XB0d    ld0    vddl vss launch_bank
+XB180a  ld180  vddl vss launch_bank
+XB180b  ld180  vddl vss launch_bank
+XB180c  ld180  vddl vss launch_bank
+XB180d  ld180  vddl vss launch_bank
+
+* readback flops
+XR90a   vss vddl ld90  vss rq90a  DFFHQNx1_ASAP7_75t_R
+XR90b   vss vddl ld90  vss rq90b  DFFHQNx1_ASAP7_75t_R
+XR270a  vss vddl ld270 vss rq270a DFFHQNx1_ASAP7_75t_R
+XR270b  vss vddl ld270 vss rq270b DFFHQNx1_ASAP7_75t_R
+
+* select inputs of 20 static muxes, 2 nmos and 2 pmos fins each, and route
+Ns0n    vss    sel0  vss   vss  nmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns0p    vddl   sel0  vddl  vddl pmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns1n    vss    sel1  vss   vss  nmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns1p    vddl   sel1  vddl  vddl pmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns2n    vss    sel2  vss   vss  nmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns2p    vddl   sel2  vddl  vddl pmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns3n    vss    sel3  vss   vss  nmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Ns3p    vddl   sel3  vddl  vddl pmos_slvt l=20n nfin=40 asej=1.16e-14 adej=1.16e-14 psej=4e-06 pdej=4e-06
+Cr_s0   sel0   vss   {15f*cscale}
+Cr_s1   sel1   vss   {15f*cscale}
+Cr_s2   sel2   vss   {15f*cscale}
+Cr_s3   sel3   vss   {15f*cscale}
+
+* clock tree of the logic
+Cr_wc   word_clk vss {10f*cscale}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_cks     cks      vss {cwire*cscale}
+Cw_ckr     ckr      vss {cwire*cscale}
+Cw_ckm     ckm      vss {cwire*cscale}
+Cw_ck0     ck0      vss {cwire*cscale}
+Cw_rsts    rsts     vss {cwire*cscale}
+Cw_rst_n   rst_n    vss {cwire*cscale}
+Cw_ld0     ld0      vss {cwire*cscale}
+Cw_ld90    ld90     vss {cwire*cscale}
+Cw_ld180   ld180    vss {cwire*cscale}
+Cw_ld270   ld270    vss {cwire*cscale}
+Cw_sel0    sel0     vss {cwire*cscale}
+Cw_sel1    sel1     vss {cwire*cscale}
+Cw_sel2    sel2     vss {cwire*cscale}
+Cw_sel3    sel3     vss {cwire*cscale}
+Cw_wc      word_clk vss {cwire*cscale}
+Cw_rq90a   rq90a    vss {cwire*cscale}
+Cw_rq90b   rq90b    vss {cwire*cscale}
+Cw_rq270a  rq270a   vss {cwire*cscale}
+Cw_rq270b  rq270b   vss {cwire*cscale}
+
+* ------------------------------------------------------------------------------
+* Run and measures
+* ------------------------------------------------------------------------------
+* Reset releases before ck0 edge 6 (counted from 0), so ld0 rises on edges
+* 6, 10, 14, 18, 22 and 26. Figures come from edge 22 and the cycles after it.
+.control
+tran 0.5p 4.4n 0 1p
+
+meas tran vsup avg v(vdd) from=1n to=2n > /dev/null
+let vmid = 0.5*vsup
+let vlow = 0.2*vsup
+let vhigh = 0.8*vsup
+
+* first ld0 edge after release
+meas tran t_first when v(ld0)=$&vmid rise=1 > /dev/null
+let t_before = t_first - 160p
+meas tran t_first_ck when v(ck0)=$&vmid rise=1 td=$&t_before > /dev/null
+meas tran t_release when v(rst_n)=$&vmid rise=1 > /dev/null
+meas tran t_after_ck when v(ck0)=$&vmid rise=1 td=$&t_release > /dev/null
+
+* ld0 and its clock edge
+meas tran t_ld0 when v(ld0)=$&vmid rise=5 > /dev/null
+let t_search = t_ld0 - 160p
+meas tran t_ck0 when v(ck0)=$&vmid rise=1 td=$&t_search > /dev/null
+meas tran t_ld0_low when v(ld0)=$&vlow rise=1 td=$&t_search > /dev/null
+meas tran t_ld0_high when v(ld0)=$&vhigh rise=1 td=$&t_search > /dev/null
+
+* ld180, two ck0 edges later
+let t_search = t_ck0 + 280p
+meas tran t_ck2 when v(ck0)=$&vmid rise=1 td=$&t_search > /dev/null
+meas tran t_ld180 when v(ld180)=$&vmid rise=1 td=$&t_ck2 > /dev/null
+
+* selects, each from the ck0 edge that opens its window
+meas tran t_sel0 when v(sel0)=$&vmid rise=1 td=$&t_ck0 > /dev/null
+meas tran t_sel0_end when v(sel0)=$&vmid fall=1 td=$&t_sel0 > /dev/null
+let t_search = t_ck0 + 120p
+meas tran t_ck1 when v(ck0)=$&vmid rise=1 td=$&t_search > /dev/null
+meas tran t_sel1 when v(sel1)=$&vmid rise=1 td=$&t_ck1 > /dev/null
+meas tran t_sel2 when v(sel2)=$&vmid rise=1 td=$&t_ck2 > /dev/null
+let t_search = t_ck0 + 440p
+meas tran t_ck3 when v(ck0)=$&vmid rise=1 td=$&t_search > /dev/null
+meas tran t_sel3 when v(sel3)=$&vmid rise=1 td=$&t_ck3 > /dev/null
+
+* word clock, which rises with every other ld0 edge
+meas tran t_word when v(word_clk)=$&vmid rise=1 td=$&t_ck0 > /dev/null
+
+* ld0 period over the last three cycles
+meas tran t_ld0_3 when v(ld0)=$&vmid rise=3 > /dev/null
+meas tran t_ld0_4 when v(ld0)=$&vmid rise=4 > /dev/null
+meas tran t_ld0_6 when v(ld0)=$&vmid rise=6 > /dev/null
+
+* divider supply over two word clock periods
+meas tran i_div avg i(Vdiv) from=1.8n to=4.36n > /dev/null
+
+let ld_delay_ps = (t_ld0 - t_ck0)*1e12
+let ld180_delay_ps = (t_ld180 - t_ck2)*1e12
+let ld_edge_ps = (t_ld0_high - t_ld0_low)*1e12
+let sel0_delay_ps = (t_sel0 - t_ck0)*1e12
+let sel1_delay_ps = (t_sel1 - t_ck1)*1e12
+let sel2_delay_ps = (t_sel2 - t_ck2)*1e12
+let sel3_delay_ps = (t_sel3 - t_ck3)*1e12
+let max01 = 0.5*(sel0_delay_ps + sel1_delay_ps + abs(sel0_delay_ps - sel1_delay_ps))
+let max23 = 0.5*(sel2_delay_ps + sel3_delay_ps + abs(sel2_delay_ps - sel3_delay_ps))
+let min01 = 0.5*(sel0_delay_ps + sel1_delay_ps - abs(sel0_delay_ps - sel1_delay_ps))
+let min23 = 0.5*(sel2_delay_ps + sel3_delay_ps - abs(sel2_delay_ps - sel3_delay_ps))
+let sel_skew_ps = 0.5*(max01 + max23 + abs(max01 - max23)) - 0.5*(min01 + min23 - abs(min01 - min23))
+let sel_width_ps = (t_sel0_end - t_sel0)*1e12
+let word_clk_delay_ps = (t_word - t_ck0)*1e12
+let divider_mw = -i_div*vsup*1e3
+
+* Lock also requires ld0 to rise on the first ck0 edge after release.
+let lock_ok = 1
+if abs(t_ld0_4 - t_ld0_3 - 640p) > 2p
+  let lock_ok = 0
+end
+if abs(t_ld0 - t_ld0_4 - 640p) > 2p
+  let lock_ok = 0
+end
+if abs(t_ld0_6 - t_ld0 - 640p) > 2p
+  let lock_ok = 0
+end
+if abs(t_first_ck - t_after_ck) > 1p
+  let lock_ok = 0
+end
+
+print ld_delay_ps
+print ld180_delay_ps
+print ld_edge_ps
+print sel0_delay_ps
+print sel1_delay_ps
+print sel2_delay_ps
+print sel3_delay_ps
+print sel_skew_ps
+print sel_width_ps
+print word_clk_delay_ps
+print divider_mw
+print lock_ok
+.endc
+
+.end

@@ -1,0 +1,240 @@
+# ==============================================================================
+# slice_bench.py  bench deck around the transistor slice
+# ==============================================================================
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+WEIGHTS = (16, 8, 4, 2, 1)
+CLOCK_PERIOD = 160e-12
+LOAD_PERIOD = 640e-12
+UI = 40e-12
+BASE_VECTORS = ("v(farp)", "v(farn)", "v(padp)", "v(padn)", "i(vdd)")
+
+CLOCK_START = 100e-12
+RESET_RELEASE = 200e-12
+SOURCE_EDGE = 25e-12          # 0-100%, about 15 ps 20-80%
+CLOCK_SOURCE_OHMS = 100
+DATA_SOURCE_OHMS = 100
+CONTROL_SOURCE_OHMS = 1000
+IREF = 100e-6
+IREF_SOURCE_OHMS = 1e6
+
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+@dataclass
+class BenchSettings:
+    stop: float
+    phase: int = 2
+    latched: tuple = (0, 0, 0, 0)
+    # launch[(weight, stream, input)] = list of (time, level 0/1) steps
+    launch: dict = field(default_factory=dict)
+    probes: tuple = ()
+    max_step: float = 1e-12
+    initial: dict = field(default_factory=dict)
+
+
+def launch_pin(weight, stream, port):
+    return f"a{weight}_{stream}{port}"
+
+
+def slice_ports():
+    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref", "en", "rst_n", "s0", "s1",
+             "lat0", "lat1", "lat2", "lat3"]
+    ports += [launch_pin(w, k, j) for w in WEIGHTS for k in range(4) for j in range(4)]
+    ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", "word_clk", "supply", "0"]
+    return ports
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+def _clock_source(name, node, delay):
+    high = CLOCK_PERIOD / 2 - SOURCE_EDGE
+    return [
+        f"V{name} {node}_src 0 PULSE(0 {{vdd}} {delay:.4e} {SOURCE_EDGE:.4e} "
+        f"{SOURCE_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})",
+        f"R{name} {node}_src {node} {CLOCK_SOURCE_OHMS}",
+    ]
+
+
+def _pwl(steps, edge=SOURCE_EDGE):
+    """PWL points in units of vdd for (time, level) steps; level 0 before the first."""
+    points = [(0.0, 0)]
+    level = 0
+    for time, value in steps:
+        if value == level:
+            continue
+        start = max(time, points[-1][0] + 1e-15)
+        points.append((start, level))
+        points.append((start + edge, value))
+        level = value
+    return " ".join(f"{t:.5e} {{{v}*vdd}}" for t, v in points)
+
+
+def _static(name, node, level):
+    value = "{vdd}" if level else "0"
+    return [f"V{name} {node}_src 0 {value}",
+            f"R{name} {node}_src {node} {CONTROL_SOURCE_OHMS}"]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(settings, includes, title="orodac slice bench"):
+    lines = [title,
+             includes,
+             f".include {ROOT / 'circuits' / 'slice.sp'}",
+             f".include {ROOT / 'benches' / 'channel.sp'}",
+             ""]
+    bench_nets = []
+
+    # supply
+    # ngspice's parameter expansion turned a node named vdd on the long slice
+    # line into a node of its own, so the supply node has another name.
+    lines += ["Vdd supply 0 {vdd}", ""]
+
+    # quadrature clocks
+    lines += _clock_source("ckip", "cki_p", CLOCK_START)
+    lines += _clock_source("ckin", "cki_n", CLOCK_START + CLOCK_PERIOD / 2)
+    lines += _clock_source("ckqp", "ckq_p", CLOCK_START + CLOCK_PERIOD / 4)
+    lines += _clock_source("ckqn", "ckq_n", CLOCK_START + 3 * CLOCK_PERIOD / 4)
+    bench_nets += ["cki_p", "cki_n", "ckq_p", "ckq_n"]
+    lines.append("")
+
+    # reference current and controls
+    lines += [f"Iref 0 iref {IREF:.4e}", f"Riref iref 0 {IREF_SOURCE_OHMS:.4e}"]
+    lines += _static("en", "en", 1)
+    lines += [f"Vrst rst_n_src 0 PWL({_pwl([(RESET_RELEASE, 1)])})",
+              f"Rrst rst_n_src rst_n {CONTROL_SOURCE_OHMS}"]
+    lines += _static("s0", "s0", settings.phase & 1)
+    lines += _static("s1", "s1", settings.phase >> 1 & 1)
+    for stream, level in enumerate(settings.latched):
+        lines += _static(f"lat{stream}", f"lat{stream}", level)
+    bench_nets += ["iref", "en", "rst_n", "s0", "s1", "lat0", "lat1", "lat2", "lat3"]
+    lines.append("")
+
+    # launch bits
+    for weight in WEIGHTS:
+        for stream in range(4):
+            for port in range(4):
+                pin = launch_pin(weight, stream, port)
+                steps = settings.launch.get((weight, stream, port), [])
+                lines += [f"Va{pin} {pin}_src 0 PWL({_pwl(steps)})",
+                          f"Ra{pin} {pin}_src {pin} {DATA_SOURCE_OHMS}"]
+                bench_nets.append(pin)
+    lines.append("")
+
+    # slice, channel and far end
+    lines.append("Xs " + " ".join(slice_ports()) + " slice")
+    lines += ["Xch padp padn farp farn channel",
+              "Rfarp farp vfar {50*rscale}",
+              "Rfarn farn vfar {50*rscale}",
+              "Cfarp farp 0 {150f*cscale}",
+              "Cfarn farn 0 {150f*cscale}",
+              "Vfar vfar 0 {0.7 + 0}",
+              "Cword word_clk 0 {10f*cscale}"]
+    bench_nets += ["padp", "padn", "farp", "farn", "word_clk", "rb0", "rb1", "rb2", "rb3"]
+    lines.append("")
+
+    # wire loads
+    for net in bench_nets:
+        lines.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
+    lines.append("")
+
+    # start-up
+    # The dynamic nodes of the TSPC flops leave the whole slice without a DC
+    # solution, so the run starts from uic with the bias nodes set from their
+    # own operating point (the vbn filter would take 10 ns to settle).
+    if settings.initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6f}"
+                                       for node, value in settings.initial.items()))
+        lines.append("")
+
+    # analysis
+    vectors = list(BASE_VECTORS) + list(settings.probes)
+    save = " ".join(_save_name(v) for v in vectors)
+    # KLU is several times faster than the default solver on the kit flops'
+    # extracted parasitics. It is used only because the run skips the
+    # operating point, which can fail under KLU.
+    lines += [".option klu", ""]
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              f"save {save}",
+              f"tran 0.5p {settings.stop:.4e} 0 {settings.max_step:.3e} uic",
+              "wrdata waves.txt " + " ".join(vectors),
+              'echo "orodac_done"',
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def bias_point(includes, folder):
+    """Operating point of the bias block alone with the bench reference current."""
+    lines = ["orodac bias operating point",
+             includes,
+             "Vdd supply 0 {vdd}",
+             f"Iref 0 iref {IREF:.4e}",
+             f"Riref iref 0 {IREF_SOURCE_OHMS:.4e}",
+             "Ven en 0 {vdd}",
+             "Xbias iref en vbn supply 0 bias",
+             ".control",
+             "op",
+             "print v(vbn) v(iref)",
+             'echo "orodac_done"',
+             "quit",
+             ".endc",
+             ".end"]
+    result = spice.run("\n".join(lines) + "\n", folder, "bias_point")
+    values = {}
+    for line in result.text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in ("v(vbn)", "v(iref)"):
+            values[words[0][2:-1]] = float(words[1])
+    if set(values) != {"vbn", "iref"}:
+        raise spice.SimulationError(f"bias operating point not found in {result.log}")
+    return {"xs.vbn": values["vbn"], "iref": values["iref"]}
+
+
+def _save_name(vector):
+    if vector.startswith("i(") and vector.endswith(")"):
+        return vector[2:-1] + "#branch"
+    if vector.startswith("v(") and vector.endswith(")"):
+        return vector[2:-1]
+    return vector
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def both_crossings(time, value, level):
+    rise = crossings(time, value, level, True)
+    fall = crossings(time, value, level, False)
+    return np.sort(np.concatenate([rise, fall]))
