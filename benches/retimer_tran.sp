@@ -143,9 +143,10 @@ XFr     vss vdd ld180 r1 rbq DFFHQNx1_ASAP7_75t_R
 * ------------------------------------------------------------------------------
 * Sweep of rank 1
 * ------------------------------------------------------------------------------
-* Two streams toggle every window, one the complement of the other, and are
-* sampled by a clock 2 ps slower than the data. Each sample lands 2 ps later
-* against its input edge, from 27 ps before the edge to 27 ps after it.
+* Two inputs toggle every window, one the complement of the other, and are
+* sampled by a clock whose period is 2 ps longer than a window. Each sample
+* lands 2 ps later against its input edge, from 27 ps before the edge to 27 ps
+* after it.
 Vds1    sds1    0  PULSE(0 {vdd} {tsweep-5p}       10p 10p 150p 320p)
 Vds2    sds2    0  PULSE({vdd} 0 {tsweep-5p}       10p 10p 150p 320p)
 Vcks    scks    0  PULSE(0 {vdd} {tsweep-28p-5p}   10p 10p 71p {160p+drift})

@@ -61,3 +61,85 @@ follow rscale and cscale, and every local net carries a wire load of
      - 0.735 V
      - −40 °C
      - 0.85
+
+3. Slice ports
+==============
+
+The slice (``circuits/slice.sp``) has the ports below. Benches drive every
+input through a source impedance with real edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - cki_p, cki_n, ckq_p, ckq_n
+     - in
+     - rail-to-rail quadrature clocks, 6.25 GHz, 15 ps 20-80%, 100 Ω source
+   * - iref
+     - in
+     - reference current, 100 µA into the bias mirror
+   * - en
+     - in
+     - bias enable, active high
+   * - rst_n
+     - in
+     - divider reset, active low
+   * - s0, s1
+     - in
+     - retimer phase s = 2 s1 + s0, ckr = ck(90 s)
+   * - lat0 to lat3
+     - in
+     - latch after rank 1 for stream k, set on the stream whose rank 2
+       follows ckr by 90 degrees
+   * - a<w>_<k><j>
+     - in
+     - launch bit of cell w (16, 8, 4, 2, 1), stream k, mux input j
+   * - padp, padn
+     - out
+     - differential pad, 50 Ω a side to VDD
+   * - rb0 to rb3
+     - out
+     - readback of rank 1 of the weight-1 cell, on ld90
+   * - word_clk
+     - out
+     - 781.25 MHz word clock for the logic
+   * - vdd, vss
+     - supply
+     - 0.7 V supply and ground
+
+4. Clocking and retiming
+========================
+
+Window j of every static mux opens when select j rises, 160 ps apart after
+ld0. Rank 1 of all 20 retimers samples on ckr. Rank 2 of stream k samples on
+ck(90(k+2)), so the data pair changes while pulse pk is off. The latency from
+rank 1 to rank 2 depends on s, so the launch bits of each stream are shifted
+by the number of clock periods in the table below. The stream whose rank 2
+follows ckr by one quarter period would race rank 1, so it passes a latch that
+is transparent while ckr is low and waits one period more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - s (ckr)
+     - Latched stream
+     - Periods from rank 1 to the pulse, streams 0 to 3
+   * - 0 (ck0)
+     - 3
+     - 1, 1, 1, 1
+   * - 1 (ck90)
+     - 0
+     - 2, 1, 1, 1
+   * - 2 (ck180)
+     - 1
+     - 2, 2, 1, 1
+   * - 3 (ck270)
+     - 2
+     - 2, 2, 2, 1
+
+The clock-path bench (``benches/clock_path.py``, the whole slice with a
+toggling pattern) measures the sampling margin of each phase and chooses the
+one farthest from both window edges. The table gives its figures from the
+lane's own clock-path run (schematic).

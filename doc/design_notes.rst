@@ -22,24 +22,27 @@ transistor blocks. No stand-in is kept in the project.
 2. No operating point for the slice
 ===================================
 
-The whole slice found no DC operating point at the typical corner in five
-minutes of gmin stepping. Two things caused it: the dynamic nodes of the TSPC
-flops have no DC path, and a dummy gate load in the divider with every
-terminal on one supply left its thermal node singular. The slice benches now
-start with ``uic``. The bias is the only slow node (10 kohm and 1 pF, about
-10 ns), so its operating point is found first in a deck of the bias block
-alone and set as an initial condition. Everything else settles within the
-first load period, before any compared symbol.
+The whole slice found no DC operating point at the typical corner, neither
+in five minutes of gmin stepping on the first deck nor in 150 CPU seconds
+after the supply was fixed (note 6). The dynamic nodes of the TSPC flops have
+no DC path, and a dummy gate load in the divider with every terminal on one
+supply left its thermal node singular. The slice benches now start with
+``uic``. The bias is the only slow node (10 kohm and 1 pF, about 10 ns), so its
+operating point is found first in a deck of the bias block alone and set as an
+initial condition. Everything else settles within the first load period,
+before any compared symbol.
 
 3. Cost of the transistor lane
 ==============================
 
-With the default sparse solver the slice ran at about 11 CPU minutes for each
-nanosecond simulated, far above the planned one CPU second a bit. Each kit
-flop carries 786 extracted resistors and capacitors, and the 84 launch and
-readback flops make up most of the matrix. KLU cut the cost by a factor of 2.7
-on the first 0.4 ns of the clock path. The planned CPU budget of the lane does
-not hold, so the lane runs are the longest item of CI.
+The first slice runs with the default sparse solver took about 11 CPU minutes
+for each nanosecond simulated, far above the planned one CPU second a bit.
+On the first 0.4 ns of the clock path KLU took 106 CPU seconds against 287
+for the sparse solver. Both figures come from decks that were later found
+unpowered (note 6), so they compare the solvers on the same matrix and say
+nothing of the final cost. The slice benches use KLU. They skip the operating
+point, which can fail under KLU (note 2). The planned CPU budget of the lane
+does not hold, so the lane runs are the longest item of CI (note 8).
 
 4. Return loss of the first DAC cell
 ====================================
@@ -60,3 +63,36 @@ each data device and 40 for each pulse switch, against the 12 and 12 that the
 retimer and pulse generator were first sized for. The pulse generator was
 checked with the real load (1240 fins a pulse): overlap stays 13.2 ps at
 typical and 12.9 ps at slow, and its edges slow to 7.4 and 10.1 ps.
+
+6. Unpowered slice
+==================
+
+The first clock-path run drew exactly zero current from its supply, and every
+logic level sat near 0.45 V. ngspice had turned the node ``vdd`` on the long
+slice instance line into a separate node ``{vdd}``, because a parameter of the
+same name exists, so every block floated on a rail charged through its inputs.
+The slice benches now name their supply node ``supply``. The supply current
+(about 10 mA at typical) is a quick check that the blocks are powered.
+
+7. Window numbering
+===================
+
+The clock-path bench first took the first mux-output edge after ld0 as the
+start of window 0. The launch flops hold their power-up state until their
+first clock, so that edge came three windows late and the lane would have
+launched every bit into the wrong window. The window boundary is now taken
+modulo one window from the ld0 edge, since window 0 opens when sel0 rises
+with ld0.
+
+8. Kit flop parasitics
+======================
+
+The full extraction puts 786 resistors and capacitors into each of the 84
+kit flops, and they made up most of the slice's matrix. The flop is now
+simulated with its parasitic resistors shorted and its extracted capacitance
+kept (``benches/kit_cell.py``). Its 386 resistors lie between 0.00001 and 39
+ohm against femtofarads, so their time constants are far below a picosecond.
+In a bench of one flop at typical the clock-to-QN delay of the two views
+differed by 0.5 ps (163.25 against 162.75 ps). With this view and the supply
+fixed (note 6) the lane at typical simulated 7.5 ns in about 21 CPU minutes.
+The full extraction was not timed again on the powered slice.
