@@ -27,8 +27,9 @@ Nbna    ckm     ckr     0       0    nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=
 Nbpb    ck0     ckm     vddl    vddl pmos_slvt l=20n nfin=12 asej=3.48e-15 adej=3.48e-15 psej=1.2e-06 pdej=1.2e-06
 Nbnb    ck0     ckm     0       0    nmos_slvt l=20n nfin=12 asej=3.48e-15 adej=3.48e-15 psej=1.2e-06 pdej=1.2e-06
 
-* Release lands midway through ck0 low, before rising edge 3 (counted from 0).
-Vrst    rsts    0       pwl(0 0 545p 0 555p {vdd})
+* Release comes 95 ps before ck0 edge 3 (counted from 0), mid-way through the
+* span that selects that edge at every corner.
+Vrst    rsts    0       pwl(0 0 495p 0 505p {vdd})
 Rrst    rsts    rst_n   100
 
 * ------------------------------------------------------------------------------

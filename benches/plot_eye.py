@@ -38,16 +38,18 @@ def main(argv=None):
     folded = np.interp(grid, time, far).reshape(-1, 64)
     phase = np.linspace(0, 1, 64, endpoint=False)
 
-    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for index in range(len(folded) - 1):
-        trace = np.concatenate([folded[index], folded[index + 1]])
-        axis.plot(np.concatenate([phase, phase + 1]), trace, color="tab:blue", lw=0.4, alpha=0.5)
+    traces = np.concatenate([folded[:-1], folded[1:]], axis=1)
+    phases = np.tile(np.concatenate([phase, phase + 1]), (len(traces), 1))
+    density, xedges, yedges = np.histogram2d(phases.ravel(), traces.ravel(), bins=(128, 120))
+
+    fig, axis = plt.subplots(figsize=(5, 3.4), dpi=90)
+    axis.imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues",
+                extent=(xedges[0], xedges[-1], yedges[0], yedges[-1]))
     for sample in (result.sample_phase_ui, result.sample_phase_ui + 1):
         axis.axvline(sample % 2, color="tab:red", lw=0.6, ls="--")
     axis.set_xlabel("Time (UI)")
     axis.set_ylabel("Far-end differential (mV)")
     axis.set_title(args.title, fontsize=9)
-    axis.grid(alpha=0.3)
     fig.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.output)

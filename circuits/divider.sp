@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 * Johnson counter on ck0
 * ------------------------------------------------------------------------------
-* Flops 180 and 270 close the Johnson loop and flops 0 and 90 follow it, so
-* all four phases leave a flop on the same ck0 edge. Each flop is a
-* p-latch and an n-latch without precharge, so q holds without glitches
-* across an edge that does not change it. Reset is synchronous and needs
-* ck0 running.
+* Flops 180 and 270 close the Johnson loop and flops 0 and 90 follow it.
+* Every phase and its complement leaves its own flop on the same ck0 edge.
+* The flops are TSPC p-latch and n-latch pairs without precharge, because
+* the precharged nine-transistor flop dips q by about 0.3 V on each edge
+* that leaves it high. Reset is synchronous and needs ck0 running.
 
 * next state, flop 180 set and flop 0 cleared in reset
 Nxpa     next180  q270     vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
@@ -22,6 +22,7 @@ Nxip     next0    next180  vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 ad
 Nxin     next0    next180  vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07
 
 * flop 0
+* q stage sized for the ld buffer, two NOR inputs and a flop input
 Nf0ma    f0a      next0    vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
 Nf0mb    f0x      ck0      f0a      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
 Nf0mc    f0x      next0    vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07
@@ -77,7 +78,7 @@ Nf270sd  q270     f270z    vdd      vdd  pmos_slvt l=20n nfin=3  asej=8.7e-16 ad
 Nf270se  q270     ck0      f270e    vss  nmos_slvt l=20n nfin=3  asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
 Nf270sf  f270e    f270z    vss      vss  nmos_slvt l=20n nfin=3  asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
 
-* dummy input on q90 to match the other flop outputs
+* dummy input on q90, matching the flop input on each other q
 Ndmp     vdd      q90      vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
 Ndmn     vss      q90      vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07
 
@@ -88,6 +89,8 @@ Ndmn     vss      q90      vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 ad
 * comes from q180.
 
 * ld0
+* last stage sized for 40 flop clocks with room for their route, 12 ps
+* 20-80% at slow
 Nl0pa    la0      q180     vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
 Nl0na    la0      q180     vss      vss  nmos_slvt l=20n nfin=3  asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
 Nl0pb    lb0      la0      vdd      vdd  pmos_slvt l=20n nfin=10 asej=2.9e-15 adej=2.9e-15 psej=1e-06 pdej=1e-06
@@ -96,6 +99,7 @@ Nl0pc    ld0      lb0      vdd      vdd  pmos_slvt l=20n nfin=36 asej=1.04e-14 a
 Nl0nc    ld0      lb0      vss      vss  nmos_slvt l=20n nfin=30 asej=8.7e-15 adej=8.7e-15 psej=3e-06 pdej=3e-06
 
 * ld90
+* two readback flops
 Nl90pa   la90     q270     vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
 Nl90na   la90     q270     vss      vss  nmos_slvt l=20n nfin=3  asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
 Nl90pb   lb90     la90     vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
@@ -127,6 +131,9 @@ Nl270nc  ld270    lb270    vss      vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 a
 * the window is on the pmos next to the output.
 
 * sel0
+* NOR pull-down and the middle stage set the rise and fall delays, which
+* keep adjacent selects overlapping by 4 to 7 ps. Last stage for 80 fins
+* of mux gate and 15 fF of route.
 Ns0pa    sn0      q180     sm0      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
 Ns0pb    sm0      q90      vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
 Ns0na    sn0      q180     vss      vss  nmos_slvt l=20n nfin=3  asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
@@ -197,7 +204,7 @@ Nfwsf    fwe      fwz      vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 ad
 Nwrp     fwz      rst_n    vdd      vdd  pmos_slvt l=20n nfin=1  asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07
 Nwrn     wq       rst      vss      vss  nmos_slvt l=20n nfin=1  asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07
 
-* output buffer
+* output buffer for the 10 fF clock tree of the logic
 Nwip     wqb      wq       vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
 Nwin     wqb      wq       vss      vss  nmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
 Nwop     word_clk wqb      vdd      vdd  pmos_slvt l=20n nfin=8  asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07

@@ -143,3 +143,151 @@ The clock-path bench (``benches/clock_path.py``, the whole slice with a
 toggling pattern) measures the sampling margin of each phase and chooses the
 one farthest from both window edges. The table gives its figures from the
 lane's own clock-path run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (clock path, schematic)
+     - Typical
+     - Slow
+     - Fast
+   * - Phase chosen, s
+     - 2
+     - 3
+     - 2
+   * - Sampling margin to the nearer window edge (ps)
+     - 60.4
+     - 55.0
+     - 65.5
+   * - Closest data-pair edge to its own pulse (ps)
+     - 19.2
+     - 15.9
+     - 20.9
+
+These come from the clock-path runs inside the lane bench of
+``signoff run signoff/orodac.toml`` on commit 4feae28. The data pair of stream
+k changes about 20 ps after its pulse has fallen below half the supply, not
+the 60 ps of the plan, because the pulse generator adds about 26 ps to the
+pulses against the 25 ps clock-to-Q of rank 2.
+
+5. Output stage and DAC
+=======================
+
+Each cell stacks, in every branch, a data pair (24 fins a unit on each side)
+on a pulse switch (40 fins a unit), and the four branches share the cell's
+current source (27 fins a unit). The bias mirror sets 8.0 mA from a 100 µA
+reference. The table gives the static figures of the swing bench (DC, pulse
+p0 held on, codes 31 and 0, through the channel into the far end) and of the
+return-loss bench (AC at the pads, codes 0, 15 and 31, lowest over 0.1 to
+12.5 GHz), both from ``signoff run signoff/orodac.toml`` on commit 4feae28
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Full-scale swing at the far end (Vppd)
+     - 0.390
+     - 0.444
+     - 0.336
+     - ≥ 0.30
+   * - Lowest pad voltage (V)
+     - 0.501
+     - 0.456
+     - 0.546
+     -
+   * - Lowest current-source drain (V)
+     - 0.290
+     - 0.211
+     - 0.359
+     -
+   * - Full-scale current (mA)
+     - 7.88
+     - 7.79
+     - 8.00
+     -
+   * - Differential return loss (dB)
+     - 3.74
+     - 3.07
+     - 4.21
+     - ≥ 7
+
+Return loss misses its row at every corner. The idle branches' data devices
+stay on, so their internal nodes hang on the pads and add 370 to 480 fF a side
+at slow against a 62 fF allowance. The row is on the pending list with this
+first attempt recorded.
+
+6. Lane
+=======
+
+The lane bench (``benches/lane.py``) runs the whole slice on transistors with
+the kit flops, the channel and the far end (50 Ω a side to 0.7 V behind
+150 fF). It first runs the clock-path deck at the same corner, chooses the
+retimer phase and the latched stream, and maps 127 Gray-coded PRBS7 symbols
+through level codes 0, 10, 20 and 30 and FFE presets (−1, 24, −6) onto the 80
+launch bits. The presets zero-force the first pre- and post-cursor of the
+channel's pulse for a 20 ps edge. The far end is decoded at the widest eye and
+compared with the symbols sent. A run of 127 symbols proves no low error rate,
+and ngspice's devices are silent in transient, so no error rate is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane, schematic)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Symbols compared
+     - 127
+     - 127
+     - 127
+     - ≥ 127
+   * - Symbol errors
+     - 0
+     - 2
+     - 0
+     - 0
+   * - Smallest eye height (mV)
+     - 12.4
+     - 0.05
+     - 19.7
+     - ≥ 25
+   * - Smallest eye width (UI)
+     - 0.32
+     - 0.024
+     - 0.42
+     - ≥ 0.25
+   * - Pad edge, 20-80% (ps)
+     - 10.4
+     - 11.4
+     - 9.7
+     - ≤ 20 at slow
+   * - Energy from the slice supply (pJ/bit)
+     - 0.129
+     - 0.112
+     - 0.157
+     - ≤ 1.2 at typical
+
+All figures come from ``signoff run signoff/orodac.toml`` on commit 4feae28.
+The energy is the mean power from the slice's own supply over the 127
+compared symbols, divided by 50 Gb/s. The far-end termination supplies part
+of the DAC current through the channel, and that share is not counted.
+
+With every wire load doubled (0.30 fF) at slow, the same run gave 34 symbol
+errors and a closed eye, and the closest data-pair edge moved to 4.1 ps from
+its pulse. These are stretch rows and gate nothing. The return-loss bench
+with doubled wire loads gave the same figures as with single loads to within
+0.01 dB.
+
+7. Open items
+=============
+
+Every row that is not met, and every block and planted fault not yet built,
+stands on the pending list (``signoff/pending``) with its reason. The model,
+the logic with its cocotb bench and flow, the comparator and ladder, the dac
+bench with its mismatch run and the planted faults are not built yet.

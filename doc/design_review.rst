@@ -130,13 +130,14 @@ the design as built, as the table below states.
      - A latch after rank 1, transparent while ckr is low, is switched into
        that stream only (input lat of the retimer), and its window shift is
        set to match.
-     - retimer_tran bench (lat_ok), lane
+     - rows retimer_latch and retimer_bits (retimer_tran bench at every
+       corner), lane
    * - S2
      - Return loss judged at mid code hides the idle branches' internal
        nodes, which connect to the lower pad at code 31.
      - Serious
      - The return_loss bench runs codes 0, 15 and 31 and reports the lowest.
-     - return_loss bench
+     - return_loss bench and row (pending, 3.07 dB at slow)
    * - S3
      - Readback flops on a load phase have a deadline before the select edge,
        so only two phases may pass and the middle of two is undefined.
