@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import pam4
+
 EYES = 3
 
 # ------------------------------------------------------------------------------
@@ -65,16 +67,7 @@ def _waveform(t, y, name="v"):
 
 
 def _sent_levels(levels):
-    symbols = np.asarray(levels)
-    if symbols.ndim != 1 or symbols.size == 0:
-        raise ValueError("levels must be a non-empty 1-D sequence")
-    if not np.issubdtype(symbols.dtype, np.number):
-        raise ValueError(f"levels must be integers 0..3, got {symbols.dtype} data")
-    if not np.isfinite(symbols).all() or (symbols != np.round(symbols)).any():
-        raise ValueError("levels must be integers 0..3")
-    if ((symbols < 0) | (symbols > 3)).any():
-        raise ValueError("levels must be integers 0..3")
-    return symbols.astype(np.int64)
+    return pam4.check_levels(levels).astype(np.int64)
 
 
 # ------------------------------------------------------------------------------

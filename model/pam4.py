@@ -24,7 +24,7 @@ def _integer(name, value, minimum=None):
     return int(value)
 
 
-def _levels(levels):
+def check_levels(levels):
     symbols = np.asarray(levels)
     if symbols.ndim != 1 or symbols.size == 0:
         raise ValueError("levels must be a non-empty 1-D sequence")
@@ -107,7 +107,7 @@ def gray_encode(bit_pairs):
 
 def gray_decode(levels):
     """Bit pairs, shape (n, 2) with the MSB in column 0, from levels 0..3."""
-    symbols = _levels(levels)
+    symbols = check_levels(levels)
     msb = symbols >> 1
     lsb = msb ^ (symbols & 1)
     return np.stack([msb, lsb], axis=1).astype(np.uint8)
@@ -150,7 +150,7 @@ def ffe_codes(levels, level_codes=LEVEL_CODES, pre=0, main=31, post=0, wrap=True
     (a PRBS7 symbol stream repeats every 127), otherwise the neighbours
     beyond either end are held at mid-scale (u = 0).
     """
-    symbols = _levels(levels)
+    symbols = check_levels(levels)
     table = _codes(level_codes)
     if table.shape != (4,):
         raise ValueError(f"four level codes are needed, got shape {table.shape}")
