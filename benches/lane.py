@@ -66,7 +66,7 @@ def launch_steps(timing, plan, bits_of, invert):
     return steps
 
 
-def first_valid_symbol(timing, plan):
+def first_valid_symbol(plan):
     valid = [index for _, _, window, index in plan if window >= 4 * FIRST_VALID_LOAD]
     return min(valid)
 
@@ -86,7 +86,7 @@ class LanePlan:
         first_period = int(np.ceil((timing.ld0_first - timing.ck0_first) / sb.CLOCK_PERIOD))
         periods = int(np.ceil((SETTLE_SYMBOLS + SYMBOLS) / 4)) + 12
         self.samples = symbol_plan(timing, self.phase, first_period, periods)
-        self.start = first_valid_symbol(timing, self.samples) + SETTLE_SYMBOLS
+        self.start = first_valid_symbol(self.samples) + SETTLE_SYMBOLS
 
         self.levels = pam4.prbs7_symbols(SYMBOLS)
         codes = pam4.ffe_codes(self.levels, LEVEL_CODES, *FFE_TAPS, wrap=True)
