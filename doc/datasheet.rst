@@ -156,16 +156,17 @@ lane's own clock-path run (schematic).
      - 3
      - 2
    * - Sampling margin to the nearer window edge (ps)
-     - 60.4
-     - 55.0
-     - 65.5
+     - 57.5
+     - 60.2
+     - 63.0
    * - Closest data-pair edge to its own pulse (ps)
      - 19.2
      - 15.9
      - 20.9
 
 These come from the clock-path runs inside the lane bench of
-``signoff run signoff/orodac.toml`` on commit 4feae28. The data pair of stream
+``signoff run signoff/orodac.toml``, run by ``.ci/run`` on a clean clone of
+commit 231717d. The data pair of stream
 k changes about 20 ps after its pulse has fallen below half the supply, not
 the 60 ps of the plan, because the pulse generator adds about 26 ps to the
 pulses against the 25 ps clock-to-Q of rank 2.
@@ -179,8 +180,7 @@ current source (27 fins a unit). The bias mirror sets 8.0 mA from a 100 µA
 reference. The table gives the static figures of the swing bench (DC, pulse
 p0 held on, codes 31 and 0, through the channel into the far end) and of the
 return-loss bench (AC at the pads, codes 0, 15 and 31, lowest over 0.1 to
-12.5 GHz), both from ``signoff run signoff/orodac.toml`` on commit 4feae28
-(schematic).
+12.5 GHz), both from the same run on commit 231717d (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -253,36 +253,35 @@ and ngspice's devices are silent in transient, so no error rate is given.
      - 0
      - 0
    * - Smallest eye height (mV)
-     - 12.4
-     - 0.05
-     - 19.7
+     - 9.9
+     - −2.5
+     - 17.0
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.32
-     - 0.024
-     - 0.42
+     - 0.28
+     - 0
+     - 0.40
      - ≥ 0.25
    * - Pad edge, 20-80% (ps)
-     - 10.4
-     - 11.4
-     - 9.7
+     - 10.1
+     - 11.1
+     - 9.3
      - ≤ 20 at slow
    * - Energy from the slice supply (pJ/bit)
      - 0.129
      - 0.112
-     - 0.157
+     - 0.158
      - ≤ 1.2 at typical
 
-All figures come from ``signoff run signoff/orodac.toml`` on commit 4feae28.
+All figures come from the same run on commit 231717d.
 The energy is the mean power from the slice's own supply over the 127
 compared symbols, divided by 50 Gb/s. The far-end termination supplies part
 of the DAC current through the channel, and that share is not counted.
 
-With every wire load doubled (0.30 fF) at slow, the same run gave 34 symbol
-errors and a closed eye, and the closest data-pair edge moved to 4.1 ps from
-its pulse. These are stretch rows and gate nothing. The return-loss bench
+With every wire load doubled (0.30 fF) at slow, the same run gave 40 symbol
+errors and a closed eye. These are stretch rows and gate nothing. The return-loss bench
 with doubled wire loads gave the same figures as with single loads to within
-0.01 dB.
+0.003 dB.
 
 7. Open items
 =============
