@@ -96,3 +96,36 @@ In a bench of one flop at typical the clock-to-QN delay of the two views
 differed by 0.5 ps (163.25 against 162.75 ps). With this view and the supply
 fixed (note 6) the lane at typical simulated 7.5 ns in about 21 CPU minutes.
 The full extraction was not timed again on the powered slice.
+
+9. Pulse overlap across corners
+===============================
+
+Overlap made by skewing the AND gates' rising and falling strength moved with
+gate delay, which changes by about 1.6 times from slow to fast, so it could
+not stay within 10 to 15 ps at every corner. Blending adjacent phases with
+inverters was worse (6 to 26 ps). A 4.2 kohm resistor in series with only the
+NAND's pull-up now slows the edge that ends each pulse, and its delay into
+the next gate hardly moves with the corner: the clocks bench gives 12.4, 12.2
+and 12.0 ps (typical, slow, fast). The resistor is tied to the size of the
+first inverter after the NAND and must be retuned with it.
+
+10. Divider flop
+================
+
+The divider first used the usual precharged TSPC flop, whose output dipped to
+0.38 V at every clock edge that left it high. Each flop is now a TSPC p-latch
+and n-latch without precharge, whose output stays within 10 mV of the rails
+at typical. The selects are decoded from the flop outputs rather than from
+the ld nets, which keeps the unequal ld loads out of the select skew, and
+adjacent selects overlap by 4 to 7 ps so that a static mux never sees a gap.
+The lane figures changed with this divider (eye height at typical 12.4 mV
+before, 9.9 mV after), and the datasheet quotes the run with it.
+
+11. Retimer path select
+=======================
+
+With lat = 0 and rank 2 one half period after ckr, the data reached rank 2
+only about 13 ps before its edge at slow, against a setup of about 14 ps,
+because an inverter followed the path-select gate. The select is now two
+AOI22 gates that give the data and its complement directly, which leaves
+about 28 ps at slow.
