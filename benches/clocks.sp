@@ -14,7 +14,7 @@ clocks testbench of the clock buffer, pulse generator and phase select
 Vclock     vdd_clock   0           {vdd}
 Vpulse     vdd_pulse   0           {vdd}
 Vselect    vdd_select  0           {vdd}
-Vload      vdd         0           {vdd}
+Vflops     vdd         0           {vdd}
 
 * ------------------------------------------------------------------------------
 * Quadrature clocks, 6.25 GHz
@@ -37,7 +37,7 @@ Vs1        s1          0           {s1_level*vdd}
 * ------------------------------------------------------------------------------
 Xclock_buffer    cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd_clock 0 clock_buffer
 Xpulse_generator ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd_pulse 0 pulse_generator
-Xphase_select    ck0 ck90 ck180 ck270 s0 s1 ckr vdd_select 0 phase_select
+Xphase_select    ck0 ck90 ck180 ck270 s0 s1 ckr ckb vdd_select 0 phase_select
 
 * ------------------------------------------------------------------------------
 * Phase loads
@@ -65,11 +65,23 @@ Croute_ck270    ck270  0    {10f*cscale}
 * ------------------------------------------------------------------------------
 * Pulse loads
 * ------------------------------------------------------------------------------
-* 31 units of 12 fins of pulse switch gate, and route
-Nswitch_p0      0    p0     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
-Nswitch_p1      0    p1     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
-Nswitch_p2      0    p2     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
-Nswitch_p3      0    p3     0    0    nmos_slvt l=20n nfin=372 asej=1.0788e-13 adej=1.0788e-13 psej=3.72e-5 pdej=3.72e-5
+* The five DAC cells load every pulse with 62 unit AND inputs. Every stream
+* holds a one, so gate_n<k> of each cell follows its pulse through the AND.
+Iref       0           iref        100u
+Rref       iref        0           {1meg*rscale}
+Xbias      iref load_supply vbn load_supply 0 bias
+X16        load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=16
+X8         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=8
+X4         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=4
+X2         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=2
+X1         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=1
+Xout       dacp dacn padp padn load_supply 0 output_stage
+Vfar       vfar        0           {0.7 + 0}
+Rfarp      vfar        padp        {50*rscale}
+Rfarn      vfar        padn        {50*rscale}
+Vload      load_supply 0           {vdd}
+
+* pulse routing over the five cells
 Croute_p0       p0     0    {15f*cscale}
 Croute_p1       p1     0    {15f*cscale}
 Croute_p2       p2     0    {15f*cscale}
@@ -108,7 +120,16 @@ Cp0             p0            0  {cwire*cscale}
 Cp1             p1            0  {cwire*cscale}
 Cp2             p2            0  {cwire*cscale}
 Cp3             p3            0  {cwire*cscale}
+Cload_supply    load_supply   0  {cwire*cscale}
+Ciref           iref          0  {cwire*cscale}
+Cvbn            vbn           0  {cwire*cscale}
+Cdacp           dacp          0  {cwire*cscale}
+Cdacn           dacn          0  {cwire*cscale}
+Cpadp           padp          0  {cwire*cscale}
+Cpadn           padn          0  {cwire*cscale}
+Cvfar           vfar          0  {cwire*cscale}
 Cckr            ckr           0  {cwire*cscale}
+Cckb            ckb           0  {cwire*cscale}
 
 .tran 0.5p 840p
 
@@ -146,6 +167,24 @@ let before_p1 = p1_rise - 10p
 meas tran cross_time   when handover=0       fall=1 td=$&before_p1    > /dev/null
 meas tran cross_level  find v(p0) at=$&cross_time                     > /dev/null
 
+* switch gates of the weight-16 and weight-1 cells, after the gating ANDs
+meas tran g16_0_rise   when v(x16.gate_n0)=$&half rise=1 td=$&in_rise   > /dev/null
+meas tran g16_0_fall   when v(x16.gate_n0)=$&half fall=1 td=$&g16_0_rise > /dev/null
+let before_g16 = g16_0_fall - 30p
+meas tran g16_1_rise   when v(x16.gate_n1)=$&half rise=1 td=$&before_g16 > /dev/null
+meas tran g16_low_r    when v(x16.gate_n0)=$&low  rise=1 td=$&in_rise   > /dev/null
+meas tran g16_high_r   when v(x16.gate_n0)=$&high rise=1 td=$&in_rise   > /dev/null
+meas tran g16_high_f   when v(x16.gate_n0)=$&high fall=1 td=$&g16_0_rise > /dev/null
+meas tran g16_low_f    when v(x16.gate_n0)=$&low  fall=1 td=$&g16_0_rise > /dev/null
+meas tran g1_0_rise    when v(x1.gate_n0)=$&half  rise=1 td=$&in_rise   > /dev/null
+meas tran g1_0_fall    when v(x1.gate_n0)=$&half  fall=1 td=$&g1_0_rise > /dev/null
+let before_g1 = g1_0_fall - 30p
+meas tran g1_1_rise    when v(x1.gate_n1)=$&half  rise=1 td=$&before_g1 > /dev/null
+meas tran g1_low_r     when v(x1.gate_n0)=$&low   rise=1 td=$&in_rise   > /dev/null
+meas tran g1_high_r    when v(x1.gate_n0)=$&high  rise=1 td=$&in_rise   > /dev/null
+meas tran g1_high_f    when v(x1.gate_n0)=$&high  fall=1 td=$&g1_0_rise > /dev/null
+meas tran g1_low_f     when v(x1.gate_n0)=$&low   fall=1 td=$&g1_0_rise > /dev/null
+
 meas tran ckr_from2    when v(ck180)=$&half  rise=1 td=$&in_rise      > /dev/null
 meas tran ckr_to2      when v(ckr)=$&half    rise=1 td=$&ckr_from2    > /dev/null
 meas tran ckr_low      when v(ckr)=$&low     rise=1 td=$&ckr_from2    > /dev/null
@@ -172,6 +211,15 @@ let pulse_cross_v = cross_level
 let pulse_edge_ps = max(p0_high_rise - p0_low_rise, p0_low_fall - p0_high_fall) * 1e12
 let pulse_delay_ps = (p0_rise - in_rise) * 1e12
 let ckr_delay_s2_ps = (ckr_to2 - ckr_from2) * 1e12
+let overlap16 = g16_0_fall - g16_1_rise
+let overlap1 = g1_0_fall - g1_1_rise
+let gate_overlap_ps = min(overlap16, overlap1) * 1e12
+let gate_overlap_max_ps = max(overlap16, overlap1) * 1e12
+let edge16 = max(g16_high_r - g16_low_r, g16_low_f - g16_high_f)
+let edge1 = max(g1_high_r - g1_low_r, g1_low_f - g1_high_f)
+let gate_edge_ps = max(edge16, edge1) * 1e12
+let gate_delay_ps = (g16_0_rise - p0_rise) * 1e12
+let cell_skew_ps = max(abs(g16_0_rise - g1_0_rise), abs(g16_0_fall - g1_0_fall)) * 1e12
 let ckr_edge_ps = (ckr_high - ckr_low) * 1e12
 let clock_buffer_mw = -clock_current * 2 * half * 1e3
 let pulse_generator_mw = -pulse_current * 2 * half * 1e3
@@ -185,6 +233,11 @@ echo "pulse_overlap_ps = $&pulse_overlap_ps"
 echo "pulse_cross_v = $&pulse_cross_v"
 echo "pulse_edge_ps = $&pulse_edge_ps"
 echo "pulse_delay_ps = $&pulse_delay_ps"
+echo "gate_overlap_ps = $&gate_overlap_ps"
+echo "gate_overlap_max_ps = $&gate_overlap_max_ps"
+echo "gate_edge_ps = $&gate_edge_ps"
+echo "gate_delay_ps = $&gate_delay_ps"
+echo "cell_skew_ps = $&cell_skew_ps"
 echo "ckr_delay_s2_ps = $&ckr_delay_s2_ps"
 echo "ckr_edge_ps = $&ckr_edge_ps"
 echo "clock_buffer_mw = $&clock_buffer_mw"

@@ -62,7 +62,7 @@ Rd3      d3_source  d3  100
 * ------------------------------------------------------------------------------
 Xclock   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply vss clock_buffer
 Xpulse   ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply vss pulse_generator
-Xselect  ck0 ck90 ck180 ck270 s0 s1 ckr supply vss phase_select
+Xselect  ck0 ck90 ck180 ck270 s0 s1 ckr ckb supply vss phase_select
 Xbias    iref en vbn supply vss bias
 
 * stream k retimes on ck(90(k+2)), stream 1 through the latch
@@ -75,8 +75,8 @@ XR3      d3 ckr ck90  q3 qb3 r3 lat3 supply vss retimer w=16
 * DAC cells and pads
 * ------------------------------------------------------------------------------
 X16      q0 qb0 q1 qb1 q2 qb2 q3 qb3 p0 p1 p2 p3 vbn cellp celln supply vss cml_mux w=16
-Vsensep  padp  cellp  0
-Vsensen  padn  celln  0
+Vsensep  dacp  cellp  0
+Vsensen  dacn  celln  0
 
 * The other cells hold their data and load the pads and pulses as in the slice.
 Rhigh8   high_source  high8  1k
@@ -87,19 +87,18 @@ Rhigh2   high_source  high2  1k
 Rlow2    low_source   low2   1k
 Rhigh1   high_source  high1  1k
 Rlow1    low_source   low1   1k
-X8       high8 low8 high8 low8 high8 low8 high8 low8 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=8
-X4       high4 low4 high4 low4 high4 low4 high4 low4 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=4
-X2       high2 low2 high2 low2 high2 low2 high2 low2 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=2
-X1       high1 low1 high1 low1 high1 low1 high1 low1 p0 p1 p2 p3 vbn padp padn supply vss cml_mux w=1
+X8       high8 low8 high8 low8 high8 low8 high8 low8 p0 p1 p2 p3 vbn dacp dacn supply vss cml_mux w=8
+X4       high4 low4 high4 low4 high4 low4 high4 low4 p0 p1 p2 p3 vbn dacp dacn supply vss cml_mux w=4
+X2       high2 low2 high2 low2 high2 low2 high2 low2 p0 p1 p2 p3 vbn dacp dacn supply vss cml_mux w=2
+X1       high1 low1 high1 low1 high1 low1 high1 low1 p0 p1 p2 p3 vbn dacp dacn supply vss cml_mux w=1
 
-Xout     padp padn supply vss output_stage
+Xout     dacp dacn padp padn supply vss output_stage
 
-* far end in place of the channel
+* Over the first round trip the channel looks like its 50 ohm odd-mode
+* impedance, so the far end sits on the pads without its own pad capacitance.
 Vfar     vfar  0     {0.7 + 0}
 Rfarp    vfar  padp  {50*rscale}
 Rfarn    vfar  padn  {50*rscale}
-Cfarp    padp  0     {150f*cscale}
-Cfarn    padn  0     {150f*cscale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -129,6 +128,7 @@ Cw_ck90          ck90          0  {cwire*cscale}
 Cw_ck180         ck180         0  {cwire*cscale}
 Cw_ck270         ck270         0  {cwire*cscale}
 Cw_ckr           ckr           0  {cwire*cscale}
+Cw_ckb           ckb           0  {cwire*cscale}
 Cw_p0            p0            0  {cwire*cscale}
 Cw_p1            p1            0  {cwire*cscale}
 Cw_p2            p2            0  {cwire*cscale}
@@ -156,6 +156,8 @@ Cw_r3            r3            0  {cwire*cscale}
 Cw_vbn           vbn           0  {cwire*cscale}
 Cw_cellp         cellp         0  {cwire*cscale}
 Cw_celln         celln         0  {cwire*cscale}
+Cw_dacp          dacp          0  {cwire*cscale}
+Cw_dacn          dacn          0  {cwire*cscale}
 Cw_padp          padp          0  {cwire*cscale}
 Cw_padn          padn          0  {cwire*cscale}
 Cw_vfar          vfar          0  {cwire*cscale}
@@ -174,47 +176,68 @@ Cw_low1          low1          0  {cwire*cscale}
 .control
 tran 0.25p 2.5n
 
+* Each quarter has one active switch gate, so the sum of its two gates is
+* the quarter's drive whatever the data.
 let half    = v(supply)[0]/2
 let current = i(vsensep) + i(vsensen)
 let vdiff   = v(padp) - v(padn)
 let drain   = v(x16.tail)
 let drawn   = -i(vsupply)
-let hand0   = v(p3) - v(p0)
-let hand1   = v(p0) - v(p1)
-let hand2   = v(p1) - v(p2)
-let hand3   = v(p2) - v(p3)
+let active0 = v(x16.gate_n0) + v(x16.gate_p0)
+let active1 = v(x16.gate_n1) + v(x16.gate_p1)
+let active2 = v(x16.gate_n2) + v(x16.gate_p2)
+let active3 = v(x16.gate_n3) + v(x16.gate_p3)
+let gaten0  = v(x16.gate_n0)
+let gaten1  = v(x16.gate_n1)
+let gaten2  = v(x16.gate_n2)
+let gaten3  = v(x16.gate_n3)
+let hand0   = active3 - active0
+let hand1   = active0 - active1
+let hand2   = active1 - active2
+let hand3   = active2 - active3
 
 * hand-overs of the first period after 1 ns
-meas tran rise_p0  when v(p0)=$&half rise=1 td=1n                        > /dev/null
-let a = rise_p0 - 20p
-let b = rise_p0 + 20p
+meas tran rise_g0  when active0=$&half rise=1 td=1n                      > /dev/null
+let a = rise_g0 - 20p
+let b = rise_g0 + 20p
 meas tran over0    when hand0=0 fall=1 from=$&a to=$&b                   > /dev/null
 let a = a + 40p
 let b = b + 40p
-meas tran rise_p1  when v(p1)=$&half rise=1 from=$&a to=$&b              > /dev/null
-let a = rise_p1 - 20p
-let b = rise_p1 + 20p
+meas tran rise_g1  when active1=$&half rise=1 from=$&a to=$&b            > /dev/null
+let a = rise_g1 - 20p
+let b = rise_g1 + 20p
 meas tran over1    when hand1=0 fall=1 from=$&a to=$&b                   > /dev/null
 let a = a + 40p
 let b = b + 40p
-meas tran rise_p2  when v(p2)=$&half rise=1 from=$&a to=$&b              > /dev/null
-let a = rise_p2 - 20p
-let b = rise_p2 + 20p
+meas tran rise_g2  when active2=$&half rise=1 from=$&a to=$&b            > /dev/null
+let a = rise_g2 - 20p
+let b = rise_g2 + 20p
 meas tran over2    when hand2=0 fall=1 from=$&a to=$&b                   > /dev/null
 let a = a + 40p
 let b = b + 40p
-meas tran rise_p3  when v(p3)=$&half rise=1 from=$&a to=$&b              > /dev/null
-let a = rise_p3 - 20p
-let b = rise_p3 + 20p
+meas tran rise_g3  when active3=$&half rise=1 from=$&a to=$&b            > /dev/null
+let a = rise_g3 - 20p
+let b = rise_g3 + 20p
 meas tran over3    when hand3=0 fall=1 from=$&a to=$&b                   > /dev/null
 set over0 = "$&over0"
 set over1 = "$&over1"
 set over2 = "$&over2"
 set over3 = "$&over3"
+set half  = "$&half"
 
-* The figures below index a 0.25 ps grid, sample k at k x 0.25 ps.
-linearize current vdiff drain drawn
-let step = 0.25p
+* The figures below index the linearized grid, n<time> samples apart.
+linearize current vdiff drain drawn active0 active1 active2 active3 gaten0 gaten1 gaten2 gaten3
+let step = time[1] - time[0]
+let half = $half
+let n14  = floor(14p/step + 0.5)
+let n15  = floor(15p/step + 0.5)
+let n20  = floor(20p/step + 0.5)
+let n26  = floor(26p/step + 0.5)
+let n34  = floor(34p/step + 0.5)
+let n36  = floor(36p/step + 0.5)
+let n38  = floor(38p/step + 0.5)
+let n40  = floor(40p/step + 0.5)
+let n60  = floor(60p/step + 0.5)
 let over = vector(4)
 let over[0] = $over0
 let over[1] = $over1
@@ -223,65 +246,156 @@ let over[3] = $over3
 
 * window of 32 hand-overs, eight periods
 let first = floor(over[0]/step + 0.5)
-let last  = first + 5120
+let last  = floor((over[0] + 1280p)/step + 0.5)
 let cs_drain_min_v = vecmin(drain[first, last])
 let supply_ma      = 1000*mean(drawn[first, last])
 
-* full current, middle 12 ps of each UI
-let place = vector(32)
-let full  = 0
+* ------------------------------------------------------------------------------
+* Hand-over places, data and gate overlap
+* ------------------------------------------------------------------------------
+* Hand-over j passes the current from quarter j-1 to quarter j. It counts as
+* equal when both quarters steer to the same side. The overlap is the time
+* from the rise of the new gate through half supply to the fall of the old.
+let place   = vector(32)
+let side    = vector(33)
+let overlap = vector(32)
 let j = 0
 while j lt 32
   let phase = j - 4*floor(j/4)
   let place[j] = floor((over[phase] + 160p*floor(j/4))/step + 0.5)
-  let full = full + mean(current[place[j] + 56, place[j] + 104])
+  let j = j + 1
+end
+* side[j] is the data of the UI before hand-over j, side[j + 1] the UI after
+let j = 0
+while j lt 33
+  if j eq 0
+    let middle = place[0] - n20
+    let phase  = 3
+  else
+    let middle = place[j - 1] + n20
+    let phase  = j - 1 - 4*floor((j - 1)/4)
+  end
+  if phase eq 0
+    let side[j] = gaten0[middle] gt half
+  end
+  if phase eq 1
+    let side[j] = gaten1[middle] gt half
+  end
+  if phase eq 2
+    let side[j] = gaten2[middle] gt half
+  end
+  if phase eq 3
+    let side[j] = gaten3[middle] gt half
+  end
+  let j = j + 1
+end
+
+let j = 0
+while j lt 32
+  let phase = j - 4*floor(j/4)
+  if phase eq 0
+    let old = active3
+    let new = active0
+  end
+  if phase eq 1
+    let old = active0
+    let new = active1
+  end
+  if phase eq 2
+    let old = active1
+    let new = active2
+  end
+  if phase eq 3
+    let old = active2
+    let new = active3
+  end
+  let k = place[j] - n20
+  while (new[k + 1] lt half) & (k lt place[j] + n20)
+    let k = k + 1
+  end
+  let t_rise = k + (half - new[k])/(new[k + 1] - new[k])
+  let k = place[j] + n20
+  while (old[k - 1] lt half) & (k gt place[j] - n20)
+    let k = k - 1
+  end
+  let t_fall = k - 1 + (old[k - 1] - half)/(old[k - 1] - old[k])
+  let overlap[j] = 1e12*step*(t_fall - t_rise)
+  let j = j + 1
+end
+let gate_overlap_min_ps = vecmin(overlap)
+let gate_overlap_max_ps = vecmax(overlap)
+
+* ------------------------------------------------------------------------------
+* Current notches
+* ------------------------------------------------------------------------------
+* full current, middle 12 ps of each UI
+let full = 0
+let j = 0
+while j lt 32
+  let full = full + mean(current[place[j] + n14, place[j] + n26])
   let j = j + 1
 end
 let full = full/32
 
-* deepest dip, 15 ps either side of each hand-over
-let lowest  = full
-let deepest = 0
+* deepest dip within 15 ps of each hand-over, and its width at half depth
+let depth = vector(32)
+let width = vector(32)
 let j = 0
 while j lt 32
-  let dip = vecmin(current[place[j] - 60, place[j] + 60])
-  if dip lt lowest
-    let lowest  = dip
-    let deepest = j
-  end
-  let j = j + 1
-end
-let notch_depth_pct = 100*(full - lowest)/full
-
-* width at half depth around the lowest sample
-let notch_width_ps = 0
-if lowest lt full
-  let middle = (full + lowest)/2
-  let bottom = place[deepest] - 60
+  let bottom = place[j] - n15
   let k = bottom
-  while k le place[deepest] + 60
+  while k le place[j] + n15
     if current[k] lt current[bottom]
       let bottom = k
     end
     let k = k + 1
   end
-  let left = bottom
-  while current[left - 1] lt middle
-    let left = left - 1
+  let lowest = current[bottom]
+  if lowest lt full
+    let depth[j] = 100*(full - lowest)/full
+    let middle = (full + lowest)/2
+    let left = bottom
+    while (current[left - 1] lt middle) & (left gt place[j] - n40)
+      let left = left - 1
+    end
+    let right = bottom
+    while (current[right + 1] lt middle) & (right lt place[j] + n40)
+      let right = right + 1
+    end
+    let width[j] = 1e12*step*(right - left + 1)
   end
-  let right = bottom
-  while current[right + 1] lt middle
-    let right = right + 1
-  end
-  let notch_width_ps = 1e12*step*(right - left + 1)
+  let j = j + 1
 end
 
+let notch_equal_pct    = 0
+let notch_equal_ps     = 0
+let notch_different_pct = 0
+let notch_different_ps  = 0
+let handovers_equal    = 0
+let j = 0
+while j lt 32
+  if side[j] eq side[j + 1]
+    let handovers_equal = handovers_equal + 1
+    let notch_equal_pct = max(notch_equal_pct, depth[j])
+    let notch_equal_ps  = max(notch_equal_ps, width[j])
+  else
+    let notch_different_pct = max(notch_different_pct, depth[j])
+    let notch_different_ps  = max(notch_different_ps, width[j])
+  end
+  let j = j + 1
+end
+let notch_depth_pct = max(notch_equal_pct, notch_different_pct)
+let notch_width_ps  = max(notch_equal_ps, notch_different_ps)
+
+* ------------------------------------------------------------------------------
+* Pad edge
+* ------------------------------------------------------------------------------
 * Symbol levels are read 34 to 38 ps into each UI, just before the next
 * hand-over reaches the pad.
 let level = vector(32)
 let j = 0
 while j lt 32
-  let level[j] = mean(vdiff[place[j] + 136, place[j] + 152])
+  let level[j] = mean(vdiff[place[j] + n34, place[j] + n38])
   let j = j + 1
 end
 
@@ -301,11 +415,11 @@ end
 * 20-80 % edge, interpolated between samples
 let before = level[biggest]
 let swing  = level[biggest + 1] - before
-let k = place[biggest] + 144
+let k = place[biggest] + n36
 let previous = (vdiff[k] - before)/swing
 let t20 = 0
 let t80 = 0
-while k lt place[biggest + 1] + 144
+while k lt place[biggest + 1] + n36
   let k = k + 1
   let now = (vdiff[k] - before)/swing
   if (t20 eq 0) & (now ge 0.2)
@@ -318,9 +432,16 @@ while k lt place[biggest + 1] + 144
 end
 let out_edge_ps = 1e12*step*(t80 - t20)
 
+echo "gate_overlap_min_ps = $&gate_overlap_min_ps"
+echo "gate_overlap_max_ps = $&gate_overlap_max_ps"
 echo "cs_drain_min_v = $&cs_drain_min_v"
 echo "notch_depth_pct = $&notch_depth_pct"
 echo "notch_width_ps = $&notch_width_ps"
+echo "notch_equal_pct = $&notch_equal_pct"
+echo "notch_equal_ps = $&notch_equal_ps"
+echo "notch_different_pct = $&notch_different_pct"
+echo "notch_different_ps = $&notch_different_ps"
+echo "handovers_equal = $&handovers_equal"
 echo "out_edge_ps = $&out_edge_ps"
 echo "supply_ma = $&supply_ma"
 .endc

@@ -43,12 +43,12 @@ Vd1b   d1b    0      {vdd*(1-b1)}
 * Transmitter, channel disconnected
 * ------------------------------------------------------------------------------
 Xbias  iref en vbn vdd vss bias
-X16    d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn padp padn vdd vss cml_mux w=16
-X8     d8  d8b  d8  d8b  d8  d8b  d8  d8b  p0 p1 p2 p3 vbn padp padn vdd vss cml_mux w=8
-X4     d4  d4b  d4  d4b  d4  d4b  d4  d4b  p0 p1 p2 p3 vbn padp padn vdd vss cml_mux w=4
-X2     d2  d2b  d2  d2b  d2  d2b  d2  d2b  p0 p1 p2 p3 vbn padp padn vdd vss cml_mux w=2
-X1     d1  d1b  d1  d1b  d1  d1b  d1  d1b  p0 p1 p2 p3 vbn padp padn vdd vss cml_mux w=1
-Xout   padp padn vdd vss output_stage
+X16    d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=16
+X8     d8  d8b  d8  d8b  d8  d8b  d8  d8b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=8
+X4     d4  d4b  d4  d4b  d4  d4b  d4  d4b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=4
+X2     d2  d2b  d2  d2b  d2  d2b  d2  d2b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=2
+X1     d1  d1b  d1  d1b  d1  d1b  d1  d1b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=1
+Xout   dacp dacn padp padn vdd vss output_stage
 
 * ------------------------------------------------------------------------------
 * Differential probe
@@ -75,6 +75,8 @@ Cw_d1      d1      0 {cwire*cscale}
 Cw_d1b     d1b     0 {cwire*cscale}
 Cw_vbn     vbn     0 {cwire*cscale}
 Cw_iref    iref    0 {cwire*cscale}
+Cw_dacp    dacp    0 {cwire*cscale}
+Cw_dacn    dacn    0 {cwire*cscale}
 Cw_padp    padp    0 {cwire*cscale}
 Cw_padn    padn    0 {cwire*cscale}
 Cw_probe   probe   0 {cwire*cscale}

@@ -12,9 +12,10 @@ Nenn   enb   en    vss   vss  nmos_slvt l=20n nfin=1   asej=2.9e-16   adej=2.9e-
 * Reference
 * ------------------------------------------------------------------------------
 * Nsw is the enable switch. Its drop puts the reference drain below vbn, near
-* the cell current-source drain, so the 837:11-fin mirror holds 8.0 mA within a
-* few percent from slow to fast. Seven fins set that drop.
-Nsw    iref  en    ref   vss  nmos_slvt l=20n nfin=7   asej=2.03e-15  adej=2.03e-15  psej=7e-7   pdej=7e-7
+* the cell current-source drain, so the 868:11-fin mirror gives 8.0 mA at the
+* typical corner and stays within 4% from slow to fast. Twelve fins set that
+* drop.
+Nsw    iref  en    ref   vss  nmos_slvt l=20n nfin=12  asej=3.48e-15  adej=3.48e-15  psej=1.2e-6 pdej=1.2e-6
 Nref   ref   iref  vss   vss  nmos_slvt l=20n nfin=11  asej=3.19e-15  adej=3.19e-15  psej=1.1e-6 pdej=1.1e-6
 
 * filter and decoupling

@@ -1,52 +1,126 @@
 * ==============================================================================
-* cml_mux.sp  tail-less 4:1 CML mux on the cell current source
+* cml_mux.sp  gated 4:1 current-steering mux on the cell current source
 * ==============================================================================
 
 .subckt cml_mux d0 d0b d1 d1b d2 d2b d3 d3b p0 p1 p2 p3 vbn outp outn vdd vss
 + params: w=1
 
-* Fins per unit of weight. The switches hold the current-source drain at
-* 0.20 V with the pad at 0.45 V at the slow corner. The source takes 27 fins,
-* which with the 11-fin reference in bias gives 8.0 mA from 100 uA.
-.param ndata   = {w*24}
-.param npulse  = {w*40}
-.param nsource = {w*27}
+* Fins per unit of weight
+*   nswitch  18  at the slow corner's lowest pad (0.46 V) the source drain sits
+*                at 0.23 V and the switch keeps 0.22 V, both above 0.2 V
+*   nsource  28  1.9 mV threshold sigma a unit, for random INL at the fast corner
+*   nnand     3  series pair, so the gate rises as fast as it falls
+*   npand     2
+*   nninv     3  drives 18 fins of switch gate a unit, edges under 10 ps at slow
+*   npinv     3
+.param nswitch = {w*18}
+.param nsource = {w*28}
+.param nnand   = {w*3}
+.param npand   = {w*2}
+.param nninv   = {w*3}
+.param npinv   = {w*3}
 
 * ------------------------------------------------------------------------------
-* Branches
+* Gated branches
 * ------------------------------------------------------------------------------
-* bit 1 on dk steers the branch current to outn
+* gate_n<k> = d<k> and p<k> steers the cell current to outn, gate_p<k> = d<k>b
+* and p<k> to outp.
 
 * branch 0
-Nd0n   outn  d0    s0    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Nd0p   outp  d0b   s0    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Np0    s0    p0    tail  vss  nmos_slvt l=20n nfin={npulse}  asej={npulse*2.9e-16}  adej={npulse*2.9e-16}  psej={npulse*1e-7}  pdej={npulse*1e-7}
+Napn0    nand_n0   p0        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}  $ ends the pulse
+Nbpn0    nand_n0   d0        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nann0    nand_n0   p0        stack_n0  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}  $ pulse nearest the output
+Nbnn0    stack_n0  d0        vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipn0    gate_n0   nand_n0   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninn0    gate_n0   nand_n0   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsn0     outn      gate_n0   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
+Napp0    nand_p0   p0        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpp0    nand_p0   d0b       vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nanp0    nand_p0   p0        stack_p0  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnp0    stack_p0  d0b       vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipp0    gate_p0   nand_p0   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninp0    gate_p0   nand_p0   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsp0     outp      gate_p0   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
 
 * branch 1
-Nd1n   outn  d1    s1    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Nd1p   outp  d1b   s1    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Np1    s1    p1    tail  vss  nmos_slvt l=20n nfin={npulse}  asej={npulse*2.9e-16}  adej={npulse*2.9e-16}  psej={npulse*1e-7}  pdej={npulse*1e-7}
+Napn1    nand_n1   p1        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpn1    nand_n1   d1        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nann1    nand_n1   p1        stack_n1  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnn1    stack_n1  d1        vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipn1    gate_n1   nand_n1   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninn1    gate_n1   nand_n1   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsn1     outn      gate_n1   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
+Napp1    nand_p1   p1        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpp1    nand_p1   d1b       vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nanp1    nand_p1   p1        stack_p1  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnp1    stack_p1  d1b       vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipp1    gate_p1   nand_p1   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninp1    gate_p1   nand_p1   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsp1     outp      gate_p1   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
 
 * branch 2
-Nd2n   outn  d2    s2    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Nd2p   outp  d2b   s2    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Np2    s2    p2    tail  vss  nmos_slvt l=20n nfin={npulse}  asej={npulse*2.9e-16}  adej={npulse*2.9e-16}  psej={npulse*1e-7}  pdej={npulse*1e-7}
+Napn2    nand_n2   p2        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpn2    nand_n2   d2        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nann2    nand_n2   p2        stack_n2  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnn2    stack_n2  d2        vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipn2    gate_n2   nand_n2   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninn2    gate_n2   nand_n2   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsn2     outn      gate_n2   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
+Napp2    nand_p2   p2        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpp2    nand_p2   d2b       vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nanp2    nand_p2   p2        stack_p2  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnp2    stack_p2  d2b       vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipp2    gate_p2   nand_p2   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninp2    gate_p2   nand_p2   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsp2     outp      gate_p2   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
 
 * branch 3
-Nd3n   outn  d3    s3    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Nd3p   outp  d3b   s3    vss  nmos_slvt l=20n nfin={ndata}   asej={ndata*2.9e-16}   adej={ndata*2.9e-16}   psej={ndata*1e-7}   pdej={ndata*1e-7}
-Np3    s3    p3    tail  vss  nmos_slvt l=20n nfin={npulse}  asej={npulse*2.9e-16}  adej={npulse*2.9e-16}  psej={npulse*1e-7}  pdej={npulse*1e-7}
+Napn3    nand_n3   p3        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpn3    nand_n3   d3        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nann3    nand_n3   p3        stack_n3  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnn3    stack_n3  d3        vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipn3    gate_n3   nand_n3   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninn3    gate_n3   nand_n3   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsn3     outn      gate_n3   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
+Napp3    nand_p3   p3        vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nbpp3    nand_p3   d3b       vdd       vdd  pmos_slvt l=20n nfin={npand} asej={npand*2.9e-16} adej={npand*2.9e-16} psej={npand*1e-7} pdej={npand*1e-7}
+Nanp3    nand_p3   p3        stack_p3  vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nbnp3    stack_p3  d3b       vss       vss  nmos_slvt l=20n nfin={nnand} asej={nnand*2.9e-16} adej={nnand*2.9e-16} psej={nnand*1e-7} pdej={nnand*1e-7}
+Nipp3    gate_p3   nand_p3   vdd       vdd  pmos_slvt l=20n nfin={npinv} asej={npinv*2.9e-16} adej={npinv*2.9e-16} psej={npinv*1e-7} pdej={npinv*1e-7}
+Ninp3    gate_p3   nand_p3   vss       vss  nmos_slvt l=20n nfin={nninv} asej={nninv*2.9e-16} adej={nninv*2.9e-16} psej={nninv*1e-7} pdej={nninv*1e-7}
+Nsp3     outp      gate_p3   tail      vss  nmos_slvt l=20n nfin={nswitch} asej={nswitch*2.9e-16} adej={nswitch*2.9e-16} psej={nswitch*1e-7} pdej={nswitch*1e-7}
 
 * ------------------------------------------------------------------------------
 * Current source
 * ------------------------------------------------------------------------------
-* threshold sigma 1.9 mV a unit
-Ncs    tail  vbn   vss   vss  nmos_slvt l=20n nfin={nsource} asej={nsource*2.9e-16} adej={nsource*2.9e-16} psej={nsource*1e-7} pdej={nsource*1e-7}
+Ncs       tail      vbn       vss       vss  nmos_slvt l=20n nfin={nsource} asej={nsource*2.9e-16} adej={nsource*2.9e-16} psej={nsource*1e-7} pdej={nsource*1e-7}
 
-* wire loads
-Cw_s0    s0    vss  {cwire*cscale}
-Cw_s1    s1    vss  {cwire*cscale}
-Cw_s2    s2    vss  {cwire*cscale}
-Cw_s3    s3    vss  {cwire*cscale}
-Cw_tail  tail  vss  {cwire*cscale}
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_nand_n0   nand_n0   vss  {cwire*cscale}
+Cw_stack_n0  stack_n0  vss  {cwire*cscale}
+Cw_gate_n0   gate_n0   vss  {cwire*cscale}
+Cw_nand_p0   nand_p0   vss  {cwire*cscale}
+Cw_stack_p0  stack_p0  vss  {cwire*cscale}
+Cw_gate_p0   gate_p0   vss  {cwire*cscale}
+Cw_nand_n1   nand_n1   vss  {cwire*cscale}
+Cw_stack_n1  stack_n1  vss  {cwire*cscale}
+Cw_gate_n1   gate_n1   vss  {cwire*cscale}
+Cw_nand_p1   nand_p1   vss  {cwire*cscale}
+Cw_stack_p1  stack_p1  vss  {cwire*cscale}
+Cw_gate_p1   gate_p1   vss  {cwire*cscale}
+Cw_nand_n2   nand_n2   vss  {cwire*cscale}
+Cw_stack_n2  stack_n2  vss  {cwire*cscale}
+Cw_gate_n2   gate_n2   vss  {cwire*cscale}
+Cw_nand_p2   nand_p2   vss  {cwire*cscale}
+Cw_stack_p2  stack_p2  vss  {cwire*cscale}
+Cw_gate_p2   gate_p2   vss  {cwire*cscale}
+Cw_nand_n3   nand_n3   vss  {cwire*cscale}
+Cw_stack_n3  stack_n3  vss  {cwire*cscale}
+Cw_gate_n3   gate_n3   vss  {cwire*cscale}
+Cw_nand_p3   nand_p3   vss  {cwire*cscale}
+Cw_stack_p3  stack_p3  vss  {cwire*cscale}
+Cw_gate_p3   gate_p3   vss  {cwire*cscale}
+Cw_tail      tail      vss  {cwire*cscale}
 .ends cml_mux
