@@ -1,0 +1,263 @@
+# ==============================================================================
+# logic_harness.py  cocotb drivers of the transmitter logic and its plant
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from model import plant as plant_model
+
+LOAD_PERIOD_PS = 640
+WORD_PERIOD_PS = 1280
+
+# Register addresses
+CONTROL           = 0
+FFE               = 1
+FFE_PRESET        = 2
+LEVEL_CODE        = 3
+RETIMER_PHASE     = 4
+STATUS            = 5
+PHASE_MARGIN      = 6
+READBACK_WINDOW   = 7
+BIAS_TAP          = 8
+FULL_SCALE_WINDOW = 9
+TIMEOUT           = 10
+TRIM_TIMEOUT      = 11
+TRAIN_RESULT      = 12
+FULL_SCALE        = 13
+RATIO             = 14
+
+# Status bits
+BIAS_SETTLED  = 1 << 0
+BIAS_TIMEOUT  = 1 << 1
+PHASE_TRAINED = 1 << 2
+PHASE_FAILED  = 1 << 3
+TRIM_DONE     = 1 << 4
+TRIM_RANGE    = 1 << 5
+TRIM_LOW      = 1 << 6
+TRIM_TIMEOUT  = 1 << 7
+
+SOURCES = {"data": 0, "prbs7": 1, "prbs15": 2}
+SEQUENCE_LIMIT = 20000
+
+
+# ------------------------------------------------------------------------------
+# Field packing
+# ------------------------------------------------------------------------------
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def pack_taps(pre, main, post):
+    return (pre & 63) | (main & 63) << 8 | (post & 63) << 16
+
+
+def unpack_taps(word):
+    return signed(word, 6), signed(word >> 8, 6), signed(word >> 16, 6)
+
+
+def pack_codes(codes):
+    return sum((c & 31) << (8 * i) for i, c in enumerate(codes))
+
+
+def unpack_codes(word):
+    return tuple(word >> (8 * i) & 31 for i in range(4))
+
+
+def pack_bytes(values):
+    return sum((v & 255) << (8 * i) for i, v in enumerate(values))
+
+
+def pack_windows(windows):
+    return sum((w & 3) << (2 * i) for i, w in enumerate(windows))
+
+
+def value(handle):
+    resolved = handle.value
+    try:
+        return resolved.to_unsigned() if hasattr(resolved, "to_unsigned") else int(resolved)
+    except ValueError:
+        raise AssertionError(f"{handle._name} is unknown: {resolved}") from None
+
+
+# ------------------------------------------------------------------------------
+# Clocks, reset and registers
+# ------------------------------------------------------------------------------
+
+_tasks = []
+
+
+def spawn(coroutine):
+    """Start a task that the next reset stops."""
+    task = cocotb.start_soon(coroutine)
+    _tasks.append(task)
+    return task
+
+
+async def start(dut):
+    """Clocks running, inputs idle, reset released on a falling edge."""
+    while _tasks:
+        task = _tasks.pop()
+        if not task.done():
+            task.cancel()
+    await Timer(1, unit="ps")
+    dut.rst_n.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    dut.word.value = 0
+    dut.rb.value = 0
+    dut.decision.value = 0
+    spawn(Clock(dut.load_clk, LOAD_PERIOD_PS, unit="ps").start())
+    spawn(Clock(dut.word_clk, WORD_PERIOD_PS, unit="ps").start())
+    for _ in range(4):
+        await FallingEdge(dut.load_clk)
+    dut.rst_n.value = 1
+    await FallingEdge(dut.load_clk)
+
+
+async def write(dut, address, data):
+    await FallingEdge(dut.load_clk)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data & 0xFFFFFFFF
+    dut.reg_we.value = 1
+    await FallingEdge(dut.load_clk)
+    dut.reg_we.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.load_clk)
+    dut.reg_addr.value = address
+    await Timer(10, unit="ps")
+    return value(dut.reg_rdata)
+
+
+async def cycles(dut, count):
+    for _ in range(count):
+        await FallingEdge(dut.load_clk)
+
+
+# ------------------------------------------------------------------------------
+# Launch recorder
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Record:
+    vectors: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
+
+
+async def record(dut, log, periods):
+    """Launch vector and s of each load period, complete after the falling edge."""
+    for _ in range(periods):
+        await FallingEdge(dut.load_clk)
+        await ReadOnly()
+        log.vectors.append(value(dut.launch))
+        log.phases.append(value(dut.s))
+
+
+def emitted_codes(log):
+    """Codes in symbol order, the window shift undone, from recorded vectors."""
+    codes = {}
+    for period, (vector, phase) in enumerate(zip(log.vectors, log.phases)):
+        for window in range(4):
+            for stream in range(4):
+                group = 4 * period + window - plant_model.window_shift(stream, phase)
+                codes[4 * group + stream] = plant_model.code_of_vector(vector, window, stream)
+    first, last = min(codes) + 4, max(codes) - 4
+    return [codes[i] for i in range(first, last + 1)]
+
+
+# ------------------------------------------------------------------------------
+# Plant driver
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Trace:
+    decisions: list = field(default_factory=list)     # (period, code, outp, tap, swap, decision)
+    readback: list = field(default_factory=list)      # (period, s, rb)
+    marked: int = 0
+    errors: list = field(default_factory=list)
+
+
+async def drive_plant(dut, slice_plant, trace):
+    """Comparator decisions and readback for every load period, from the launch bits."""
+    history = []
+    period = 0
+    while True:
+        await FallingEdge(dut.load_clk)
+        await ReadOnly()
+        vector = value(dut.launch)
+        phase = value(dut.s)
+        clocked = value(dut.comp_clock)
+        enabled = value(dut.comp_en)
+        tap, swap, outp = value(dut.tap), value(dut.swap), value(dut.sense_sel)
+        history.append(vector)
+        del history[:-8]
+
+        codes = {plant_model.code_of_vector(vector, w, k) for w in range(4) for k in range(4)}
+        if codes and max(codes) == 1 and len(codes) == 2:
+            trace.marked += 1
+
+        decision = None
+        if clocked:
+            held = {plant_model.code_of_vector(v, w, k)
+                    for v in history[-4:] for w in range(4) for k in range(4)}
+            if not enabled:
+                trace.errors.append(f"period {period}: comparator clocked while isolated")
+            elif len(history) < 4 or len(held) != 1:
+                trace.errors.append(f"period {period}: comparison on a moving code {sorted(held)}")
+            else:
+                code = held.pop()
+                node = slice_plant.level(code, bool(outp), period)
+                decision = slice_plant.decide(node, tap, bool(swap))
+                trace.decisions.append((period, code, outp, tap, swap, int(decision)))
+        bits = slice_plant.readback(history, phase)
+        trace.readback.append((period, phase, bits))
+
+        await Timer(1, unit="ps")
+        dut.rb.value = bits
+        if decision is not None:
+            dut.decision.value = int(decision)
+        period += 1
+
+
+# ------------------------------------------------------------------------------
+# Sequence
+# ------------------------------------------------------------------------------
+
+async def configure(dut, params, margins=None, window_vppd=None):
+    """Registers that the model gives the logic for one corner."""
+    margins = plant_model.phase_margins(params) if margins is None else margins
+    window = plant_model.full_scale_window(params, *(window_vppd or ()))
+    await write(dut, PHASE_MARGIN, pack_bytes(margins))
+    await write(dut, READBACK_WINDOW, pack_windows(params["readback_window"]))
+    await write(dut, BIAS_TAP, plant_model.bias_tap(params))
+    await write(dut, FULL_SCALE_WINDOW, window[0] | window[1] << 16)
+
+
+async def run_sequence(dut, limit=SEQUENCE_LIMIT):
+    """Start the sequencer and wait until it is idle again. Returns the periods taken."""
+    await write(dut, CONTROL, 1 | 1 << 3)
+    for periods in range(limit):
+        await FallingEdge(dut.load_clk)
+        if not (await read(dut, CONTROL)) >> 4 & 1:
+            return periods
+    raise AssertionError(f"sequencer still busy after {limit} load periods")
+
+
+async def results(dut):
+    ratio = await read(dut, RATIO)
+    return {
+        "status": await read(dut, STATUS),
+        "phase": await read(dut, RETIMER_PHASE),
+        "pass_mask": await read(dut, TRAIN_RESULT),
+        "codes": unpack_codes(await read(dut, LEVEL_CODE)),
+        "full_scale": signed(await read(dut, FULL_SCALE), 32),
+        "ratio": (signed(ratio, 18), signed(ratio >> 18, 14)),
+    }

@@ -1,0 +1,320 @@
+# ==============================================================================
+# plant.py  the slice as the logic sees it
+# ==============================================================================
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from model import rlm
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS_DIR = ROOT / "model" / "params"
+
+CODE_MAX = 31
+CELL_WEIGHTS = (16, 8, 4, 2, 1)
+TAPS = 256
+BIAS_FRACTION = 0.85
+READBACK_CELL = 4
+READBACK_WINDOW = (0, 0, 0, 0)
+READBACK_LATENCY = 3
+
+# Trim points in the order of the logic: (code, side), side 1 = outp
+TRIM_POINTS = tuple(
+    [(c, 1) for c in rlm.CANDIDATES[0] + rlm.CANDIDATES[1]]
+    + [(c, 0) for c in rlm.CANDIDATES[2] + rlm.CANDIDATES[3]]
+    + [(15, 1), (15, 0)]
+)
+REFERENCE_POINTS = (18, 19)
+LOWEST_POINT, TOP_POINT = 0, 17
+FULL_SCALE_WINDOW_VPPD = (0.30, 0.55)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def _number(source, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ValueError(f"{source}: {name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _numbers(source, name, values, count):
+    if not isinstance(values, list) or len(values) != count:
+        raise ValueError(f"{source}: {name} must be a list of {count} numbers")
+    return [_number(source, f"{name}[{i}]", v) for i, v in enumerate(values)]
+
+
+def check_params(params, source="parameters"):
+    """Checked copy of a model parameter dictionary, with the keys the logic reads."""
+    if not isinstance(params, dict):
+        raise ValueError(f"{source}: not a JSON object")
+    for key in ("corner", "vdd", "x_v", "iref_nominal_a", "levels_v", "ladder",
+                "comparator_offset_v", "rank1"):
+        if key not in params:
+            raise ValueError(f"{source}: key {key!r} is missing")
+
+    checked = dict(params)
+    checked["vdd"] = _number(source, "vdd", params["vdd"])
+    checked["x_v"] = _number(source, "x_v", params["x_v"])
+    checked["comparator_offset_v"] = _number(source, "comparator_offset_v",
+                                             params["comparator_offset_v"])
+
+    levels = params["levels_v"]
+    if not isinstance(levels, dict) or set(levels) != {"padp", "padn"}:
+        raise ValueError(f"{source}: levels_v must hold exactly padp and padn")
+    checked["levels_v"] = {side: _numbers(source, f"levels_v.{side}", levels[side], 32)
+                           for side in ("padp", "padn")}
+
+    ladder = params["ladder"]
+    if not isinstance(ladder, dict) or not {"bottom_v", "top_v", "taps"} <= set(ladder):
+        raise ValueError(f"{source}: ladder must hold bottom_v, top_v and taps")
+    if ladder["taps"] != TAPS:
+        raise ValueError(f"{source}: ladder has {ladder['taps']!r} taps, the logic drives {TAPS}")
+    bottom = _number(source, "ladder.bottom_v", ladder["bottom_v"])
+    top = _number(source, "ladder.top_v", ladder["top_v"])
+    if not 0 <= bottom < top:
+        raise ValueError(f"{source}: ladder bottom {bottom} V must lie below its top {top} V")
+    checked["ladder"] = {"bottom_v": bottom, "top_v": top, "taps": TAPS}
+
+    rank1 = params["rank1"]
+    if not isinstance(rank1, dict) or not {"offset_ps", "half_window_ps"} <= set(rank1):
+        raise ValueError(f"{source}: rank1 must hold offset_ps and half_window_ps")
+    offsets = rank1["offset_ps"]
+    if not isinstance(offsets, list) or len(offsets) != 4:
+        raise ValueError(f"{source}: rank1.offset_ps must hold four phases")
+    checked["rank1"] = {
+        "offset_ps": [_numbers(source, f"rank1.offset_ps[{s}]", row, 4)
+                      for s, row in enumerate(offsets)],
+        "half_window_ps": _numbers(source, "rank1.half_window_ps", rank1["half_window_ps"], 4),
+    }
+
+    window = params.get("readback_window", list(READBACK_WINDOW))
+    if (not isinstance(window, list) or len(window) != 4
+            or any(isinstance(w, bool) or w not in (0, 1, 2, 3) for w in window)):
+        raise ValueError(f"{source}: readback_window must be four windows 0..3")
+    checked["readback_window"] = [int(w) for w in window]
+    return checked
+
+
+def load_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"model parameter file {path} is missing")
+    try:
+        params = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not valid JSON ({error})") from None
+    return check_params(params, str(path))
+
+
+def corner_params(corner):
+    return load_params(PARAMS_DIR / f"{corner}.json")
+
+
+# ------------------------------------------------------------------------------
+# Phase training
+# ------------------------------------------------------------------------------
+
+def window_slip(offset, half_window):
+    """-1 reads the window before, +1 the window after, 0 a legal sample."""
+    if offset <= -half_window:
+        return -1
+    if offset >= half_window:
+        return 1
+    return 0
+
+
+def window_shift(stream, phase):
+    """Windows by which the logic delays stream k at retimer phase s."""
+    return int(stream >= phase)
+
+
+def pass_mask(params):
+    """Bit s set when every stream samples its own window at phase s."""
+    rank1 = params["rank1"]
+    mask = 0
+    for s in range(4):
+        if all(window_slip(rank1["offset_ps"][s][k], rank1["half_window_ps"][k]) == 0
+               for k in range(4)):
+            mask |= 1 << s
+    return mask
+
+
+def phase_margins(params):
+    """Distance in ps of each phase's worst sample from a window edge, clipped to 0..255."""
+    rank1 = params["rank1"]
+    margins = []
+    for s in range(4):
+        worst = min(rank1["half_window_ps"][k] - abs(rank1["offset_ps"][s][k]) for k in range(4))
+        margins.append(int(np.clip(np.floor(worst), 0, 255)))
+    return margins
+
+
+def choose_phase(mask, margins):
+    """Phase the logic keeps from a pass mask, or None when nothing passes.
+
+    Three passing phases keep the middle one. Of two, or of the middle two
+    of four, the larger margin wins and a tie goes to the later phase.
+    """
+    if not isinstance(mask, int) or not 0 <= mask <= 15:
+        raise ValueError(f"pass mask must be 0..15, got {mask!r}")
+    passing = [s for s in range(4) if mask >> s & 1]
+    if not passing:
+        return None
+    if len(passing) == 1:
+        return passing[0]
+    if len(passing) == 3:
+        missing = ({0, 1, 2, 3} - set(passing)).pop()
+        return (missing + 2) % 4
+    if len(passing) == 4:
+        first, second = 1, 2
+    elif passing == [0, 3]:
+        first, second = 3, 0
+    else:
+        first, second = passing
+    return second if margins[second] >= margins[first] else first
+
+
+# ------------------------------------------------------------------------------
+# Ladder and bias check
+# ------------------------------------------------------------------------------
+
+def tap_voltage(params, tap):
+    ladder = params["ladder"]
+    return ladder["bottom_v"] + tap * (ladder["top_v"] - ladder["bottom_v"]) / (TAPS - 1)
+
+
+def tap_step(params):
+    ladder = params["ladder"]
+    return (ladder["top_v"] - ladder["bottom_v"]) / (TAPS - 1)
+
+
+def bias_tap(params):
+    """Tap nearest 0.85 VDD."""
+    target = BIAS_FRACTION * params["vdd"]
+    tap = round((target - params["ladder"]["bottom_v"]) / tap_step(params))
+    if not 0 <= tap < TAPS:
+        raise ValueError(f"0.85 VDD ({target:.3f} V) lies outside the ladder")
+    return tap
+
+
+def full_scale_window(params, window_vppd=FULL_SCALE_WINDOW_VPPD):
+    """Full-scale limits in the logic's units, twice the differential level in taps."""
+    return tuple(int(round(2 * v / tap_step(params))) for v in window_vppd)
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+def code_of_vector(vector, window, stream):
+    code = 0
+    for column, weight in enumerate(CELL_WEIGHTS):
+        code += weight * (vector >> (16 * column + 4 * stream + window) & 1)
+    return code
+
+
+class Plant:
+    """Static levels, ladder, comparator and rank-1 readback of one corner.
+
+    iref_factor scales every pad's current, so a level moves to
+    x_v + f * (level - x_v). The bias holds no current for its first
+    bias_delay load periods.
+    """
+
+    def __init__(self, params, iref_factor=1.0, bias_delay=200,
+                 readback_latency=READBACK_LATENCY):
+        self.params = check_params(params)
+        self.iref_factor = float(iref_factor)
+        self.bias_delay = int(bias_delay)
+        self.readback_latency = int(readback_latency)
+
+    def level(self, code, outp, period=None):
+        """DAC-node level of one side at a code, in volts."""
+        params = self.params
+        side = "padp" if outp else "padn"
+        factor = self.iref_factor
+        if period is not None and period < self.bias_delay:
+            factor = 0.0
+        x = params["x_v"]
+        return x + factor * (params["levels_v"][side][code] - x)
+
+    def decide(self, node, tap, swap):
+        """Comparator decision with the DAC node on inp and the tap on inn."""
+        offset = self.params["comparator_offset_v"]
+        threshold = tap_voltage(self.params, tap)
+        if swap:
+            return threshold - node + offset > 0
+        return node - threshold + offset > 0
+
+    def readback(self, history, phase):
+        """rb[3:0] from launch vectors, oldest first, at retimer phase s.
+
+        Rank 1 of stream k reads window w(s) of the vector readback_latency
+        periods back, or a neighbouring window when its sample lies outside
+        its own.
+        """
+        rank1 = self.params["rank1"]
+        window = self.params["readback_window"][phase]
+        index = len(history) - 1 - self.readback_latency
+        if index < 1:
+            return 0
+        bits = 0
+        for k in range(4):
+            slip = window_slip(rank1["offset_ps"][phase][k], rank1["half_window_ps"][k])
+            period, position = divmod(window + slip, 4)
+            vector = history[index + period]
+            bits |= (vector >> (16 * READBACK_CELL + 4 * k + position) & 1) << k
+        return bits
+
+    # reference of the trim ------------------------------------------------------
+
+    def bisect(self, node, swap):
+        """Taps the logic counts below the node in one polarity."""
+        low, high = 0, TAPS
+        for _ in range(9):
+            if low < high:
+                middle = (low + high) // 2
+                decision = self.decide(node, middle, swap)
+                above = (not decision) if swap else decision
+                if above:
+                    low = middle + 1
+                else:
+                    high = middle
+        return low
+
+    def trim_sums(self):
+        """Sums of both polarities at every trim point, as the logic stores them."""
+        sums, in_range = [], True
+        for code, outp in TRIM_POINTS:
+            node = self.level(code, outp)
+            counts = [self.bisect(node, swap) for swap in (False, True)]
+            in_range &= all(0 < c < TAPS for c in counts)
+            sums.append(sum(counts))
+        return sums, in_range
+
+    def expected_trim(self, window=None):
+        """Codes, ratio, full scale and flags the logic must report."""
+        sums, in_range = self.trim_sums()
+        reference = sums[REFERENCE_POINTS[0]] + sums[REFERENCE_POINTS[1]]
+        measured = {}
+        for (code, outp), total in zip(TRIM_POINTS, sums):
+            if code == 15:
+                continue
+            measured[code] = 2 * total - reference if outp else reference - 2 * total
+        span = measured[31] - measured[0]
+        window = window or full_scale_window(self.params)
+        try:
+            codes, ratio = rlm.best_codes(measured)
+        except ValueError:
+            codes, ratio = None, None
+        span_ok = in_range and window[0] <= span <= window[1]
+        ratio_ok = ratio is not None and ratio >= rlm.RATIO_MIN
+        return {"codes": codes, "ratio": ratio, "full_scale": span,
+                "span_ok": span_ok, "ratio_ok": ratio_ok, "sums": sums}
+
+    def differential_levels(self):
+        return [self.level(c, True) - self.level(c, False) for c in range(CODE_MAX + 1)]

@@ -1,0 +1,200 @@
+// ==============================================================================
+// tx_logic.sv  transmitter logic top
+// ==============================================================================
+
+module tx_logic (
+  input  logic        word_clk,
+  input  logic        load_clk,
+  input  logic        rst_n,
+  input  logic [4:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [31:0] reg_rdata,
+  input  logic [63:0] word,
+  output logic [79:0] launch,
+  output logic [1:0]  s,
+  output logic [3:0]  lat,
+  output logic [7:0]  tap,
+  output logic        swap,
+  output logic        comp_en,
+  output logic        comp_clock,
+  output logic        sense_sel,
+  input  logic [3:0]  rb,
+  input  logic        decision
+);
+
+  localparam logic [1:0] SOURCE_PRBS7  = 2'd1;
+  localparam logic [1:0] SOURCE_PRBS15 = 2'd2;
+
+  // ----------------------------------------------------------------------------
+  // Registers and sequencer
+  // ----------------------------------------------------------------------------
+
+  logic               enable, start, busy;
+  logic [1:0]         source;
+  logic [5:0]         pre, main, post;
+  logic [19:0]        level_codes;
+  logic [1:0]         retimer_phase;
+  logic [31:0]        phase_margin;
+  logic [7:0]         readback_window, bias_tap, status;
+  logic [10:0]        full_scale_min, full_scale_max;
+  logic [15:0]        bias_timeout, train_timeout, trim_timeout;
+  logic [3:0]         pass_mask;
+  logic signed [12:0] full_scale;
+  logic signed [17:0] ratio_num;
+  logic signed [13:0] ratio_den;
+  logic               phase_load, codes_load;
+  logic [1:0]         phase_found;
+  logic [19:0]        codes_found;
+  logic [1:0]         override, mark, train_phase;
+  logic [4:0]         hold_code;
+  logic               phase_override;
+
+  tx_regs regs (
+    .clk             (load_clk),
+    .rst_n           (rst_n),
+    .addr            (reg_addr),
+    .wdata           (reg_wdata),
+    .we              (reg_we),
+    .rdata           (reg_rdata),
+    .busy            (busy),
+    .status          (status),
+    .pass_mask       (pass_mask),
+    .full_scale      (full_scale),
+    .ratio_num       (ratio_num),
+    .ratio_den       (ratio_den),
+    .phase_load      (phase_load),
+    .phase_found     (phase_found),
+    .codes_load      (codes_load),
+    .codes_found     (codes_found),
+    .enable          (enable),
+    .source          (source),
+    .start           (start),
+    .pre             (pre),
+    .main            (main),
+    .post            (post),
+    .level_codes     (level_codes),
+    .retimer_phase   (retimer_phase),
+    .phase_margin    (phase_margin),
+    .readback_window (readback_window),
+    .bias_tap        (bias_tap),
+    .full_scale_min  (full_scale_min),
+    .full_scale_max  (full_scale_max),
+    .bias_timeout    (bias_timeout),
+    .train_timeout   (train_timeout),
+    .trim_timeout    (trim_timeout)
+  );
+
+  tx_sequencer sequencer (
+    .clk             (load_clk),
+    .rst_n           (rst_n),
+    .start           (start),
+    .rb              (rb),
+    .decision        (decision),
+    .bias_tap        (bias_tap),
+    .full_scale_min  (full_scale_min),
+    .full_scale_max  (full_scale_max),
+    .bias_timeout    (bias_timeout),
+    .train_timeout   (train_timeout),
+    .trim_timeout    (trim_timeout),
+    .phase_margin    (phase_margin),
+    .readback_window (readback_window),
+    .busy            (busy),
+    .override        (override),
+    .hold_code       (hold_code),
+    .mark            (mark),
+    .phase_override  (phase_override),
+    .train_phase     (train_phase),
+    .phase_load      (phase_load),
+    .phase_found     (phase_found),
+    .codes_load      (codes_load),
+    .codes_found     (codes_found),
+    .tap             (tap),
+    .swap            (swap),
+    .comp_en         (comp_en),
+    .comp_clock      (comp_clock),
+    .sense_sel       (sense_sel),
+    .status          (status),
+    .pass_mask       (pass_mask),
+    .full_scale      (full_scale),
+    .ratio_num       (ratio_num),
+    .ratio_den       (ratio_den)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Word clock domain
+  // ----------------------------------------------------------------------------
+  // Controls from the load clock domain are static while data flows, and both
+  // clocks come from the one divider, so they are used here without a
+  // synchroniser.
+
+  logic         word_toggle;
+  logic [63:0]  data_word, prbs_word, symbols;
+  logic [63:0]  levels;
+  logic [159:0] word_codes;
+  logic         prbs_run;
+
+  assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
+
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word_toggle <= 1'b0;
+      data_word   <= '0;
+    end else begin
+      word_toggle <= !word_toggle;
+      data_word   <= enable ? word : 64'd0;
+    end
+  end
+
+  tx_prbs prbs (
+    .clk     (word_clk),
+    .rst_n   (rst_n),
+    .run     (prbs_run),
+    .order15 (source == SOURCE_PRBS15),
+    .word    (prbs_word)
+  );
+
+  assign symbols = prbs_run ? prbs_word : data_word;
+
+  tx_gray_decode gray (
+    .word   (symbols),
+    .levels (levels)
+  );
+
+  tx_ffe ffe (
+    .clk         (word_clk),
+    .rst_n       (rst_n),
+    .levels      (levels),
+    .level_codes (level_codes),
+    .pre         (pre),
+    .main        (main),
+    .post        (post),
+    .codes       (word_codes)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Load clock domain
+  // ----------------------------------------------------------------------------
+
+  assign s = phase_override ? train_phase : retimer_phase;
+
+  // The stream whose rank 2 follows ckr by a quarter period goes through the latch.
+  always_comb begin
+    for (int k = 0; k < 4; k++)
+      lat[k] = 2'(k + 1) == s;
+  end
+
+  tx_launch launcher (
+    .clk         (load_clk),
+    .rst_n       (rst_n),
+    .word_toggle (word_toggle),
+    .word_codes  (word_codes),
+    .enable      (enable),
+    .override    (override),
+    .hold_code   (hold_code),
+    .mark        (mark),
+    .phase       (s),
+    .launch      (launch)
+  );
+
+endmodule

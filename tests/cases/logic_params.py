@@ -1,0 +1,75 @@
+# ==============================================================================
+# logic_params.py  synthetic model parameters for the logic bench
+# ==============================================================================
+#
+# Writes tests/cases/logic_{tt,slow,fast}.json:
+#     .venv/bin/python tests/cases/logic_params.py
+# The levels follow the static operating table of the plan with a small
+# compression and cell error. They stand in for model/params until the
+# block runs write those.
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+GENERATOR = ".venv/bin/python tests/cases/logic_params.py"
+
+FULL_SCALE_A = 8e-3
+WEIGHTS = (16, 8, 4, 2, 1)
+CELL_ERROR = (0.004, -0.006, 0.008, -0.01, 0.012)
+COMPRESSION_PER_V = 0.08
+
+#            vdd    temp  R_th    offset   half window  rank-1 offsets at s = 0
+CORNERS = {
+    "tt":   (0.700,  27, 25.00,  0.003,  (72, 70, 71, 73), (-85, -83, -86, -84)),
+    "slow": (0.665, 125, 28.75, -0.004,  (65, 64, 66, 65), (-50, -52, -49, -51)),
+    "fast": (0.735, -40, 21.25,  0.002,  (75, 76, 74, 75), (-95, -96, -94, -93)),
+}
+
+
+def pad_levels(x, r_th):
+    unit = FULL_SCALE_A / 31
+    cells = [w * unit * (1 + e) for w, e in zip(WEIGHTS, CELL_ERROR)]
+    total = sum(cells)
+    padp, padn = [], []
+    for code in range(32):
+        outn = sum(c for c, w in zip(cells, WEIGHTS) if code & w)
+        for current, levels in ((total - outn, padp), (outn, padn)):
+            drop = r_th * current
+            levels.append(round(x - drop * (1 - COMPRESSION_PER_V * drop), 7))
+    return padp, padn
+
+
+def corner(name):
+    vdd, temp, r_th, offset, half, first = CORNERS[name]
+    x = (vdd + 0.7) / 2
+    padp, padn = pad_levels(x, r_th)
+    return {
+        "corner": name,
+        "generator": GENERATOR,
+        "vdd": vdd,
+        "temp": temp,
+        "iref_nominal_a": 100e-6,
+        "x_v": x,
+        "levels_v": {"padp": padp, "padn": padn},
+        "ladder": {"bottom_v": round(0.62 * vdd, 6), "top_v": vdd, "taps": 256},
+        "comparator_offset_v": offset,
+        "rank1": {
+            "offset_ps": [[f + 40 * s for f in first] for s in range(4)],
+            "half_window_ps": list(half),
+        },
+        "ffe_preset": 6,
+    }
+
+
+def main():
+    for name in CORNERS:
+        path = HERE / f"logic_{name}.json"
+        path.write_text(json.dumps(corner(name), indent=1) + "\n")
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
