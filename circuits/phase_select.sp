@@ -2,7 +2,7 @@
 * phase_select.sp  retimer clock select of four phases
 * ==============================================================================
 
-.subckt phase_select ck0 ck90 ck180 ck270 s0 s1 ckr vdd vss
+.subckt phase_select ck0 ck90 ck180 ck270 s0 s1 ckr ckb vdd vss
 
 * ------------------------------------------------------------------------------
 * Select decode
@@ -79,6 +79,50 @@ Npckr            ckr         ckr_bar     vdd         vdd  pmos_slvt l=20n nfin=9
 Nnckr            ckr         ckr_bar     vss         vss  nmos_slvt l=20n nfin=96   asej=2.784e-14 adej=2.784e-14 psej=9.6e-6 pdej=9.6e-6
 
 * ------------------------------------------------------------------------------
+* Readback clock ckb = ck(90(s+2))
+* ------------------------------------------------------------------------------
+* The same gates, merge and driver as ckr, scaled to the load of the
+* capture flops so that both outputs trail their phase equally.
+Npback0_ck        back_gate0       ck0          vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07  $ scaled copy of the ckr path for 36 fins
+Npback0_enable    back_gate0       enable2      vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Nnback0_ck        back_gate0       ck0          back_gate0_stack vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnback0_enable    back_gate0_stack enable2      vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npback1_ck        back_gate1       ck90         vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Npback1_enable    back_gate1       enable3      vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Nnback1_ck        back_gate1       ck90         back_gate1_stack vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnback1_enable    back_gate1_stack enable3      vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npback2_ck        back_gate2       ck180        vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Npback2_enable    back_gate2       enable0      vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Nnback2_ck        back_gate2       ck180        back_gate2_stack vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnback2_enable    back_gate2_stack enable0      vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npback3_ck        back_gate3       ck270        vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Npback3_enable    back_gate3       enable1      vdd              vdd  pmos_slvt l=20n nfin=2   asej=5.8e-16   adej=5.8e-16   psej=2e-07   pdej=2e-07
+Nnback3_ck        back_gate3       ck270        back_gate3_stack vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnback3_enable    back_gate3_stack enable1      vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+
+Npbmerge01_a      back_merge01     back_gate0   vdd              vdd  pmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npbmerge01_b      back_merge01     back_gate1   vdd              vdd  pmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge01_ab     back_merge01     back_gate0   back_merge01_ab  vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge01_ab_low back_merge01_ab  back_gate1   vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge01_ba     back_merge01     back_gate1   back_merge01_ba  vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge01_ba_low back_merge01_ba  back_gate0   vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npbmerge23_a      back_merge23     back_gate2   vdd              vdd  pmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npbmerge23_b      back_merge23     back_gate3   vdd              vdd  pmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge23_ab     back_merge23     back_gate2   back_merge23_ab  vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge23_ab_low back_merge23_ab  back_gate3   vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge23_ba     back_merge23     back_gate3   back_merge23_ba  vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Nnbmerge23_ba_low back_merge23_ba  back_gate2   vss              vss  nmos_slvt l=20n nfin=4   asej=1.16e-15  adej=1.16e-15  psej=4e-07   pdej=4e-07
+Npckb_bar_ab      ckb_bar_ab       back_merge01 vdd              vdd  pmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+Npckb_bar_ab_low  ckb_bar          back_merge23 ckb_bar_ab       vdd  pmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+Npckb_bar_ba      ckb_bar_ba       back_merge23 vdd              vdd  pmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+Npckb_bar_ba_low  ckb_bar          back_merge01 ckb_bar_ba       vdd  pmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+Nnckb_bar_a       ckb_bar          back_merge01 vss              vss  nmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+Nnckb_bar_b       ckb_bar          back_merge23 vss              vss  nmos_slvt l=20n nfin=6   asej=1.74e-15  adej=1.74e-15  psej=6e-07   pdej=6e-07
+
+Npckb             ckb              ckb_bar      vdd              vdd  pmos_slvt l=20n nfin=18  asej=5.22e-15  adej=5.22e-15  psej=1.8e-06 pdej=1.8e-06  $ four capture flops, delay matched to ckr
+Nnckb             ckb              ckb_bar      vss              vss  nmos_slvt l=20n nfin=18  asej=5.22e-15  adej=5.22e-15  psej=1.8e-06 pdej=1.8e-06
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 Cs0_bar          s0_bar      vss         {cwire*cscale}
@@ -108,5 +152,23 @@ Cmerge23_ba      merge23_ba  vss         {cwire*cscale}
 Cckr_bar         ckr_bar     vss         {cwire*cscale}
 Cckr_bar_ab      ckr_bar_ab  vss         {cwire*cscale}
 Cckr_bar_ba      ckr_bar_ba  vss         {cwire*cscale}
+
+Cback_gate0       back_gate0       vss  {cwire*cscale}
+Cback_gate1       back_gate1       vss  {cwire*cscale}
+Cback_gate2       back_gate2       vss  {cwire*cscale}
+Cback_gate3       back_gate3       vss  {cwire*cscale}
+Cback_gate0_stack back_gate0_stack vss  {cwire*cscale}
+Cback_gate1_stack back_gate1_stack vss  {cwire*cscale}
+Cback_gate2_stack back_gate2_stack vss  {cwire*cscale}
+Cback_gate3_stack back_gate3_stack vss  {cwire*cscale}
+Cback_merge01     back_merge01     vss  {cwire*cscale}
+Cback_merge23     back_merge23     vss  {cwire*cscale}
+Cback_merge01_ab  back_merge01_ab  vss  {cwire*cscale}
+Cback_merge01_ba  back_merge01_ba  vss  {cwire*cscale}
+Cback_merge23_ab  back_merge23_ab  vss  {cwire*cscale}
+Cback_merge23_ba  back_merge23_ba  vss  {cwire*cscale}
+Cckb_bar          ckb_bar          vss  {cwire*cscale}
+Cckb_bar_ab       ckb_bar_ab       vss  {cwire*cscale}
+Cckb_bar_ba       ckb_bar_ba       vss  {cwire*cscale}
 
 .ends phase_select
