@@ -10,7 +10,8 @@ CORNER      ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean
+.PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean \
+        logic model-params training-trace crossed-corners
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -61,7 +62,29 @@ lane: venv netlists
 clock-path: venv netlists
 	for corner in tt slow fast; do signoff sim $(CONFIG) clock_path --corner $$corner || exit 1; done
 
-BENCHES := swing return_loss clocks divider_tran retimer_tran cml_mux_tran clock_path lane
+logic: venv
+	signoff sim $(CONFIG) logic --corner tt
+
+# Each signoff sim empties its folder, so every corner's parameters are saved
+# before the next corner runs. Rerun after any change to the circuits.
+MODEL_RUN := build/signoff/orodac.sim.model
+
+model-params: venv netlists
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUN) || exit 1; \
+	  $(PY) -m benches.model_bench --save $(MODEL_RUN)/spec/model/$$corner/params.json || exit 1; \
+	done
+	$(PY) -m benches.plot_stateye model/params/slow.json doc/plots/bathtub_slow.png
+	$(MAKE) training-trace
+
+training-trace: venv
+	$(PY) -m benches.plot_training model/params/tt.json doc/plots/training_trace.png
+
+crossed-corners: venv netlists
+	$(PY) -m benches.crossed_corners -j $(shell nproc)
+
+BENCHES := swing return_loss model dac logic clocks divider_tran retimer_tran cml_mux_tran \
+           comparator_tran ladder_dc bias_start clock_path lane
 
 cpu-times: venv netlists
 	$(PY) -m benches.cpu_times --corner $(CORNER) $(BENCHES)

@@ -8,19 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import clock_path
+from benches import clock_path, logic_run, model_bench
 from benches import slice_bench as sb
-from model import eye, pam4, spice
+from model import eye, link, pam4, plant, spice
+from model.presets import PRESETS
 
 SYMBOLS = 127
 SETTLE_SYMBOLS = 12
 FIRST_VALID_LOAD = 1
-LEVEL_CODES = (0, 10, 20, 30)
-
-# Presets zero-forcing the first pre- and post-cursor of the channel's pulse
-# for a 20 ps edge (model.pam4.ffe_presets on model.channel's FFT pulse). They
-# stand in for the logic's registers until the logic exists.
-FFE_TAPS = (-1, 24, -6)
+EXTRA_PERIODS = 12
 LATENCY_RANGE = (100e-12, 500e-12)
 TAIL = 0.6e-9
 
@@ -43,27 +39,45 @@ def symbol_plan(timing, phase, first_period, periods):
     return plan
 
 
-def launch_steps(timing, plan, bits_of, invert):
-    """PWL steps of every launch pin from the plan.
+def lane_samples(timing, phase):
+    """Rank-1 samples of the whole run, from the first load period on."""
+    first_period = int(np.ceil((timing.ld0_first - timing.ck0_first) / sb.CLOCK_PERIOD))
+    periods = int(np.ceil((SETTLE_SYMBOLS + SYMBOLS) / 4)) + EXTRA_PERIODS
+    return symbol_plan(timing, phase, first_period, periods)
 
-    Window (m, j) of inputs 2 and 3 is launched on ld0 of load period m, and
-    of inputs 0 and 1 on the ld180 before it, so each pin changes half a load
-    period before its launch edge.
+
+def vectors_needed(plan):
+    """Launch vectors that cover every window the plan samples, from load period 0."""
+    return max(window for _, _, window, _ in plan) // 4 + 1
+
+
+def launch_steps(timing, vectors, invert):
+    """PWL steps of every launch pin from the logic's launch vectors.
+
+    Vector m goes to load period m: inputs 2 and 3 are launched on ld0 of
+    period m and inputs 0 and 1 on the ld180 before it, so each pin changes
+    half a load period before its launch edge.
     """
     steps = {}
+    for load, vector in enumerate(vectors):
+        for port in range(4):
+            launch_edge = timing.ld0(load) - (sb.LOAD_PERIOD / 2 if port < 2 else 0.0)
+            change = launch_edge - sb.LOAD_PERIOD / 2
+            for cell, weight in enumerate(sb.WEIGHTS):
+                for stream in range(4):
+                    bit = vector >> (16 * cell + 4 * stream + port) & 1
+                    steps.setdefault((weight, stream, port), []).append((change, bit ^ int(invert)))
+    return steps
+
+
+def emitted_codes(plan, vectors):
+    """Code that each symbol index carries, from the window its sample reads."""
+    codes = {}
     for _, stream, window, index in plan:
         load, port = divmod(window, 4)
-        if load < FIRST_VALID_LOAD - 1:
-            continue
-        launch_edge = timing.ld0(load) - (sb.LOAD_PERIOD / 2 if port < 2 else 0.0)
-        change = launch_edge - sb.LOAD_PERIOD / 2
-        for cell, weight in enumerate(sb.WEIGHTS):
-            bit = int(bits_of(index)[cell])
-            level = bit ^ int(invert)
-            steps.setdefault((weight, stream, port), []).append((change, level))
-    for key in steps:
-        steps[key].sort()
-    return steps
+        if 0 <= load < len(vectors):
+            codes[index] = plant.code_of_vector(vectors[load], port, stream)
+    return codes
 
 
 def first_valid_symbol(plan):
@@ -71,29 +85,47 @@ def first_valid_symbol(plan):
     return min(valid)
 
 
+def align(sent, expected):
+    """Cyclic shift of expected that best matches sent, and the codes that differ."""
+    sent = np.asarray(sent)
+    expected = np.asarray(expected)
+    if sent.shape != expected.shape or sent.ndim != 1 or sent.size == 0:
+        raise ValueError(f"cannot align {sent.shape} codes with {expected.shape}")
+    matches = [int(np.sum(sent == np.roll(expected, -shift))) for shift in range(expected.size)]
+    shift = int(np.argmax(matches))
+    return shift, expected.size - matches[shift]
+
+
 # ------------------------------------------------------------------------------
 # Lane
 # ------------------------------------------------------------------------------
 
 class LanePlan:
-    """Launch bits and symbol timing of one lane run, from the clock path."""
+    """Launch vectors of the logic, placed on the transistor clock path."""
 
-    def __init__(self, timing):
+    def __init__(self, timing, training, vectors):
         self.timing = timing
-        self.phase, self.sample_margin = clock_path.choose_phase(timing)
+        self.training = training
+        self.phase = training.phase
         self.latched = clock_path.latched_streams(self.phase)
+        self.vectors = list(vectors)
 
-        first_period = int(np.ceil((timing.ld0_first - timing.ck0_first) / sb.CLOCK_PERIOD))
-        periods = int(np.ceil((SETTLE_SYMBOLS + SYMBOLS) / 4)) + 12
-        self.samples = symbol_plan(timing, self.phase, first_period, periods)
+        self.samples = lane_samples(timing, self.phase)
+        if len(self.vectors) < vectors_needed(self.samples):
+            raise ValueError(f"{len(self.vectors)} launch vectors do not cover the "
+                             f"{vectors_needed(self.samples)} load periods of the run")
         self.start = first_valid_symbol(self.samples) + SETTLE_SYMBOLS
 
-        self.levels = pam4.prbs7_symbols(SYMBOLS)
-        codes = pam4.ffe_codes(self.levels, LEVEL_CODES, *FFE_TAPS, wrap=True)
-        self.bits = pam4.cell_bits(codes)
-
-    def bits_of(self, index):
-        return self.bits[:, (index - self.start) % SYMBOLS]
+        # symbols the logic sends, found from its codes
+        codes = emitted_codes(self.samples, self.vectors)
+        missing = [i for i in range(self.start, self.start + SYMBOLS) if i not in codes]
+        if missing:
+            raise ValueError(f"no launch window carries symbols {missing[:4]}...")
+        sent = [codes[i] for i in range(self.start, self.start + SYMBOLS)]
+        symbols = pam4.prbs7_symbols(SYMBOLS)
+        expected = pam4.ffe_codes(symbols, training.level_codes, *PRESETS[training.preset], wrap=True)
+        shift, self.code_mismatches = align(sent, expected)
+        self.levels = np.roll(symbols, -shift)
 
     def emitted(self, index):
         period, stream = divmod(index, 4)
@@ -101,7 +133,7 @@ class LanePlan:
 
     def settings(self, initial):
         invert = not (self.timing.mux_inverts ^ self.timing.retimer_inverts)
-        steps = launch_steps(self.timing, self.samples, self.bits_of, invert)
+        steps = launch_steps(self.timing, self.vectors, invert)
         stop = self.emitted(self.start + SYMBOLS) + TAIL
         return sb.BenchSettings(stop=stop, phase=self.phase, latched=self.latched,
                                 launch=steps, initial=initial)
@@ -123,7 +155,7 @@ def evaluate(plan, waves, vdd):
         "eye_width_ui": result.eye_width_ui,
         "energy_pj_per_bit": energy,
         "retimer_phase": plan.phase,
-        "sample_margin_ps": plan.sample_margin * 1e12,
+        "code_mismatches": plan.code_mismatches,
         "data_pulse_margin_ps": plan.timing.data_pulse_margin * 1e12,
         "latency_ps": result.latency_s * 1e12,
     }
@@ -139,16 +171,72 @@ def evaluate(plan, waves, vdd):
     return figures, result
 
 
-def run_lane(folder, includes, vdd):
+# ------------------------------------------------------------------------------
+# Model and logic ahead of the transistor run
+# ------------------------------------------------------------------------------
+
+def transistor_mask(timing):
+    """Pass mask of the clock-path run: phases whose sample lies inside every window."""
+    return plant.pass_mask({"rank1": clock_path.rank1_table(timing)})
+
+
+def model_replay(params, training):
+    """Model eye over the lane's symbols with the codes and preset the logic found."""
+    pulse = np.asarray(params["pulse"]["far_v"], dtype=float)
+    levels = params["levels_v"]
+    scale = link.effective_codes(np.asarray(levels["padp"]) - np.asarray(levels["padn"]))
+    return link.replay(pulse, params["pulse"]["dt_s"], pam4.prbs7_symbols(SYMBOLS),
+                       training.level_codes, PRESETS[training.preset], scale)
+
+
+def logic_plan(timing, params, training, folder):
+    """Launch vectors recorded from the logic, placed on the clock path."""
+    count = vectors_needed(lane_samples(timing, training.phase))
+    vectors = logic_run.launch_words(params, training, count, folder=folder)
+    return LanePlan(timing, training, vectors)
+
+
+def run_lane(folder, includes, vdd, corner):
     folder = Path(folder)
     timing = clock_path.measure(folder / "clock_path", includes, vdd)
-    plan = LanePlan(timing)
+    model_figures, params = model_bench.run_model(folder / "model", includes, vdd, corner,
+                                                  timing=timing)
+    model_bench.write_params(params, folder / "params.json")
+
+    training = logic_run.train(params, folder=folder / "logic")
+    if not training.trained:
+        raise ValueError(f"the logic did not train on the model (status {training.status:#010b})")
+    plan = logic_plan(timing, params, training, folder / "logic")
+
     settings = plan.settings(sb.bias_point(includes, folder))
     text, vectors = sb.deck(settings, includes, title="orodac transistor lane")
     spice.run(text, folder, "lane")
     waves = spice.read_wrdata(folder / "waves.txt", ["time", *vectors])
     figures, _ = evaluate(plan, waves, vdd)
+
+    replay = model_replay(params, training)
+    figures["model_eye_height_mv"] = replay.eye_height_v * 1e3
+    figures["model_eye_error_pct"] = eye_error_pct(replay.eye_height_v, figures["eye_height_mv"] / 1e3)
+    # pass sets as masks, bit s for phase s
+    figures["model_pass_mask"] = plant.pass_mask(params)
+    figures["transistor_pass_mask"] = transistor_mask(timing)
+    figures["logic_pass_mask"] = training.pass_mask
+    figures["ffe_preset"] = training.preset
+    for index, code in enumerate(training.level_codes):
+        figures[f"level_code{index}"] = code
+    figures["model_ffe_preset"] = model_figures["ffe_preset"]
     return figures
+
+
+def eye_error_pct(model_height, transistor_height):
+    """Model eye height against the transistor eye height, in percent of the latter."""
+    for name, value in (("model", model_height), ("transistor", transistor_height)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} eye height {value!r} is not finite")
+    if transistor_height <= 0:
+        raise ValueError(f"transistor eye is closed ({transistor_height * 1e3:.2f} mV), "
+                         "so the model has nothing to agree with")
+    return abs(model_height - transistor_height) / transistor_height * 100
 
 
 def remeasure(folder, vdd):
@@ -156,7 +244,10 @@ def remeasure(folder, vdd):
     folder = Path(folder)
     clock_waves = spice.read_wrdata(folder / "clock_path" / "waves.txt",
                                     ["time", *sb.BASE_VECTORS, *clock_path.probes()])
-    plan = LanePlan(clock_path.analyse(clock_waves, vdd, clock_path.RESET_PHASE))
+    timing = clock_path.analyse(clock_waves, vdd, clock_path.RESET_PHASE)
+    params = plant.load_params(folder / "params.json")
+    training = logic_run.train(params, folder=folder / "logic")
+    plan = logic_plan(timing, params, training, folder / "logic")
     waves = spice.read_wrdata(folder / "waves.txt", ["time", *sb.BASE_VECTORS])
     figures, result = evaluate(plan, waves, vdd)
     return plan, waves, figures, result
@@ -166,7 +257,8 @@ def main():
     includes = spice.signoff_includes()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = run_lane(folder, includes, vdd)
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    figures = run_lane(folder, includes, vdd, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 
@@ -174,6 +266,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, logic_run.LogicSimulationError, ValueError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -94,34 +94,35 @@ Cw_d3b  d3b  vss {cwire*cscale}
 Xck   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd vss clock_buffer
 Xpg   ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss pulse_generator
 Xdiv  ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd vss divider
-Xps   ck0 ck90 ck180 ck270 s0 s1 ckr vdd vss phase_select
+Xps   ck0 ck90 ck180 ck270 s0 s1 ckr ckb vdd vss phase_select
 Xbias iref en vbn vdd vss bias
 
 * DAC cells
 Xw16  a16_00 a16_01 a16_02 a16_03 a16_10 a16_11 a16_12 a16_13 a16_20 a16_21 a16_22 a16_23 a16_30 a16_31 a16_32 a16_33
 + ld0 ld180 sel0 sel1 sel2 sel3 ckr ck0 ck90 ck180 ck270 p0 p1 p2 p3 vbn
-+ lat0 lat1 lat2 lat3 padp padn r16_0 r16_1 r16_2 r16_3 vdd vss dac_cell w=16
++ lat0 lat1 lat2 lat3 dacp dacn r16_0 r16_1 r16_2 r16_3 vdd vss dac_cell w=16
 Xw8   a8_00 a8_01 a8_02 a8_03 a8_10 a8_11 a8_12 a8_13 a8_20 a8_21 a8_22 a8_23 a8_30 a8_31 a8_32 a8_33
 + ld0 ld180 sel0 sel1 sel2 sel3 ckr ck0 ck90 ck180 ck270 p0 p1 p2 p3 vbn
-+ lat0 lat1 lat2 lat3 padp padn r8_0 r8_1 r8_2 r8_3 vdd vss dac_cell w=8
++ lat0 lat1 lat2 lat3 dacp dacn r8_0 r8_1 r8_2 r8_3 vdd vss dac_cell w=8
 Xw4   a4_00 a4_01 a4_02 a4_03 a4_10 a4_11 a4_12 a4_13 a4_20 a4_21 a4_22 a4_23 a4_30 a4_31 a4_32 a4_33
 + ld0 ld180 sel0 sel1 sel2 sel3 ckr ck0 ck90 ck180 ck270 p0 p1 p2 p3 vbn
-+ lat0 lat1 lat2 lat3 padp padn r4_0 r4_1 r4_2 r4_3 vdd vss dac_cell w=4
++ lat0 lat1 lat2 lat3 dacp dacn r4_0 r4_1 r4_2 r4_3 vdd vss dac_cell w=4
 Xw2   a2_00 a2_01 a2_02 a2_03 a2_10 a2_11 a2_12 a2_13 a2_20 a2_21 a2_22 a2_23 a2_30 a2_31 a2_32 a2_33
 + ld0 ld180 sel0 sel1 sel2 sel3 ckr ck0 ck90 ck180 ck270 p0 p1 p2 p3 vbn
-+ lat0 lat1 lat2 lat3 padp padn r2_0 r2_1 r2_2 r2_3 vdd vss dac_cell w=2
++ lat0 lat1 lat2 lat3 dacp dacn r2_0 r2_1 r2_2 r2_3 vdd vss dac_cell w=2
 Xw1   a1_00 a1_01 a1_02 a1_03 a1_10 a1_11 a1_12 a1_13 a1_20 a1_21 a1_22 a1_23 a1_30 a1_31 a1_32 a1_33
 + ld0 ld180 sel0 sel1 sel2 sel3 ckr ck0 ck90 ck180 ck270 p0 p1 p2 p3 vbn
-+ lat0 lat1 lat2 lat3 padp padn r1_0 r1_1 r1_2 r1_3 vdd vss dac_cell w=1
++ lat0 lat1 lat2 lat3 dacp dacn r1_0 r1_1 r1_2 r1_3 vdd vss dac_cell w=1
 
-* readback of rank 1
-XB0   vss vdd ld90 r1_0 rb0 DFFHQNx1_ASAP7_75t_R
-XB1   vss vdd ld90 r1_1 rb1 DFFHQNx1_ASAP7_75t_R
-XB2   vss vdd ld90 r1_2 rb2 DFFHQNx1_ASAP7_75t_R
-XB3   vss vdd ld90 r1_3 rb3 DFFHQNx1_ASAP7_75t_R
+* readback of rank 1, captured on ckb and read on ld270
+Xrb   r1_0 r1_1 r1_2 r1_3 ckb ck180 ld0 s1 held0 held1 held2 held3 vdd vss readback
+XB0   vss vdd ld270 held0 rb0 DFFHQNx1_ASAP7_75t_R
+XB1   vss vdd ld270 held1 rb1 DFFHQNx1_ASAP7_75t_R
+XB2   vss vdd ld270 held2 rb2 DFFHQNx1_ASAP7_75t_R
+XB3   vss vdd ld270 held3 rb3 DFFHQNx1_ASAP7_75t_R
 
-* pads
-Xout  padp padn vdd vss output_stage
+* output network and pads
+Xout  dacp dacn padp padn vdd vss output_stage
 
 * wire loads
 Cw_ck0    ck0    vss {cwire*cscale}
@@ -141,7 +142,14 @@ Cw_sel1   sel1   vss {cwire*cscale}
 Cw_sel2   sel2   vss {cwire*cscale}
 Cw_sel3   sel3   vss {cwire*cscale}
 Cw_ckr    ckr    vss {cwire*cscale}
+Cw_ckb    ckb    vss {cwire*cscale}
+Cw_held0  held0  vss {cwire*cscale}
+Cw_held1  held1  vss {cwire*cscale}
+Cw_held2  held2  vss {cwire*cscale}
+Cw_held3  held3  vss {cwire*cscale}
 Cw_vbn    vbn    vss {cwire*cscale}
+Cw_dacp   dacp   vss {cwire*cscale}
+Cw_dacn   dacn   vss {cwire*cscale}
 Cw_r16_0  r16_0  vss {cwire*cscale}
 Cw_r16_1  r16_1  vss {cwire*cscale}
 Cw_r16_2  r16_2  vss {cwire*cscale}

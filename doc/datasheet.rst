@@ -11,25 +11,32 @@ orodac 50 Gb/s PAM4 transmitter slice
 
 orodac is a DAC-based PAM4 transmitter slice for 25 GBd (50 Gb/s) on the
 ASAP7 predictive FinFET kit at 0.7 V. Five binary current-steering cells
-(weights 16, 8, 4, 2 and 1, 258 µA a unit, 8 mA full scale) drive a
-differential pad with 50 Ω a side to VDD and 150 fF of pad and ESD a side.
-Each cell has its own quarter-rate path, so all five switch together from one
-set of clocks:
+(weights 16, 8, 4, 2 and 1, 8 mA full scale) drive a differential pad with
+50 Ω a side to VDD and 150 fF of pad and ESD a side, through a bridged T-coil
+a side that hides the DAC node from the pad. Each cell has its own
+quarter-rate path, so all five switch together from one set of clocks:
 
 - 16 kit flops (DFFHQNx1) launch the cell's bits, inputs 2 and 3 of every
   static mux on ld0 and inputs 0 and 1 on ld180;
 - four static 4:1 muxes, selected by 160 ps windows from the divider, make
   four 6.25 Gb/s streams;
-- four two-rank TSPC retimers sample all streams on one phase ckr, chosen from
-  ck0 to ck270, and retime stream k true and complement on ck(90(k+2));
-- a tail-less CML 4:1 mux steers the cell's current to outp or outn in the
-  quarter of stream k, selected by pulse pk.
+- four two-rank TSPC retimers sample all streams on one trained phase ckr and
+  retime stream k true and complement on ck(90(k+2));
+- in the CML mux, two-input ANDs gate the pair of stream k with pulse pk, and
+  each AND drives one switch directly on the cell's current source.
+
+The logic (section 7) decodes the Gray-coded words, maps levels to codes,
+applies the three-tap FFE and the transposition into the five cells, and
+runs the sequencer that checks the bias, trains the retimer phase from a
+readback of rank 1 and trims the level map with the comparator and ladder.
 
 A code c puts c units on outn, so the differential level is
 (2c − 31) × I_lsb × R_th. Every figure in this datasheet names the run that
 made it and whether it comes from the schematic (transistor netlists with
-estimated wire loads), the model or an extracted layout. Nothing is drawn on
-ASAP7, so no figure comes from an extracted layout.
+estimated wire loads) or the model. Nothing is drawn on ASAP7, so no figure
+comes from an extracted layout. Unless a table says otherwise, its figures
+were made by ``signoff sim signoff/orodac.toml BENCH --corner X`` on the
+circuits of the commit that carries this text.
 
 2. Conditions
 =============
@@ -98,10 +105,11 @@ input through a source impedance with real edges.
      - launch bit of cell w (16, 8, 4, 2, 1), stream k, mux input j
    * - padp, padn
      - out
-     - differential pad, 50 Ω a side to VDD
+     - differential pad, 50 Ω a side to VDD behind the T-coil
    * - rb0 to rb3
      - out
-     - readback of rank 1 of the weight-1 cell, on ld90
+     - readback of rank 1 of the weight-1 cell, captured on ckb and read on
+       ld270
    * - word_clk
      - out
      - 781.25 MHz word clock for the logic
@@ -139,10 +147,13 @@ is transparent while ckr is low and waits one period more.
      - 2
      - 2, 2, 2, 1
 
-The clock-path bench (``benches/clock_path.py``, the whole slice with a
-toggling pattern) measures the sampling margin of each phase and chooses the
-one farthest from both window edges. The table gives its figures from the
-lane's own clock-path run (schematic).
+The clock-path bench (``benches/clock_path.py``) runs the whole slice with a
+toggling pattern, then a walking one on the weight-1 cell while s steps from
+0 to 3, read back through the capture flops and the kit flops. The table
+gives its figures (schematic). The figures of s = 0, 1, 2 and 3 are given in
+that order. The typical run is ``signoff sim signoff/orodac.toml clock_path
+--corner tt``. The slow and fast runs used the same bench from a
+configuration that included the project's and the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -151,36 +162,67 @@ lane's own clock-path run (schematic).
      - Typical
      - Slow
      - Fast
-   * - Phase chosen, s
+   * - Phase chosen by the clock path, s
      - 2
      - 3
      - 2
    * - Sampling margin to the nearer window edge (ps)
-     - 57.5
-     - 60.2
+     - 57.6
+     - 60.3
      - 63.0
+   * - Rank-1 offset from the window centre, s = 0 to 3 (ps)
+     - 61.4, −58.8, −18.7, 21.2
+     - 54.3, −65.9, −25.8, 14.1
+     - 65.6, −54.6, −14.6, 25.4
+   * - Half window (ps)
+     - 76.2
+     - 74.3
+     - 77.6
    * - Closest data-pair edge to its own pulse (ps)
-     - 19.2
-     - 15.9
-     - 20.9
+     - 22.6
+     - 20.3
+     - 23.6
+   * - Readback enable margin to ckb, s = 0 to 3 (ps)
+     - 49.9, 61.2, 61.0, 46.5
+     - 39.3, 67.6, 53.0, 61.4
+     - 56.5, 57.3, 68.9, 44.3
+   * - r1 change to the ckb capture (ps)
+     - 64.1 to 64.7
+     - 46.9 to 51.4
+     - 67.2 to 67.5
+   * - Readback errors, walking one at every s
+     - 0
+     - 0
+     - 0
 
-These come from the clock-path runs inside the lane bench of
-``signoff run signoff/orodac.toml``, run by ``.ci/run`` on a clean clone of
-commit 231717d. The data pair of stream
-k changes about 20 ps after its pulse has fallen below half the supply, not
-the 60 ps of the plan, because the pulse generator adds about 26 ps to the
-pulses against the 25 ps clock-to-Q of rank 2.
+rb equals rank 1 of the weight-1 cell at every s and every corner. At slow
+with s = 1, rank 1 of stream 2 samples the wrong window, because its sample
+lies only 8.4 ps after the window edge. That phase is one that training must
+reject, and the legal test of the model (offset within the half window)
+leaves no allowance for the rank-1 setup time. Changing s while the clocks
+run leaves runt pulses on ckr and ckb, so the logic drops the readback of the
+load period in which s changes.
 
 5. Output stage and DAC
 =======================
 
-Each cell stacks, in every branch, a data pair (24 fins a unit on each side)
-on a pulse switch (40 fins a unit), and the four branches share the cell's
-current source (27 fins a unit). The bias mirror sets 8.0 mA from a 100 µA
-reference. The table gives the static figures of the swing bench (DC, pulse
-p0 held on, codes 31 and 0, through the channel into the far end) and of the
-return-loss bench (AC at the pads, codes 0, 15 and 31, lowest over 0.1 to
-12.5 GHz), both from the same run on commit 231717d (schematic).
+Every branch of a cell holds two ANDs (NAND and inverter, 3 and 2 fins a
+unit, inverter 3 and 3) that gate dk and dkb with pk, and each AND drives one
+switch (18 fins a unit) directly on the cell's current source (28 fins a
+unit). The stack is two devices, so the idle branches keep their internal
+nodes off the pads. Each side of the output network is a bridged T-coil with
+the DAC node on its centre tap: 300 pH at the pad, 120 pH at the termination,
+coupling 0.4, 5 fF of bridging capacitance, 5 fF of winding capacitance at
+each end, and a series resistance for a Q of 10 at 12.5 GHz. The kit has no
+inductor, so each coil is an ideal inductor whose resistance follows rscale
+and whose capacitances follow cscale. The pulse generator drives 62 unit AND
+inputs a pulse and holds the overlap at the switch gates.
+
+The table gives the figures of the swing bench (DC, pulse p0 held on, all 32
+codes, into the 100 Ω far end through the channel), the return-loss bench (AC
+at the pads, codes 0, 15 and 31, lowest over 0.1 to 12.5 GHz) and the
+cml_mux_tran and clocks benches (transients with the real clock buffer, pulse
+generator, phase select and retimers), all schematic.
 
 .. list-table::
    :header-rows: 1
@@ -189,55 +231,434 @@ return-loss bench (AC at the pads, codes 0, 15 and 31, lowest over 0.1 to
      - Typical
      - Slow
      - Fast
-     - Limit
+     - Limit or target
    * - Full-scale swing at the far end (Vppd)
      - 0.390
-     - 0.444
-     - 0.336
+     - 0.432
+     - 0.340
      - ≥ 0.30
+   * - Differential return loss (dB)
+     - 14.86
+     - 11.79
+     - 19.81
+     - ≥ 7
+   * - Return loss, every wire load doubled (dB)
+     -
+     - 11.79
+     - 19.86
+     - ≥ 7 (stretch)
+   * - Full-scale current (mA)
+     - 7.99
+     - 7.71
+     - 8.20
+     - 8.0
    * - Lowest pad voltage (V)
      - 0.501
-     - 0.456
-     - 0.546
+     - 0.463
+     - 0.543
      -
-   * - Lowest current-source drain (V)
-     - 0.290
-     - 0.211
+   * - Current-source drain, static (V)
+     - 0.300
+     - 0.228
+     - 0.369
+     - ≥ 0.20 at slow
+   * - Conducting switch drain to source at code 31 (V)
+     - 0.191
+     - 0.224
+     - 0.167
+     - 0.20 (plan)
+   * - Systematic INL (LSB)
+     - 0.015
+     - 0.037
+     - 0.009
+     - ≤ 0.1
+   * - Overlap at the switch gates (ps)
+     - 13.7 to 13.9
+     - 15.0 to 15.3
+     - 12.5 to 12.8
+     - 12 to 16
+   * - Switch-gate 20-80% edge (ps)
+     - 5.6
+     - 8.6
+     - 3.8
+     - ≤ 10
+   * - Lowest source drain through the hand-overs (V)
+     - 0.294
+     - 0.224
      - 0.359
+     - ≥ 0.20 at slow
+   * - Hand-over dip, equal and different data (%)
+     - 16.2, 18.9
+     - 12.7, 16.1
+     - 16.3, 18.7
      -
-   * - Full-scale current (mA)
-     - 7.88
-     - 7.79
-     - 8.00
-     -
-   * - Differential return loss (dB)
-     - 3.74
-     - 3.07
-     - 4.21
-     - ≥ 7
+   * - Pad edge, 20-80%, cml_mux_tran (ps)
+     - 12.8
+     - 14.1
+     - 11.4
+     - ≤ 20 at slow
 
-Return loss misses its row at every corner. The idle branches' data devices
-stay on, so their internal nodes hang on the pads and add 370 to 480 fF a side
-at slow against a 62 fF allowance. The row is on the pending list with this
-first attempt recorded.
+The conducting switch keeps less than the planned 0.20 V at fast, because its
+gate drive is 70 mV higher there. It stays in saturation, as the fast INL of
+0.009 LSB shows. The hand-over dip follows a bump of the same charge, because
+the tail rises while both switches of a hand-over conduct and then gives the
+charge back. The tail never falls below its static value.
 
-6. Lane
-=======
+6. Trim hardware and mismatch
+=============================
 
-The lane bench (``benches/lane.py``) runs the whole slice on transistors with
-the kit flops, the channel and the far end (50 Ω a side to 0.7 V behind
-150 fF). It first runs the clock-path deck at the same corner, chooses the
-retimer phase and the latched stream, and maps 127 Gray-coded PRBS7 symbols
-through level codes 0, 10, 20 and 30 and FFE presets (−1, 24, −6) onto the 80
-launch bits. The presets zero-force the first pre- and post-cursor of the
-channel's pulse for a 20 ps edge. The far end is decoded at the widest eye and
-compared with the symbols sent. A run of 127 symbols proves no low error rate,
-and ngspice's devices are silent in transient, so no error rate is given.
+The comparator is a StrongARM with input switches that track while its clock
+is low and open before evaluation, onto 50 fF hold capacitors, and a swap of
+its inputs on alternate decisions. The ladder has 256 taps from about
+0.62 VDD to VDD with a binary tap tree (its netlist is written by
+``circuits/generate_ladder.py``). A sense switch puts the DAC node of one
+side on the comparator. All three are isolated and draw no current with
+their enable low. The table gives the block figures (comparator_tran,
+ladder_dc and bias_start benches, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (lane, schematic)
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Comparator offset, both swap states (mV)
+     - −0.05
+     - −0.03
+     - −0.05
+   * - Decision time at 1 mV overdrive (ps)
+     - 94
+     - 133
+     - 70
+   * - Ladder bottom and top (V)
+     - 0.440, 0.700
+     - 0.422, 0.663
+     - 0.461, 0.735
+   * - Largest ladder step (mV)
+     - 1.056
+     - 2.305
+     - 1.073
+   * - Largest tap error (mV)
+     - 0.08
+     - 2.63
+     - 0.003
+   * - Ladder string current (µA)
+     - 25.6
+     - 21.9
+     - 31.6
+
+At slow the off switches of the tap tree leak at 125 °C, so the tap error and
+the step across the top bit exceed the 1.1 mV step of the plan. That item is
+on the pending list. The comparator's noise was not simulated. By hand the
+sampled kT/C noise on the hold capacitors is 0.47 mV rms at 125 °C, about half
+a ladder step. From enable, vbn settles within 1% in 70.8 ns and the full
+scale in 81.0 ns at slow (bias_start), so the sequencer's bias count is 256
+load periods.
+
+The dac bench draws DELVTRAND for every transistor instance of the bias, the
+five CML muxes and the output stage from a normal distribution of sigma
+10 mV/√nfin, with 16 fixed seeds. Each code of each quarter is held for 2 ns
+and read at the end of its hold, one transient a sample. INL is taken against
+the end-point line of each quarter. The ratio after trim is that of the best
+code set of ``model/rlm.py`` on the measured levels, which is the set that
+the logic's trim chooses from the same levels. It does not yet include the
+ladder's and comparator's errors. The table gives its figures (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dac, 16 samples)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Worst INL before trim (LSB)
+     - 0.107
+     - 0.098
+     - 0.149
+     - ≤ 0.5
+   * - INL without mismatch (LSB)
+     - 0.040
+     - 0.050
+     - 0.038
+     -
+   * - Worst level-mismatch ratio after trim
+     - 0.982
+     - 0.984
+     - 0.978
+     - ≥ 0.93 (0.96 stretch)
+   * - RMS of the drawn one-fin threshold shifts (mV)
+     - 9.871
+     - 9.871
+     - 9.871
+     - 9.5 to 10.5
+   * - Unit current source gm/I (1/V)
+     - 9.48
+     - 6.72
+     - 12.41
+     -
+
+7. Logic
+========
+
+7.1 Design
+----------
+
+The logic (``rtl/``, top ``tx_logic``) turns 64-bit words of 32 Gray-coded
+symbols into launch bits for the five DAC cells, and runs the sequencer that
+checks the bias, trains the retimer phase and trims the level map. The data
+path runs on the word clock (781.25 MHz). It selects the data word or one of
+the PRBS7 and PRBS15 sources, decodes the Gray pairs, maps each level to its
+5-bit code and applies the three-tap FFE across word boundaries. The load
+clock (1.5625 GHz, ld0) runs the 32:16 stage, the transposition with its
+window shift, the two launch banks, the registers and the sequencer. Both
+clocks come from the divider, so the controls cross between them without a
+synchroniser.
+
+Symbol i of a word takes ``word[2i+1]`` as its MSB and ``word[2i]`` as its
+LSB and is sent i-th. The FFE output of symbol n is
+
+``clip(floor((pre*t[n+1] + main*t[n] + post*t[n-1] + 992) / 62), 0, 31)``
+
+with ``t = 2*level_code - 31``, which equals ``model.pam4.ffe_codes`` bit for
+bit. The division is exact as ``(x * 16913) >> 20`` over the range that is
+not clipped.
+
+Stream k carries the symbol group of the window before when k >= s, because
+its rank 2 then waits one clock period less. Inputs 0 and 1 of the launch
+bits change on the rising load edge and are captured by the launch flops on
+ld180. Inputs 2 and 3 change on the falling edge and are captured on ld0.
+The retimer latch enable is asserted for stream (s - 1) mod 4.
+
+7.2 Ports
+---------
+
+The table lists the ports of ``tx_logic``.
+
+============== ===== ========= ==================================================
+Port           Bits  Direction Function
+============== ===== ========= ==================================================
+word_clk       1     in        word clock, rises with every other load edge
+load_clk       1     in        load clock ld0
+rst_n          1     in        asynchronous reset, active low
+reg_addr       5     in        register address
+reg_wdata      32    in        write data
+reg_we         1     in        write enable, sampled on the load edge
+reg_rdata      32    out       read data of reg_addr, combinational
+word           64    in        Gray-coded symbols, sampled on the word edge
+launch         80    out       bit cell*16 + stream*4 + input, cell 0 = weight 16
+s              2     out       retimer phase
+lat            4     out       retimer latch enables
+tap            8     out       ladder tap select
+swap           1     out       comparator input swap
+comp_en        1     out       comparator and sense switch enable
+comp_clock     1     out       comparator clock enable, one load period a decision
+sense_sel      1     out       DAC node on the comparator, 1 = outp, 0 = outn
+rb             4     in        rank-1 readback of the weight-1 cell
+decision       1     in        comparator decision, 1 when inp > inn
+============== ===== ========= ==================================================
+
+7.3 Registers
+-------------
+
+The table gives the register map. Addresses count 32-bit words.
+
+======= ================= ======================================== ==============
+Address Register          Fields                                   Reset
+======= ================= ======================================== ==============
+0       control           [0] enable, [2:1] source (0 data,        0
+                          1 PRBS7, 2 PRBS15), [3] start (write 1
+                          with enable), [4] busy (read only)
+1       ffe               [5:0] pre, [13:8] main, [21:16] post,    0, 31, 0
+                          signed
+2       ffe_preset        [3:0] index, a write loads the taps      0
+3       level_code        [4:0], [12:8], [20:16], [28:24]          0, 10, 20, 30
+4       retimer_phase     [1:0] s                                  2
+5       status            [7:0], see section 7.4                    0
+6       phase_margin      [8s+7:8s] model margin of phase s, ps    0
+7       readback_window   [2s+1:2s] window read back at phase s    0
+8       bias_tap          [7:0] tap nearest 0.85 VDD               154
+9       full_scale_window [10:0] minimum, [26:16] maximum          575, 1054
+10      timeout           [15:0] bias, [31:16] training, periods   4096, 1024
+11      trim_timeout      [15:0] trim, load periods                8192
+12      train_result      [3:0] passing phases (read only)         0
+13      full_scale        measured full scale, signed (read only)  0
+14      ratio             [17:0] numerator, [31:18] denominator    0
+                          of the best ratio (read only)
+======= ================= ======================================== ==============
+
+The presets are those of ``model/presets.py``: index 4 * pre step + post
+step, pre in 0, -1, -2, -3, post in 0, -3, -6, -9 and main = 31 - |pre| -
+|post|. The reset values of bias_tap and full_scale_window suit a ladder from
+0.62 VDD to VDD at 0.7 V. The bench programs phase_margin, readback_window,
+bias_tap and full_scale_window from the model of each corner before it
+starts the sequence.
+
+7.4 Status
+----------
+
+The table lists the status bits. A start clears them, and the sequencer stops
+at the first bit of the right-hand column that it sets.
+
+=== ============= === ===========================================================
+Bit Success       Bit Flag
+=== ============= === ===========================================================
+0   bias settled  1   bias time-out
+2   phase trained 3   no passing phase, or training time-out
+4   trim done     5   a level outside the ladder, or full scale outside its window
+\                 6   best ratio below 0.93
+\                 7   trim time-out
+=== ============= === ===========================================================
+
+7.5 Sequence
+------------
+
+Every comparator decision takes six load periods: the tap and swap are set,
+``comp_clock`` is asserted in the third period and the decision is read in
+the sixth. The swap alternates on every decision. A held code is given 32
+load periods to reach the DAC node before the first decision.
+
+The bias check holds code 31 on outn and compares it with bias_tap in both
+polarities until outn lies below the tap in both, or until its time-out.
+
+Training sends code 1 in one symbol group of every load period and code 0
+elsewhere, after the FFE. The marked group steps through the four windows, 16
+load periods each, and the first 8 periods after each step are not compared,
+so each phase is read for 64 load periods. A phase passes when every stream
+reads its mark in readback_window[s] and nothing in the other windows. Three
+passing phases keep the middle one. Of two neighbours, and of the middle two
+of four, the phase with the larger phase_margin is kept, the later one on a
+tie.
+
+Trim measures 20 points, each by two bisections of 9 decisions that run
+interleaved, one in each swap polarity. The sum of the two tap counts is
+twice the level in taps with the comparator offset removed. Codes 0 to 3 and
+8 to 12 are read on outp, codes 18 to 22 and 28 to 31 on outn, and code 15
+on both, which joins the two sides. With C the sum of the two readings of
+code 15, a code read on outp has the level 2m - C and one read on outn the
+level C - 2m, both in units of half a tap of the differential level. The
+full scale is the level of code 31 less that of code 0. The search scans the
+400 candidate sets with the last level innermost and keeps a later set only
+when its ratio is strictly larger. The level codes are written only when the
+trim ends without a flag.
+
+7.6 Verification
+----------------
+
+The logic bench (``benches/logic.py``) runs the cocotb cases of
+``tests/logic/cases.py`` on Icarus around ``model/plant.py`` and the reset
+test ``tests/logic/tb_reset.sv``. The reset test asserts reset without a
+clock edge, runs clocks in reset and after it, and counts every output bit
+that is x or z. The model reference of the trim is ``model/rlm.py``, whose
+``best_codes`` picks the same set from the same measured levels.
+
+``benches/logic_run.py`` gives the lane the logic's results:
+``train(params)`` returns the phase, level codes, preset and status found on
+the model, and ``launch_words(params, result, periods)`` the launch vectors
+that the RTL then sends. ``benches/plot_training.py`` draws the training
+trace in ``doc/plots/training_trace.png`` (made on the model of the typical corner).
+
+8. Model
+========
+
+The model (``model/``) takes at each corner, from block runs through the
+corner's netlists, the pulse response of the five cells with the bias and
+output network into the far-end load, the output impedance from an AC run at
+the pad, the static levels of all 32 codes, the comparator offset, the ladder
+span and every clock and launch delay of the clock-path run. It cascades the
+transmitter's Norton source and output impedance with the channel's ABCD
+(from an ngspice AC run of the channel ladder) and the far end's 50 Ω ∥
+150 fF a side, so reflections at both pads are included. A check at typical
+against one transient of transmitter, channel and far end together gave
+peaks of 232.9 and 233.2 mV for the full-code pulse and cursors within
+0.5 mV.
+
+The statistical eye convolves the ISI of the FFE-weighted PAM4 pulse with
+Gaussian noise of 0.5 mV rms at the far end, random jitter of 0.3 ps rms and
+dual-Dirac deterministic jitter of 2 ps. The preset is the one of the 16 in
+``model/presets.py`` with the largest smallest eye at 1e-12. The replay sends
+the lane's 127 PRBS7 symbols through the far-end pulse, with level codes 0,
+10, 20 and 30. Every rate from the model is an estimate under these noise and
+jitter figures. The table gives the model bench's figures
+(``signoff sim signoff/orodac.toml model --corner X``, schematic block runs,
+model eye). ``doc/plots/bathtub_slow.png`` holds the statistical eye and
+bathtub at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Smallest eye height, 127-symbol replay (mV)
+     - 30.54
+     - 34.74
+     - 25.62
+     - ≥ 25
+   * - Smallest eye width at 1e-12, estimate (UI)
+     - 0.221
+     - 0.197
+     - 0.231
+     - ≥ 0.2 (stretch)
+   * - Smallest eye height at 1e-12, estimate (mV)
+     - 16.21
+     - 16.07
+     - 13.10
+     -
+   * - Chosen preset (pre, main, post)
+     - 3 (0, 22, −9)
+     - 3 (0, 22, −9)
+     - 3 (0, 22, −9)
+     -
+   * - Pad edge, 20-80% (ps)
+     - 14.95
+     - 17.69
+     - 12.77
+     - ≤ 20 at slow
+   * - Far-end edge, 20-80% (ps)
+     - 69.9
+     - 74.5
+     - 66.5
+     -
+   * - Zero-current pad level (V)
+     - 0.700
+     - 0.682
+     - 0.718
+     -
+   * - CPU time of the bench (s)
+     - 566
+     - 481
+     - 614
+     -
+
+The model bench also prints the 17 clock and launch delays that it takes
+(clock buffer, divider, launch flops, static mux, phase select, both retimer
+ranks, pulse generator and readback, for the weight-16 and weight-1 cells).
+At slow the clock buffer takes 32.1 ps, the launch flops 68.0 ps and rank 1
+19.4 to 20.1 ps. Most of the bench's CPU time is its own clock-path run.
+
+9. Lane
+=======
+
+The lane bench (``benches/lane.py``) first runs the clock-path deck and the
+model's block runs at the same corner, then the logic in Icarus on that
+corner's model: bias check, phase training and trim. It records the launch
+vectors that the logic then sends for PRBS7 with the trained phase, level
+codes and the model's preset, and runs the whole slice on transistors with
+the kit flops, the channel and the far end (50 Ω a side to 0.7 V behind
+150 fF). The far end is decoded at the widest eye and compared with the
+symbols sent. A run of 127 symbols proves no low error rate, and ngspice's
+devices are silent in transient, so no error rate is given. The table gives
+the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
+(schematic, the model figure marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane)
      - Typical
      - Slow
      - Fast
@@ -249,44 +670,86 @@ and ngspice's devices are silent in transient, so no error rate is given.
      - ≥ 127
    * - Symbol errors
      - 0
-     - 2
+     - 0
      - 0
      - 0
    * - Smallest eye height (mV)
-     - 9.9
-     - −2.5
-     - 17.0
+     - 23.8
+     - 28.4
+     - 19.0
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.28
-     - 0
-     - 0.40
+     - 0.466
+     - 0.447
+     - 0.487
      - ≥ 0.25
-   * - Pad edge, 20-80% (ps)
-     - 10.1
-     - 11.1
-     - 9.3
-     - ≤ 20 at slow
+   * - Model eye height, same symbols and codes (mV, model)
+     - 26.4
+     - 30.5
+     - 21.6
+     - within 20%
+   * - Model eye error (%)
+     - 10.7
+     - 7.3
+     - 13.9
+     - ≤ 20
    * - Energy from the slice supply (pJ/bit)
-     - 0.129
-     - 0.112
-     - 0.158
+     - 0.127
+     - 0.108
+     - 0.156
      - ≤ 1.2 at typical
+   * - Retimer phase s trained by the logic
+     - 2
+     - 2
+     - 2
+     -
+   * - Pass mask of the model, the clock path and the logic (bit s)
+     - 1111, 1111, 1111
+     - 1111, 1111, 1111
+     - 1111, 1111, 1111
+     -
+   * - Level codes trimmed by the logic
+     - 2, 11, 20, 29
+     - 2, 11, 20, 29
+     - 2, 11, 20, 29
+     -
+   * - FFE preset (pre, main, post)
+     - 3 (0, 22, −9)
+     - 3 (0, 22, −9)
+     - 3 (0, 22, −9)
+     -
+   * - Launch codes that differ from the reference data path
+     - 0
+     - 0
+     - 0
+     -
 
-All figures come from the same run on commit 231717d.
+The eye misses its row at typical and fast. The trim keeps the code set of
+best ratio, 2 to 29, which spans 27 codes where 0 to 30 spans 30, and the
+model's preset, chosen by the eye at 1e-12, keeps a main tap of 22. With the
+same circuits, codes 0, 10, 20, 30 and the presets (−1, 24, −6) gave 33.9 mV
+at typical and 29.9 mV at slow. The attempts are recorded with the row. The
+lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
+into every transition at the pad. The model bench gives the pulse's edge.
+
 The energy is the mean power from the slice's own supply over the 127
 compared symbols, divided by 50 Gb/s. The far-end termination supplies part
-of the DAC current through the channel, and that share is not counted.
+of the DAC current through the channel, and that share is not counted. The
+comparator, ladder and sense switch are not yet joined into the slice, so the
+lane carries neither their load on the DAC node nor their leakage.
 
-With every wire load doubled (0.30 fF) at slow, the same run gave 40 symbol
-errors and a closed eye. These are stretch rows and gate nothing. The return-loss bench
-with doubled wire loads gave the same figures as with single loads to within
-0.003 dB.
+With every wire load doubled at slow, a lane run with level codes 0, 10, 20
+and 30 and the former fixed presets made 48 symbol errors in 127 (stretch
+rows, gating nothing). In that run the true output of stream 3 is one clock
+period late in every cell while its complement is on time. The cause is in
+the retimer's rank 2 and is not found yet. With doubled wire loads at
+typical the same lane gave 0 errors and an eye of 33.2 mV by 0.447 UI.
 
-7. Open items
-=============
+10. Open items
+==============
 
 Every row that is not met, and every block and planted fault not yet built,
-stands on the pending list (``signoff/pending``) with its reason. The model,
-the logic with its cocotb bench and flow, the comparator and ladder, the dac
-bench with its mismatch run and the planted faults are not built yet.
+stands on the pending list (``signoff/pending``) with its reason. The logic's
+OpenROAD flow and its layout fault, the second circuit fault, the join of the
+trim path into the slice and the logic-to-launch constraint are not built
+yet. Attempts at rows still missed are recorded in ``doc/attempts/``.

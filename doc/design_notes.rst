@@ -129,3 +129,165 @@ only about 13 ps before its edge at slow, against a setup of about 14 ps,
 because an inverter followed the path-select gate. The select is now two
 AOI22 gates that give the data and its complement directly, which leaves
 about 28 ps at slow.
+
+12. Bias check at half the reference current
+============================================
+
+The plan expected half the reference current to pass the bias check and be
+flagged by the trim. On the logic's model with the planned operating table,
+outn at code 31 then lies 4.6 to 9.1 mV above the ladder tap nearest
+0.85 VDD at every corner (model, parameters of tests/cases), so the sequence
+stops in the bias time-out instead. Either way
+it ends flagged with the reset level codes. The bench keeps a half-current
+case that expects the flag the model predicts, and a case at 60% of the
+current, which passes the bias check and is flagged by the trim's full-scale
+window.
+
+13. Static levels of the model
+==============================
+
+The model's first level run held quarter 0 on and drove both data inputs of
+the other quarters low. Each of their gating NANDs then had a floating stack
+node, and the operating point at code 31 failed to converge through gmin
+stepping, source stepping and the transient start. The level and impedance
+runs now give every quarter the same data, as the swing bench does.
+
+14. Noise tail of the statistical eye
+=====================================
+
+The first statistical eye binned the Gaussian noise on the ISI grid (four
+bins a sigma). Its bathtub test read 4.7e-4 where a lone 3.3-sigma tail
+gives 4.3e-4, because a binned Gaussian overstates a steep tail. The noise
+tail is now summed exactly over the ISI bins, and the test reads within 1%.
+
+15. Readback enable
+===================
+
+The capture flops of the readback run on ckb and take r1 once a load period,
+so their enable must change well away from the chosen ckb edge. At typical
+ld0 rises 29.8 ps after ck0 and ckb 28.7 ps after its own phase, so for
+s = 2 ld0 changes within about 2 ps of the capturing edge. For s = 2 and 3
+the enable is therefore ld0 retimed on ck180. The retimed enable first came
+within 37 ps of a ckb edge of s = 3 at typical, because it arrived about
+11 ps early and its fall came 12 ps before the rise. Four inverters of
+skewed strength fixed typical, but the skew grew with the slow corner, and
+the enable then came within 26.7 ps of a ckb edge of s = 2 there. A pair of
+balanced inverters now delays the retimed enable, and the readback sweep of
+the clock-path bench gives at least 39 ps at slow (s = 0, on ld0).
+
+16. Kit flop inside a leaf cell
+===============================
+
+The readback leaf first held its four kit flops. signoff then put the kit's
+full extraction into the leaf's netlist, ahead of the capacitance-only view
+that ``benches/kit_cell.py`` makes, and ngspice kept the first definition for
+all 84 kit flops of the slice. The kit flops now stay in ``slice.sp``, and
+the leaf ends at the held values.
+
+17. Runt clocks when s changes
+==============================
+
+A change of s while the clocks run leaves runt pulses on ckr and ckb. In the
+readback sweep of the clock-path bench s changes 60 ps before ld0, and the
+load period that follows read back correctly at every corner run, because
+the last enabled capture rewrites the held value. A change at another time
+can leave a wrong value held, so the training logic must drop the readback of
+the load period in which s changes.
+
+18. Source drain against switch headroom
+========================================
+
+With 16 switch fins a unit the current-source drain sat at 0.198 V at the slow
+corner's lowest pad. Eighteen fins hold it at 0.23 V, and the conducting
+switch keeps 0.22 V there. At the fast corner the switch gate sees 70 mV more
+drive, so the same switch keeps only 0.167 V from drain to source at code 31
+(swing bench, schematic). No single size meets 0.20 V at both corners. The
+fast switch stays in saturation, as its systematic INL of 0.009 LSB shows, so
+the size is kept for the slow corner.
+
+19. Full scale follows the current-source drain
+===============================================
+
+The larger switch raised the current-source drain, and the source's output
+resistance turned that into 8.19 mA of full scale at typical. The bias enable
+switch was widened from 7 to 12 fins, which puts the reference drain back
+near the cell source drain and gives 7.99 mA at typical. The spread that
+remains, 7.71 to 8.20 mA from slow to fast, follows the drain.
+
+20. Equal T-coil halves leave the pad on the line
+=================================================
+
+A symmetric bridged T-coil hides the DAC node but leaves the whole pad
+capacitance on the line, which gave about 8 dB at slow in a linear model.
+Unequal halves (300 pH at the pad, 120 pH at the termination, coupling 0.4)
+absorb part of the pad as well and give 11.8 dB at slow on transistors. An
+unconstrained fit drifts toward no coupling and no termination half, which is
+no longer a T-coil, so the coupling and the ratio were held.
+
+21. Tail recharge after each hand-over
+======================================
+
+During the 12 to 16 ps overlap both switches of a hand-over are on, the tail
+rises by 50 to 70 mV, and it hands the charge back when the first switch
+opens. The output current shows a 13 to 19% dip about 9 ps wide after a
+matching bump, whatever the data. The tail never falls below its static
+value, so the current source does not drop out. The net charge per hand-over
+was 1 to 5 fC against about 170 fC in a UI.
+
+22. Doubled wire loads break stream 3 at slow
+=============================================
+
+With every wire load doubled, the slow lane made 48 symbol errors in 127.
+Probed waveforms show the true output d3 of stream 3 one clock period late in
+all five cells while d3b is on time, so both gates of quarter 3 see the same
+bit. Pulses, ckr, the static-mux outputs and the other data pairs move by
+less than 18 ps. The cause lies in the retimer's rank 2 and is not yet found.
+
+23. Gate steps at DC fall back to gmin stepping
+===============================================
+
+Every step of a gate input in an operating-point run of the DAC fell back to
+gmin stepping, about 400 iterations a code, and some points failed outright.
+A DC sweep across ladder codes failed too. The dac bench therefore holds each
+code for 2 ns behind a 5 ps edge in one transient a sample and reads the
+level at the end of the hold, and the ladder bench takes a fresh operating
+point a tap. With 20 ps edges the held levels agreed with DC within
+0.034 LSB at typical.
+
+24. Time step too small at fast
+===============================
+
+Fast-corner transients of the dac bench stopped with "timestep too small" at
+the reference node for data edges of 20 to 60 ps. The bench now uses 5 ps
+edges, and a run that stops is retried with other solver settings.
+
+25. Comparator offset from kickback
+===================================
+
+The first comparator showed 2 to 6 mV of offset, because kickback recovered
+unequally through the ladder's 60 kΩ tap and the 25 Ω DAC node. Input
+switches now track while the clock is low and open before evaluation, onto
+50 fF hold capacitors, and the offset is below 0.06 mV at every corner.
+
+26. Output latch hysteresis
+===========================
+
+A NAND latch on the StrongARM outputs loaded them by its state and gave
+hysteresis. One inverter a side and a NOR latch replaced it.
+
+27. Leaking pull-downs at 125 °C
+================================
+
+The input-gate pull-downs of the comparator leaked at 125 °C and read the tap
+0.67 mV low in both swap states, which the swap cannot cancel. They were
+removed.
+
+28. Ladder tap error at slow
+============================
+
+At 125 °C the off switches of the tap tree leak, so the tap error reaches
+2.6 mV and the step across the top bit 2.3 mV at slow, against 1.1 mV
+(ladder_dc bench, schematic). Stacked switches brought it to 1.6 mV and
+2-fin PMOS switches made it worse. The trim reads taps only up to about
+0.87 VDD, so a ladder whose top lies near 0.9 VDD would halve the span that
+leaks. That change moves the logic's bias tap and is not made yet.

@@ -51,14 +51,14 @@ the pending list (``signoff/pending``) until it exists.
        to maximise the ratio of the measured levels. Systematic INL is held to
        0.1 LSB.
      - ratio unit tests, cocotb case needing code 30, rlm row over 16 seeds
-       (not built yet)
+
    * - R4
      - A readback on ld90 with an alternating pattern saw only a stale interval
        of 10 to 25 ps, so training could leave a stream 14 ps from an edge.
      - Serious
      - Walking one in a single window, one trained rank-1 phase placed
        mid-window, the model's pass set confirmed on transistors.
-     - cocotb cases and the lane's printed pass sets (not built yet)
+     - cocotb cases and the lane's printed pass sets
    * - R5
      - No bias-settled signal reached the logic, so an open IREF could end in
        trim done with zero swing.
@@ -67,7 +67,7 @@ the pending list (``signoff/pending``) until it exists.
        0.85 VDD in both polarities. Trim is flagged when full scale leaves its
        window.
      - cocotb cases IREF = 0, halved, nominal, and a bias start-up bench at
-       slow (not built yet)
+       slow
    * - R6
      - The model took only the retimer and static-mux delays, so a phase
        trained on it sampled 3 ps after a select edge on slow transistors.
@@ -92,14 +92,14 @@ the pending list (``signoff/pending``) until it exists.
      - Sixteen fins a unit gave 3.5% unit sigma at fast and cold.
      - Minor
      - 24 to 32 fins a unit, sized at the fast corner.
-     - unit gm/I bench and the inl row at fast (not built yet)
+     - dac bench (unit gm/I) and the inl row at fast
    * - R10
      - A reset phase select with a select per stream could put a stream on its
        own pulse.
      - Minor
      - The two-rank retimer removes the per-stream select. Rank 1 resets to
        s = 2.
-     - Icarus reset test (not built yet)
+     - Icarus reset test
    * - R11
      - The transmitter edge was not budgeted. A linear channel estimate at slow
        gives eyes of 38, 30 and 18 mV for 15, 20 and 25 ps edges.
@@ -137,14 +137,18 @@ the design as built, as the table below states.
        nodes, which connect to the lower pad at code 31.
      - Serious
      - The return_loss bench runs codes 0, 15 and 31 and reports the lowest.
-     - return_loss bench and row (pending, 3.07 dB at slow)
+     - return_loss bench and row (11.79 dB at slow since the output-stage
+       change)
    * - S3
      - Readback flops on a load phase have a deadline before the select edge,
        so only two phases may pass and the middle of two is undefined.
      - Serious
-     - Not built yet. The readback clock and the rule for two or four passing
-       phases belong to the training logic.
-     - listed as pending (training)
+     - A capture flop on ckb, chosen by s like ckr, holds rank 1 for the kit
+       flop (D2). The logic keeps the middle of three passing phases, and of
+       two, or of the middle two of four, the one with the larger model
+       margin.
+     - clock_path readback sweep (0 readback errors at every s and corner),
+       cocotb cases with two and four passing phases
    * - S4
      - No row checks the transfer from the routed logic's word clock to the
        launch flops on ld0 and ld180.
@@ -152,3 +156,70 @@ the design as built, as the table below states.
      - Not built yet. The logic's outputs will be constrained by the
        divider's simulated delays at each corner.
      - listed as pending (logic flow)
+
+3. Review of the first lane and of the output-stage change
+==========================================================
+
+The first transistor lane was read as a designer reads a lane: netlists,
+far-end eyes and the figures of its sign-off run. Its findings changed the
+output stage and the DAC cell, and the changed plan was reviewed again. The
+table below gives both sets of findings with their fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - At slow the three-device stack (data pair, pulse switch, current
+       source) shares 0.46 V, so the data devices sit in triode and hang
+       370 to 480 fF of the idle branches on each pad. Return loss was 3.7,
+       3.1 and 4.2 dB and the upper and lower eyes differed.
+     - Serious
+     - Two-input ANDs gate dk and dkb with pk, and one switch a side sits
+       directly on the cell's current source. A bridged T-coil hides the DAC
+       node from the pad.
+     - return_loss at codes 0, 15 and 31 and swing at every corner, eye rows
+   * - L2
+     - The FFE presets zero-forced the channel alone for a 20 ps edge and
+       ignored the transmitter's own pulse and pad load, so 9.9 mV of eye
+       was left at typical.
+     - Serious
+     - The model chooses the preset at each corner from the transistor pulse
+       response, and the lane uses the preset that the logic applies.
+     - model bench (chosen preset), model_agreement
+   * - L3
+     - The hand-over notch at slow was 15.6% deep and 21.8 ps wide.
+     - Serious
+     - The overlap is specified at the switch gates (D1).
+     - cml_mux_tran at every corner, equal and different data
+   * - D1
+     - With the gating ANDs in the path, the overlap at the switch gates is
+       the pulse overlap less the AND's rise-fall skew. 8 ps at the gates
+       gave a 17.5% notch and a 0.182 V source drain at slow.
+     - Serious
+     - 12 to 16 ps of overlap at the switch gates at every corner, gate
+       edges of 10 ps or faster, balanced ANDs, the pulse end tuned with the
+       AND in the path.
+     - cml_mux_tran prints overlap at the gates, lowest drain and notch
+   * - D2
+     - r1 changes at ckr plus the rank-1 delay, and ckr steps 40 ps with s,
+       so any readback edge fixed to one phase falls within 20 ps of r1's
+       change for some s and splits the pass set.
+     - Serious
+     - A capture flop on ckb = ck(90(s+2)), selected by s like ckr, with a
+       load-rate enable from ld0 or from a load phase retimed on ck180, and
+       the kit flop on the load clock behind it.
+     - clock_path readback sweep, model rank-1 table, cocotb cases with two
+       and four passing phases, lane pass sets
+   * - D3
+     - Each pulse drives 62 unit AND inputs (dk and dkb of 31 units), twice
+       the load first listed, so its edges slowed and the gates crossed
+       lower.
+     - Minor
+     - The pulse generator is sized for 62 unit inputs.
+     - clocks bench with the real load

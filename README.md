@@ -1,55 +1,73 @@
 # orodac
 
-orodac is a 50 Gb/s PAM4 transmitter slice (25 GBd, UI = 40 ps) on the ASAP7
-predictive FinFET kit at 0.7 V. It takes 32 Gray-coded symbols a word at
-781.25 MHz and drives a differential pad, 50 Ω a side to VDD, through a
-package and a short board route. The DAC is a 5-bit binary current-steering
-array (cells of weight 16, 8, 4, 2 and 1, 8 mA full scale). Each cell has its
-own quarter-rate path: launch flops on two load-clock phases, four static 4:1
-muxes, four two-rank TSPC retimers on one trained phase, and a tail-less CML
-4:1 mux on the cell's current source, switched by overlapping 25% pulses.
+orodac is a 50 Gb/s PAM4 transmitter slice (25 GBd, UI = 40 ps) on the
+ASAP7 predictive FinFET kit at 0.7 V. It takes 32 Gray-coded symbols a word
+at 781.25 MHz and drives a differential pad, 50 Ω a side to VDD behind a
+bridged T-coil, through a package and a short board route. The DAC is a
+5-bit binary current-steering array (cells of weight 16, 8, 4, 2 and 1, 8 mA
+full scale). Each cell has its own quarter-rate path: launch flops on two
+load-clock phases, four static 4:1 muxes, four two-rank TSPC retimers on one
+trained phase, and a CML 4:1 mux whose ANDs gate each stream with its 25%
+pulse onto one switch a side on the cell's current source. Synthesisable
+logic computes the FFE and level map and runs the bias check, phase training
+and level trim.
 
 ```
- launch bits (bench, later the logic)     quadrature 6.25 GHz      IREF
-        |                                       |                    |
- 80 kit flops (ld0, ld180) <-- divider <-- clock_buffer --> pulse_generator
-        |                    sel0..3  |     |     ck0..ck270      | p0..p3
- 20 static_mux <--------------------+     |                    |
-        |  one stream a mux                phase_select (s) -> ckr  |
- 20 retimers: rank 1 on ckr, latch on one stream, rank 2 on ck(k+2) |
-        |  dk, dkb                                                  |
- 5 cml_mux (16 8 4 2 1) on the cell current source <---------------+ <-- bias (vbn)
-        |
- output_stage (50 Ω, 150 fF a side) --> padp/padn --> channel --> far end
+ word[63:0] @ 781.25 MHz               quadrature 6.25 GHz            IREF
+        |                                      |                        |
+ tx_logic (regs, PRBS, Gray, level map,  clock_buffer --> ck0..ck270     bias --> vbn
+ FFE, transposition, sequencer)               |      |          |          |
+        | launch[79:0]            divider (ld, sel) pulse_generator phase_select (s)
+ 80 kit flops (ld0, ld180) <----------+      | p0..p3       | ckr, ckb
+ 20 static_mux <-- sel0..3                   |              |
+ 20 retimers: rank 1 on ckr, rank 2 on ck(k+2) --> readback (ckb) --> rb[3:0]
+        | dk, dkb                            |
+ 5 cml_mux (16 8 4 2 1): dk AND pk, one switch a side on the source <-- vbn
+        | dacp, dacn
+ output_stage (T-coil, 50 Ω, 150 fF a side) --> padp/padn --> channel --> far end
+ comparator (StrongARM, swap) + sense + ladder: built as blocks, trim on the model
 ```
 
 The datasheet is `doc/datasheet.rst`. The design review table is
-`doc/design_review.rst`, and the failures met on the way are in
-`doc/design_notes.rst`.
+`doc/design_review.rst`, the failures met on the way are in
+`doc/design_notes.rst`, and the attempts at rows still missed are in
+`doc/attempts/`.
 
 ## Results
 
-The table gives the lane's figures at the three corners. They come from
-`signoff run signoff/orodac.toml` inside `.ci/run` on a clean clone of commit
-231717d, whose circuits are those of this commit. Every figure is from the
-schematic: transistors with estimated wire loads and no layout. Nothing here
-comes from the model, which is not built yet.
+The table gives every row of the specification at the three corners. Lane
+and block figures are schematic (transistors with estimated wire loads, no
+layout). Model figures are marked. Each comes from
+`signoff sim signoff/orodac.toml BENCH --corner X` on the circuits of this
+commit, the dac figures from its 16-seed mismatch run.
 
-| Figure | Typical | Slow | Fast | Limit |
+| Row (bench) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| PRBS7 symbol errors at the far end, 127 symbols | 0 | 2 | 0 | 0 |
-| Smallest far-end eye height (mV) | 9.9 | −2.5 | 17.0 | ≥ 25 |
-| Smallest far-end eye width (UI) | 0.28 | 0 | 0.40 | ≥ 0.25 |
-| Energy from the slice supply (pJ/bit) | 0.129 | 0.112 | 0.158 | ≤ 1.2 at typical |
-| Pad edge, 20-80% (ps) | 10.1 | 11.1 | 9.3 | ≤ 20 at slow (budget) |
-| Retimer phase s chosen by the clock path | 2 | 3 | 2 | |
-| Full-scale swing at the far end (Vppd) | 0.390 | 0.444 | 0.336 | ≥ 0.30 |
-| Differential return loss, codes 0, 15, 31 (dB) | 3.74 | 3.07 | 4.21 | ≥ 7 |
+| Full-scale swing at the far end, Vppd (swing) | 0.390 | 0.432 | 0.340 | ≥ 0.30 |
+| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.86 | 11.79 | 19.81 | ≥ 7 |
+| Worst INL before trim, 16 seeds, LSB (dac) | 0.107 | 0.098 | 0.149 | ≤ 0.5 |
+| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.984 | 0.978 | ≥ 0.93 (0.96 stretch) |
+| Mismatch samples / threshold sigma, mV (dac) | 16 / 9.87 | 16 / 9.87 | 16 / 9.87 | ≥ 16 / 9.5 to 10.5 |
+| PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
+| Smallest far-end eye height, mV (lane) | 23.8 | 28.4 | 19.0 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.466 | 0.447 | 0.487 | ≥ 0.25 |
+| Energy from the slice supply, pJ/bit (lane) | 0.127 | 0.108 | 0.156 | ≤ 1.2 at typical |
+| Model eye against the transistor eye, % (lane, model) | 10.7 | 7.3 | 13.9 | ≤ 20 |
+| Smallest eye height, 127-symbol replay, mV (model) | 30.5 | 34.7 | 25.6 | ≥ 25 |
+| Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.231 | ≥ 0.2 (stretch) |
+| Logic bench failures / cases / unknown outputs (logic) | 0 / 23 / 0 | | | 0 / ≥ 6 / 0 |
+| Flow setup, hold, violations, derate (flow) | not built | | | |
 
-The lane meets its row at the typical corner. The slow corner closes its
-middle eye, and return loss misses by about 4 dB at every corner. Both stand
-on the pending list. The far-end eyes at typical and slow are in
-`doc/plots/eye_tt.png` and `doc/plots/eye_slow.png`, and the channel's loss in
+The eye height misses at typical and fast. The trim's code set of best ratio
+(2, 11, 20, 29) and the model's preset (0, 22, −9) cost about 10 mV at
+typical against codes 0, 10, 20, 30 with the presets (−1, 24, −6), which gave
+33.9 mV at typical and 29.9 mV at slow on the same circuits. The stretch row
+of the eye width at 1e-12 misses at slow. With every wire load doubled, the
+slow lane makes 48 symbol errors (stretch rows), from stream 3 of the
+retimer. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
+`doc/plots/eye_slow.png` and `doc/plots/eye_fast.png`, the statistical eye and bathtub at slow in
+`doc/plots/bathtub_slow.png`, the training trace in
+`doc/plots/training_trace.png` and the channel's loss in
 `doc/plots/channel_loss.png`.
 
 ## Use
@@ -62,10 +80,16 @@ netlist in `build/kit`):
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
 | `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml` |
+| `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make sim BENCH=swing CORNER=slow` runs one bench at one
-corner, `make clock-path` runs the clock-path bench at every corner, and
-`make cpu-times` prints the CPU time of each bench at one corner.
+corner, `make clock-path` runs the clock-path bench at every corner, `make
+logic` runs the logic bench, `make crossed-corners` runs each block's
+shortest bench at the crossed corners and records the result in
+`doc/results/crossed_corners.rst`, and `make cpu-times` prints the CPU time
+of each bench at one corner. The committed files in `model/params/` are
+written by the model bench (`make model-params`) and serve the logic bench
+as its per-corner model of the slice.
 
 ## Sign-off
 
@@ -84,9 +108,10 @@ numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (versions in
 
 ## Status
 
-The lane carries 127 PRBS7 symbols at the typical corner. Launch bits come
-from a Python reference of the data path (`benches/lane.py` with
-`model/pam4.py`): level codes 0, 10, 20 and 30, fixed FFE presets derived
-from the channel's pulse, and the retimer phase chosen by the clock-path
-bench, because the logic is not built yet. Everything not yet met is on the
-pending list with its reason.
+The lane carries 127 PRBS7 symbols without error at every corner, with the
+phase, level codes and preset that the logic found on each corner's model and
+launch bits recorded from the logic's outputs. The far-end eye misses its
+row at typical and fast. The logic's OpenROAD flow, two planted faults, the
+join of the comparator, ladder and sense switch into the slice and the
+logic-to-launch constraint are not built yet. Everything not yet met is on
+the pending list with its reason.
