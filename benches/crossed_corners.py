@@ -27,6 +27,9 @@ BENCHES = (
     ("cml_mux_tran", "cml_mux, phase_select"),
     ("swing",        "cml_mux, bias, output_stage"),
     ("return_loss",  "output_stage, cml_mux"),
+    ("comparator_tran", "comparator"),
+    ("ladder_dc",    "ladder"),
+    ("bias_start",   "bias"),
 )
 
 
@@ -47,6 +50,18 @@ def figures_line(output, bench):
     return None
 
 
+def row_verdicts(table):
+    """Row, worst figure and status of each row in a signoff sim table.md."""
+    verdicts = []
+    for line in table.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
+            continue
+        row, limit, worst, unit, _, _, _, status = cells
+        verdicts.append(f"{row}: {worst} {unit} against {limit} ({status})")
+    return verdicts
+
+
 def run_one(case, bench, out_root):
     words = command(case, bench, out_root)
     run = subprocess.run(words, capture_output=True, text=True)
@@ -54,6 +69,9 @@ def run_one(case, bench, out_root):
     if run.returncode != 0 or line is None:
         tail = (run.stdout + run.stderr).strip().splitlines()[-3:]
         return words, "FAILED: " + " / ".join(tail)
+    table = out_root / case[0] / bench / "spec" / "table.md"
+    if table.exists():
+        line = "\n    ".join([line, *row_verdicts(table.read_text())])
     return words, line
 
 

@@ -216,7 +216,7 @@ def run_lane(folder, includes, vdd, corner):
 
     replay = model_replay(params, training)
     figures["model_eye_height_mv"] = replay.eye_height_v * 1e3
-    figures["model_eye_error_pct"] = eye_error_pct(replay.eye_height_v, figures["eye_height_mv"] / 1e3)
+    figures.update(agreement(replay.eye_height_v, figures["eye_height_mv"] / 1e3))
     # pass sets as masks, bit s for phase s
     figures["model_pass_mask"] = plant.pass_mask(params)
     figures["transistor_pass_mask"] = transistor_mask(timing)
@@ -226,6 +226,19 @@ def run_lane(folder, includes, vdd, corner):
         figures[f"level_code{index}"] = code
     figures["model_ffe_preset"] = model_figures["ffe_preset"]
     return figures
+
+
+def agreement(model_height, transistor_height):
+    """model_eye_error_pct, or nothing when the transistor eye is closed.
+
+    A closed eye leaves the model nothing to agree with. The lane still prints
+    its other figures, and the agreement row then reads unmeasured.
+    """
+    if np.isfinite(transistor_height) and transistor_height <= 0:
+        print(f"model_eye_error_pct not printed: the transistor eye is closed "
+              f"({transistor_height * 1e3:.2f} mV)", file=sys.stderr)
+        return {}
+    return {"model_eye_error_pct": eye_error_pct(model_height, transistor_height)}
 
 
 def eye_error_pct(model_height, transistor_height):

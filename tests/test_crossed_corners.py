@@ -34,3 +34,11 @@ def test_every_case_starts_from_a_locked_corner():
 def test_unknown_bench_is_refused():
     with pytest.raises(SystemExit):
         cc.main(["nosuchbench"])
+
+
+def test_row_verdicts_read_from_table():
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+             "|---|---|---|---|---|---|---|---|\n"
+             "| Full-scale swing | at least 0.3 | 0.28 | V | slow | 0.28 | 0.28 | missed on the schematic |\n")
+    assert cc.row_verdicts(table) == ["Full-scale swing: 0.28 V against at least 0.3 (missed on the schematic)"]
+    assert cc.row_verdicts("") == []

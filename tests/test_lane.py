@@ -98,3 +98,13 @@ def test_eye_error_refuses_closed_or_garbled():
         lane.eye_error_pct(0.02, -0.001)
     with pytest.raises(ValueError):
         lane.eye_error_pct(float("nan"), 0.02)
+
+
+def test_agreement_left_out_for_closed_eye(capsys):
+    assert lane.agreement(0.030, -0.0596) == {}
+    assert "closed" in capsys.readouterr().err
+    assert lane.agreement(0.030, 0.025) == {"model_eye_error_pct": pytest.approx(20.0)}
+    with pytest.raises(ValueError):
+        lane.agreement(float("nan"), 0.025)
+    with pytest.raises(ValueError):
+        lane.agreement(0.030, float("nan"))
