@@ -11,7 +11,7 @@ CORNER      ?= tt
 export TMPDIR := /tmp
 
 .PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean \
-        logic model-params training-trace crossed-corners
+        logic model-params training-trace crossed-corners wire2x trim-path
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -82,6 +82,17 @@ training-trace: venv
 
 crossed-corners: venv netlists
 	$(PY) -m benches.crossed_corners -j $(shell nproc)
+
+# Lane, return loss, swing and model at every corner with doubled wire loads.
+wire2x: venv netlists
+	$(PY) -m benches.wire2x -j $(shell nproc)
+
+# Trim readings of the whole slice against model/params, outside the sign-off
+# because each corner costs about an hour of CPU.
+trim-path: venv netlists
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \
+	done
 
 BENCHES := swing return_loss model dac logic clocks divider_tran retimer_tran cml_mux_tran \
            comparator_tran ladder_dc bias_start clock_path lane

@@ -50,6 +50,14 @@ X2     d2  d2b  d2  d2b  d2  d2b  d2  d2b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml
 X1     d1  d1b  d1  d1b  d1  d1b  d1  d1b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=1
 Xout   dacp dacn padp padn vdd vss output_stage
 
+* idle trim path on the DAC nodes, the ladder behind the open input switches
+Vtoff  trim_off 0    0
+Vtref  trim_ref 0    {vdd}
+Xsense dacp dacn trim_off trim_off sense vdd vss sense
+Xcmp   sense trim_ref trim_off trim_off trim_off decision decision_b vdd vss comparator
+Cdec   decision   0  {0.5f*cscale}
+Cdecb  decision_b 0  {0.5f*cscale}
+
 * ------------------------------------------------------------------------------
 * Differential probe
 * ------------------------------------------------------------------------------
@@ -76,6 +84,9 @@ Cw_d1b     d1b     0 {cwire*cscale}
 Cw_vbn     vbn     0 {cwire*cscale}
 Cw_iref    iref    0 {cwire*cscale}
 Cw_dacp    dacp    0 {cwire*cscale}
+Cw_sense   sense   0 {cwire*cscale}
+Cw_dec     decision 0 {cwire*cscale}
+Cw_decb    decision_b 0 {cwire*cscale}
 Cw_dacn    dacn    0 {cwire*cscale}
 Cw_padp    padp    0 {cwire*cscale}
 Cw_padn    padn    0 {cwire*cscale}

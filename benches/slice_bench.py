@@ -25,6 +25,8 @@ DATA_SOURCE_OHMS = 100
 CONTROL_SOURCE_OHMS = 1000
 IREF = 100e-6
 IREF_SOURCE_OHMS = 1e6
+TAP_BITS = 8
+TRIM_CONTROLS = ("comp_en", "sense_sel", "swap", "comp_clock")
 
 
 # ------------------------------------------------------------------------------
@@ -41,6 +43,9 @@ class BenchSettings:
     probes: tuple = ()
     max_step: float = 1e-12
     initial: dict = field(default_factory=dict)
+    # trim path: ladder tap code, and (time, level 0/1) steps of its controls
+    tap: int = 0
+    trim: dict = field(default_factory=dict)
 
 
 def launch_pin(weight, stream, port):
@@ -51,7 +56,9 @@ def slice_ports():
     ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref", "en", "rst_n", "s0", "s1",
              "lat0", "lat1", "lat2", "lat3"]
     ports += [launch_pin(w, k, j) for w in WEIGHTS for k in range(4) for j in range(4)]
-    ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", "word_clk", "supply", "0"]
+    ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", "word_clk"]
+    ports += [f"tap{bit}" for bit in range(TAP_BITS)] + list(TRIM_CONTROLS) + ["decision"]
+    ports += ["supply", "0"]
     return ports
 
 
@@ -68,10 +75,10 @@ def _clock_source(name, node, delay):
     ]
 
 
-def _pwl(steps, edge=SOURCE_EDGE):
-    """PWL points in units of vdd for (time, level) steps; level 0 before the first."""
-    points = [(0.0, 0)]
-    level = 0
+def _pwl(steps, edge=SOURCE_EDGE, initial=0):
+    """PWL points in units of vdd for (time, level) steps, from an initial level."""
+    points = [(0.0, initial)]
+    level = initial
     for time, value in steps:
         if value == level:
             continue
@@ -125,6 +132,25 @@ def deck(settings, includes, title="orodac slice bench"):
     bench_nets += ["iref", "en", "rst_n", "s0", "s1", "lat0", "lat1", "lat2", "lat3"]
     lines.append("")
 
+    # trim path, idle in mission mode
+    if not 0 <= settings.tap < 1 << TAP_BITS:
+        raise ValueError(f"ladder tap {settings.tap} is outside 0..{(1 << TAP_BITS) - 1}")
+    unknown = set(settings.trim) - set(TRIM_CONTROLS)
+    if unknown:
+        raise ValueError(f"unknown trim controls {sorted(unknown)}")
+    for bit in range(TAP_BITS):
+        lines += _static(f"tap{bit}", f"tap{bit}", settings.tap >> bit & 1)
+    # a step at time zero sets the level the run starts from
+    for control in TRIM_CONTROLS:
+        steps = list(settings.trim.get(control, []))
+        initial = 0
+        if steps and steps[0][0] == 0:
+            initial = steps.pop(0)[1]
+        lines += [f"V{control} {control}_src 0 PWL({_pwl(steps, initial=initial)})",
+                  f"R{control} {control}_src {control} {CONTROL_SOURCE_OHMS}"]
+    bench_nets += [f"tap{bit}" for bit in range(TAP_BITS)] + list(TRIM_CONTROLS)
+    lines.append("")
+
     # launch bits
     for weight in WEIGHTS:
         for stream in range(4):
@@ -144,8 +170,10 @@ def deck(settings, includes, title="orodac slice bench"):
               "Cfarp farp 0 {150f*cscale}",
               "Cfarn farn 0 {150f*cscale}",
               "Vfar vfar 0 {0.7 + 0}",
-              "Cword word_clk 0 {10f*cscale}"]
-    bench_nets += ["padp", "padn", "farp", "farn", "word_clk", "rb0", "rb1", "rb2", "rb3"]
+              "Cword word_clk 0 {10f*cscale}",
+              "Cdecision decision 0 {0.5f*cscale}"]
+    bench_nets += ["padp", "padn", "farp", "farn", "word_clk", "rb0", "rb1", "rb2", "rb3",
+                   "decision"]
     lines.append("")
 
     # wire loads
@@ -158,8 +186,9 @@ def deck(settings, includes, title="orodac slice bench"):
     # solution, so the run starts from uic with the bias nodes set from their
     # own operating point (the vbn filter would take 10 ns to settle).
     if settings.initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6f}"
-                                       for node, value in settings.initial.items()))
+        values = [f"v({node})={value:.6f}" for node, value in settings.initial.items()]
+        for start in range(0, len(values), 8):
+            lines.append(".ic " + " ".join(values[start:start + 8]))
         lines.append("")
 
     # analysis

@@ -7,11 +7,17 @@ from pathlib import Path
 
 TAPS = 256
 BITS = 8
-UNIT_OHMS = 40
+FINE_BITS = 4
+GROUPS = TAPS >> FINE_BITS
+UNIT_OHMS = 20
 BOTTOM_UNITS = 416        # 416 / (416 + 255) puts tap 0 at 0.62 VDD
-SWITCH_FINS = 1
-STACK = 1
-BUFFER_FINS = {7: 4, 6: 4, 5: 2, 4: 2, 3: 1, 2: 1, 1: 1, 0: 1}
+FOOTER_FINS = 20
+SWITCH_FINS = 4
+
+# switch and footer devices, reasons in the netlist
+SWITCH_NMOS = "nmos_slvt"
+SWITCH_PMOS = "pmos_sram"
+FOOTER_NMOS = "nmos_rvt"
 
 RULE = "* " + "=" * 78
 SECTION = "* " + "-" * 78
@@ -20,30 +26,55 @@ SECTION = "* " + "-" * 78
 def device(name, drain, gate, source, bulk, kind, nfin):
     area = f"{nfin * 2.9e-16:.3g}"
     perimeter = f"{nfin * 1e-7:.3g}"
-    return (f"{name:<10} {drain:<9} {gate:<7} {source:<9} {bulk:<4} {kind} l=20n nfin={nfin} "
+    return (f"{name:<17} {drain:<17} {gate:<14} {source:<17} {bulk:<4} {kind} l=20n nfin={nfin} "
             f"asej={area} adej={area} psej={perimeter} pdej={perimeter}")
 
 
+def inverter(name, out, inp):
+    return [device(f"N{name}p", out, inp, "vdd", "vdd", "pmos_slvt", 1),
+            device(f"N{name}n", out, inp, "vss", "vss", "nmos_slvt", 1)]
+
+
+def nand(name, out, a, b):
+    return [device(f"N{name}_pa", out, a, "vdd", "vdd", "pmos_slvt", 1),
+            device(f"N{name}_pb", out, b, "vdd", "vdd", "pmos_slvt", 1),
+            device(f"N{name}_na", out, a, f"{name}_mid", "vss", "nmos_slvt", 1),
+            device(f"N{name}_nb", f"{name}_mid", b, "vss", "vss", "nmos_slvt", 1)]
+
+
 def switch(name, a, b, on, off):
-    """Stacked transmission gate between a and b, on when net on is high."""
-    nodes = [a] + [f"{name}_{index}" for index in range(1, STACK)] + [b]
-    lines = []
-    for index in range(STACK):
-        lines += [device(f"N{name}n{index}", nodes[index], on, nodes[index + 1], "vss", "nmos_slvt", SWITCH_FINS),
-                  device(f"N{name}p{index}", nodes[index], off, nodes[index + 1], "vdd", "pmos_slvt", SWITCH_FINS)]
-    return lines, nodes[1:-1]
+    """Transmission gate between a and b, closed while on is high and off is low."""
+    return [device(f"N{name}n", a, on, b, "vss", SWITCH_NMOS, SWITCH_FINS),
+            device(f"N{name}p", a, off, b, "vdd", SWITCH_PMOS, SWITCH_FINS)]
 
 
-def node(bit, index):
-    """Output of mux index at the stage of sel<bit>; the stage above bit 7 is the taps."""
-    if bit == BITS:
-        return "vdd" if index == TAPS - 1 else f"t{index}"
-    return f"m{bit}_{index}"
+def tap(index):
+    """String node of a tap. Tap 255 is VDD itself."""
+    return "vdd" if index == TAPS - 1 else f"t{index}"
+
+
+def decoder(level, bits):
+    """One-hot lines level<k> (high) and level<k>_b (low) from four select bits."""
+    lines, nets = [], []
+    pairs = {"low": bits[:2], "high": bits[2:]}
+    for half, (first, second) in pairs.items():
+        for value in range(4):
+            a = f"s{first}" if value & 1 else f"sb{first}"
+            b = f"s{second}" if value & 2 else f"sb{second}"
+            name = f"{level}_{half}{value}"
+            lines += nand(name, f"{name}_b", a, b) + inverter(f"{name}_", name, f"{name}_b")
+            nets += [f"{name}_b", name, f"{name}_mid"]
+    for code in range(1 << len(bits)):
+        name = f"{level}{code}"
+        lines += (nand(name, f"{name}_b", f"{level}_low{code & 3}", f"{level}_high{code >> 2}")
+                  + inverter(f"{name}_", name, f"{name}_b"))
+        nets += [f"{name}_b", name, f"{name}_mid"]
+    return lines, nets
 
 
 def netlist():
     lines = [RULE,
-             "* ladder.sp  256-tap reference ladder with binary tap select",
+             "* ladder.sp  256-tap reference ladder with coarse and fine tap select",
              RULE,
              "* Written by circuits/generate_ladder.py, edit that and run it.",
              "",
@@ -52,48 +83,54 @@ def netlist():
     nets = []
 
     lines += [SECTION, "* Resistor string", SECTION,
-              f"* {UNIT_OHMS} ohm a step keeps the string current near 25 uA and the",
-              "* middle tap below 7 kohm. Tap 255 is VDD itself. The footer opens the",
-              "* string while en is low, so it draws no current in mission mode.",
-              f"Rbottom  t0    foot  {{{BOTTOM_UNITS * UNIT_OHMS}*rscale}}",
-              device("Nfoot", "foot", "en", "vss", "vss", "nmos_slvt", 8) + "  $ 0.3% of the string at slow"]
+              f"* {UNIT_OHMS} ohm a step keeps every tap below 3.7 kohm at slow for about 50 uA,",
+              "* so the comparator's 50 fF hold capacitor settles within 9 ns. Tap 255 is",
+              "* VDD itself. The footer opens the string while en is low, so it draws no",
+              "* current in mission mode. It leaks with the string at VDD there, so it uses",
+              "* the regular threshold.",
+              f"Rbottom    t0    foot  {{{BOTTOM_UNITS * UNIT_OHMS}*rscale}}",
+              device("Nfoot", "foot", "en", "vss", "vss", FOOTER_NMOS, FOOTER_FINS)
+              + "  $ 2 to 3% of the string, 7 nA off at slow"]
     for index in range(TAPS - 1):
-        lines.append(f"R{index:<7} {node(BITS, index):<5} {node(BITS, index + 1):<5} {{{UNIT_OHMS}*rscale}}")
-    nets += ["foot"] + [node(BITS, index) for index in range(TAPS - 1)]
+        lines.append(f"R{index:<9} {tap(index):<5} {tap(index + 1):<5} {{{UNIT_OHMS}*rscale}}")
+    nets += ["foot"] + [tap(index) for index in range(TAPS - 1)]
     lines.append("")
 
-    lines += [SECTION, "* Select buffers", SECTION,
-              "* sel7 switches the taps themselves, so it drives 256 gates a side."]
+    lines += [SECTION, "* Select buffers and decoders", SECTION]
     for bit in range(BITS):
-        fins = BUFFER_FINS[bit]
-        lines += [device(f"Nib{bit}p", f"sb{bit}", f"sel{bit}", "vdd", "vdd", "pmos_slvt", fins),
-                  device(f"Nib{bit}n", f"sb{bit}", f"sel{bit}", "vss", "vss", "nmos_slvt", fins),
-                  device(f"Nis{bit}p", f"s{bit}", f"sb{bit}", "vdd", "vdd", "pmos_slvt", fins),
-                  device(f"Nis{bit}n", f"s{bit}", f"sb{bit}", "vss", "vss", "nmos_slvt", fins)]
+        lines += inverter(f"ib{bit}", f"sb{bit}", f"sel{bit}") + inverter(f"is{bit}", f"s{bit}", f"sb{bit}")
         nets += [f"sb{bit}", f"s{bit}"]
+    lines.append("* fine lines, each on 16 switches")
+    decoded, decoded_nets = decoder("fine", list(range(FINE_BITS)))
+    lines += decoded
+    nets += decoded_nets
+    lines.append("* coarse lines")
+    decoded, decoded_nets = decoder("coarse", list(range(FINE_BITS, BITS)))
+    lines += decoded
+    nets += decoded_nets
     lines.append("")
 
-    lines += [SECTION, "* Switch tree", SECTION,
-              "* The most significant bit switches next to the string. An off switch",
-              "* that spans many steps then leaks into a short path, which keeps the",
-              "* tap error from leakage at slow small."]
-    for bit in range(BITS - 1, -1, -1):
-        half = 1 << bit
-        lines.append(f"* sel{bit}")
-        for index in range(half):
-            out = "tap" if bit == 0 else node(bit, index)
-            low, high = node(bit + 1, index), node(bit + 1, index + half)
-            for side, source, on, off in (("l", low, f"sb{bit}", f"s{bit}"), ("h", high, f"s{bit}", f"sb{bit}")):
-                devices, inner = switch(f"s{bit}_{index}{side}", source, out, on, off)
-                lines += devices
-                nets += inner
-            if bit:
-                nets.append(out)
+    lines += [SECTION, "* Tap select", SECTION,
+              "* Fine switches put tap 16 g + f on bus g, and coarse switches put bus g on",
+              "* the output. The selected path is two switches, and the only off switches",
+              "* on it are 15 fine ones across at most 15 steps and 15 coarse ones.",
+              "* Every tap lies above 0.6 VDD, so an off NMOS has its gate 0.4 V below its",
+              "* source and does not leak. The off PMOS near VDD does, 22 nA a fin across",
+              "* 128 mV at slow in slvt, so the PMOS is the kit's sram device, which leaks",
+              "* 100 times less for 1.5 times the resistance. Four fins put each switch",
+              "* at 3.3 to 4.5 kohm at slow, near the string's own tap resistance."]
+    for group in range(GROUPS):
+        lines.append(f"* group {group}")
+        for fine in range(1 << FINE_BITS):
+            index = (group << FINE_BITS) + fine
+            lines += switch(f"f{index}", tap(index), f"bus{group}", f"fine{fine}", f"fine{fine}_b")
+        lines += switch(f"c{group}", f"bus{group}", "tap", f"coarse{group}", f"coarse{group}_b")
+        nets.append(f"bus{group}")
     lines.append("")
 
     lines.append("* wire loads")
     for net in nets:
-        lines.append(f"Cw_{net:<8} {net:<8} vss  {{cwire*cscale}}")
+        lines.append(f"Cw_{net:<17} {net:<17} vss  {{cwire*cscale}}")
     lines += [".ends ladder", ""]
     return "\n".join(lines)
 

@@ -77,6 +77,30 @@ Cw_d3b  d3b  vss {cwire*cscale}
 .ends dac_cell
 
 * ------------------------------------------------------------------------------
+* Trim path
+* ------------------------------------------------------------------------------
+* The sense switch puts one DAC node on the comparator, the ladder tap goes on
+* its other input. comp_en low opens the switch, stops the comparator clock and
+* turns the string off, so in mission mode the DAC node sees only the open
+* switch.
+
+.subckt trim_path dacp dacn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 comp_en
++ sense_sel swap comp_clock decision vdd vss
+
+Xsense  dacp dacn sense_sel comp_en sense vdd vss sense
+Xlad    tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 comp_en ref vdd vss ladder
+Xcmp    sense ref swap comp_clock comp_en decision decision_b vdd vss comparator
+
+* the logic's input on the unused output, so both see the same load
+Cdec_b  decision_b  vss  {0.5f*cscale}
+
+* wire loads
+Cw_sense       sense       vss  {cwire*cscale}
+Cw_ref         ref         vss  {cwire*cscale}
+Cw_decision_b  decision_b  vss  {cwire*cscale}
+.ends trim_path
+
+* ------------------------------------------------------------------------------
 * Slice
 * ------------------------------------------------------------------------------
 * Launch bit a<w>_<k><j> belongs to the cell of weight w. Readback flops sample
@@ -88,7 +112,9 @@ Cw_d3b  d3b  vss {cwire*cscale}
 + a4_00 a4_01 a4_02 a4_03 a4_10 a4_11 a4_12 a4_13 a4_20 a4_21 a4_22 a4_23 a4_30 a4_31 a4_32 a4_33
 + a2_00 a2_01 a2_02 a2_03 a2_10 a2_11 a2_12 a2_13 a2_20 a2_21 a2_22 a2_23 a2_30 a2_31 a2_32 a2_33
 + a1_00 a1_01 a1_02 a1_03 a1_10 a1_11 a1_12 a1_13 a1_20 a1_21 a1_22 a1_23 a1_30 a1_31 a1_32 a1_33
-+ padp padn rb0 rb1 rb2 rb3 word_clk vdd vss
++ padp padn rb0 rb1 rb2 rb3 word_clk
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 comp_en sense_sel swap comp_clock decision
++ vdd vss
 
 * shared clocking and bias
 Xck   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd vss clock_buffer
@@ -123,6 +149,10 @@ XB3   vss vdd ld270 held3 rb3 DFFHQNx1_ASAP7_75t_R
 
 * output network and pads
 Xout  dacp dacn padp padn vdd vss output_stage
+
+* trim path on the DAC nodes
+Xtrim dacp dacn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 comp_en sense_sel swap
++ comp_clock decision vdd vss trim_path
 
 * wire loads
 Cw_ck0    ck0    vss {cwire*cscale}

@@ -113,6 +113,25 @@ input through a source impedance with real edges.
    * - word_clk
      - out
      - 781.25 MHz word clock for the logic
+   * - tap0 to tap7
+     - in
+     - ladder tap, binary, tap0 the least significant bit
+   * - comp_en
+     - in
+     - trim path enable: sense switch, ladder string and comparator clock
+   * - sense_sel
+     - in
+     - DAC node on the comparator, 1 for outp and 0 for outn
+   * - swap
+     - in
+     - exchanges the comparator's inputs
+   * - comp_clock
+     - in
+     - comparator clock from the logic, decides while high
+   * - decision
+     - out
+     - comparator output, high when the DAC node lies above the tap with
+       swap low
    * - vdd, vss
      - supply
      - 0.7 V supply and ground
@@ -310,7 +329,7 @@ charge back. The tail never falls below its static value.
 The comparator is a StrongARM with input switches that track while its clock
 is low and open before evaluation, onto 50 fF hold capacitors, and a swap of
 its inputs on alternate decisions. The ladder has 256 taps from about
-0.62 VDD to VDD with a binary tap tree (its netlist is written by
+0.62 VDD to VDD with a coarse and fine tap select (its netlist is written by
 ``circuits/generate_ladder.py``). A sense switch puts the DAC node of one
 side on the comparator. All three are isolated and draw no current with
 their enable low. The table gives the block figures (comparator_tran,
@@ -333,24 +352,32 @@ ladder_dc and bias_start benches, schematic).
      - 70
    * - Ladder bottom and top (V)
      - 0.440, 0.700
-     - 0.422, 0.663
+     - 0.419, 0.665
      - 0.461, 0.735
    * - Largest ladder step (mV)
-     - 1.056
-     - 2.305
-     - 1.073
+     - 1.021
+     - 0.971
+     - 1.076
    * - Largest tap error (mV)
-     - 0.08
-     - 2.63
-     - 0.003
+     - 0.006
+     - 0.10
+     - 0.007
    * - Ladder string current (µA)
-     - 25.6
-     - 21.9
-     - 31.6
+     - 51.2
+     - 44.6
+     - 63.3
+   * - Hold node settled within 0.1 step after tap 255 to 0 (ns)
+     - 6.1
+     - 8.8
+     - 4.3
 
-At slow the off switches of the tap tree leak at 125 °C, so the tap error and
-the step across the top bit exceed the 1.1 mV step of the plan. That item is
-on the pending list. The comparator's noise was not simulated. By hand the
+Fine switches put tap 16 g + f on bus g and coarse switches put one bus on
+the output, so a tap passes two switches. Their PMOS is the kit's sram
+device, because an off PMOS near VDD leaks about a hundred times less there
+than an slvt one at 125 °C, and every tap lies above 0.6 VDD, where an off
+NMOS does not leak. The settling row comes from the ladder_settle bench
+(ladder, sense switch and tracking comparator, schematic). The comparator's
+noise was not simulated. By hand the
 sampled kT/C noise on the hold capacitors is 0.47 mV rms at 125 °C, about half
 a ladder step. From enable, vbn settles within 1% in 70.8 ns and the full
 scale in 81.0 ns at slow (bias_start), so the sequencer's bias count is 256
@@ -485,7 +512,7 @@ Address Register          Fields                                   Reset
 12      train_result      [3:0] passing phases (read only)         0
 13      full_scale        measured full scale, signed (read only)  0
 14      ratio             [17:0] numerator, [31:18] denominator    0
-                          of the best ratio (read only)
+                          of the kept set (read only)
 ======= ================= ======================================== ==============
 
 The presets are those of ``model/presets.py``: index 4 * pre step + post
@@ -514,9 +541,11 @@ Bit Success       Bit Flag
 7.5 Sequence
 ------------
 
-Every comparator decision takes six load periods: the tap and swap are set,
-``comp_clock`` is asserted in the third period and the decision is read in
-the sixth. The swap alternates on every decision. A held code is given 32
+Every comparator decision takes twelve load periods: the tap and swap are
+set, ``comp_clock`` is asserted in the tenth period and the decision is read
+in the twelfth. The nine periods before the clock let the ladder and the
+comparator's hold node settle within a tenth of a step, which takes 8.8 ns
+at slow after a change from tap 255 to tap 0. The swap alternates on every decision. A held code is given 32
 load periods to reach the DAC node before the first decision.
 
 The bias check holds code 31 on outn and compares it with bias_tap in both
@@ -539,9 +568,14 @@ on both, which joins the two sides. With C the sum of the two readings of
 code 15, a code read on outp has the level 2m - C and one read on outn the
 level C - 2m, both in units of half a tap of the differential level. The
 full scale is the level of code 31 less that of code 0. The search scans the
-400 candidate sets with the last level innermost and keeps a later set only
-when its ratio is strictly larger. The level codes are written only when the
-trim ends without a flag.
+400 candidate sets twice, with the last level innermost. The first scan finds
+the best ratio. The second keeps the widest set, the largest level of the top
+code less that of the bottom code, among the sets whose ratio lies within 0.03
+of the best and not below 0.93 (a set below 0.93 is kept only when the best is
+below it too, which flags the trim). On equal span the earlier set is kept.
+Levels are read in half taps, so a half tap on an inner level moves the ratio
+by about 0.015, and two sets 0.03 apart may differ by rounding alone. The
+level codes are written only when the trim ends without a flag.
 
 7.6 Verification
 ----------------

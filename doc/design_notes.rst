@@ -291,3 +291,73 @@ At 125 °C the off switches of the tap tree leak, so the tap error reaches
 2-fin PMOS switches made it worse. The trim reads taps only up to about
 0.87 VDD, so a ladder whose top lies near 0.9 VDD would halve the span that
 leaks. That change moves the logic's bias tap and is not made yet.
+
+29. Lane stopped on a closed eye
+================================
+
+With every wire load doubled at slow, the transistor eye closed (−59.6 mV)
+and the lane script stopped in its model comparison, because the agreement
+figure is undefined for a closed eye. Its other figures were lost with it, so
+the doubled-wire rows read unmeasured. The lane now prints every figure and
+leaves out only model_eye_error_pct when the eye is closed.
+
+30. Trim kept a narrow code set
+===============================
+
+The trim kept the set of strictly best ratio, codes 2, 11, 20, 29, at every
+corner. The levels are read in half taps, so several sets come within 0.01 to
+0.025 of the best, and the best fell on a set that spans 27 codes where 0, 10,
+20, 30 spans 30. The far-end eye missed its row at typical (23.8 mV) and fast
+(19.0 mV). The trim now scans the candidates twice. The first scan finds the
+best ratio, and the second keeps the widest set within 0.03 of it that is not
+below 0.93 unless the best is. On the model of each corner the logic now keeps
+0, 10, 20, 30 at ratios of 0.985 (typical), 0.983 (slow) and 0.976 (fast), and
+the model's replay eye over the lane's 127 symbols grows from 26.4 to 30.5 mV
+at typical, from 30.5 to 34.7 mV at slow and from 21.6 to 25.6 mV at fast.
+
+31. Ladder switch leakage and settling
+======================================
+
+The leak of note 28 is the off PMOS of each tap switch, 22 nA a fin across
+128 mV near VDD at slow. The off NMOS does not leak, because every tap lies
+above 0.6 VDD and its gate sits 0.4 V below its source. With only the switch
+PMOS changed to the kit's sram device, which leaks about 100 times less for
+1.5 times the resistance, the binary tree read 0.03 mV at slow. Its eight
+switches in series then kept the comparator's hold capacitor 47.6 ns from
+settling within 0.1 step of a full-scale tap change at slow, where the slvt
+tree took 41.6 ns, against the 41 ns that the sequencer waits at a new point.
+
+The ladder now selects in two levels. Fine switches put tap 16 g + f on bus
+g and coarse switches put one bus on the output, so the path has two
+switches. The switch PMOS is the sram device, each switch has four fins and
+the string has 20 Ω a step (51 µA at typical, 63 µA at fast), so every tap
+lies below 3.7 kΩ at slow. The tap error at slow is 0.10 mV, the steps lie
+between 0.954 and 0.971 mV, and the hold capacitor settles within 0.1 step
+in 8.8 ns (6.1 ns at typical). Select decoders of rvt or lvt devices found
+no operating point at fast, so the decoders are slvt. With en low the ladder
+draws 2.7 µA at slow, where the binary tree drew 0.86 µA, and 7 nA of it is
+the footer, which is rvt.
+
+The ladder_dc bench now loads the tap with the sense switch and the
+comparator, tracking, and reads the hold node as well. With the DAC node
+held at 0.8 VDD, the comparator's off crossed switch moved the taps by up
+to 0.73 mV at slow. The bench therefore sets the DAC node to each ideal tap,
+where the decision flips, and the hold node then reads within 0.11 mV.
+
+Within a bisection the sequencer raises the comparator clock two load periods
+(2.56 ns) after it changes the tap. After a change of 64 taps the hold node is
+still 6.8 mV from its final value at slow, 2.5 mV at typical and 0.6 mV at
+fast, so a decision near a level can err by up to 7 taps at slow. Settling to
+half a step takes about 6 ns at slow, which needs five load periods before the
+comparator clock. A decision now takes twelve load periods, and the
+comparator clock rises nine periods (11.5 ns) after the tap changes.
+
+32. Comparator clocked after a time-out
+=======================================
+
+With the comparator clock moved to the ninth period of a decision, the
+cocotb cases with IREF at zero and halved found the clock asserted one period
+after the bias time-out, when comp_en had already fallen and the comparator
+was isolated. The clock is a register set from the decision count, and the
+time-out can fall on any count. Both time-outs that leave a decision now clear
+the clock with the state.

@@ -83,6 +83,21 @@ def _cells(data):
             for w in WEIGHTS]
 
 
+def _trim_load():
+    """Idle trim path on the DAC nodes, as in mission mode.
+
+    The ladder sits behind the comparator's open input switches, so its tap is
+    held at the supply instead of simulating its string.
+    """
+    lines = _source("trim_off", "trim_off", "0")
+    lines += _source("trim_ref", "trim_ref", "{vdd}")
+    lines += ["Xsense dacp dacn trim_off trim_off sense supply 0 sense",
+              "Xcmp sense trim_ref trim_off trim_off trim_off decision decision_b supply 0 comparator",
+              "Cdecision decision 0 {0.5f*cscale}",
+              "Cdecision_b decision_b 0 {0.5f*cscale}"]
+    return lines, ["trim_off", "trim_ref", "sense", "decision", "decision_b"]
+
+
 def _far_end(pads=("padp", "padn")):
     return [f"Rfarp {pads[0]} vfar {{50*rscale}}",
             f"Rfarn {pads[1]} vfar {{50*rscale}}",
@@ -145,8 +160,10 @@ def pulse_deck(includes, data_edges=None):
     # cells, output stage and far-end load at the pads
     lines += _cells(data)
     lines += ["Xout dacp dacn padp padn supply 0 output_stage"]
+    trim, trim_nets = _trim_load()
+    lines += trim
     lines += _far_end()
-    nets += ["dacp", "dacn", "padp", "padn", "vfar", "vbn"]
+    nets += ["dacp", "dacn", "padp", "padn", "vfar", "vbn", *trim_nets]
     lines.append("")
     lines += _wires(nets)
     lines.append("")
@@ -375,7 +392,9 @@ def impedance_deck(includes):
     lines += ["Xout dacp dacn padp padn supply 0 output_stage",
               "Iprobe padn probe dc 0 ac 1",
               "Vprobe probe padp 0"]
-    nets += ["dacp", "dacn", "padp", "padn", "probe", "vbn"]
+    trim, trim_nets = _trim_load()
+    lines += trim
+    nets += ["dacp", "dacn", "padp", "padn", "probe", "vbn", *trim_nets]
     lines += _wires(nets)
 
     codes = " ".join(str(code) for code in AC_CODES)

@@ -11,6 +11,10 @@
 #
 # Integer levels are worked in exact fractions, so the logic's trim, which
 # compares cross products of integers, picks the same set.
+#
+# The trim keeps the widest set among those whose ratio lies within
+# RATIO_TOLERANCE of the best, and never one below RATIO_MIN when the best
+# reaches it.
 
 from fractions import Fraction
 from numbers import Integral, Real
@@ -28,6 +32,9 @@ CANDIDATES = (
 )
 
 RATIO_MIN = Fraction(93, 100)
+
+# Half a tap on an inner level moves a ratio by 0.015 at 60 taps a level, and two sets by 0.03
+RATIO_TOLERANCE = Fraction(3, 100)
 
 
 # ------------------------------------------------------------------------------
@@ -94,16 +101,19 @@ def rlm(levels):
 
 
 def best_codes(levels_by_code, candidates=CANDIDATES):
-    """Code set with the largest ratio, and that ratio.
+    """Code set the trim keeps, and its ratio.
 
     levels_by_code holds the differential level of every code 0..31 as a
     sequence, or of at least the candidate codes as a dict. Sets are scanned
-    with the last level innermost, and a later set replaces the best only
-    when its ratio is strictly larger, as in the logic. A set whose outer
-    levels do not rise is skipped.
+    with the last level innermost, and a set whose outer levels do not rise
+    is skipped. The first scan finds the best ratio. The second keeps, of
+    the sets within RATIO_TOLERANCE of it and not below RATIO_MIN unless the
+    best is, the one with the largest span (level of c3 less that of c0). A
+    later set replaces it only when its span is strictly larger, as in the
+    logic.
     """
     levels = _code_levels(levels_by_code, candidates)
-    best, best_ratio = None, None
+    scanned = []
     for c0 in candidates[0]:
         for c1 in candidates[1]:
             for c2 in candidates[2]:
@@ -111,8 +121,18 @@ def best_codes(levels_by_code, candidates=CANDIDATES):
                     if levels[c3] <= levels[c0]:
                         continue
                     ratio = rlm([levels[c0], levels[c1], levels[c2], levels[c3]])
-                    if best is None or ratio > best_ratio:
-                        best, best_ratio = (c0, c1, c2, c3), ratio
-    if best is None:
+                    scanned.append(((c0, c1, c2, c3), ratio))
+    if not scanned:
         raise ValueError("no candidate set has rising outer levels")
-    return best, best_ratio
+
+    best_ratio = max(ratio for _, ratio in scanned)
+    lowest = best_ratio - RATIO_TOLERANCE
+    if best_ratio >= RATIO_MIN:
+        lowest = max(lowest, RATIO_MIN)
+
+    chosen, chosen_ratio, chosen_span = None, None, None
+    for codes, ratio in scanned:
+        span = levels[codes[3]] - levels[codes[0]]
+        if ratio >= lowest and (chosen is None or span > chosen_span):
+            chosen, chosen_ratio, chosen_span = codes, ratio, span
+    return chosen, chosen_ratio

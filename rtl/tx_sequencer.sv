@@ -4,7 +4,7 @@
 
 module tx_sequencer #(
   parameter int SETTLE_CYCLES   = 32,
-  parameter int DECISION_CYCLES = 6,
+  parameter int DECISION_CYCLES = 12,
   parameter int MARK_PERIODS    = 16,
   parameter int MARK_DISCARD    = 8
 ) (
@@ -69,6 +69,10 @@ module tx_sequencer #(
   localparam int REF_N  = 19;
   localparam int LOWEST = 0;
   localparam int TOP    = 17;
+
+  // Half a tap on an inner level moves a ratio by 0.015 at 60 taps a level, and two sets by 0.03
+  localparam int TOLERANCE_NUM = 3;
+  localparam int TOLERANCE_DEN = 100;
 
   // Codes below 16 are read on outp, which then carries most of the current,
   // because outn can sit above the ladder's top there. Code 15 is read on both
@@ -141,7 +145,7 @@ module tx_sequencer #(
   state_t      state;
   logic [15:0] step_cycles;
   logic [5:0]  settle_count;
-  logic [2:0]  decision_count;
+  logic [3:0]  decision_count;
   logic        bias_low;
 
   logic [1:0]  train_mark;
@@ -159,10 +163,14 @@ module tx_sequencer #(
   logic [2:0]  pick1, pick2;
   logic [1:0]  pick3;
   logic        search_second;
+  logic        search_final;
   logic signed [17:0] candidate_num;
   logic signed [13:0] candidate_den;
   logic        best_valid;
-  logic [4:0]  best0, best1, best2, best3;
+  logic signed [17:0] best_num;
+  logic signed [13:0] best_den;
+  logic        chosen_valid;
+  logic [4:0]  chosen0, chosen1, chosen2, chosen3;
 
   // ----------------------------------------------------------------------------
   // Decision timing
@@ -174,7 +182,7 @@ module tx_sequencer #(
 
   assign deciding = (state == BIAS || (state == TRIM_MEASURE && bisecting))
                     && settle_count == 6'(SETTLE_CYCLES);
-  assign decided  = deciding && decision_count == 3'(DECISION_CYCLES - 1);
+  assign decided  = deciding && decision_count == 4'(DECISION_CYCLES - 1);
   assign above    = swap ? !decision : decision;
 
   // ----------------------------------------------------------------------------
@@ -232,14 +240,11 @@ module tx_sequencer #(
   end
 
   logic [4:0] code0, code1, code2, code3;
-  logic       better;
 
-  assign code0  = 5'(point(point0));
-  assign code1  = 5'(point(point1));
-  assign code2  = 5'(point(point2));
-  assign code3  = 5'(point(point3));
-  assign better = !best_valid
-               || 32'(candidate_num) * 32'(ratio_den) > 32'(ratio_num) * 32'(candidate_den);
+  assign code0 = 5'(point(point0));
+  assign code1 = 5'(point(point1));
+  assign code2 = 5'(point(point2));
+  assign code3 = 5'(point(point3));
 
   // ----------------------------------------------------------------------------
   // Trim verdict
@@ -253,7 +258,30 @@ module tx_sequencer #(
   assign span_ok       = !range_error
                       && measured_span >= $signed({2'b00, full_scale_min})
                       && measured_span <= $signed({2'b00, full_scale_max});
-  assign ratio_ok      = best_valid && 32'sd100 * 32'(ratio_num) >= 32'sd93 * 32'(ratio_den);
+  assign ratio_ok      = best_valid && 32'sd100 * 32'(best_num) >= 32'sd93 * 32'(best_den);
+
+  // ----------------------------------------------------------------------------
+  // Set choice
+  // ----------------------------------------------------------------------------
+  // The first scan keeps the best ratio. The second keeps the widest set
+  // whose ratio lies within the tolerance of the best, and not below 0.93
+  // unless the best is, so that swing is not given away for a ratio gain the
+  // trim can't resolve.
+
+  logic signed [31:0] candidate_cross, best_cross;
+  logic signed [27:0] span_product;
+  logic               better, near, above_minimum, wider, taken;
+
+  assign candidate_cross = 32'(candidate_num) * 32'(best_den);
+  assign best_cross      = 32'(best_num) * 32'(candidate_den);
+  assign span_product    = 28'(candidate_den) * 28'(best_den);
+  assign better          = !best_valid || candidate_cross > best_cross;
+  assign near            = 40'(TOLERANCE_DEN) * 40'(candidate_cross)
+                         + 40'(TOLERANCE_NUM) * 40'(span_product)
+                        >= 40'(TOLERANCE_DEN) * 40'(best_cross);
+  assign above_minimum   = 32'sd100 * 32'(candidate_num) >= 32'sd93 * 32'(candidate_den);
+  assign wider           = !chosen_valid || candidate_den > ratio_den;
+  assign taken           = candidate_den > 0 && near && (above_minimum || !ratio_ok) && wider;
 
   logic last_candidate;
 
@@ -348,13 +376,17 @@ module tx_sequencer #(
       pick2          <= '0;
       pick3          <= '0;
       search_second  <= 1'b0;
+      search_final   <= 1'b0;
       candidate_num  <= '0;
       candidate_den  <= '0;
       best_valid     <= 1'b0;
-      best0          <= '0;
-      best1          <= '0;
-      best2          <= '0;
-      best3          <= '0;
+      best_num       <= '0;
+      best_den       <= '0;
+      chosen_valid   <= 1'b0;
+      chosen0        <= '0;
+      chosen1        <= '0;
+      chosen2        <= '0;
+      chosen3        <= '0;
       ratio_num      <= '0;
       ratio_den      <= '0;
       full_scale     <= '0;
@@ -365,11 +397,13 @@ module tx_sequencer #(
     end else begin
       phase_load  <= 1'b0;
       codes_load  <= 1'b0;
-      comp_clock  <= deciding && decision_count == 3'd1;
+      // The ladder and the comparator's hold node settle for 9 periods after
+      // a tap change, 8.8 ns to a tenth of a step at slow.
+      comp_clock  <= deciding && decision_count == 4'(DECISION_CYCLES - 4);
       step_cycles <= (step_cycles == 16'hffff) ? step_cycles : step_cycles + 16'd1;
 
       if (deciding) begin
-        decision_count <= decided ? 3'd0 : decision_count + 3'd1;
+        decision_count <= decided ? 4'd0 : decision_count + 4'd1;
         if (decided) swap <= !swap;
       end else if (settle_count != 6'(SETTLE_CYCLES)) begin
         settle_count <= settle_count + 6'd1;
@@ -402,8 +436,10 @@ module tx_sequencer #(
             mark_period          <= '0;
             failed               <= '0;
           end
+          // the clock asserted for this period would reach an isolated comparator
           if (step_cycles == bias_timeout && !(decided && swap && bias_low && decision)) begin
             state                <= IDLE;
+            comp_clock           <= 1'b0;
             status[BIAS_TIMEOUT] <= 1'b1;
           end
         end
@@ -486,33 +522,49 @@ module tx_sequencer #(
               pick2         <= '0;
               pick3         <= '0;
               search_second <= 1'b0;
+              search_final  <= 1'b0;
               best_valid    <= 1'b0;
+              chosen_valid  <= 1'b0;
+              ratio_num     <= '0;
+              ratio_den     <= '0;
             end
           end
           if (step_cycles == trim_timeout) begin
             state                <= IDLE;
+            comp_clock           <= 1'b0;
             status[TRIM_TIMEOUT] <= 1'b1;
           end
         end
 
-        // search: one candidate every two cycles, last level innermost
+        // search: one candidate every two cycles, last level innermost, two scans
         TRIM_SEARCH: begin
           search_second <= !search_second;
           if (!search_second) begin
             candidate_num <= smallest;
             candidate_den <= span;
           end else begin
-            if (candidate_den > 0 && better) begin
+            if (!search_final && candidate_den > 0 && better) begin
               best_valid <= 1'b1;
-              ratio_num  <= candidate_num;
-              ratio_den  <= candidate_den;
-              best0      <= code0;
-              best1      <= code1;
-              best2      <= code2;
-              best3      <= code3;
+              best_num   <= candidate_num;
+              best_den   <= candidate_den;
             end
-            if (last_candidate) begin
+            if (search_final && taken) begin
+              chosen_valid <= 1'b1;
+              ratio_num    <= candidate_num;
+              ratio_den    <= candidate_den;
+              chosen0      <= code0;
+              chosen1      <= code1;
+              chosen2      <= code2;
+              chosen3      <= code3;
+            end
+            if (last_candidate && search_final) begin
               state <= TRIM_FINISH;
+            end else if (last_candidate) begin
+              search_final <= 1'b1;
+              pick0        <= '0;
+              pick1        <= '0;
+              pick2        <= '0;
+              pick3        <= '0;
             end else if (pick3 != 2'd3) begin
               pick3 <= pick3 + 2'd1;
             end else begin
@@ -545,7 +597,7 @@ module tx_sequencer #(
           if (span_ok && ratio_ok) begin
             status[TRIM_DONE] <= 1'b1;
             codes_load        <= 1'b1;
-            codes_found       <= {best3, best2, best1, best0};
+            codes_found       <= {chosen3, chosen2, chosen1, chosen0};
           end
         end
 

@@ -87,12 +87,60 @@ def test_compressed_top_needs_code_30():
 
 
 def test_bowed_dac_beats_the_reset_set():
-    # a bow of one step raises the middle, and the outer codes move in
+    # A bow of one step raises the middle. 1/10/20/31 has the best ratio
+    # (0.9561), and the wider 0/9/19/30 lies within the tolerance of it.
     levels = [ideal(c) + 2.0 * np.sin(np.pi * c / 31) for c in range(32)]
+    assert rlm.rlm([levels[c] for c in (1, 10, 20, 31)]) == pytest.approx(0.9561, abs=1e-4)
     codes, ratio = rlm.best_codes(levels)
-    assert codes == (1, 10, 20, 31)
-    assert ratio == pytest.approx(0.9561, abs=1e-4)
+    assert codes == (0, 9, 19, 30)
+    assert ratio == pytest.approx(0.9516, abs=1e-4)
     assert rlm.rlm([levels[c] for c in (0, 10, 20, 30)]) == pytest.approx(0.8345, abs=1e-4)
+
+
+def stepped(step, changes):
+    """Uniform levels, step units a code, with some codes moved."""
+    levels = [step * (2 * c - 31) // 2 for c in range(32)]
+    for code, shift in changes.items():
+        levels[code] += shift
+    return levels
+
+
+def test_wide_set_later_in_the_scan_is_kept():
+    # 1/10/19/28 is exact but spans 27 codes, 1/11/21/31 loses 0.02 and spans 30
+    levels = stepped(10, {20: 2, 21: 1})
+    assert rlm.rlm([levels[c] for c in (1, 10, 19, 28)]) == 1
+    assert rlm.best_codes(levels) == ((1, 11, 21, 31), Fraction(49, 50))
+
+
+def test_wide_set_earlier_in_the_scan_is_kept():
+    # 2/11/20/29 is exact but spans 27 codes, 0/10/20/30 loses 0.02 and spans 30
+    levels = stepped(10, {10: -1, 21: 2})
+    assert rlm.rlm([levels[c] for c in (2, 11, 20, 29)]) == 1
+    assert rlm.best_codes(levels) == ((0, 10, 20, 30), Fraction(49, 50))
+    codes, ratio = rlm.best_codes([0.37e-3 * v for v in levels])
+    assert codes == (0, 10, 20, 30)
+    assert ratio == pytest.approx(0.98, abs=1e-12)
+
+
+def test_tolerance_edge():
+    # one unit on code 21 moves 1/11/21/31 by 0.01, and 0.03 below the best is still near
+    assert rlm.best_codes(stepped(20, {20: 4, 21: 3})) == ((1, 11, 21, 31), Fraction(97, 100))
+    assert rlm.best_codes(stepped(20, {20: 4, 21: 4})) == ((1, 10, 19, 28), 1)
+
+
+def test_wide_set_outside_the_tolerance_is_not_taken():
+    # 0/10/20/30 and 1/11/21/31 span 30 codes at 0.96, the best spans 27 at 1
+    levels = stepped(10, {20: 2, 21: 2})
+    assert rlm.rlm([levels[c] for c in (1, 11, 21, 31)]) == Fraction(24, 25)
+    assert rlm.best_codes(levels) == ((1, 10, 19, 28), 1)
+
+
+def test_near_set_below_the_minimum_is_not_taken():
+    # best 3/12/21/30 at 0.956, widest near set 0/11/21/31 at 0.929, next 1/11/21/31 at 0.94
+    levels = stepped(20, {10: -9, 11: -6, 12: 4, 21: -4})
+    assert rlm.rlm([levels[c] for c in (3, 12, 21, 30)]) == Fraction(43, 45)
+    assert rlm.rlm([levels[c] for c in (0, 11, 21, 31)]) == Fraction(144, 155)
+    assert rlm.best_codes(levels) == ((1, 11, 21, 31), Fraction(47, 50))
 
 
 def test_falling_levels_are_skipped():

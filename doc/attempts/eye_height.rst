@@ -34,13 +34,29 @@ transistor lane's 127 symbols at every corner.
        best ratio, 27 codes of span) and preset 3 (0, 22, −9), which the
        model chose by its eye at 1e-12.
      - 23.8 / 28.4 / 19.0 (schematic)
+     - ``signoff sim signoff/orodac.toml lane --corner X`` on commit abc1a22
+   * - 4
+     - The trim keeps the widest code set among those whose ratio lies within
+       0.03 of the best, which gives codes 0, 10, 20, 30 at every corner. The
+       comparator, ladder and sense switch now load the DAC node in the
+       slice. Preset 3 (0, 22, −9) as the model chose it.
+     - 29.4 / 32.3 / 23.4 (schematic)
      - ``signoff sim signoff/orodac.toml lane --corner X`` on the commit that
        carries this record
 
 Attempt 3 lost about 10 mV at typical against attempt 2. The trim keeps the
 set of best ratio however small its span, and 2 to 29 spans 27 codes where 0
 to 30 spans 30, about 10% of the eye. The preset of largest eye at 1e-12
-keeps a main tap of 22 where (−1, 24, −6) keeps 24. The next attempt lets the
-trim prefer the widest span among sets within a small margin of the best
-ratio, and compares the model's preset choice with the transistor eye at
-typical.
+keeps a main tap of 22 where (−1, 24, −6) keeps 24.
+
+Attempt 4 meets the row at typical and slow and leaves fast 1.6 mV short.
+The fast corner's swing is 0.340 Vppd against 0.390 at typical, because its
+terminations are 15% lower, and that alone costs about 13% of the eye. The
+model's eye at fast (25.6 mV over the same symbols) has 0.6 mV of margin, so
+the model does not show the miss by its own figure either. The preset that
+the model chooses by the eye at 1e-12 keeps a main tap of 22. A replay of the
+same symbols and codes on the model of fast with preset 6 (−1, 24, −6) gave
+32.9 mV against 25.6 mV with preset 3 (model, lane bench of commit abc1a22),
+but preset 6 has the smaller eye at 1e-12 once noise and jitter are added.
+The next attempt weighs the preset choice at fast against the transistor
+eye.

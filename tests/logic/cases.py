@@ -71,9 +71,9 @@ async def nominal(dut, params):
     assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
     check_training(params, found)
     check_trim(slice_plant, found)
-    dut._log.info("phase %d, pass %04b, codes %s, full scale %d, %d load periods",
-                  found["phase"], found["pass_mask"], found["codes"],
-                  found["full_scale"], found["periods"])
+    dut._log.info(f"phase {found['phase']}, pass {found['pass_mask']:04b}, "
+                  f"codes {found['codes']}, full scale {found['full_scale']}, "
+                  f"{found['periods']} load periods")
 
 
 # ------------------------------------------------------------------------------
@@ -344,3 +344,64 @@ async def best_set_needs_code_30(dut):
     assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
     assert found["codes"] == (0, 10, 20, 30)
     check_trim(slice_plant, found)
+
+
+def measured_levels(slice_plant):
+    """Levels of the candidate codes as the trim reads them, in half taps."""
+    sums, _ = slice_plant.trim_sums()
+    reference = sums[plant.REFERENCE_POINTS[0]] + sums[plant.REFERENCE_POINTS[1]]
+    return {code: 2 * total - reference if outp else reference - 2 * total
+            for (code, outp), total in zip(plant.TRIM_POINTS, sums) if code != 15}
+
+
+UNIT_V = 8e-3 / 31 * 25.0
+
+
+def linear_params(shifts):
+    """Linear pad levels of one code step UNIT_V, with some pad levels moved."""
+    params = copy.deepcopy(case_params("tt"))
+    for code in range(32):
+        params["levels_v"]["padn"][code] = params["x_v"] - code * UNIT_V
+        params["levels_v"]["padp"][code] = params["x_v"] - (31 - code) * UNIT_V
+    for (side, code), shift in shifts.items():
+        params["levels_v"][side][code] += shift
+    return plant.check_params(params)
+
+
+@cocotb.test()
+async def near_best_wide_set_both_orders(dut):
+    # The set of best ratio spans 27 codes and one about 0.02 below it spans
+    # 30, once earlier in the scan and once later.
+    orders = (
+        ({("padp", 10): -0.6e-3, ("padn", 21): -2.6e-3}, (2, 11, 20, 29), (0, 10, 20, 30)),
+        ({("padn", 20): -2.6e-3, ("padn", 21): -0.65e-3}, (1, 10, 19, 28), (1, 11, 21, 31)),
+    )
+    for shifts, narrow, wide in orders:
+        slice_plant, _, found = await sequence(dut, linear_params(shifts))
+        assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+        assert found["codes"] == wide, f"codes {found['codes']}"
+        check_trim(slice_plant, found)
+
+        levels = measured_levels(slice_plant)
+        number, span = found["ratio"]
+        best = rlm.rlm([levels[c] for c in narrow])
+        assert Fraction(number, span) < best <= Fraction(number, span) + rlm.RATIO_TOLERANCE
+        assert levels[narrow[3]] - levels[narrow[0]] < span
+
+
+@cocotb.test()
+async def near_set_below_minimum_not_taken(dut):
+    # 0/10/20/31 lies within the tolerance of the best but below 0.93, so the
+    # best set 1/11/21/31 is kept although it is narrower.
+    shifts = {("padn", 20): -0.55 * UNIT_V, ("padn", 21): -0.2 * UNIT_V,
+              ("padn", 28): 0.5 * UNIT_V}
+    slice_plant, _, found = await sequence(dut, linear_params(shifts))
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+    assert found["codes"] == (1, 11, 21, 31), f"codes {found['codes']}"
+    check_trim(slice_plant, found)
+
+    levels = measured_levels(slice_plant)
+    number, span = found["ratio"]
+    wider = rlm.rlm([levels[c] for c in (0, 10, 20, 31)])
+    assert Fraction(number, span) - rlm.RATIO_TOLERANCE <= wider < rlm.RATIO_MIN
+    assert levels[31] - levels[0] > span
