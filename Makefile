@@ -88,7 +88,7 @@ wire2x: venv netlists
 	$(PY) -m benches.wire2x -j $(shell nproc)
 
 # Trim readings of the whole slice against model/params, outside the sign-off
-# because each corner costs about an hour of CPU.
+# because each corner costs about two CPU hours (clock path and two 9 ns runs).
 trim-path: venv netlists
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \

@@ -383,6 +383,48 @@ a ladder step. From enable, vbn settles within 1% in 70.8 ns and the full
 scale in 81.0 ns at slow (bias_start), so the sequencer's bias count is 256
 load periods.
 
+In the slice the sense switch, ladder and comparator form the trim path on
+the DAC nodes, and with comp_en low they only load the nodes. The trim_path
+bench (``make trim-path``, schematic) runs the whole slice with code 31 held
+and clocks running, the comparator reading outn against taps three below and
+four above the model's flip tap, one decision in each swap polarity. The run
+starts from initial conditions, and the devices' internal nodes take none,
+so the string is disturbed by the first step and still settling at the
+decisions. Every decision is therefore judged against the voltages that the
+comparator tracked, and the table gives the level and tap the comparator saw
+at the second decision against the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (trim_path, code 31 on outn)
+     - Typical
+     - Slow
+     - Fast
+   * - Decisions that agree with the tracked voltages
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+   * - Decisions that agree with the model
+     - 2 of 4
+     - 2 of 4
+     - 2 of 4
+   * - Tracked DAC-node level less the model's static level (mV)
+     - −3.7 to −5.7
+     - −1.8 to −4.5
+     - −4.7 to −6.0
+   * - Tracked tap less the ideal tap (mV)
+     - −0.6 to −2.9
+     - −1.0 to −3.7
+     - −0.5 to −2.1
+
+With clocks running, the comparator tracked a DAC-node level 1.8 to 6.0 mV
+below the static level that the model takes from a held pulse, so both
+decisions three taps below the model's flip read the level as below the tap.
+The two runs of a corner differ only in the tap and still differ by up to
+2.7 mV in the level, so part of the difference is the run's own settling.
+The cause is not separated yet, and the difference is on the pending list.
+
 The dac bench draws DELVTRAND for every transistor instance of the bias, the
 five CML muxes and the output stage from a normal distribution of sigma
 10 mV/√nfin, with 16 fixed seeds. Each code of each quarter is held for 2 ns
@@ -708,24 +750,24 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      - 0
    * - Smallest eye height (mV)
-     - 23.8
-     - 28.4
-     - 19.0
+     - 29.4
+     - 32.3
+     - 23.4
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.466
-     - 0.447
-     - 0.487
+     - 0.467
+     - 0.448
+     - 0.483
      - ≥ 0.25
    * - Model eye height, same symbols and codes (mV, model)
-     - 26.4
      - 30.5
-     - 21.6
+     - 34.7
+     - 25.6
      - within 20%
    * - Model eye error (%)
-     - 10.7
-     - 7.3
-     - 13.9
+     - 4.0
+     - 7.5
+     - 9.6
      - ≤ 20
    * - Energy from the slice supply (pJ/bit)
      - 0.127
@@ -743,9 +785,9 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 1111, 1111, 1111
      -
    * - Level codes trimmed by the logic
-     - 2, 11, 20, 29
-     - 2, 11, 20, 29
-     - 2, 11, 20, 29
+     - 0, 10, 20, 30
+     - 0, 10, 20, 30
+     - 0, 10, 20, 30
      -
    * - FFE preset (pre, main, post)
      - 3 (0, 22, −9)
@@ -758,32 +800,93 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      -
 
-The eye misses its row at typical and fast. The trim keeps the code set of
-best ratio, 2 to 29, which spans 27 codes where 0 to 30 spans 30, and the
-model's preset, chosen by the eye at 1e-12, keeps a main tap of 22. With the
-same circuits, codes 0, 10, 20, 30 and the presets (−1, 24, −6) gave 33.9 mV
-at typical and 29.9 mV at slow. The attempts are recorded with the row. The
-lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
+The eye misses its row at fast by 1.6 mV. The trim keeps the widest code
+set within 0.03 of the best ratio, 0 to 30, and the fast corner's
+terminations, 15% below nominal, give 0.340 Vppd of swing against 0.390 at
+typical. The model's preset, chosen by the eye at 1e-12, keeps a main tap
+of 22. The attempts are recorded with the row. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
 into every transition at the pad. The model bench gives the pulse's edge.
 
 The energy is the mean power from the slice's own supply over the 127
 compared symbols, divided by 50 Gb/s. The far-end termination supplies part
 of the DAC current through the channel, and that share is not counted. The
-comparator, ladder and sense switch are not yet joined into the slice, so the
-lane carries neither their load on the DAC node nor their leakage.
+comparator, ladder and sense switch are in the slice with comp_en low, so the
+lane carries their load on the DAC node and their leakage.
 
-With every wire load doubled at slow, a lane run with level codes 0, 10, 20
-and 30 and the former fixed presets made 48 symbol errors in 127 (stretch
-rows, gating nothing). In that run the true output of stream 3 is one clock
-period late in every cell while its complement is on time. The cause is in
-the retimer's rank 2 and is not found yet. With doubled wire loads at
-typical the same lane gave 0 errors and an eye of 33.2 mV by 0.447 UI.
+With every wire load doubled at slow, the lane trains phase 0 (the model,
+the clock path and the logic all pass phases 0, 2 and 3) and makes 21 symbol
+errors in 127, with every eye closed (stretch rows, gating nothing). An
+earlier run, with the former trim and presets, showed the true output of
+stream 3 one clock period late in every cell while its complement was on
+time. The cause is not found
+yet.
 
-10. Open items
+10. Crossed corners
+===================
+
+Each block's shortest bench was run once, outside the sign-off, at four
+crossings of the specification's ranges: slow and cold (ss, 0.665 V,
+−40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and passives
+against transistors (ss with rscale and cscale at 0.85, ff with both at
+1.15). ``make crossed-corners`` runs them and writes every figure to
+``doc/results/crossed_corners.rst``. The divider's bench has no ideal
+resistor, so signoff refuses rscale there and it was crossed on cscale only.
+Every row of the specification that these benches carry (swing, return loss,
+and the retimer's latch and bit rows) is met at every crossing. The table
+gives the figures that move most (schematic, commit ffb2864).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow, cold
+     - Fast, hot, low supply
+     - Slow, low passives
+     - Fast, high passives
+   * - Overlap at the switch gates, cml_mux_tran (ps)
+     - 14.9 to 15.2
+     - 12.2 to 12.5
+     - 10.4 to 10.7
+     - 17.9 to 18.3
+   * - Lowest source drain through hand-overs (V)
+     - 0.234
+     - 0.297
+     - 0.228
+     - 0.341
+   * - Swing (Vppd)
+     - 0.435
+     - 0.336
+     - 0.321
+     - 0.458
+   * - Return loss (dB)
+     - 11.2
+     - 20.8
+     - 20.4
+     - 11.4
+   * - Retimer setup (ps)
+     - 11.7
+     - 9.6
+     - 14.1
+     - 7.3
+   * - Ladder tap error (mV)
+     - 0.003
+     - 0.097
+     - 0.104
+     - 0.008
+
+The gate overlap leaves its 12 to 16 ps band at the passive crossings. The
+resistor that slows the end of each pulse follows rscale, so with slow
+transistors and low resistors the pulse ends early, and the reverse holds at
+fast. With 10.4 ps of overlap the current source's drain still holds
+0.228 V and the hand-over notch is 17.5% deep, less than at slow and cold, so
+the DAC works there, and the case is listed rather than mended. At fast with high passives the switch's drain-to-source
+voltage falls to 0.123 V, with 0.458 Vppd of swing and 0.034 LSB of
+systematic INL.
+
+11. Open items
 ==============
 
 Every row that is not met, and every block and planted fault not yet built,
 stands on the pending list (``signoff/pending``) with its reason. The logic's
-OpenROAD flow and its layout fault, the second circuit fault, the join of the
-trim path into the slice and the logic-to-launch constraint are not built
-yet. Attempts at rows still missed are recorded in ``doc/attempts/``.
+OpenROAD flow and its layout fault and the logic-to-launch constraint are
+not built yet. Attempts at rows still missed are recorded in ``doc/attempts/``.

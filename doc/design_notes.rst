@@ -361,3 +361,15 @@ after the bias time-out, when comp_en had already fallen and the comparator
 was isolated. The clock is a register set from the decision count, and the
 time-out can fall on any count. Both time-outs that leave a decision now clear
 the clock with the state.
+
+33. Trim path bench start-up
+============================
+
+The slice has no DC solution, so the trim_path bench starts from initial
+conditions taken from an operating point of the trim path alone. The
+devices' internal nodes take no initial condition, and the first step of
+the run drew milliamps from the ladder string, which pulled tap 0 from
+0.44 V to 0.30 V and took nanoseconds to recover through the hold capacitor.
+The decisions are placed at 5.0 and 7.6 ns and judged against the voltages
+that the comparator tracked, and the tap error that the bench prints
+includes that recovery.

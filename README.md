@@ -25,7 +25,7 @@ and level trim.
  5 cml_mux (16 8 4 2 1): dk AND pk, one switch a side on the source <-- vbn
         | dacp, dacn
  output_stage (T-coil, 50 Ω, 150 fF a side) --> padp/padn --> channel --> far end
- comparator (StrongARM, swap) + sense + ladder: built as blocks, trim on the model
+ sense switch on dacp/dacn --> comparator (StrongARM, swap) <-- ladder (256 taps) --> decision
 ```
 
 The datasheet is `doc/datasheet.rst`. The design review table is
@@ -44,27 +44,25 @@ commit, the dac figures from its 16-seed mismatch run.
 | Row (bench) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
 | Full-scale swing at the far end, Vppd (swing) | 0.390 | 0.432 | 0.340 | ≥ 0.30 |
-| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.86 | 11.79 | 19.81 | ≥ 7 |
+| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.86 | 11.79 | 19.82 | ≥ 7 |
 | Worst INL before trim, 16 seeds, LSB (dac) | 0.107 | 0.098 | 0.149 | ≤ 0.5 |
 | Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.984 | 0.978 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.87 | 16 / 9.87 | 16 / 9.87 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 23.8 | 28.4 | 19.0 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.466 | 0.447 | 0.487 | ≥ 0.25 |
+| Smallest far-end eye height, mV (lane) | 29.4 | 32.3 | 23.4 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.467 | 0.448 | 0.483 | ≥ 0.25 |
 | Energy from the slice supply, pJ/bit (lane) | 0.127 | 0.108 | 0.156 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 10.7 | 7.3 | 13.9 | ≤ 20 |
+| Model eye against the transistor eye, % (lane, model) | 4.0 | 7.5 | 9.6 | ≤ 20 |
 | Smallest eye height, 127-symbol replay, mV (model) | 30.5 | 34.7 | 25.6 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.231 | ≥ 0.2 (stretch) |
-| Logic bench failures / cases / unknown outputs (logic) | 0 / 23 / 0 | | | 0 / ≥ 6 / 0 |
+| Logic bench failures / cases / unknown outputs (logic) | 0 / 25 / 0 | | | 0 / ≥ 6 / 0 |
 | Flow setup, hold, violations, derate (flow) | not built | | | |
 
-The eye height misses at typical and fast. The trim's code set of best ratio
-(2, 11, 20, 29) and the model's preset (0, 22, −9) cost about 10 mV at
-typical against codes 0, 10, 20, 30 with the presets (−1, 24, −6), which gave
-33.9 mV at typical and 29.9 mV at slow on the same circuits. The stretch row
-of the eye width at 1e-12 misses at slow. With every wire load doubled, the
-slow lane makes 48 symbol errors (stretch rows), from stream 3 of the
-retimer. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
+The eye height misses at fast by 1.6 mV. The trim keeps codes 0, 10, 20, 30
+at every corner, and the fast corner's 15% lower terminations cost about 13%
+of the eye against typical. The stretch row of the eye width at 1e-12 misses
+at slow. With every wire load doubled, the slow lane makes 21 symbol errors
+(stretch rows) on the phase that the logic trains there. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
 `doc/plots/eye_slow.png` and `doc/plots/eye_fast.png`, the statistical eye and bathtub at slow in
 `doc/plots/bathtub_slow.png`, the training trace in
 `doc/plots/training_trace.png` and the channel's loss in
@@ -86,8 +84,11 @@ Other targets: `make sim BENCH=swing CORNER=slow` runs one bench at one
 corner, `make clock-path` runs the clock-path bench at every corner, `make
 logic` runs the logic bench, `make crossed-corners` runs each block's
 shortest bench at the crossed corners and records the result in
-`doc/results/crossed_corners.rst`, and `make cpu-times` prints the CPU time
-of each bench at one corner. The committed files in `model/params/` are
+`doc/results/crossed_corners.rst`, `make wire2x` runs the lane, return loss,
+swing and model with every wire load doubled and records them in
+`doc/results/wire2x.rst`, `make trim-path` runs the trim readings of the
+whole slice at every corner, and `make cpu-times` prints the CPU time of each
+bench at one corner. The committed files in `model/params/` are
 written by the model bench (`make model-params`) and serve the logic bench
 as its per-corner model of the slice.
 
@@ -110,8 +111,9 @@ numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (versions in
 
 The lane carries 127 PRBS7 symbols without error at every corner, with the
 phase, level codes and preset that the logic found on each corner's model and
-launch bits recorded from the logic's outputs. The far-end eye misses its
-row at typical and fast. The logic's OpenROAD flow, two planted faults, the
-join of the comparator, ladder and sense switch into the slice and the
-logic-to-launch constraint are not built yet. Everything not yet met is on
-the pending list with its reason.
+launch bits recorded from the logic's outputs. The comparator, ladder and
+sense switch are joined into the slice, so the lane and the return-loss bench
+carry their load on the DAC node. The far-end eye misses its row at fast. The
+logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+are not built yet. Everything not yet met is on the pending list with its
+reason.
