@@ -429,9 +429,12 @@ The dac bench draws DELVTRAND for every transistor instance of the bias, the
 five CML muxes and the output stage from a normal distribution of sigma
 10 mV/√nfin, with 16 fixed seeds. Each code of each quarter is held for 2 ns
 and read at the end of its hold, one transient a sample. INL is taken against
-the end-point line of each quarter. The ratio after trim is that of the best
-code set of ``model/rlm.py`` on the measured levels, which is the set that
-the logic's trim chooses from the same levels. It does not yet include the
+the end-point line of each quarter. The ratio after trim is that of the code
+set that ``model/rlm.py`` keeps from the measured levels, which is the set
+that the logic's trim chooses from the same levels. Because the trim keeps
+the widest set within 0.03 of the best ratio, the worst sample at fast keeps
+0.950 where the best set of the same levels reaches above 0.96, and the
+ratio's stretch row misses there. It does not yet include the
 ladder's and comparator's errors. The table gives its figures (schematic).
 
 .. list-table::
@@ -454,8 +457,8 @@ ladder's and comparator's errors. The table gives its figures (schematic).
      -
    * - Worst level-mismatch ratio after trim
      - 0.982
-     - 0.984
-     - 0.978
+     - 0.982
+     - 0.950
      - ≥ 0.93 (0.96 stretch)
    * - RMS of the drawn one-fin threshold shifts (mV)
      - 9.871

@@ -46,7 +46,7 @@ commit, the dac figures from its 16-seed mismatch run.
 | Full-scale swing at the far end, Vppd (swing) | 0.390 | 0.432 | 0.340 | ≥ 0.30 |
 | Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.86 | 11.79 | 19.82 | ≥ 7 |
 | Worst INL before trim, 16 seeds, LSB (dac) | 0.107 | 0.098 | 0.149 | ≤ 0.5 |
-| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.984 | 0.978 | ≥ 0.93 (0.96 stretch) |
+| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.982 | 0.950 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.87 | 16 / 9.87 | 16 / 9.87 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
 | Smallest far-end eye height, mV (lane) | 29.4 | 32.3 | 23.4 | ≥ 25 |
@@ -61,7 +61,8 @@ commit, the dac figures from its 16-seed mismatch run.
 The eye height misses at fast by 1.6 mV. The trim keeps codes 0, 10, 20, 30
 at every corner, and the fast corner's 15% lower terminations cost about 13%
 of the eye against typical. The stretch row of the eye width at 1e-12 misses
-at slow. With every wire load doubled, the slow lane makes 21 symbol errors
+at slow, and the ratio's stretch row misses at fast (0.950), because the trim
+now gives up to 0.03 of ratio for a wider code set. With every wire load doubled, the slow lane makes 21 symbol errors
 (stretch rows) on the phase that the logic trains there. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
 `doc/plots/eye_slow.png` and `doc/plots/eye_fast.png`, the statistical eye and bathtub at slow in
 `doc/plots/bathtub_slow.png`, the training trace in
