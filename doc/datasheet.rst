@@ -882,7 +882,9 @@ resistor that slows the end of each pulse follows rscale, so with slow
 transistors and low resistors the pulse ends early, and the reverse holds at
 fast. With 10.4 ps of overlap the current source's drain still holds
 0.228 V and the hand-over notch is 17.5% deep, less than at slow and cold, so
-the DAC works there, and the case is listed rather than mended. At fast with high passives the switch's drain-to-source
+the DAC works there, and the case is listed rather than mended. At fast and
+hot with low supply the clocks bench, whose load is five real cells, gives
+11.9 ps at the gates, just under the band, where cml_mux_tran gives 12.2 ps. At fast with high passives the switch's drain-to-source
 voltage falls to 0.123 V, with 0.458 Vppd of swing and 0.034 LSB of
 systematic INL.
 
