@@ -130,8 +130,8 @@ module tx_sequencer #(
       4'b1111: begin first = 2'd1; second = 2'd2; end
       4'b0111: begin choose = 3'b101; pair = 1'b0; end
       4'b1110: begin choose = 3'b110; pair = 1'b0; end
-      4'b1101: begin choose = 3'b100; pair = 1'b0; end
-      4'b1011: begin choose = 3'b111; pair = 1'b0; end
+      4'b1101: begin choose = 3'b111; pair = 1'b0; end
+      4'b1011: begin choose = 3'b100; pair = 1'b0; end
       default: pair = 1'b0;
     endcase
     if (pair)

@@ -326,6 +326,19 @@ async def passing_phases_wrap_round(dut):
         assert found["phase"] == chosen
 
 
+@cocotb.test()
+async def three_passing_phases_wrap_round(dut):
+    # one failing phase; the middle of the three that pass lies across s = 3 to 0
+    half = (72, 72, 72, 72)
+    for offsets, mask, chosen in (([[35] * 4, [75] * 4, [-45] * 4, [-5] * 4], 0b1101, 3),
+                                  ([[-5] * 4, [35] * 4, [75] * 4, [-45] * 4], 0b1011, 0)):
+        params = with_offsets(case_params("tt"), offsets, half)
+        _, _, found = await sequence(dut, params)
+        assert found["pass_mask"] == mask, f"pass {found['pass_mask']:04b}"
+        assert found["phase"] == chosen, f"phase {found['phase']} for pass {mask:04b}"
+        check_training(params, found)
+
+
 # ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------
