@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ FIRST_VALID_LOAD = 1
 EXTRA_PERIODS = 12
 LATENCY_RANGE = (100e-12, 500e-12)
 TAIL = 0.6e-9
+BIT_RATE = 50e9
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +212,9 @@ def run_lane(folder, includes, vdd, corner):
 
     settings = plan.settings(sb.bias_point(includes, folder))
     text, vectors = sb.deck(settings, includes, title="orodac transistor lane")
+    before = cpu_seconds()
     spice.run(text, folder, "lane")
+    deck_cpu = cpu_seconds() - before
     waves = spice.read_wrdata(folder / "waves.txt", ["time", *vectors])
     figures, _ = evaluate(plan, waves, vdd)
 
@@ -225,7 +229,22 @@ def run_lane(folder, includes, vdd, corner):
     for index, code in enumerate(training.level_codes):
         figures[f"level_code{index}"] = code
     figures["model_ffe_preset"] = model_figures["ffe_preset"]
+
+    # cost: the deck per simulated bit, the whole bench per bit compared
+    figures["deck_cpu_s"] = deck_cpu
+    figures["deck_cpu_s_per_bit"] = deck_cpu / (settings.stop * BIT_RATE)
+    figures["lane_cpu_s_per_bit"] = cpu_seconds(own=True) / (2 * SYMBOLS)
     return figures
+
+
+def cpu_seconds(own=False):
+    """CPU time of finished child processes, and of this process with own."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = usage.ru_utime + usage.ru_stime
+    if own:
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def agreement(model_height, transistor_height):

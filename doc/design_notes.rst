@@ -373,3 +373,15 @@ the run drew milliamps from the ladder string, which pulled tap 0 from
 The decisions are placed at 5.0 and 7.6 ns and judged against the voltages
 that the comparator tracked, and the tap error that the bench prints
 includes that recovery.
+
+34. Phase choice across the wrap
+================================
+
+With every wire load doubled, the slow lane trained phase 0 and sent 21 wrong
+symbols in 127, all but four on stream 0. The model passed phases 0, 2 and 3
+(pass mask 1101), and the sequencer's table kept phase 0, next to the failing
+phase 1, where its sample lies 24 ps from a window edge. The middle of the
+three is phase 3 (64 ps). The two masks whose passing run wraps from 3 to 0
+(1101 and 1011) had their choices exchanged in the table, while the model's
+own choice was right, and no logic case had a failing phase inside that run.
+The table is corrected and a cocotb case covers both masks.
