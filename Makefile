@@ -94,11 +94,13 @@ trim-path: venv netlists
 	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \
 	done
 
+# CPU time of each bench's process tree at one corner. Parallel jobs share the
+# cache, so the same bench reads higher on a loaded machine.
 BENCHES := swing return_loss model dac logic clocks divider_tran retimer_tran cml_mux_tran \
-           comparator_tran ladder_dc bias_start clock_path lane
+           comparator_tran ladder_dc ladder_settle bias_start clock_path lane
 
 cpu-times: venv netlists
-	$(PY) -m benches.cpu_times --corner $(CORNER) $(BENCHES)
+	$(PY) -m benches.cpu_times -j $(shell nproc) --corner $(CORNER) $(BENCHES)
 
 clean:
 	rm -rf build

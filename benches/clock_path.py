@@ -45,8 +45,14 @@ def rank2_lag(stream, phase):
 
 
 def latched_streams(phase):
-    """The stream whose rank 2 follows ckr by 90 degrees goes through the latch."""
-    return tuple(int(rank2_lag(k, phase) == 1) for k in range(4))
+    """Streams whose rank 2 follows ckr by 90 or 180 degrees go through the latch.
+
+    The phase select delays ckr by about 37 ps at slow, so a rank-2 edge half
+    a period after the ckr phase leaves no room for rank 1's clock-to-Q and
+    rank 2's setup. Through the latch that stream takes the bit held before
+    ckr rose, like the stream a quarter behind.
+    """
+    return tuple(int(rank2_lag(k, phase) in (1, 2)) for k in range(4))
 
 
 def stream_offset(stream, phase):
@@ -54,10 +60,10 @@ def stream_offset(stream, phase):
 
     Rank 2 takes rank 1's new bit on the first of its edges that follows
     rank 1 by more than a clock-to-Q. A lag of zero waits a whole period,
-    and the latched stream waits for ckr to fall, so a period more.
+    and the latched streams wait for ckr to fall, so a period more.
     """
     lag = rank2_lag(stream, phase)
-    if lag in (0, 1):
+    if lag in (0, 1, 2):
         lag += 4
     quarters = phase + lag + 2 - stream
     assert quarters % 4 == 0

@@ -8,10 +8,11 @@ retimer_tran: static mux and two-rank retimer, weights 16 and 1
 * ------------------------------------------------------------------------------
 * Window m opens at tzero + 160 ps x m. The select buffer and the mux put the
 * centre of y about 105 ps into the window, and ckr_at puts ckr there after its
-* own buffer. Rank-2 clocks follow the ckr phase, which is ckr_lag before ckr.
+* own buffer. Rank-2 clocks follow the ckr phase, which is ckr_lag before ckr
+* (the phase select's delay at slow).
 .param tzero    = 100p
 .param ckr_at   = 95p
-.param ckr_lag  = 17p
+.param ckr_lag  = 37p
 .param rank2_16 = 80p
 .param rank2_1  = 40p
 .param tsweep   = 200p
@@ -52,7 +53,7 @@ Cw_tail  tail  vss  {cwire*cscale}
 * ------------------------------------------------------------------------------
 Vdd     vdd     0  {vdd}
 Vss     vss     0  0
-Vlat16  slat16  0  0
+Vlat16  slat16  0  {vdd}
 Vlat1   slat1   0  {vdd}
 Rlat16  slat16  lat16  {1k*rscale}
 Rlat1   slat1   lat1   {1k*rscale}
@@ -77,8 +78,8 @@ Xsel3   ssel3   sel3   vdd vss bench_buffer
 * ------------------------------------------------------------------------------
 * Retimer clocks
 * ------------------------------------------------------------------------------
-* The weight-16 stream retimes 80 ps after the ckr phase with lat = 0. The
-* weight-1 stream retimes 40 ps after it, the racing case, with lat = 1.
+* Both streams go through the latch, as the logic sets it for rank-2 clocks a
+* quarter (weight 1) and half a period (weight 16) after the ckr phase.
 Vckr    sckr    0  PULSE(0 {vdd} {tzero+ckr_at-5p}                  10p 10p 70p 160p)
 Vck16   sck16   0  PULSE(0 {vdd} {tzero+ckr_at-ckr_lag+rank2_16-5p} 10p 10p 70p 160p)
 Vck1    sck1    0  PULSE(0 {vdd} {tzero+ckr_at-ckr_lag+rank2_1-5p}  10p 10p 70p 160p)
@@ -244,7 +245,7 @@ let n = 0
 * launched bits of windows 0 to 29, and each stream's lat
 compose bits_16 values 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0
 compose bits_1  values 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0
-let latch_16 = 0
+let latch_16 = 1
 let latch_1  = 1
 
 let mux_delay   = 0

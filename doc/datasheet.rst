@@ -98,8 +98,8 @@ input through a source impedance with real edges.
      - retimer phase s = 2 s1 + s0, ckr = ck(90 s)
    * - lat0 to lat3
      - in
-     - latch after rank 1 for stream k, set on the stream whose rank 2
-       follows ckr by 90 degrees
+     - latch after rank 1 for stream k, set on the streams whose rank 2
+       follows ckr by 90 or 180 degrees
    * - a<w>_<k><j>
      - in
      - launch bit of cell w (16, 8, 4, 2, 1), stream k, mux input j
@@ -143,28 +143,31 @@ Window j of every static mux opens when select j rises, 160 ps apart after
 ld0. Rank 1 of all 20 retimers samples on ckr. Rank 2 of stream k samples on
 ck(90(k+2)), so the data pair changes while pulse pk is off. The latency from
 rank 1 to rank 2 depends on s, so the launch bits of each stream are shifted
-by the number of clock periods in the table below. The stream whose rank 2
-follows ckr by one quarter period would race rank 1, so it passes a latch that
-is transparent while ckr is low and waits one period more.
+by the number of clock periods in the table below. The streams whose rank 2
+follows ckr by a quarter or half a period pass a latch that is transparent
+while ckr is low, and wait one period more. A quarter period would race
+rank 1 outright. Half a period leaves 80 ps less the phase select's own delay
+(37 ps at slow) for rank 1's clock-to-Q and rank 2's setup, which is not
+enough at slow with doubled wire loads (design note 35).
 
 .. list-table::
    :header-rows: 1
 
    * - s (ckr)
-     - Latched stream
+     - Latched streams
      - Periods from rank 1 to the pulse, streams 0 to 3
    * - 0 (ck0)
-     - 3
-     - 1, 1, 1, 1
-   * - 1 (ck90)
-     - 0
+     - 3, 0
      - 2, 1, 1, 1
-   * - 2 (ck180)
-     - 1
+   * - 1 (ck90)
+     - 0, 1
      - 2, 2, 1, 1
-   * - 3 (ck270)
-     - 2
+   * - 2 (ck180)
+     - 1, 2
      - 2, 2, 2, 1
+   * - 3 (ck270)
+     - 2, 3
+     - 2, 2, 2, 2
 
 The clock-path bench (``benches/clock_path.py``) runs the whole slice with a
 toggling pattern, then a walking one on the weight-1 cell while s steps from
@@ -497,11 +500,11 @@ with ``t = 2*level_code - 31``, which equals ``model.pam4.ffe_codes`` bit for
 bit. The division is exact as ``(x * 16913) >> 20`` over the range that is
 not clipped.
 
-Stream k carries the symbol group of the window before when k >= s, because
+Stream k carries the symbol group of the window before when k > s, because
 its rank 2 then waits one clock period less. Inputs 0 and 1 of the launch
 bits change on the rising load edge and are captured by the launch flops on
 ld180. Inputs 2 and 3 change on the falling edge and are captured on ld0.
-The retimer latch enable is asserted for stream (s - 1) mod 4.
+The retimer latch enables are asserted for streams (s - 1) mod 4 and s.
 
 7.2 Ports
 ---------

@@ -129,7 +129,7 @@ def window_slip(offset, half_window):
 
 def window_shift(stream, phase):
     """Windows by which the logic delays stream k at retimer phase s."""
-    return int(stream >= phase)
+    return int(stream > phase)
 
 
 def pass_mask(params):

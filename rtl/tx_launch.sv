@@ -69,7 +69,7 @@ module tx_launch (
   // ----------------------------------------------------------------------------
   // Transposition with the window shift
   // ----------------------------------------------------------------------------
-  // Rank 2 of a stream k >= s waits one clock period less than the others,
+  // Rank 2 of a stream k > s waits one clock period less than the others,
   // so those streams send the group of the window before.
 
   logic [79:0] bits;
@@ -80,7 +80,7 @@ module tx_launch (
         for (int port = 0; port < 4; port++) begin
           logic [4:0] code;
           int         group;
-          group = port - ((stream >= int'(phase)) ? 1 : 0);
+          group = port - ((stream > int'(phase)) ? 1 : 0);
           code  = (group < 0) ? last_group[5*stream +: 5]
                               : period_codes[5*(4*group + stream) +: 5];
           bits[16*column + 4*stream + port] = code[4 - column];

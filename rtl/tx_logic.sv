@@ -178,10 +178,12 @@ module tx_logic (
 
   assign s = phase_override ? train_phase : retimer_phase;
 
-  // The stream whose rank 2 follows ckr by a quarter period goes through the latch.
+  // Streams whose rank 2 follows ckr by a quarter or half period go through
+  // the latch. The phase select's own delay leaves the half-period transfer
+  // without setup at slow.
   always_comb begin
     for (int k = 0; k < 4; k++)
-      lat[k] = 2'(k + 1) == s;
+      lat[k] = (2'(k + 1) == s) || (2'(k) == s);
   end
 
   tx_launch launcher (

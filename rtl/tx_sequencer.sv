@@ -333,13 +333,13 @@ module tx_sequencer #(
   // Sequence
   // ----------------------------------------------------------------------------
 
-  // The mark of stream k sits one window later when k >= s.
+  // The mark of stream k sits one window later when k > s.
   logic [3:0] expected;
   logic [1:0] marked [4];
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
-      marked[k]   = train_mark + ((k >= int'(index[1:0])) ? 2'd1 : 2'd0);
+      marked[k]   = train_mark + ((k > int'(index[1:0])) ? 2'd1 : 2'd0);
       expected[k] = marked[k] == readback_window[2*index[1:0] +: 2];
     end
   end

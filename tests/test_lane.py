@@ -108,3 +108,13 @@ def test_agreement_left_out_for_closed_eye(capsys):
         lane.agreement(float("nan"), 0.025)
     with pytest.raises(ValueError):
         lane.agreement(0.030, float("nan"))
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    import subprocess
+    import sys
+    before = lane.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3000000))"], check=True)
+    spent = lane.cpu_seconds() - before
+    assert 0.05 < spent < 30
+    assert lane.cpu_seconds(own=True) > lane.cpu_seconds()

@@ -85,7 +85,7 @@ module tb_reset;
     check_outputs();
 
     expect_value("s",          80'(s),          80'd2);
-    expect_value("lat",        80'(lat),        80'b0010);
+    expect_value("lat",        80'(lat),        80'b0110);
     expect_value("launch",     launch,          80'd0);
     expect_value("comp_en",    80'(comp_en),    80'd0);
     expect_value("comp_clock", 80'(comp_clock), 80'd0);
