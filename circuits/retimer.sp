@@ -40,12 +40,12 @@ Nr1ni   r1    r1z   vss   vss  nmos_slvt l=20n nfin=3 asej=8.7e-16 adej=8.7e-16 
 * ------------------------------------------------------------------------------
 * Latch, transparent while ckr is low
 * ------------------------------------------------------------------------------
-Nlap    lta   r1    vdd   vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
-Nlapc   ltu   ckr   lta   vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
-Nlan    ltu   r1    vss   vss  nmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
-Nlbp    ltb   ltu   vdd   vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
-Nlbpc   rl    ckr   ltb   vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
-Nlbn    rl    ltu   vss   vss  nmos_slvt l=20n nfin=1 asej=2.9e-16 adej=2.9e-16 psej=1e-07 pdej=1e-07    $ half a period to settle
+Nlap    lta   r1    vdd   vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
+Nlapc   ltu   ckr   lta   vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
+Nlan    ltu   r1    vss   vss  nmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
+Nlbp    ltb   ltu   vdd   vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
+Nlbpc   rl    ckr   ltb   vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
+Nlbn    rl    ltu   vss   vss  nmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ ckr fall to rank 2 in 83 ps
 
 Nlip    rlz   rl    vdd   vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ drives the complement select
 Nlin    rlz   rl    vss   vss  nmos_slvt l=20n nfin=2 asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07    $ drives the complement select

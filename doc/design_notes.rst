@@ -385,3 +385,24 @@ three is phase 3 (64 ps). The two masks whose passing run wraps from 3 to 0
 (1101 and 1011) had their choices exchanged in the table, while the model's
 own choice was right, and no logic case had a failing phase inside that run.
 The table is corrected and a cocotb case covers both masks.
+
+35. Half-period transfer from rank 1 to rank 2
+==============================================
+
+With the phase choice corrected, the doubled-wire lane at slow trained
+phase 3 and still sent 19 wrong symbols in 127, now mostly on stream 3. At
+phase 0 the failures had been on stream 0. Both are the stream whose rank 2
+follows the ckr phase by half a period. The phase select delays ckr by about
+37 ps at slow, so that rank-2 edge comes 43 ps after ckr, and rank 1's
+clock-to-Q (26.5 ps with doubled wires), the select gate and rank 2's setup
+do not fit. The model's window test sees only rank 1 and passed every such
+phase. That stream now also goes through the latch and waits a period more,
+and the logic's window shift and latch enables follow.
+
+The retimer bench had placed its rank-2 clocks 17 ps behind ckr. At the
+phase select's 37 ps, the quarter-period stream, which takes the latch output
+about 83 ps after ckr falls, came out with a 71.5 ps clock-to-Q and 31 ps of
+skew between its true and complement outputs at slow with doubled wires. The
+latch devices go from one fin to two, which gives 40.3 ps and 3.8 ps there
+(retimer_tran), and the bench now places rank 2 at the phase select's slow
+delay with both streams latched.
