@@ -395,8 +395,10 @@ phase 0 the failures had been on stream 0. Both are the stream whose rank 2
 follows the ckr phase by half a period. The phase select delays ckr by about
 37 ps at slow, so that rank-2 edge comes 43 ps after ckr, and rank 1's
 clock-to-Q (26.5 ps with doubled wires), the select gate and rank 2's setup
-do not fit. The model's window test sees only rank 1 and passed every such
-phase. That stream now also goes through the latch and waits a period more,
+do not fit. A probed rerun at phase 0 showed stream 0's select outputs
+reaching rank 2 only 3 to 16 ps before its edge, in both the weight-16 and
+weight-1 cells. The model's window test sees only rank 1 and passed every
+such phase. That stream now also goes through the latch and waits a period more,
 and the logic's window shift and latch enables follow.
 
 The retimer bench had placed its rank-2 clocks 17 ps behind ckr. At the
