@@ -13,7 +13,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.crossed_corners import commit
 
 CONFIG = "signoff/orodac.toml"
 RESULTS = Path("doc/results/wire_blocks.rst")
@@ -66,11 +65,18 @@ class Figure:
     unit: str
     better: str = ""          # higher, lower, either (a delay) or "" (shown, not ranked)
     bound: float = None       # limit or target; None charges the loss to the phase margin
+    title: str = ""           # name in the results, where it differs
+
+    @property
+    def label(self):
+        return self.title or self.name
 
 
 # A delay is charged in full against the trained phase's sample margin, and so
 # is a shorter window. That is an upper bound, because a delay shared by both
-# edges of a window takes nothing from it.
+# edges of a window takes nothing from it. The readback capture margin is shown
+# only, because it pools rank 1's slowest change over all four phases, changes
+# while s switches included, and so moves without any capture moving.
 PHASE_MARGIN = "sample_margin_ps"
 
 FIGURES = {
@@ -81,9 +87,10 @@ FIGURES = {
         Figure("phase2_margin_ps",               "ps", "higher", 0),
         Figure("phase3_margin_ps",               "ps", "higher", 0),
         Figure("data_pulse_margin_ps",           "ps", "higher", 0),
-        Figure("window_span_*_ps",               "ps", "higher"),
-        Figure("readback_capture_margin_s*_ps",  "ps", "higher", 0),
-        Figure("readback_enable_margin_s*_ps",   "ps", "higher", 0),
+        Figure("window_span_*_ps",               "ps", "higher", title="shortest window_span_ps"),
+        Figure("readback_capture_margin_s*_ps",  "ps", title="least readback_capture_margin_ps"),
+        Figure("readback_enable_margin_s*_ps",   "ps", "higher", 0,
+               title="least readback_enable_margin_ps"),
         Figure("readback_errors",                "",   "lower",  0),
         Figure("retimer_phase",                  ""),
         Figure("delay_clock_buffer_ps",          "ps", "either"),
@@ -308,6 +315,21 @@ def copy_tracked(source, destination):
     (destination / ".venv").symlink_to((source / ".venv").resolve())
 
 
+def snapshot(source):
+    """Commit of the source tree, and the tracked files that differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=source,
+                          capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                            cwd=source, capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        raise WireError(f"git cannot read the commit of {source}")
+    changed = sorted(line[3:] for line in status.stdout.splitlines() if line.strip())
+    text = f"commit {head.stdout.strip()}"
+    if changed:
+        text += " with uncommitted changes in " + ", ".join(changed)
+    return text
+
+
 def prepare(source, out_root, blocks):
     """Baseline tree and one patched tree a block, each block checked on its benches."""
     out_root = Path(out_root).resolve()
@@ -434,6 +456,8 @@ def run_one(tree, block, bench, corner, folder):
     result = Run(block, bench, corner, words)
     done = subprocess.run(words, cwd=tree, capture_output=True, text=True)
     output = done.stdout + done.stderr
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "signoff.log").write_text(output)
     try:
         shown = summary_line(done.stdout, bench, corner)
         if done.returncode != 0 or shown is None:
@@ -579,15 +603,14 @@ def change(value):
 
 
 def label(figure):
-    name = figure.name.replace("*", "least")
-    return f"{name} ({figure.unit})" if figure.unit else name
+    return f"{figure.label} ({figure.unit})" if figure.unit else figure.label
 
 
 def describe(row):
     """One ranked movement, relative to its baseline, in the figure's unit."""
     unit = f" {row.figure.unit}" if row.figure.unit else ""
     block = BLOCK_NAMES.get(row.block, row.block)
-    text = (f"{row.figure.name.replace('*', 'least')} on {row.bench} with the {block} doubled, "
+    text = (f"{row.figure.label} on {row.bench} with the {block} doubled, "
             f"{number(row.baseline)} to {number(row.doubled)}{unit} ({change(row.movement)}{unit}")
     if math.isinf(row.share):
         return text + f", past its bound of {number(row.figure.bound)}{unit})"
@@ -604,7 +627,8 @@ def ranking_sentence(table, corner):
     if len(items) == 1:
         return f"At {corner} the only movement that takes margin is {items[0]}."
     listed = ", ".join(items[:-1]) + " and " + items[-1]
-    return f"At {corner} the {len(items)} largest movements, by the share of margin taken, are {listed}."
+    count = ("two", "three", "four", "five")[len(items) - 2]
+    return f"At {corner} the {count} largest movements, by the share of margin taken, are {listed}."
 
 
 def bounds_table(benches):
@@ -646,8 +670,11 @@ RANKING = (
     "is the room between the baseline and the figure's bound. A delay, either way, "
     "and a shorter window are charged in full to the trained phase's sample margin "
     "of the same bench, which is an upper bound, because a delay shared by both "
-    "edges of a window takes nothing from it. A figure already past its bound at "
-    "the baseline is not ranked, and one that crosses its bound ranks first.")
+    "edges of a window takes nothing from it. A share above 100% crosses the "
+    "bound. A figure already past its bound at the baseline is not ranked, and a "
+    "count that leaves zero ranks first. The readback capture margin is shown "
+    "but not ranked, because it pools rank 1's slowest change over all four "
+    "phases, changes while s switches included.")
 
 BOUNDS = (
     "The table gives the bounds. Return loss and swing are the specification's "
@@ -663,9 +690,9 @@ SCOPE = (
     "no capacitor acts.")
 
 
-def write(table, results, corners, path, generator=COMMAND):
+def write(table, results, corners, path, generator=COMMAND, source="an unrecorded commit"):
     title = "Wire loads doubled one block at a time"
-    lines = [f".. Generated by ``{generator}`` on commit {commit()}. Do not edit.", "",
+    lines = [f".. Generated by ``{generator}`` on {source}. Do not edit.", "",
              title, "=" * len(title), "",
              INTRO.format(wire=f"``{WIRE}``", doubled=f"``{DOUBLED}``", config=CONFIG,
                           corners=" and ".join(corners) + (" corners" if len(corners) > 1
@@ -674,8 +701,8 @@ def write(table, results, corners, path, generator=COMMAND):
 
     heading = "1. Largest movements"
     lines += [heading, "-" * len(heading), "", RANKING, ""]
-    lines += [ranking_sentence(table, corner) for corner in corners]
-    lines.append("")
+    for corner in corners:
+        lines += [ranking_sentence(table, corner), ""]
 
     heading = "2. Bounds"
     benches = [b for b in BENCH_ORDER if any(row.bench == b for row in table)]
@@ -739,6 +766,7 @@ def main(argv=None):
         parser.error("--corner takes tt, slow and fast, with commas between them")
 
     try:
+        source = snapshot(Path.cwd())
         trees = prepare(Path.cwd(), args.out, args.blocks)
     except WireError as error:
         print(f"wire blocks: {error}", file=sys.stderr)
@@ -746,7 +774,7 @@ def main(argv=None):
     results = run_all(trees, args.blocks, corners, args.out, args.jobs)
     table = rows(results, args.blocks, corners)
     words = " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])
-    write(table, results, corners, Path(args.results), generator=words)
+    write(table, results, corners, Path(args.results), generator=words, source=source)
     failed = sum(1 for r in results if r.failure)
     print(f"{len(results) - failed} runs finished, {failed} failed; written to {args.results}")
     for corner in corners:

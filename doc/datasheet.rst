@@ -758,12 +758,12 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
    * - Smallest eye height (mV)
      - 29.4
      - 32.3
-     - 23.4
+     - 23.2
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.467
-     - 0.448
-     - 0.483
+     - 0.476
+     - 0.458
+     - 0.490
      - ≥ 0.25
    * - Model eye height, same symbols and codes (mV, model)
      - 30.5
@@ -771,9 +771,9 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 25.6
      - within 20%
    * - Model eye error (%)
-     - 4.0
+     - 4.1
      - 7.5
-     - 9.6
+     - 10.5
      - ≤ 20
    * - Energy from the slice supply (pJ/bit)
      - 0.127
@@ -806,7 +806,7 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      -
 
-The eye misses its row at fast by 1.6 mV. The trim keeps the widest code
+The eye misses its row at fast by 1.8 mV. The trim keeps the widest code
 set within 0.03 of the best ratio, 0 to 30, and the fast corner's
 terminations, 15% below nominal, give 0.340 Vppd of swing against 0.390 at
 typical. The model's preset, chosen by the eye at 1e-12, keeps a main tap
@@ -819,13 +819,15 @@ of the DAC current through the channel, and that share is not counted. The
 comparator, ladder and sense switch are in the slice with comp_en low, so the
 lane carries their load on the DAC node and their leakage.
 
-With every wire load doubled at slow, the lane trains phase 0 (the model,
-the clock path and the logic all pass phases 0, 2 and 3) and makes 21 symbol
-errors in 127, with every eye closed (stretch rows, gating nothing). An
-earlier run, with the former trim and presets, showed the true output of
-stream 3 one clock period late in every cell while its complement was on
-time. The cause is not found
-yet.
+The lane prints its own CPU time: deck_cpu_s_per_bit is the transistor
+deck's CPU time over the bits it simulates, and lane_cpu_s_per_bit the whole
+bench (clock path, model and logic included) over the 254 bits compared. In
+the sign-off run of commit bbad9fd, with every core busy, they were 5.6 and
+11.6 s at typical, 5.2 and 10.6 s at slow, and 6.0 and 12.3 s at fast. The
+aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
+evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
+attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
+prints the CPU time of every bench at one corner.
 
 10. Crossed corners
 ===================
@@ -891,10 +893,114 @@ hot with low supply the clocks bench, whose load is five real cells, gives
 voltage falls to 0.123 V, with 0.458 Vppd of swing and 0.034 LSB of
 systematic INL.
 
-11. Open items
+11. Doubled wire loads
+======================
+
+Nothing analog is drawn on ASAP7, so layout is represented by doubling every
+wire load: 0.30 fF in place of 0.15 fF on every local net, inside the cells
+and on the benches' own nets. ``make wire2x`` runs the lane, return-loss,
+swing and model benches at every corner that way and writes every figure to
+``doc/results/wire2x.rst``. The doubled-wire lane at slow is also part of the
+sign-off (stretch rows). The table compares the doubled wires with the
+nominal ones. The nominal figures and the doubled-wire lane at slow come from
+the sign-off run of commit bbad9fd, the other doubled-wire figures from
+``make wire2x`` on the same commit (schematic, the model figures marked).
+In that run the typical model bench timed out at 30 minutes on a loaded
+machine, so its two figures come from an earlier run with the same circuits
+(commit a8f8171). The fast lane's line there starts with FAILED only because
+the bench exits with an error when a row is missed (the eye height, 23.1 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, nominal → doubled
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Lane symbol errors in 127
+     - 0 → 0
+     - 0 → 0
+     - 0 → 0
+     - 0
+   * - Lane eye height (mV)
+     - 29.4 → 29.4
+     - 32.3 → 32.2
+     - 23.2 → 23.1
+     - ≥ 25 (stretch at slow)
+   * - Lane eye width (UI)
+     - 0.476 → 0.465
+     - 0.458 → 0.443
+     - 0.490 → 0.483
+     - ≥ 0.25 (stretch at slow)
+   * - Retimer phase trained
+     - 2 → 2
+     - 2 → 3
+     - 2 → 2
+     -
+   * - Return loss (dB)
+     - 14.86 → 14.87
+     - 11.79 → 11.79
+     - 19.82 → 19.87
+     - ≥ 7 (stretch at slow and fast)
+   * - Swing (Vppd)
+     - 0.390 → 0.390
+     - 0.432 → 0.432
+     - 0.340 → 0.340
+     - ≥ 0.30
+   * - Model eye, lane's symbols (mV, model)
+     - 30.5 → 30.2
+     - 34.7 → 34.9
+     - 25.6 → 25.6
+     -
+   * - Model eye width at 1e-12 (UI, model estimate)
+     - 0.221 → 0.211
+     - 0.197 → 0.185
+     - 0.231 → 0.225
+     - ≥ 0.2 (stretch)
+
+The output network hardly notices the wires. Return loss and swing move by
+less than 0.1 dB and 1 mV at every corner, because device and pad
+capacitance dominate the DAC node, the coils and the pads. The wire loads
+act on the clock and data timing. At slow the doubled wires narrow the
+retimer window by 4 ps and move it about 7 ps later against the rank-1
+sample (the divider's select lines and the static muxes slow by 4 and 7 ps,
+ckr by 0.7 ps). Phase 1 then falls 0.6 ps outside its window (8.6 ps inside
+with nominal wires), and the logic trains phase 3, with 65.3 ps of margin.
+Before the changes of design notes 34 and 35 the same lane made 19 to 21
+symbol errors in 127 with every eye closed, on phase 0 and on phase 3 alike,
+in both cases on the stream whose rank 2 follows ckr by half a period.
+
+The blocks were also doubled one at a time on the shortest bench that
+carries each (``benches/wire_blocks.py``, results in
+``doc/results/wire_blocks.rst``, schematic, clock-path, clocks, cml_mux,
+return-loss, swing and ladder benches at slow and typical). Ranked by the
+share of the baseline's margin taken, the five largest movements at slow
+are: the divider doubled makes one readback error in the clock-path sweep
+(0 to 1); the retimer doubled takes the least readback capture margin from
+46.9 to −40.1 ps; the divider doubled takes phase 1's sample margin from 8.4
+to 3.2 ps; the pulse generator doubled raises the largest gate overlap from
+13.9 to 15.2 ps against 16 ps; the static mux doubled takes phase 1's margin
+to 5.1 ps. Phase 1 is not the trained phase at any corner. The readback is
+what the logic trains on, and the lane trains on the model, so a readback
+error would not show in the lane. The readback capture is the first margin
+that the doubled wires close, and it is not mended yet (section 12).
+
+12. Open items
 ==============
 
 Every row that is not met, and every block and planted fault not yet built,
 stands on the pending list (``signoff/pending``) with its reason. The logic's
 OpenROAD flow and its layout fault and the logic-to-launch constraint are
 not built yet. Attempts at rows still missed are recorded in ``doc/attempts/``.
+
+With the divider's or the retimer's wire loads doubled, the clock-path
+bench's readback sweep loses its capture margin at slow (one readback error
+with the divider doubled, −40.1 ps of margin with the retimer doubled). The
+logic trains on that readback, so this is open.
+
+Two stretch rows are missed. The ratio after trim is 0.950 at fast against
+0.96, because the trim gives up to 0.03 of ratio for the widest code set,
+which the binding eye height at fast needs. The model's eye width at 1e-12 is
+0.197 UI at slow against 0.2 (0.185 with doubled wires), with the preset
+chosen for the eye height at 1e-12.

@@ -49,21 +49,23 @@ commit, the dac figures from its 16-seed mismatch run.
 | Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.982 | 0.950 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.87 | 16 / 9.87 | 16 / 9.87 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 29.4 | 32.3 | 23.4 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.467 | 0.448 | 0.483 | ≥ 0.25 |
+| Smallest far-end eye height, mV (lane) | 29.4 | 32.3 | 23.2 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.476 | 0.458 | 0.490 | ≥ 0.25 |
 | Energy from the slice supply, pJ/bit (lane) | 0.127 | 0.108 | 0.156 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 4.0 | 7.5 | 9.6 | ≤ 20 |
+| Model eye against the transistor eye, % (lane, model) | 4.1 | 7.5 | 10.5 | ≤ 20 |
+| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 32.2 / 0.443 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
 | Smallest eye height, 127-symbol replay, mV (model) | 30.5 | 34.7 | 25.6 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.231 | ≥ 0.2 (stretch) |
-| Logic bench failures / cases / unknown outputs (logic) | 0 / 25 / 0 | | | 0 / ≥ 6 / 0 |
+| Logic bench failures / cases / unknown outputs (logic) | 0 / 26 / 0 | | | 0 / ≥ 6 / 0 |
 | Flow setup, hold, violations, derate (flow) | not built | | | |
 
-The eye height misses at fast by 1.6 mV. The trim keeps codes 0, 10, 20, 30
+The eye height misses at fast by 1.8 mV. The trim keeps codes 0, 10, 20, 30
 at every corner, and the fast corner's 15% lower terminations cost about 13%
 of the eye against typical. The stretch row of the eye width at 1e-12 misses
 at slow, and the ratio's stretch row misses at fast (0.950), because the trim
-now gives up to 0.03 of ratio for a wider code set. With every wire load doubled, the slow lane makes 21 symbol errors
-(stretch rows) on the phase that the logic trains there. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
+now gives up to 0.03 of ratio for a wider code set. With every wire load doubled, the slow lane carries the 127
+symbols without error (32.2 mV, 0.443 UI), since the stream whose rank 2 follows ckr by half a period goes
+through the retimer latch. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
 `doc/plots/eye_slow.png` and `doc/plots/eye_fast.png`, the statistical eye and bathtub at slow in
 `doc/plots/bathtub_slow.png`, the training trace in
 `doc/plots/training_trace.png` and the channel's loss in
@@ -114,7 +116,10 @@ The lane carries 127 PRBS7 symbols without error at every corner, with the
 phase, level codes and preset that the logic found on each corner's model and
 launch bits recorded from the logic's outputs. The comparator, ladder and
 sense switch are joined into the slice, so the lane and the return-loss bench
-carry their load on the DAC node. The far-end eye misses its row at fast. The
-logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+carry their load on the DAC node. With every wire load doubled the lane still
+carries PRBS7 without error at slow, and return loss and swing hardly move
+(`doc/results/wire2x.rst`). The far-end eye misses its row at fast. The lane
+costs about 5 to 6 CPU seconds a simulated bit, against an aim of 1.5
+(`doc/attempts/lane_cost.rst`). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
