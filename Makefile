@@ -11,7 +11,7 @@ CORNER      ?= tt
 export TMPDIR := /tmp
 
 .PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean \
-        logic model-params training-trace crossed-corners wire2x trim-path
+        logic model-params training-trace crossed-corners wire2x wire-blocks trim-path
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -86,6 +86,10 @@ crossed-corners: venv netlists
 # Lane, return loss, swing and model at every corner with doubled wire loads.
 wire2x: venv netlists
 	$(PY) -m benches.wire2x -j $(shell nproc)
+
+# One block's wire loads doubled at a time, on the shortest benches that carry it.
+wire-blocks: venv netlists
+	$(PY) -m benches.wire_blocks -j $(shell nproc) --corner slow,tt
 
 # Trim readings of the whole slice against model/params, outside the sign-off
 # because each corner costs about two CPU hours (clock path and two 9 ns runs).

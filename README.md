@@ -89,7 +89,8 @@ logic` runs the logic bench, `make crossed-corners` runs each block's
 shortest bench at the crossed corners and records the result in
 `doc/results/crossed_corners.rst`, `make wire2x` runs the lane, return loss,
 swing and model with every wire load doubled and records them in
-`doc/results/wire2x.rst`, `make trim-path` runs the trim readings of the
+`doc/results/wire2x.rst`, `make wire-blocks` doubles one block's wire loads at a time
+and records the movements in `doc/results/wire_blocks.rst`, `make trim-path` runs the trim readings of the
 whole slice at every corner, and `make cpu-times` prints the CPU time of each
 bench at one corner. The committed files in `model/params/` are
 written by the model bench (`make model-params`) and serve the logic bench
