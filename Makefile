@@ -98,13 +98,15 @@ trim-path: venv netlists
 	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \
 	done
 
-# CPU time of each bench's process tree at one corner. Parallel jobs share the
-# cache, so the same bench reads higher on a loaded machine.
-BENCHES := swing return_loss model dac logic clocks divider_tran retimer_tran cml_mux_tran \
-           comparator_tran ladder_dc ladder_settle bias_start clock_path lane
+# CPU time of each bench's process tree at every corner, and of each planted
+# fault priced from its bench's runs. Parallel jobs share the cache, so the
+# same bench reads higher on a loaded machine.
+BENCHES     := swing return_loss model dac logic clocks divider_tran retimer_tran cml_mux_tran \
+               comparator_tran ladder_dc ladder_settle bias_start clock_path lane
+CPU_CORNERS ?= tt,slow,fast
 
 cpu-times: venv netlists
-	$(PY) -m benches.cpu_times -j $(shell nproc) --corner $(CORNER) $(BENCHES)
+	$(PY) -m benches.cpu_times -j $(shell nproc) --corner $(CPU_CORNERS) --faults $(BENCHES)
 
 clean:
 	rm -rf build

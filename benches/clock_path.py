@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import slice_bench as sb
-from model import spice
+from model import fullscale, spice
 
 RESET_PHASE = 2
 PATH_CELLS = (16, 1)
@@ -206,12 +206,13 @@ def probes():
     return tuple(vectors)
 
 
-def measure(folder, includes, vdd, phase=RESET_PHASE):
+def measure(folder, includes, vdd, full_scale_code, phase=RESET_PHASE):
     settings = sb.BenchSettings(
         stop=sb.RESET_RELEASE + RUN_LOADS * sb.LOAD_PERIOD,
+        full_scale_code=full_scale_code,
         phase=phase, latched=latched_streams(phase),
         launch=constant_launch(), probes=probes(),
-        initial=sb.bias_point(includes, folder))
+        initial=sb.bias_point(includes, folder, full_scale_code))
     text, vectors = sb.deck(settings, includes, title="orodac clock path")
     spice.run(text, folder, "clock_path")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", ["time", *vectors])
@@ -439,11 +440,12 @@ def sweep_probes():
     return tuple([f"v(xs.{n})" for n in nets] + [f"v(rb{k})" for k in range(4)])
 
 
-def sweep_deck(timing, includes, initial):
+def sweep_deck(timing, includes, initial, full_scale_code):
     stop = (timing.ld0(READ_LOADS[-1]) + 0.75 * sb.LOAD_PERIOD
             + sb.CLOCK_PERIOD / 2 + READ_DELAY)
     settings = sb.BenchSettings(
-        stop=stop, phase=0, launch=walking_launch(timing, READ_LOADS[-1] + 1),
+        stop=stop, full_scale_code=full_scale_code, phase=0,
+        launch=walking_launch(timing, READ_LOADS[-1] + 1),
         probes=sweep_probes(), initial=initial)
     text, vectors = sb.deck(settings, includes, title="orodac readback sweep")
     s0, s1 = phase_steps(timing)
@@ -455,8 +457,9 @@ def sweep_deck(timing, includes, initial):
     return text, vectors
 
 
-def measure_readback(folder, includes, vdd, timing):
-    text, vectors = sweep_deck(timing, includes, sb.bias_point(includes, folder))
+def measure_readback(folder, includes, vdd, timing, full_scale_code):
+    initial = sb.bias_point(includes, folder, full_scale_code)
+    text, vectors = sweep_deck(timing, includes, initial, full_scale_code)
     spice.run(text, folder, "readback_sweep")
     waves = spice.read_wrdata(Path(folder) / "waves.txt", ["time", *vectors])
     return analyse_readback(waves, vdd, timing)
@@ -592,8 +595,8 @@ def main():
     includes = spice.signoff_includes()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/clock_path"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    timing = measure(folder, includes, vdd)
-    readback = measure_readback(folder / "readback", includes, vdd, timing)
+    timing = measure(folder, includes, vdd, fullscale.RESET)
+    readback = measure_readback(folder / "readback", includes, vdd, timing, fullscale.RESET)
     for name, value in report(timing, readback).items():
         print(f"{name} = {value:.4g}")
 

@@ -7,6 +7,18 @@ clocks testbench of the clock buffer, pulse generator and phase select
 .param s0_level = 0
 .param s1_level = 1
 
+* DAC code held by the cells, 15 or 31, because only X16 follows it
+.param code = 31
+.param b16  = {floor(code/16) - 2*floor(code/32)}
+
+* full-scale trim code
+.param fs_code = 15
+.param fs_b4 = {floor(fs_code/16) - 2*floor(fs_code/32)}
+.param fs_b3 = {floor(fs_code/8)  - 2*floor(fs_code/16)}
+.param fs_b2 = {floor(fs_code/4)  - 2*floor(fs_code/8)}
+.param fs_b1 = {floor(fs_code/2)  - 2*floor(fs_code/4)}
+.param fs_b0 = {fs_code           - 2*floor(fs_code/2)}
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
@@ -66,11 +78,19 @@ Croute_ck270    ck270  0    {10f*cscale}
 * Pulse loads
 * ------------------------------------------------------------------------------
 * The five DAC cells load every pulse with 62 unit AND inputs. Every stream
-* holds a one, so gate_n<k> of each cell follows its pulse through the AND.
-Iref       0           iref        100u
+* holds a one in the transients, so gate_n<k> of each cell follows its pulse
+* through the AND.
+Iref       iref        0           100u
 Rref       iref        0           {1meg*rscale}
-Xbias      iref load_supply vbn load_supply 0 bias
-X16        load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=16
+Vfs0       fs0         0           {vdd*fs_b0}
+Vfs1       fs1         0           {vdd*fs_b1}
+Vfs2       fs2         0           {vdd*fs_b2}
+Vfs3       fs3         0           {vdd*fs_b3}
+Vfs4       fs4         0           {vdd*fs_b4}
+Xbias      iref load_supply fs0 fs1 fs2 fs3 fs4 vbn load_supply 0 bias
+Vd16       d16         0           {vdd*b16}
+Vd16b      d16b        0           {vdd*(1 - b16)}
+X16        d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=16
 X8         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=8
 X4         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=4
 X2         load_supply 0 load_supply 0 load_supply 0 load_supply 0 p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=2
@@ -123,6 +143,13 @@ Cp3             p3            0  {cwire*cscale}
 Cload_supply    load_supply   0  {cwire*cscale}
 Ciref           iref          0  {cwire*cscale}
 Cvbn            vbn           0  {cwire*cscale}
+Cfs0            fs0           0  {cwire*cscale}
+Cfs1            fs1           0  {cwire*cscale}
+Cfs2            fs2           0  {cwire*cscale}
+Cfs3            fs3           0  {cwire*cscale}
+Cfs4            fs4           0  {cwire*cscale}
+Cd16            d16           0  {cwire*cscale}
+Cd16b           d16b          0  {cwire*cscale}
 Cdacp           dacp          0  {cwire*cscale}
 Cdacn           dacn          0  {cwire*cscale}
 Cpadp           padp          0  {cwire*cscale}
@@ -137,8 +164,83 @@ Cckb            ckb           0  {cwire*cscale}
 set noaskquit
 
 * ------------------------------------------------------------------------------
+* Swing step
+* ------------------------------------------------------------------------------
+* The logic's swing step, run on this deck's own levels of dacn at DAC codes
+* 15 and 31. Every answer in range is applied and measured again, and the
+* step is set at the code before it once an answer lies within one code of
+* that code. An answer out of range ends the step flagged at the nearest end,
+* and so does a third answer that still disagrees, at its own code. Rounding
+* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+
+* At t = 0 the clock inputs rest at ck0 low and ck180 high, so p3 alone is
+* high and every cell steers its current through quarter 3. Each operating
+* point is therefore a code held in one quarter. A run in which that does not
+* hold ends below with exit code 1.
+
+* same numbers as model/fullscale.py
+set step_fraction = 1.4585e-3
+set target_steps  = 108
+set offset        = 35
+
+set fs_code       = 15
+set swing_flag    = 0
+set stepping      = 1
+foreach pass 1 2 3
+  if $stepping eq 1
+    alterparam fs_code = $fs_code
+    alterparam code = 15
+    reset
+    op
+    let outn = v(dacn)
+    set outn_low = $&outn
+    alterparam code = 31
+    reset
+    op
+    let step     = v(vdd)*$step_fraction
+    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    * a step of zero or less asks for more current than the top code gives
+    let answer   = 99
+    if measured gt 0
+      let answer = floor(($offset + $fs_code)*100*$target_steps/measured + 0.5) - $offset
+    end
+    let in_range = (answer ge 0) & (answer le 31)
+    let clamped  = max(min(answer, 31), 0)
+    let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
+    if $pass eq 1
+      set answers = $&clamped
+    else
+      set answers = "$answers, $&clamped"
+    end
+    if (in_range eq 1) & (near eq 1)
+      set stepping = 0
+    else
+      set fs_code = $&clamped
+      if (in_range eq 0) | ($pass eq 3)
+        set swing_flag = 1
+        set stepping   = 0
+      end
+    end
+  end
+end
+echo "swing step answers $answers, full-scale code $fs_code"
+
+* quarter 3 alone held in the last operating point
+let others = max(max(v(p0), v(p1)), v(p2))
+let held   = (v(p3) ge 0.9*v(vdd)) & (others le 0.1*v(vdd))
+if held eq 0
+  echo "error: quarter 3 is not held alone at t = 0"
+  quit 1
+end
+alterparam fs_code = $fs_code
+alterparam code = 31
+echo "full_scale_code = $fs_code"
+echo "swing_flag = $swing_flag"
+
+* ------------------------------------------------------------------------------
 * Clock buffer and pulse generator, s = 2
 * ------------------------------------------------------------------------------
+reset
 run
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.2

@@ -5,13 +5,14 @@
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from benches import clock_path, logic_run, model_bench
 from benches import slice_bench as sb
-from model import eye, link, pam4, plant, spice
+from model import eye, fullscale, link, pam4, plant, spice
 from model.presets import PRESETS
 
 SYMBOLS = 127
@@ -109,6 +110,7 @@ class LanePlan:
         self.timing = timing
         self.training = training
         self.phase = training.phase
+        self.full_scale_code = logic_full_scale_code(training)
         self.latched = clock_path.latched_streams(self.phase)
         self.vectors = list(vectors)
 
@@ -137,8 +139,8 @@ class LanePlan:
         invert = not (self.timing.mux_inverts ^ self.timing.retimer_inverts)
         steps = launch_steps(self.timing, self.vectors, invert)
         stop = self.emitted(self.start + SYMBOLS) + TAIL
-        return sb.BenchSettings(stop=stop, phase=self.phase, latched=self.latched,
-                                launch=steps, initial=initial)
+        return sb.BenchSettings(stop=stop, full_scale_code=self.full_scale_code, phase=self.phase,
+                                latched=self.latched, launch=steps, initial=initial)
 
 
 def evaluate(plan, waves, vdd):
@@ -177,6 +179,15 @@ def evaluate(plan, waves, vdd):
 # Model and logic ahead of the transistor run
 # ------------------------------------------------------------------------------
 
+def logic_full_scale_code(training):
+    """Full-scale code that the logic's swing step ended at."""
+    code = getattr(training, "full_scale_code", None)
+    if code is None:
+        raise ValueError("the logic's training holds no full_scale_code, so the lane has "
+                         "no full-scale code to run its deck at")
+    return fullscale.check_code(code, "the logic's full_scale_code")
+
+
 def transistor_mask(timing):
     """Pass mask of the clock-path run: phases whose sample lies inside every window."""
     return plant.pass_mask({"rank1": clock_path.rank1_table(timing)})
@@ -198,20 +209,25 @@ def logic_plan(timing, params, training, folder):
     return LanePlan(timing, training, vectors)
 
 
-def run_lane(folder, includes, vdd, corner):
+def run_lane(folder, includes, vdd, corner, workers=None):
     folder = Path(folder)
-    timing = clock_path.measure(folder / "clock_path", includes, vdd)
-    model_figures, params = model_bench.run_model(folder / "model", includes, vdd, corner,
-                                                  timing=timing)
+    start = time.monotonic()
+
+    # clock path and the model's block runs side by side
+    run = model_bench.run_corner(folder / "model", includes, vdd, corner, workers=workers)
+    timing, params, model_figures = run.timing, run.params, run.figures
     model_bench.write_params(params, folder / "params.json")
 
+    # logic on the model, then the deck at the logic's full-scale code
     training = logic_run.train(params, folder=folder / "logic")
     if not training.trained:
-        raise ValueError(f"the logic did not train on the model (status {training.status:#010b})")
+        raise ValueError(f"the logic did not train on the model (status {training.status:#012b})")
     plan = logic_plan(timing, params, training, folder / "logic")
 
-    settings = plan.settings(sb.bias_point(includes, folder))
+    settings = plan.settings(sb.bias_point(includes, folder, plan.full_scale_code))
     text, vectors = sb.deck(settings, includes, title="orodac transistor lane")
+    pre_deck_wall = time.monotonic() - start
+    pre_deck_cpu = cpu_seconds(own=True)
     before = cpu_seconds()
     spice.run(text, folder, "lane")
     deck_cpu = cpu_seconds() - before
@@ -229,8 +245,14 @@ def run_lane(folder, includes, vdd, corner):
     for index, code in enumerate(training.level_codes):
         figures[f"level_code{index}"] = code
     figures["model_ffe_preset"] = model_figures["ffe_preset"]
+    figures["full_scale_code"] = plan.full_scale_code
+    figures["model_full_scale_code"] = params["full_scale_code"]
+    figures["model_swing_flag"] = model_figures["swing_flag"]
 
     # cost: the deck per simulated bit, the whole bench per bit compared
+    figures["pre_deck_wall_s"] = pre_deck_wall
+    figures["pre_deck_cpu_s"] = pre_deck_cpu
+    figures["model_wall_s"] = model_figures["wall_s"]
     figures["deck_cpu_s"] = deck_cpu
     figures["deck_cpu_s_per_bit"] = deck_cpu / (settings.stop * BIT_RATE)
     figures["lane_cpu_s_per_bit"] = cpu_seconds(own=True) / (2 * SYMBOLS)
@@ -274,7 +296,7 @@ def eye_error_pct(model_height, transistor_height):
 def remeasure(folder, vdd):
     """Plan, waves and figures of a finished run, without simulating again."""
     folder = Path(folder)
-    clock_waves = spice.read_wrdata(folder / "clock_path" / "waves.txt",
+    clock_waves = spice.read_wrdata(folder / "model" / "clock_path" / "waves.txt",
                                     ["time", *sb.BASE_VECTORS, *clock_path.probes()])
     timing = clock_path.analyse(clock_waves, vdd, clock_path.RESET_PHASE)
     params = plant.load_params(folder / "params.json")

@@ -29,6 +29,10 @@ TRIM_TIMEOUT      = 11
 TRAIN_RESULT      = 12
 FULL_SCALE        = 13
 RATIO             = 14
+FULL_SCALE_CODE   = 15
+SWING_TARGET      = 16
+SWING_TIMEOUT     = 17
+SWING_STEP        = 18
 
 # Status bits
 BIAS_SETTLED  = 1 << 0
@@ -39,6 +43,8 @@ TRIM_DONE     = 1 << 4
 TRIM_RANGE    = 1 << 5
 TRIM_LOW      = 1 << 6
 TRIM_TIMEOUT  = 1 << 7
+SWING_SET     = 1 << 8
+SWING_FLAG    = 1 << 9
 
 SOURCES = {"data": 0, "prbs7": 1, "prbs15": 2}
 SEQUENCE_LIMIT = 20000
@@ -181,14 +187,23 @@ def emitted_codes(log):
 class Trace:
     decisions: list = field(default_factory=list)     # (period, code, outp, tap, swap, decision)
     readback: list = field(default_factory=list)      # (period, s, rb)
+    full_scale: list = field(default_factory=list)    # (period, fs) at every change
     marked: int = 0
     errors: list = field(default_factory=list)
 
 
 async def drive_plant(dut, slice_plant, trace):
-    """Comparator decisions and readback for every load period, from the launch bits."""
+    """Comparator decisions and readback for every load period, from the launch bits.
+
+    The plant's full-scale code follows the fs port, and a decision taken
+    before vbn has settled from a change of it is an error, except in the
+    bias check.
+    """
     history = []
     period = 0
+    changed = None
+    check_tap = plant_model.bias_tap(slice_plant.params)
+    in_bias = True
     while True:
         await FallingEdge(dut.load_clk)
         await ReadOnly()
@@ -200,6 +215,13 @@ async def drive_plant(dut, slice_plant, trace):
         history.append(vector)
         del history[:-8]
 
+        full_scale = value(dut.fs)
+        if not trace.full_scale or full_scale != trace.full_scale[-1][1]:
+            if trace.full_scale:
+                changed = period
+            trace.full_scale.append((period, full_scale))
+            slice_plant.full_scale_code = full_scale
+
         codes = {plant_model.code_of_vector(vector, w, k) for w in range(4) for k in range(4)}
         if codes and max(codes) == 1 and len(codes) == 2:
             trace.marked += 1
@@ -208,10 +230,21 @@ async def drive_plant(dut, slice_plant, trace):
         if clocked:
             held = {plant_model.code_of_vector(v, w, k)
                     for v in history[-4:] for w in range(4) for k in range(4)}
+            # The bias check's change to fs 31 comes with the enable, while the
+            # bias starts up, and its decisions repeat until it passes, so they
+            # are exempt from the settle. The check reads outn at code 31 on
+            # its own tap, and every later step opens with another reading.
+            in_bias = (in_bias and held == {plant_model.BIAS_POINT[0]}
+                       and outp == plant_model.BIAS_POINT[1] and tap == check_tap
+                       and full_scale == plant_model.BIAS_FULL_SCALE_CODE)
             if not enabled:
                 trace.errors.append(f"period {period}: comparator clocked while isolated")
             elif len(history) < 4 or len(held) != 1:
                 trace.errors.append(f"period {period}: comparison on a moving code {sorted(held)}")
+            elif (not in_bias and changed is not None
+                  and period - changed < plant_model.FULL_SCALE_SETTLE_PERIODS):
+                trace.errors.append(f"period {period}: comparison {period - changed} periods "
+                                    f"after the full-scale code changed")
             else:
                 code = held.pop()
                 node = slice_plant.level(code, bool(outp), period)
@@ -253,8 +286,12 @@ async def run_sequence(dut, limit=SEQUENCE_LIMIT):
 
 async def results(dut):
     ratio = await read(dut, RATIO)
+    swing = await read(dut, SWING_STEP)
     return {
         "status": await read(dut, STATUS),
+        "full_scale_code": await read(dut, FULL_SCALE_CODE),
+        "fs": value(dut.fs),
+        "swing": (signed(swing, 11), signed(swing >> 16, 11)),
         "phase": await read(dut, RETIMER_PHASE),
         "pass_mask": await read(dut, TRAIN_RESULT),
         "codes": unpack_codes(await read(dut, LEVEL_CODE)),

@@ -19,6 +19,14 @@ TOP = "tx_logic"
 SESSION_MODULE = "benches.logic_session"
 SEED = 1
 
+# Status bits
+BIAS_SETTLED  = 1 << 0
+PHASE_TRAINED = 1 << 2
+TRIM_DONE     = 1 << 4
+SWING_SET     = 1 << 8
+SWING_FLAG    = 1 << 9
+TRAINED       = BIAS_SETTLED | SWING_SET | PHASE_TRAINED | TRIM_DONE
+
 
 class LogicSimulationError(RuntimeError):
     pass
@@ -111,11 +119,21 @@ class Training:
     pass_mask: int
     full_scale: int
     ratio: float
-    trace: dict = field(default_factory=dict)
+    full_scale_code: int
+    swing_measured: tuple = ()
+    trace: dict = field(default_factory=dict, repr=False)
 
     @property
     def trained(self):
-        return self.status == 0b00010101
+        return self.status == TRAINED
+
+    @property
+    def swing_set(self):
+        return bool(self.status & SWING_SET)
+
+    @property
+    def swing_flagged(self):
+        return bool(self.status & SWING_FLAG)
 
 
 def _session(params, request, folder):
@@ -140,31 +158,34 @@ def _session(params, request, folder):
 
 
 def train(params, iref_factor=1.0, folder=None):
-    """Bias check, phase training and trim of the RTL on the model of one corner.
+    """Bias check, swing trim, phase training and level trim of the RTL on a corner.
 
-    Returns a Training with the retimer phase, level codes, the FFE preset
-    the model chose (params["ffe_preset"], 0 when absent) and its taps, the
-    status register and a trace of the readback and comparator decisions.
+    Returns a Training with the retimer phase, level codes, full-scale
+    code, the FFE preset the model chose (params["ffe_preset"], 0 when
+    absent) and its taps, the status register, the swing step's first
+    and last readings and a trace of the readback, comparator decisions and
+    full-scale codes.
     """
     answer = _session(params, {"action": "train", "iref_factor": iref_factor}, folder)
     return Training(phase=answer["phase"], level_codes=tuple(answer["codes"]),
                     preset=answer["preset"], taps=tuple(answer["taps"]),
                     status=answer["status"], pass_mask=answer["pass_mask"],
                     full_scale=answer["full_scale"], ratio=answer["ratio"],
-                    trace=answer["trace"])
+                    full_scale_code=answer["full_scale_code"],
+                    swing_measured=tuple(answer["swing"]), trace=answer["trace"])
 
 
 def launch_words(params, result, periods, source="prbs7", folder=None):
     """Launch vectors of the RTL, one 80-bit integer a load period.
 
-    The logic is loaded with the phase, level codes and preset of result and
-    sends source ("prbs7", "prbs15") from its own generator. Bit
-    cell*16 + stream*4 + input of vector m is the bit that the launch flops
-    hold in window (m, input), cell 0 being the weight-16 cell. Inputs 0 and
-    1 of vector m are captured on the ld180 before ld0 of period m, inputs 2
-    and 3 on that ld0. The vectors start with the first period whose every
-    window carries the source; the bits are logical, before any inversion
-    of the launch flops.
+    The logic is loaded with the phase, level codes, full-scale code and
+    preset of result and sends source ("prbs7", "prbs15") from its own
+    generator. Bit cell*16 + stream*4 + input of vector m is the bit that
+    the launch flops hold in window (m, input), cell 0 being the weight-16
+    cell. Inputs 0 and 1 of vector m are captured on the ld180 before ld0
+    of period m, inputs 2 and 3 on that ld0. The vectors start with the
+    first period whose every window carries the source; the bits are
+    logical, before any inversion of the launch flops.
     """
     if source not in ("prbs7", "prbs15"):
         raise ValueError(f"source must be prbs7 or prbs15, got {source!r}")
@@ -172,7 +193,7 @@ def launch_words(params, result, periods, source="prbs7", folder=None):
         raise ValueError(f"periods must be a positive integer, got {periods!r}")
     request = {"action": "launch", "source": source, "periods": periods,
                "phase": result.phase, "codes": list(result.level_codes),
-               "preset": result.preset}
+               "preset": result.preset, "full_scale_code": result.full_scale_code}
     answer = _session(params, request, folder)
     return [int(vector, 16) for vector in answer["vectors"]]
 

@@ -52,8 +52,10 @@ async def train(dut, params, iref_factor):
         "phase": found["phase"], "codes": found["codes"], "preset": preset, "taps": taps,
         "status": found["status"], "pass_mask": found["pass_mask"],
         "full_scale": found["full_scale"], "ratio": number / span if span > 0 else 0.0,
+        "full_scale_code": found["full_scale_code"], "swing": found["swing"],
         "periods": periods,
-        "trace": {"decisions": trace.decisions, "readback": trace.readback},
+        "trace": {"decisions": trace.decisions, "readback": trace.readback,
+                  "full_scale": trace.full_scale},
     })
 
 
@@ -62,6 +64,7 @@ async def launch(dut, params, request):
     await harness.write(dut, harness.RETIMER_PHASE, request["phase"])
     await harness.write(dut, harness.LEVEL_CODE, harness.pack_codes(request["codes"]))
     await harness.write(dut, harness.FFE_PRESET, request["preset"])
+    await harness.write(dut, harness.FULL_SCALE_CODE, request["full_scale_code"])
     await harness.write(dut, harness.CONTROL, 1 | harness.SOURCES[request["source"]] << 1)
     await harness.cycles(dut, SETTLE_PERIODS)
     log = harness.Record()

@@ -7,9 +7,13 @@ import json
 import os
 import resource
 import sys
+import threading
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
-from model import blocks, channel, link, pam4, spice, stateye
+from model import blocks, channel, fullscale, link, pam4, spice, stateye
 from model.presets import PRESETS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,9 +22,10 @@ PARAMS_DIR = ROOT / "model" / "params"
 SYMBOLS      = 127
 IREF_NOMINAL = blocks.IREF
 LADDER_TAPS  = 256
-PARAM_KEYS   = ("generator", "corner", "vdd", "temp", "iref_nominal_a", "x_v", "levels_v",
-                "pad_levels_v", "ladder", "comparator_offset_v", "rank1", "delays_ps", "pulse",
-                "ffe_preset")
+PARAM_KEYS   = ("generator", "corner", "vdd", "temp", "iref_nominal_a", "full_scale_code",
+                "full_scale_steps", "x_v",
+                "levels_v", "pad_levels_v", "ladder", "comparator_offset_v", "rank1", "delays_ps",
+                "pulse", "ffe_preset")
 
 
 class MissingBlocks(blocks.BlockError):
@@ -51,51 +56,213 @@ def swing(positive, negative):
     return (positive[-1] - negative[-1]) - (positive[0] - negative[0])
 
 
-def _cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def full_scale_steps(readings, vdd):
+    """outn's step from code 15 to 31 in ladder steps at each full-scale code read.
+
+    The last reading of a code is kept. The plant follows these points when
+    it moves the levels to another full-scale code.
+    """
+    steps = {}
+    for code, low, high in readings:
+        steps[code] = round((low - high) / (vdd * fullscale.LADDER_STEP_FRACTION), 4)
+    return [[code, steps[code]] for code in sorted(steps)]
+
+
+def _cpu_seconds(who=resource.RUSAGE_SELF):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Block runs side by side
+# ------------------------------------------------------------------------------
+# Every ngspice run is a child process with its own folder and .spiceinit, so
+# a thread of the pool only waits for it. RUSAGE_CHILDREN counts a child once
+# it has been waited for, so the CPU of the block runs is read after the pool
+# has finished every run. It cannot be split between runs that overlap.
+
+WORKERS_VARIABLE = "ORODAC_BLOCK_WORKERS"
+
+# The clock path takes about 400 s and every other run together about 280 s,
+# so two runs at once finish as soon as four would. CI runs up to four lanes
+# and three model benches at a time on 8 cores.
+DEFAULT_WORKERS = 2
+
+
+def block_workers(workers=None):
+    """Number of block runs at once, from the argument or ORODAC_BLOCK_WORKERS."""
+    if workers is None:
+        value = os.environ.get(WORKERS_VARIABLE, str(DEFAULT_WORKERS))
+        try:
+            workers = int(value)
+        except ValueError:
+            raise blocks.BlockError(f"{WORKERS_VARIABLE} = {value!r} is not a whole number") from None
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise blocks.BlockError(f"block runs at once must be a positive integer, got {workers!r}")
+    return workers
+
+
+class BlockRunError(blocks.BlockError):
+    pass
+
+
+class SkippedRun(BlockRunError):
+    """A queued run that did not start because another had failed."""
+
+
+class BlockRuns:
+    """Named block runs in a thread pool.
+
+    A run that fails stops the others. Queued runs are cancelled, running
+    ones are waited for, and the failure is raised with the run's name. A
+    MissingFunction reaches the caller only through result(), because the
+    model goes on without that block.
+    """
+
+    def __init__(self, workers):
+        self.workers = block_workers(workers)
+        self.wall = {}
+        self._pool = ThreadPoolExecutor(self.workers, thread_name_prefix="block")
+        self._runs = {}
+        self._stopped = threading.Event()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is not None:
+            self._stopped.set()
+        self._pool.shutdown(wait=True, cancel_futures=error is not None)
+        if error is None:
+            self._raise_failure()
+        return False
+
+    def submit(self, name, function, *args):
+        if name in self._runs:
+            raise ValueError(f"block run {name!r} was submitted twice")
+
+        # A worker can take the next queued run before the failure reaches
+        # the caller, so the stop is set from the failing thread itself.
+        def timed():
+            if self._stopped.is_set():
+                raise SkippedRun(f"block run {name} was not started")
+            start = time.monotonic()
+            try:
+                return function(*args)
+            except blocks.MissingFunction:
+                raise
+            except BaseException:
+                self._stopped.set()
+                raise
+            finally:
+                self.wall[name] = time.monotonic() - start
+
+        self._runs[name] = self._pool.submit(timed)
+
+    def result(self, name):
+        """Value of one run, once it is done and no other run has failed."""
+        future = self._runs[name]
+        while True:
+            self._raise_failure()
+            if future.done():
+                return future.result()
+            pending = [run for run in self._runs.values() if not run.done()]
+            wait(pending, return_when=FIRST_COMPLETED)
+
+    def _raise_failure(self):
+        failures = []
+        for name, future in self._runs.items():
+            if not future.done() or future.cancelled():
+                continue
+            error = future.exception()
+            if error is not None and not isinstance(error, blocks.MissingFunction):
+                failures.append((isinstance(error, SkippedRun), name, error))
+        if failures:
+            self._stopped.set()
+            self._pool.shutdown(wait=True, cancel_futures=True)
+            _, name, error = min(failures, key=lambda failure: failure[0])
+            raise BlockRunError(f"block run {name} failed: {error}") from error
 
 
 # ------------------------------------------------------------------------------
 # Model run
 # ------------------------------------------------------------------------------
 
-def run_model(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timing=None,
-              rscale=None, cscale=None, temp=None, generator=None):
+@dataclass
+class ModelRun:
+    figures: dict
+    params: dict
+    timing: object            # ClockTiming of benches.clock_path, None when it is missing
+
+
+def run_model(folder, includes, vdd, corner, **options):
+    """Figures and parameter file's contents of run_corner()."""
+    run = run_corner(folder, includes, vdd, corner, **options)
+    return run.figures, run.params
+
+
+def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timing=None,
+               rscale=None, cscale=None, temp=None, generator=None, workers=None):
     """Block runs at one corner, then the link model.
 
-    Returns the figures and the parameter file's contents. timing, a
-    ClockTiming of benches.clock_path, saves the clock-path run when the
-    caller has one. A block result that another bench does not provide yet
-    raises MissingBlocks, which carries everything else.
+    timing, a ClockTiming of benches.clock_path, saves the clock-path run
+    when the caller has one. A block result that another bench does not
+    provide yet raises MissingBlocks, which carries everything else.
     """
     folder = Path(folder)
-    start = _cpu_seconds()
+    wall_start = time.monotonic()
+    own_start = _cpu_seconds()
+    children_start = _cpu_seconds(resource.RUSAGE_CHILDREN)
     rscale = corner_scale("rscale") if rscale is None else rscale
     cscale = corner_scale("cscale") if cscale is None else cscale
 
-    # DAC and output network
-    pad = blocks.pulse_response(folder / "pulse", includes, vdd)
-    f_out, z_out = blocks.output_impedance(folder / "zout", includes)
-    levels = blocks.static_levels(folder / "levels", includes)
-    network = channel.sdd_from_ngspice(folder / "channel", blocks.CHANNEL_POINTS,
-                                       blocks.CHANNEL_STEP)
-    dac_runs = _cpu_seconds()
+    with BlockRuns(workers) as runs:
+        # runs that need nothing, the swing step first because the DAC runs wait for it
+        runs.submit("swing", blocks.swing_step, folder / "swing", includes, vdd)
+        if timing is None:
+            runs.submit("clock_path", blocks.clock_timing, folder / "clock_path", includes, vdd)
+        runs.submit("comparator", blocks.comparator_offset, folder / "comparator", includes)
+        runs.submit("ladder", blocks.ladder_span, folder / "ladder", includes)
+        runs.submit("channel", channel.sdd_from_ngspice, folder / "channel",
+                    blocks.CHANNEL_POINTS, blocks.CHANNEL_STEP)
 
-    # far-end pulse of one code unit
-    def far_end(f):
-        return link.far_end_impedance(f, rscale, cscale)
+        # DAC and output network at the trimmed full-scale code
+        step = runs.result("swing")
+        code = step.code
+        runs.submit("pulse", blocks.pulse_response, folder / "pulse", includes, vdd, code)
+        runs.submit("zout", blocks.output_impedance, folder / "zout", includes, code)
+        runs.submit("levels", blocks.static_levels, folder / "levels", includes, code)
+        pad = runs.result("pulse")
+        f_out, z_out = runs.result("zout")
+        levels = runs.result("levels")
+        network = runs.result("channel")
 
-    pulses = link.cascade(pad.t, pad.v / pam4.CODE_MAX, network, f_out, z_out, far_end, far_end)
-    scale = link.effective_codes(levels["dacp"] - levels["dacn"])
+        # far-end pulse of one code unit, while the other runs finish
+        model_start = _cpu_seconds(resource.RUSAGE_THREAD)
 
-    # FFE preset, statistical eye and replay
-    preset, eye, _ = stateye.choose_preset(pulses.far, pulses.step, level_codes)
-    taps = PRESETS[preset]
-    replay = link.replay(pulses.far, pulses.step, pam4.prbs7_symbols(SYMBOLS), level_codes,
-                         taps, scale)
-    model_done = _cpu_seconds()
+        def far_end(f):
+            return link.far_end_impedance(f, rscale, cscale)
+
+        pulses = link.cascade(pad.t, pad.v / pam4.CODE_MAX, network, f_out, z_out, far_end, far_end)
+        scale = link.effective_codes(levels["dacp"] - levels["dacn"])
+
+        # FFE preset, statistical eye and replay
+        preset, eye, _ = stateye.choose_preset(pulses.far, pulses.step, level_codes)
+        taps = PRESETS[preset]
+        replay = link.replay(pulses.far, pulses.step, pam4.prbs7_symbols(SYMBOLS), level_codes,
+                             taps, scale)
+        model_cpu = _cpu_seconds(resource.RUSAGE_THREAD) - model_start
+
+        # blocks of other benches
+        missing = []
+        results = {}
+        for name in ("clock_path", "comparator", "ladder"):
+            if name == "clock_path" and timing is not None:
+                continue
+            try:
+                results[name] = runs.result(name)
+            except blocks.MissingFunction as error:
+                missing.append(str(error))
 
     figures = {
         "eye_height_mv": replay.eye_height_v * 1e3,
@@ -108,6 +275,8 @@ def run_model(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timin
         "ffe_pre": taps[0],
         "ffe_main": taps[1],
         "ffe_post": taps[2],
+        "full_scale_code": code,
+        "swing_flag": int(not step.set),
         "pad_edge_ps": link.edge_20_80(pulses.pad, pulses.step) * 1e12,
         "far_edge_ps": link.edge_20_80(pulses.far, pulses.step) * 1e12,
         "ber_target": eye.ber,
@@ -121,6 +290,10 @@ def run_model(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timin
     }
     for index, height in enumerate(replay.eye_heights_v):
         figures[f"eye{index}_height_mv"] = height * 1e3
+    # outn from code 15 to 31 in ladder steps, at code 15 and then at the first answer
+    for (_, low, high), answer, name in zip(step.readings, step.answers, blocks.READING_NAMES):
+        figures[f"swing_{name}_steps"] = (low - high) / (vdd * fullscale.LADDER_STEP_FRACTION)
+        figures[f"swing_{name}_code"] = answer
 
     params = {
         "generator": generator or (f"signoff sim signoff/orodac.toml model --corner {corner} "
@@ -129,6 +302,8 @@ def run_model(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timin
         "vdd": vdd,
         "temp": temp,
         "iref_nominal_a": IREF_NOMINAL,
+        "full_scale_code": code,
+        "full_scale_steps": full_scale_steps(step.readings, vdd),
         "x_v": figures["x_v"],
         "levels_v": {"padp": levels["dacp"].tolist(), "padn": levels["dacn"].tolist()},
         "pad_levels_v": {"padp": levels["padp"].tolist(), "padn": levels["padn"].tolist()},
@@ -141,36 +316,33 @@ def run_model(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timin
         "ffe_preset": preset,
     }
 
-    # blocks of other benches
-    missing = []
-    clock_start = _cpu_seconds()
-    try:
-        if timing is None:
-            timing = blocks.clock_timing(folder / "clock_path", includes, vdd)
-        params["rank1"], params["delays_ps"] = blocks.clock_tables(timing)
-        for name, value in params["delays_ps"].items():
-            figures[f"delay_{name}_ps"] = value
-    except blocks.MissingFunction as error:
-        missing.append(str(error))
-    trim_start = _cpu_seconds()
-    try:
-        offset = blocks.comparator_offset(folder / "comparator", includes)
-        params["comparator_offset_v"] = offset
-        figures["comparator_offset_mv"] = offset * 1e3
-        bottom, top = blocks.ladder_span(folder / "ladder", includes)
+    timing = results.get("clock_path", timing)
+    if timing is not None:
+        try:
+            params["rank1"], params["delays_ps"] = blocks.clock_tables(timing)
+            for name, value in params["delays_ps"].items():
+                figures[f"delay_{name}_ps"] = value
+        except blocks.MissingFunction as error:
+            missing.append(str(error))
+    if "comparator" in results:
+        params["comparator_offset_v"] = results["comparator"]
+        figures["comparator_offset_mv"] = results["comparator"] * 1e3
+    if "ladder" in results:
+        bottom, top = results["ladder"]
         params["ladder"] = {"bottom_v": bottom, "top_v": top, "taps": LADDER_TAPS}
-    except blocks.MissingFunction as error:
-        missing.append(str(error))
 
-    finish = _cpu_seconds()
-    figures["cpu_dac_runs_s"] = dac_runs - start
-    figures["cpu_model_s"] = model_done - dac_runs
-    figures["cpu_clock_path_s"] = trim_start - clock_start
-    figures["cpu_trim_blocks_s"] = finish - trim_start
-    figures["cpu_s"] = finish - start
+    # cost, with every child waited for
+    block_cpu = _cpu_seconds(resource.RUSAGE_CHILDREN) - children_start
+    figures["cpu_block_runs_s"] = block_cpu
+    figures["cpu_model_s"] = model_cpu
+    figures["cpu_s"] = block_cpu + _cpu_seconds() - own_start
+    figures["block_workers"] = runs.workers
+    for name, seconds in sorted(runs.wall.items()):
+        figures[f"wall_{name}_s"] = seconds
+    figures["wall_s"] = time.monotonic() - wall_start
     if missing:
         raise MissingBlocks(missing, figures, params)
-    return figures, params
+    return ModelRun(figures, params, timing)
 
 
 # ------------------------------------------------------------------------------
@@ -215,6 +387,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.model_bench")
     parser.add_argument("--save", type=Path, metavar="PARAMS_JSON",
                         help="copy a finished run's params.json to model/params/<corner>.json")
+    parser.add_argument("--workers", type=int, metavar="N",
+                        help=f"block runs at once (default ${WORKERS_VARIABLE} or {DEFAULT_WORKERS})")
     args = parser.parse_args(argv)
     if args.save:
         print(f"wrote {save_params(args.save)}")
@@ -226,7 +400,7 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
     try:
-        figures, params = run_model(folder, includes, vdd, corner, temp=temp)
+        figures, params = run_model(folder, includes, vdd, corner, temp=temp, workers=args.workers)
     except MissingBlocks as error:
         print_figures(error.figures)
         write_params(error.params, folder / "params.json")

@@ -20,13 +20,23 @@ DEFAULT_OUT = plant.ROOT / "doc" / "plots" / "training_trace.png"
 
 
 def training_span(trace):
-    """Load periods of the longest pause in comparator decisions, which is the training."""
+    """Load periods of the pause in comparator decisions during which s steps.
+
+    The swing step's code settles are pauses of about the same length, so
+    the pause is chosen by the phases read back in it, not by its length.
+    """
     periods = [d[0] for d in trace["decisions"]]
     if len(periods) < 2:
         raise ValueError("the trace holds no bias check or no trim")
-    gaps = np.diff(periods)
-    widest = int(np.argmax(gaps))
-    return periods[widest], periods[widest + 1]
+    spans = []
+    for first, last in zip(periods[:-1], periods[1:]):
+        phases = {r[1] for r in trace["readback"] if first < r[0] < last}
+        if len(phases) > 1:
+            spans.append((last - first, first, last))
+    if not spans:
+        raise ValueError("no pause in the decisions holds the phase training")
+    _, first, last = max(spans)
+    return first, last
 
 
 def segments(periods, phases, shortest=32):
@@ -61,7 +71,7 @@ def plot(params, result, out, source):
     top.set_ylim(-0.3, 4.4)
     top.set_yticks(range(4))
     top.set_ylabel("rb of stream")
-    top.set_xlabel("load period after the bias check")
+    top.set_xlabel("load period after the swing step")
     top.set_title(f"Phase training, kept s = {result.phase}")
 
     # trim bisection

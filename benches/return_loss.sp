@@ -3,7 +3,8 @@ orodac return loss bench
 * return_loss.sp  differential pad impedance over three codes
 * ==============================================================================
 
-.param code = 15
+.param code    = 15
+.param fs_code = 15
 
 * ------------------------------------------------------------------------------
 * Supplies and reference current
@@ -11,8 +12,21 @@ orodac return loss bench
 Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Ven    en     0      {vdd}
-Iref   0      iref   100u
+Iref   iref   0      100u
 Rref   iref   0      {1meg*rscale}
+
+* full-scale trim code
+.param fs_b4 = {floor(fs_code/16) - 2*floor(fs_code/32)}
+.param fs_b3 = {floor(fs_code/8)  - 2*floor(fs_code/16)}
+.param fs_b2 = {floor(fs_code/4)  - 2*floor(fs_code/8)}
+.param fs_b1 = {floor(fs_code/2)  - 2*floor(fs_code/4)}
+.param fs_b0 = {fs_code           - 2*floor(fs_code/2)}
+
+Vfs0   fs0    0      {vdd*fs_b0}
+Vfs1   fs1    0      {vdd*fs_b1}
+Vfs2   fs2    0      {vdd*fs_b2}
+Vfs3   fs3    0      {vdd*fs_b3}
+Vfs4   fs4    0      {vdd*fs_b4}
 
 * ------------------------------------------------------------------------------
 * Quarter selects and data
@@ -40,9 +54,9 @@ Vd1    d1     0      {vdd*b1}
 Vd1b   d1b    0      {vdd*(1-b1)}
 
 * ------------------------------------------------------------------------------
-* Transmitter, channel disconnected
+* Transmitter
 * ------------------------------------------------------------------------------
-Xbias  iref en vbn vdd vss bias
+Xbias  iref en fs0 fs1 fs2 fs3 fs4 vbn vdd vss bias
 X16    d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=16
 X8     d8  d8b  d8  d8b  d8  d8b  d8  d8b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=8
 X4     d4  d4b  d4  d4b  d4  d4b  d4  d4b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=4
@@ -59,6 +73,23 @@ Cdec   decision   0  {0.5f*cscale}
 Cdecb  decision_b 0  {0.5f*cscale}
 
 * ------------------------------------------------------------------------------
+* Channel and far end at DC
+* ------------------------------------------------------------------------------
+* The channel and far end of the swing bench reach the pads through 1 H bias
+* tees. The pads, the DAC node and the switches then sit at the slice's DC
+* levels, which the swing step reads, while above 0.1 GHz the probe sees the
+* transmitter alone.
+.include $ROOT/benches/channel.sp
+Lteep  padp   chp    1
+Lteen  padn   chn    1
+Xch    chp chn farp farn channel
+Vfar   vfar   0      {0.7 + 0}
+Rfarp  vfar   farp   {50*rscale}
+Rfarn  vfar   farn   {50*rscale}
+Cfarp  farp   0      {150f*cscale}
+Cfarn  farn   0      {150f*cscale}
+
+* ------------------------------------------------------------------------------
 * Differential probe
 * ------------------------------------------------------------------------------
 * A unit AC current enters padp and leaves padn, so Idiff is the probe current.
@@ -67,6 +98,11 @@ Vprobe probe  padp   0
 
 * wire loads
 Cw_en      en      0 {cwire*cscale}
+Cw_fs0     fs0     0 {cwire*cscale}
+Cw_fs1     fs1     0 {cwire*cscale}
+Cw_fs2     fs2     0 {cwire*cscale}
+Cw_fs3     fs3     0 {cwire*cscale}
+Cw_fs4     fs4     0 {cwire*cscale}
 Cw_p0      p0      0 {cwire*cscale}
 Cw_p1      p1      0 {cwire*cscale}
 Cw_p2      p2      0 {cwire*cscale}
@@ -91,8 +127,73 @@ Cw_dacn    dacn    0 {cwire*cscale}
 Cw_padp    padp    0 {cwire*cscale}
 Cw_padn    padn    0 {cwire*cscale}
 Cw_probe   probe   0 {cwire*cscale}
+Cw_chp     chp     0 {cwire*cscale}
+Cw_chn     chn     0 {cwire*cscale}
+Cw_farp    farp    0 {cwire*cscale}
+Cw_farn    farn    0 {cwire*cscale}
 
 .control
+* ------------------------------------------------------------------------------
+* Swing step
+* ------------------------------------------------------------------------------
+* The logic's swing step, run on this deck's own levels of dacn at DAC codes
+* 15 and 31. Every answer in range is applied and measured again, and the
+* step is set at the code before it once an answer lies within one code of
+* that code. An answer out of range ends the step flagged at the nearest end,
+* and so does a third answer that still disagrees, at its own code. Rounding
+* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+
+* same numbers as model/fullscale.py
+set step_fraction = 1.4585e-3
+set target_steps  = 108
+set offset        = 35
+
+set fs_code       = 15
+set swing_flag    = 0
+set stepping      = 1
+foreach pass 1 2 3
+  if $stepping eq 1
+    alterparam fs_code = $fs_code
+    alterparam code = 15
+    reset
+    op
+    let outn = v(dacn)
+    set outn_low = $&outn
+    alterparam code = 31
+    reset
+    op
+    let step     = v(vdd)*$step_fraction
+    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    * a step of zero or less asks for more current than the top code gives
+    let answer   = 99
+    if measured gt 0
+      let answer = floor(($offset + $fs_code)*100*$target_steps/measured + 0.5) - $offset
+    end
+    let in_range = (answer ge 0) & (answer le 31)
+    let clamped  = max(min(answer, 31), 0)
+    let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
+    if $pass eq 1
+      set answers = $&clamped
+    else
+      set answers = "$answers, $&clamped"
+    end
+    if (in_range eq 1) & (near eq 1)
+      set stepping = 0
+    else
+      set fs_code = $&clamped
+      if (in_range eq 0) | ($pass eq 3)
+        set swing_flag = 1
+        set stepping   = 0
+      end
+    end
+  end
+end
+echo "swing step answers $answers, full-scale code $fs_code"
+alterparam fs_code = $fs_code
+
+* ------------------------------------------------------------------------------
+* Pad impedance at the trimmed code
+* ------------------------------------------------------------------------------
 set wr_singlescale
 set wr_vecnames
 foreach value 0 15 31
@@ -103,5 +204,7 @@ foreach value 0 15 31
   let idiff = i(vprobe)
   wrdata rl_code{$value}.txt vdiff idiff
 end
+echo "full_scale_code = $fs_code"
+echo "swing_flag = $swing_flag"
 .endc
 .end

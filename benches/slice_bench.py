@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from model import fullscale, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,6 +27,7 @@ IREF = 100e-6
 IREF_SOURCE_OHMS = 1e6
 TAP_BITS = 8
 TRIM_CONTROLS = ("comp_en", "sense_sel", "swap", "comp_clock")
+FULL_SCALE_PINS = tuple(f"fs{bit}" for bit in range(5))
 
 
 # ------------------------------------------------------------------------------
@@ -36,6 +37,7 @@ TRIM_CONTROLS = ("comp_en", "sense_sel", "swap", "comp_clock")
 @dataclass
 class BenchSettings:
     stop: float
+    full_scale_code: int
     phase: int = 2
     latched: tuple = (0, 0, 0, 0)
     # launch[(weight, stream, input)] = list of (time, level 0/1) steps
@@ -53,8 +55,8 @@ def launch_pin(weight, stream, port):
 
 
 def slice_ports():
-    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref", "en", "rst_n", "s0", "s1",
-             "lat0", "lat1", "lat2", "lat3"]
+    ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref", "en", *FULL_SCALE_PINS,
+             "rst_n", "s0", "s1", "lat0", "lat1", "lat2", "lat3"]
     ports += [launch_pin(w, k, j) for w in WEIGHTS for k in range(4) for j in range(4)]
     ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", "word_clk"]
     ports += [f"tap{bit}" for bit in range(TAP_BITS)] + list(TRIM_CONTROLS) + ["decision"]
@@ -95,6 +97,14 @@ def _static(name, node, level):
             f"R{name} {node}_src {node} {CONTROL_SOURCE_OHMS}"]
 
 
+def _full_scale(code):
+    """Static sources of fs0..fs4 for a full-scale code."""
+    lines = []
+    for pin, level in zip(FULL_SCALE_PINS, fullscale.bits(code)):
+        lines += _static(pin, pin, level)
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -121,15 +131,17 @@ def deck(settings, includes, title="orodac slice bench"):
     lines.append("")
 
     # reference current and controls
-    lines += [f"Iref 0 iref {IREF:.4e}", f"Riref iref 0 {IREF_SOURCE_OHMS:.4e}"]
+    lines += [f"Iref iref 0 {IREF:.4e}", f"Riref iref 0 {IREF_SOURCE_OHMS:.4e}"]
     lines += _static("en", "en", 1)
+    lines += _full_scale(settings.full_scale_code)
     lines += [f"Vrst rst_n_src 0 PWL({_pwl([(RESET_RELEASE, 1)])})",
               f"Rrst rst_n_src rst_n {CONTROL_SOURCE_OHMS}"]
     lines += _static("s0", "s0", settings.phase & 1)
     lines += _static("s1", "s1", settings.phase >> 1 & 1)
     for stream, level in enumerate(settings.latched):
         lines += _static(f"lat{stream}", f"lat{stream}", level)
-    bench_nets += ["iref", "en", "rst_n", "s0", "s1", "lat0", "lat1", "lat2", "lat3"]
+    bench_nets += ["iref", "en", *FULL_SCALE_PINS, "rst_n", "s0", "s1",
+                   "lat0", "lat1", "lat2", "lat3"]
     lines.append("")
 
     # trim path, idle in mission mode
@@ -212,31 +224,37 @@ def deck(settings, includes, title="orodac slice bench"):
     return "\n".join(lines) + "\n", vectors
 
 
-def bias_point(includes, folder):
-    """Operating point of the bias block alone with the bench reference current."""
+def bias_point(includes, folder, full_scale_code):
+    """Operating point of the bias block alone with the bench reference current.
+
+    The .ic values cover vbn, its filter input and iref, so that the slice
+    starts with its current sources at the full-scale code's current.
+    """
     lines = ["orodac bias operating point",
              includes,
              "Vdd supply 0 {vdd}",
-             f"Iref 0 iref {IREF:.4e}",
+             f"Iref iref 0 {IREF:.4e}",
              f"Riref iref 0 {IREF_SOURCE_OHMS:.4e}",
              "Ven en 0 {vdd}",
-             "Xbias iref en vbn supply 0 bias",
+             *_full_scale(full_scale_code),
+             "Xbias iref en " + " ".join(FULL_SCALE_PINS) + " vbn supply 0 bias",
              ".control",
              "op",
-             "print v(vbn) v(iref)",
+             "print v(vbn) v(xbias.mir) v(iref)",
              'echo "orodac_done"',
              "quit",
              ".endc",
              ".end"]
     result = spice.run("\n".join(lines) + "\n", folder, "bias_point")
+    names = {"v(vbn)": "xs.vbn", "v(xbias.mir)": "xs.xbias.mir", "v(iref)": "iref"}
     values = {}
     for line in result.text.splitlines():
         words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in ("v(vbn)", "v(iref)"):
-            values[words[0][2:-1]] = float(words[1])
-    if set(values) != {"vbn", "iref"}:
+        if len(words) == 2 and words[0] in names:
+            values[names[words[0]]] = float(words[1])
+    if set(values) != set(names.values()):
         raise spice.SimulationError(f"bias operating point not found in {result.log}")
-    return {"xs.vbn": values["vbn"], "iref": values["iref"]}
+    return values
 
 
 def _save_name(vector):

@@ -3,7 +3,8 @@ orodac swing bench
 * swing.sp  static swing, headroom and systematic INL
 * ==============================================================================
 
-.param code = 31
+.param code    = 31
+.param fs_code = 15
 
 * ------------------------------------------------------------------------------
 * Supplies and reference current
@@ -12,8 +13,21 @@ Vdd    vdd    0      {vdd}
 Vss    vss    0      0
 Vsense vss    vssdac 0
 Ven    en     0      {vdd}
-Iref   0      iref   100u
+Iref   iref   0      100u
 Rref   iref   0      {1meg*rscale}
+
+* full-scale trim code
+.param fs_b4 = {floor(fs_code/16) - 2*floor(fs_code/32)}
+.param fs_b3 = {floor(fs_code/8)  - 2*floor(fs_code/16)}
+.param fs_b2 = {floor(fs_code/4)  - 2*floor(fs_code/8)}
+.param fs_b1 = {floor(fs_code/2)  - 2*floor(fs_code/4)}
+.param fs_b0 = {fs_code           - 2*floor(fs_code/2)}
+
+Vfs0   fs0    0      {vdd*fs_b0}
+Vfs1   fs1    0      {vdd*fs_b1}
+Vfs2   fs2    0      {vdd*fs_b2}
+Vfs3   fs3    0      {vdd*fs_b3}
+Vfs4   fs4    0      {vdd*fs_b4}
 
 * ------------------------------------------------------------------------------
 * Quarter selects and data
@@ -44,7 +58,7 @@ Vd1b   d1b    0      {vdd*(1-b1)}
 * ------------------------------------------------------------------------------
 * Transmitter
 * ------------------------------------------------------------------------------
-Xbias  iref en vbn vdd vss bias
+Xbias  iref en fs0 fs1 fs2 fs3 fs4 vbn vdd vss bias
 X16    d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn vdd vssdac cml_mux w=16
 X8     d8  d8b  d8  d8b  d8  d8b  d8  d8b  p0 p1 p2 p3 vbn dacp dacn vdd vssdac cml_mux w=8
 X4     d4  d4b  d4  d4b  d4  d4b  d4  d4b  p0 p1 p2 p3 vbn dacp dacn vdd vssdac cml_mux w=4
@@ -65,6 +79,11 @@ Cfarn  farn   0      {150f*cscale}
 
 * wire loads
 Cw_en      en      0 {cwire*cscale}
+Cw_fs0     fs0     0 {cwire*cscale}
+Cw_fs1     fs1     0 {cwire*cscale}
+Cw_fs2     fs2     0 {cwire*cscale}
+Cw_fs3     fs3     0 {cwire*cscale}
+Cw_fs4     fs4     0 {cwire*cscale}
 Cw_p0      p0      0 {cwire*cscale}
 Cw_p1      p1      0 {cwire*cscale}
 Cw_p2      p2      0 {cwire*cscale}
@@ -89,6 +108,67 @@ Cw_farp    farp    0 {cwire*cscale}
 Cw_farn    farn    0 {cwire*cscale}
 
 .control
+* ------------------------------------------------------------------------------
+* Swing step
+* ------------------------------------------------------------------------------
+* The logic's swing step, run on this deck's own levels of dacn at DAC codes
+* 15 and 31. Every answer in range is applied and measured again, and the
+* step is set at the code before it once an answer lies within one code of
+* that code. An answer out of range ends the step flagged at the nearest end,
+* and so does a third answer that still disagrees, at its own code. Rounding
+* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+
+* same numbers as model/fullscale.py
+set step_fraction = 1.4585e-3
+set target_steps  = 108
+set offset        = 35
+
+set fs_code       = 15
+set swing_flag    = 0
+set stepping      = 1
+foreach pass 1 2 3
+  if $stepping eq 1
+    alterparam fs_code = $fs_code
+    alterparam code = 15
+    reset
+    op
+    let outn = v(dacn)
+    set outn_low = $&outn
+    alterparam code = 31
+    reset
+    op
+    let step     = v(vdd)*$step_fraction
+    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    * a step of zero or less asks for more current than the top code gives
+    let answer   = 99
+    if measured gt 0
+      let answer = floor(($offset + $fs_code)*100*$target_steps/measured + 0.5) - $offset
+    end
+    let in_range = (answer ge 0) & (answer le 31)
+    let clamped  = max(min(answer, 31), 0)
+    let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
+    if $pass eq 1
+      set answers = $&clamped
+    else
+      set answers = "$answers, $&clamped"
+    end
+    if (in_range eq 1) & (near eq 1)
+      set stepping = 0
+    else
+      set fs_code = $&clamped
+      if (in_range eq 0) | ($pass eq 3)
+        set swing_flag = 1
+        set stepping   = 0
+      end
+    end
+  end
+end
+echo "swing step answers $answers, full-scale code $fs_code"
+alterparam fs_code = $fs_code
+
+* ------------------------------------------------------------------------------
+* Levels at the trimmed code
+* ------------------------------------------------------------------------------
 * Codes 0 and 31 go first, because every other level is judged against the
 * line through them. Differential pad levels give the INL.
 set inl_worst = 0
@@ -98,11 +178,13 @@ foreach value 0 31 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 2
   op
   let level = v(padp) - v(padn)
   let vdiff = v(farp) - v(farn)
+  let vdac  = v(dacp) - v(dacn)
   let pad   = min(v(padp), v(padn))
   let drain = min(min(min(v(x16.tail), v(x8.tail)), min(v(x4.tail), v(x2.tail))), v(x1.tail))
   if $value eq 0
     set level_zero = $&level
     set vdiff_zero = $&vdiff
+    set vdac_zero  = $&vdac
     set pad_zero   = $&pad
     set drain_zero = $&drain
   end
@@ -111,6 +193,7 @@ foreach value 0 31 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 2
     let current = -1000*i(vsense)
     set level_full   = $&level
     set vdiff_full   = $&vdiff
+    set vdac_full    = $&vdac
     set pad_full     = $&pad
     set drain_full   = $&drain
     set vds_full     = $&vds
@@ -126,12 +209,16 @@ foreach value 0 31 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 2
 end
 
 let swing_vppd         = abs($vdiff_full - $vdiff_zero)
+let dac_swing_vppd     = abs($vdac_full - $vdac_zero)
 let pad_min_v          = min($pad_full, $pad_zero)
 let cs_drain_v         = min($drain_full, $drain_zero)
 let switch_vds_v       = $vds_full
 let fullscale_ma       = $current_full
 let inl_systematic_lsb = $inl_worst
+echo "full_scale_code = $fs_code"
+echo "swing_flag = $swing_flag"
 echo "swing_vppd = $&swing_vppd"
+echo "dac_swing_vppd = $&dac_swing_vppd"
 echo "pad_min_v = $&pad_min_v"
 echo "cs_drain_v = $&cs_drain_v"
 echo "switch_vds_v = $&switch_vds_v"

@@ -106,7 +106,7 @@ Cw_decision_b  decision_b  vss  {cwire*cscale}
 * Launch bit a<w>_<k><j> belongs to the cell of weight w. Readback flops sample
 * rank 1 of the weight-1 cell.
 
-.subckt slice cki_p cki_n ckq_p ckq_n iref en rst_n s0 s1 lat0 lat1 lat2 lat3
+.subckt slice cki_p cki_n ckq_p ckq_n iref en fs0 fs1 fs2 fs3 fs4 rst_n s0 s1 lat0 lat1 lat2 lat3
 + a16_00 a16_01 a16_02 a16_03 a16_10 a16_11 a16_12 a16_13 a16_20 a16_21 a16_22 a16_23 a16_30 a16_31 a16_32 a16_33
 + a8_00 a8_01 a8_02 a8_03 a8_10 a8_11 a8_12 a8_13 a8_20 a8_21 a8_22 a8_23 a8_30 a8_31 a8_32 a8_33
 + a4_00 a4_01 a4_02 a4_03 a4_10 a4_11 a4_12 a4_13 a4_20 a4_21 a4_22 a4_23 a4_30 a4_31 a4_32 a4_33
@@ -121,7 +121,7 @@ Xck   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd vss clock_buffer
 Xpg   ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss pulse_generator
 Xdiv  ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd vss divider
 Xps   ck0 ck90 ck180 ck270 s0 s1 ckr ckb vdd vss phase_select
-Xbias iref en vbn vdd vss bias
+Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn vdd vss bias
 
 * DAC cells
 Xw16  a16_00 a16_01 a16_02 a16_03 a16_10 a16_11 a16_12 a16_13 a16_20 a16_21 a16_22 a16_23 a16_30 a16_31 a16_32 a16_33

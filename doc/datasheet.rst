@@ -482,7 +482,8 @@ ladder's and comparator's errors. The table gives its figures (schematic).
 
 The logic (``rtl/``, top ``tx_logic``) turns 64-bit words of 32 Gray-coded
 symbols into launch bits for the five DAC cells, and runs the sequencer that
-checks the bias, trains the retimer phase and trims the level map. The data
+checks the bias, trims the full-scale current, trains the retimer phase and
+trims the level map. The data
 path runs on the word clock (781.25 MHz). It selects the data word or one of
 the PRBS7 and PRBS15 sources, decodes the Gray pairs, maps each level to its
 5-bit code and applies the three-tap FFE across word boundaries. The load
@@ -530,6 +531,7 @@ swap           1     out       comparator input swap
 comp_en        1     out       comparator and sense switch enable
 comp_clock     1     out       comparator clock enable, one load period a decision
 sense_sel      1     out       DAC node on the comparator, 1 = outp, 0 = outn
+fs             5     out       full-scale trim code of the bias, fs[0] the LSB
 rb             4     in        rank-1 readback of the weight-1 cell
 decision       1     in        comparator decision, 1 when inp > inn
 ============== ===== ========= ==================================================
@@ -550,7 +552,7 @@ Address Register          Fields                                   Reset
 2       ffe_preset        [3:0] index, a write loads the taps      0
 3       level_code        [4:0], [12:8], [20:16], [28:24]          0, 10, 20, 30
 4       retimer_phase     [1:0] s                                  2
-5       status            [7:0], see section 7.4                    0
+5       status            [9:0], see section 7.4                    0
 6       phase_margin      [8s+7:8s] model margin of phase s, ps    0
 7       readback_window   [2s+1:2s] window read back at phase s    0
 8       bias_tap          [7:0] tap nearest 0.85 VDD               154
@@ -561,6 +563,13 @@ Address Register          Fields                                   Reset
 13      full_scale        measured full scale, signed (read only)  0
 14      ratio             [17:0] numerator, [31:18] denominator    0
                           of the kept set (read only)
+15      full_scale_code   [4:0] bias trim, written by the swing    15
+                          step
+16      swing_target      [9:0] outn step from code 15 to 31, in   216
+                          half taps
+17      swing_timeout     [15:0] swing step, load periods          4096
+18      swing_step        [10:0] first reading, [26:16] last,      0
+                          half taps, signed (read only)
 ======= ================= ======================================== ==============
 
 The presets are those of ``model/presets.py``: index 4 * pre step + post
@@ -584,7 +593,14 @@ Bit Success       Bit Flag
 4   trim done     5   a level outside the ladder, or full scale outside its window
 \                 6   best ratio below 0.93
 \                 7   trim time-out
+8   swing set     9   full-scale code out of range, not confirmed, or swing
+                      time-out
 === ============= === ===========================================================
+
+A flagged swing step does not stop the sequence. The phase training and the
+level trim then run at the code it ended on, so a weak reference current
+ends with bit 9 set and the levels trimmed, and a halved one with bits 9 and
+5 set. Only a swing time-out stops the sequence.
 
 7.5 Sequence
 ------------
@@ -596,8 +612,32 @@ comparator's hold node settle within a tenth of a step, which takes 8.8 ns
 at slow after a change from tap 255 to tap 0. The swap alternates on every decision. A held code is given 32
 load periods to reach the DAC node before the first decision.
 
-The bias check holds code 31 on outn and compares it with bias_tap in both
-polarities until outn lies below the tap in both, or until its time-out.
+The bias check drives fs to 31, holds code 31 on outn and compares it with
+bias_tap in both polarities until outn lies below the tap in both, or until
+its time-out. At fs 31 the check only sees that current flows: the lowest
+reference current that passes is 0.38 to 0.39 of nominal on the model
+parameters, where at fs 15 it would be 0.51 to 0.52 and a halved reference
+would sit at the edge of the check (design note 37).
+
+The swing step then sets fs to full_scale_code and waits 256 load periods
+for vbn after every change of fs. It reads outn at codes 15 and 31 as the
+trim reads a level, two bisections in the two swap polarities, and takes
+the difference m in half taps. The new code is
+
+``c' = floor(((35 + c) * 2 * swing_target + m) / (2 * m)) - 35``
+
+which is the rounded ``(35 + c) * swing_target / m - 35`` of
+``model/fullscale.py``. The step applies c', reads again and computes the
+code once more. When that answer lies within one code of the code applied,
+the code applied is kept and bit 8 is set. Otherwise the new answer is
+applied and read a third time, with the same test, and a third answer more
+than one code away ends the step at that answer with bit 9. An answer
+outside 0 to 31 ends the step at the nearest end with bit 9. The third
+reading is there because the bias's current rises only 82 to 90% of 2% a
+code (section 5), so a first answer ten codes from 15 can fall two short
+(design note 38). One pass takes about 742 load periods, a step confirmed
+by its second reading about 1490 (0.95 µs) and one of three readings 2227,
+inside the swing time-out of 4096.
 
 Training sends code 1 in one symbol group of every load period and code 0
 elsewhere, after the FFE. The marked group steps through the four windows, 16

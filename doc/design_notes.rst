@@ -408,3 +408,63 @@ skew between its true and complement outputs at slow with doubled wires. The
 latch devices go from one fin to two, which gives 40.3 ps and 3.8 ps there
 (retimer_tran), and the bench now places rank 2 at the phase select's slow
 delay with both streams latched.
+
+36. Full-scale trim lost a third of its step
+============================================
+
+The first cut of the trim took IREF into an NMOS diode of 50 two-fin units,
+mirrored 35 fixed units and the selected binary groups into a PMOS diode, and
+turned that current round with a 1:1 PMOS mirror into the reference diode.
+Its full-scale current rose only 55% to 74% of the planned 2% a code (DC
+runs of the swing bench's DAC with every code of the trim, slow and typical),
+so the swing step's one calculation fell 3 codes short at slow and its
+second reading could not confirm it. The input diode ran at 1 uA a fin with
+its Vds 0.15 V below the array's, and the PMOS mirror's two drains moved in
+opposite directions with the current, 8.6% of gain across the codes.
+
+The input is now a PMOS diode from which the bench draws IREF, and the trim
+array of PMOS units feeds the reference diode directly, so one mirror and
+its Vsd mismatch are gone. One fin a unit at 2 uA keeps the diode's Vsg
+within 0.15 V of the array's Vsd. The array's larger Vsd still gives it 8%
+more current a unit, so the diode holds 54 units instead of 50 and code 15
+gives 8.0 mA at typical. The step is now 82% to 90% of 2% a code over the
+codes that each corner uses (below 15 at slow, above it at fast), and the
+swing step confirms its first code at every corner (codes 17, 10 and 25 at
+typical, slow and fast, 8.26, 7.03 and 10.0 mA, in the same DC runs).
+
+37. Bias check at the reset full-scale code
+===========================================
+
+With the full-scale trim in place, the bias check first ran at the reset
+code 15. Half the reference current then left outn at code 31 only 1.0 to
+2.7 mV above the check tap at the three model corners, so the sequence
+stopped in the bias time-out right at the edge of the check, as note 12 had
+found with the fixed current, and never reached the swing step that is meant
+to flag a weak reference. The check only has to see that current flows, so
+the sequencer now drives the full-scale code to 31 for the bias step and
+returns to the register's code, with its settle, when the swing step starts.
+The lowest reference current that passes is then 0.38 to 0.39 of nominal on
+the model parameters, and half the current ends with the swing flag and the
+trim's range flag at every corner (cocotb cases on model/params, logic bench).
+At slow the full scale lies 3 counts below the window's lower limit, so that
+corner's flag holds by a small margin.
+
+38. Swing step one rounding from its flag
+=========================================
+
+The swing step computes its code once from a reading at code 15 on the
+assumption that the current is linear in the code, and confirms it with a
+second reading. The bias's current rises only 82 to 90% of the ideal 2% a
+code (note 36), so a first answer far from 15 falls short. At fast the model
+bench's readings of outn were 90.68 ladder steps at code 15 and 106.13 at
+code 25 (model bench, fast). On the model with those points, the logic's
+whole-half-tap readings answered 24 and then 26, two codes apart, and the
+step ended flagged with a current that was fine, while the transistor rule
+of the decks answered 25 and 26 and passed. The margin was one rounding.
+
+The step now reads a third time when the second answer lies more than one
+code from the first, and keeps the second answer when the third confirms it
+(fast: 24, 26, 26). A third answer that still moves on ends the step flagged.
+The model also takes its full-scale dependence from the measured readings
+(full_scale_steps in the parameter files) instead of the ideal law, so the
+logic on the model reads what the transistors give.

@@ -223,3 +223,70 @@ table below gives both sets of findings with their fix and cover.
      - Minor
      - The pulse generator is sized for 62 unit inputs.
      - clocks bench with the real load
+
+4. Review of the swing trim
+===========================
+
+The far-end eye missed 25 mV at fast by 1.8 mV with a fixed 8 mA, which gave
+0.340 Vppd into the fast corner's terminations and 0.432 Vppd at slow. The
+plan then trimmed the full-scale current at start-up, took the model's levels
+as the comparator reads them, moved the mismatch run to DC points and ran
+independent block simulations side by side. One reviewer who had no part in
+the change worked it through with the requirements and the whole plan. The
+table gives each finding and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - outn moves by 16 of the 62 units of the differential full scale
+       between codes 15 and 31. A target taken as 16/31 of the swing asked
+       for 392 taps where 203 were read at typical, so every corner ended
+       flagged at code 31.
+     - Serious
+     - The target is 16/62 of the swing, a fixed count of ladder steps.
+     - unit test of the code arithmetic on the three corners' model
+       parameters, cocotb cases of the swing step at each corner
+   * - W2
+     - The DAC node swings 6 to 7% more than the far end, because the coil's
+       pad half and the channel's DC resistance lie behind it. A target set
+       at the node left the far end at 0.363 to 0.394 Vppd.
+     - Serious
+     - The target is set for the far end, 108 ladder steps where the node
+       alone needs 101.
+     - swing bench prints the DAC node's and the far end's swing at the
+       trimmed code at every corner, eye rows
+   * - W3
+     - The trim-path run took its second decision 0.64 ns after the swap,
+       where the sequencer allows 11.5 ns, and reported the sense node, so
+       part of the hold capacitor's previous voltage remained in the gap
+       between clocked and DC levels.
+     - Serious
+     - The model's levels move away from DC only where a trim-path run with
+       the sequencer's timing, a settled bias and a probe on the DAC node
+       shows a gap. The DC levels of the mismatch run are checked against
+       levels with clocks running at typical and fast.
+     - trim_path at every corner (*not built yet*), dac bench's check at
+       typical and fast
+   * - W4
+     - At the trimmed current at fast the conducting switch keeps only 0.14
+       to 0.15 V, and a switch small enough to restore 0.20 V leaves the
+       slow corner's source drain near 0.18 V.
+     - Moderate
+     - The 0.20 V figure is no longer held. Systematic INL within 0.1 LSB,
+       return loss and the pad edge are held at the trimmed code.
+     - swing, return_loss and cml_mux_tran at fast at the trimmed code
+   * - W5
+     - At 0.6 IREF at slow the swing step stops at code 31 with 0.358 Vppd,
+       inside the full-scale window, so the level trim ends done where the
+       logic case expected its range flag.
+     - Minor
+     - A weak IREF ends with the swing flag set and the levels trimmed, a
+       halved IREF with both flags set.
+     - cocotb cases at 0.6 and 0.5 IREF

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, pam4, spice
+from model import channel, fullscale, pam4, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,6 +35,11 @@ AC_CODES      = (0, 15, 31)
 
 CHANNEL_POINTS = 10000        # 10 MHz steps to 100 GHz
 CHANNEL_STEP   = 10e6
+
+ALL_CODES       = tuple(range(pam4.CODE_MAX + 1))
+SWING_CODES     = (fullscale.LOW_CODE, fullscale.HIGH_CODE)
+FULL_SCALE_PINS = tuple(f"fs{bit}" for bit in range(5))
+BIAS_NETS       = ("iref", "en", *FULL_SCALE_PINS)
 
 
 class BlockError(spice.SimulationError):
@@ -67,14 +72,17 @@ def _wires(nets):
     return [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
 
 
-def _bias():
+def _bias(full_scale_code):
     # The supply node is not named vdd: parameter expansion can turn that name
     # into {vdd} on long instance lines and leave the blocks unpowered.
-    return ["Vsupply supply 0 {vdd}",
-            f"Iref 0 iref {IREF:.4e}",
-            f"Riref iref 0 {{{IREF_OHMS:.4e}*rscale}}",
-            "Ven en 0 {vdd}",
-            "Xbias iref en vbn supply 0 bias"]
+    lines = ["Vsupply supply 0 {vdd}",
+             f"Iref iref 0 {IREF:.4e}",
+             f"Riref iref 0 {{{IREF_OHMS:.4e}*rscale}}",
+             "Ven en 0 {vdd}"]
+    for pin, level in zip(FULL_SCALE_PINS, fullscale.bits(full_scale_code)):
+        lines += _source(pin, pin, "{vdd}" if level else "0")
+    lines.append("Xbias iref en " + " ".join(FULL_SCALE_PINS) + " vbn supply 0 bias")
+    return lines
 
 
 def _cells(data):
@@ -123,9 +131,9 @@ def _bits(code_param="code"):
 # the gating ANDs as in the slice. A second run without the pulse gives the
 # baseline, which holds the hand-over ripple.
 
-def pulse_deck(includes, data_edges=None):
+def pulse_deck(includes, full_scale_code, data_edges=None):
     lines = ["orodac model pulse response", includes, ""]
-    lines += _bias()
+    lines += _bias(full_scale_code)
     lines.append("")
 
     # quadrature clocks, clock buffer and pulse generator
@@ -136,7 +144,7 @@ def pulse_deck(includes, data_edges=None):
     lines += ["Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer",
               "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator", ""]
     nets = ["cki_p", "cki_n", "ckq_p", "ckq_n", "ck0", "ck90", "ck180", "ck270",
-            "p0", "p1", "p2", "p3", "iref", "en"]
+            "p0", "p1", "p2", "p3", *BIAS_NETS]
 
     # data of every cell
     data = {}
@@ -220,11 +228,11 @@ def p0_window(time, p0, vdd, period=PULSE_PERIOD):
     return float(before[-1]), float(rise[0]), float(fall[0])
 
 
-def pulse_response(folder, includes, vdd):
+def pulse_response(folder, includes, vdd, full_scale_code):
     folder = Path(folder)
 
     # baseline, which also places p0
-    spice.run(pulse_deck(includes), folder / "base", "pulse")
+    spice.run(pulse_deck(includes, full_scale_code), folder / "base", "pulse")
     base = _waves(folder / "base")
     previous_fall, rise, fall = p0_window(base["time"], base["v(p0)"], vdd)
     following_rise = rise + CLOCK_PERIOD
@@ -232,7 +240,7 @@ def pulse_response(folder, includes, vdd):
     # data pair changes mid-way through p0's low time
     edges = ((previous_fall + rise) / 2 - SOURCE_EDGE / 2,
              (fall + following_rise) / 2 - SOURCE_EDGE / 2)
-    spice.run(pulse_deck(includes, edges), folder / "pulse", "pulse")
+    spice.run(pulse_deck(includes, full_scale_code, edges), folder / "pulse", "pulse")
     pulsed = _waves(folder / "pulse")
 
     # margins of the data edges at the cell
@@ -260,10 +268,11 @@ def pulse_response(folder, includes, vdd):
 # Static levels
 # ------------------------------------------------------------------------------
 # Quarter 0 is held on and the code source steps the data pairs through codes
-# 0 to 31, one operating point each, with the far end at the pads through the
-# channel's DC resistance, as in the lane. Every quarter gets the same data,
-# because a gating NAND with both inputs low leaves its stack node floating
-# and the operating point at code 31 then failed to converge.
+# 0 to 31 (or the swing step's two codes), one operating point each, with the
+# far end at the pads through the channel's DC resistance, as in the lane.
+# Every quarter gets the same data, because a gating NAND with both inputs
+# low leaves its stack node floating and the operating point at code 31 then
+# failed to converge.
 
 def channel_resistance():
     """DC resistance of one line of the channel, which is all it is at DC."""
@@ -276,14 +285,14 @@ def _bit(weight):
     return f"(floor((v(code)+0.5)/{weight}) - 2*floor((v(code)+0.5)/{2 * weight}))"
 
 
-def levels_deck(includes):
+def levels_deck(includes, full_scale_code, codes=ALL_CODES):
     lines = ["orodac model static levels", includes, ""]
-    lines += _bias()
+    lines += _bias(full_scale_code)
     lines += ["Vcode code 0 0"]
     lines += _source("p0", "p0", "{vdd}")
     for quarter in (1, 2, 3):
         lines += _source(f"p{quarter}", f"p{quarter}", "0")
-    nets = ["iref", "en", "p0", "p1", "p2", "p3"]
+    nets = [*BIAS_NETS, "p0", "p1", "p2", "p3"]
 
     data = {}
     for weight in WEIGHTS:
@@ -302,7 +311,7 @@ def levels_deck(includes):
     nets += ["dacp", "dacn", "padp", "padn", "farp", "farn", "vfar", "vbn"]
     lines += _wires(nets)
 
-    codes = " ".join(str(code) for code in range(pam4.CODE_MAX + 1))
+    sweep = " ".join(str(code) for code in _dac_codes(codes))
     # Newton from zero never converged here, so the operating points go
     # straight to gmin stepping, which saves about a quarter of the run.
     lines += [".option noopiter",
@@ -310,7 +319,7 @@ def levels_deck(includes):
               "set wr_singlescale",
               "set appendwrite",
               "option numdgt=10",
-              f"foreach value {codes}",
+              f"foreach value {sweep}",
               "  alter vcode dc = $value",
               "  op",
               "  wrdata levels.txt v(code) " + " ".join(f"v({node})" for node in LEVEL_NODES),
@@ -324,7 +333,16 @@ def levels_deck(includes):
 LEVEL_NODES = ("dacp", "dacn", "padp", "padn", "farp", "farn")
 
 
-def read_levels(path):
+def _dac_codes(codes):
+    codes = tuple(codes)
+    valid = all(isinstance(code, int) and not isinstance(code, bool)
+                and 0 <= code <= pam4.CODE_MAX for code in codes)
+    if not codes or not valid or list(codes) != sorted(set(codes)):
+        raise BlockError(f"DAC codes must rise through 0..{pam4.CODE_MAX}, got {codes!r}")
+    return codes
+
+
+def read_levels(path, codes=ALL_CODES):
     """Static node voltages by code.
 
     Each line holds the operating point's scale, which is dropped, the code
@@ -343,18 +361,18 @@ def read_levels(path):
     table = table[:, 1:]
     if not np.all(np.isfinite(table)):
         raise BlockError(f"{path} holds values that are not finite")
-    codes = np.arange(pam4.CODE_MAX + 1)
+    codes = np.array(_dac_codes(codes))
     if table.shape[0] != codes.size or not np.allclose(table[:, 0], codes):
-        raise BlockError(f"{path} does not hold codes 0 to {pam4.CODE_MAX} in order")
+        raise BlockError(f"{path} does not hold codes {', '.join(map(str, codes))} in order")
     return {node: table[:, column + 1] for column, node in enumerate(LEVEL_NODES)}
 
 
-def static_levels(folder, includes):
+def static_levels(folder, includes, full_scale_code, codes=ALL_CODES):
     stale = Path(folder) / "levels.txt"
     if stale.exists():
         stale.unlink()
-    result = spice.run(levels_deck(includes), Path(folder), "levels")
-    levels = read_levels(result.folder / "levels.txt")
+    result = spice.run(levels_deck(includes, full_scale_code, codes), Path(folder), "levels")
+    levels = read_levels(result.folder / "levels.txt", codes)
     differential = levels["dacp"] - levels["dacn"]
     if not np.all(np.diff(differential) > 0):
         raise BlockError("the static DAC levels do not rise with the code")
@@ -367,19 +385,56 @@ def zero_current_level(levels):
 
 
 # ------------------------------------------------------------------------------
+# Swing step
+# ------------------------------------------------------------------------------
+# The logic's swing step, run on transistor DC levels of outn (dacn) at DAC
+# codes 15 and 31, each reading at the code the one before it asked for.
+
+@dataclass(frozen=True)
+class SwingStep:
+    code: int                 # full-scale code the step ends at
+    set: bool                 # False when it ended flagged
+    readings: tuple           # (full-scale code, outn at 15, outn at 31) of each run
+    answers: tuple            # code the rule gave after each reading
+
+
+def swing_reading(folder, includes, full_scale_code):
+    """outn at DAC codes 15 and 31 at one full-scale code."""
+    levels = static_levels(folder, includes, full_scale_code, SWING_CODES)
+    return float(levels["dacn"][0]), float(levels["dacn"][1])
+
+
+def swing_step(folder, includes, vdd):
+    """The logic's rule of model/fullscale.py on transistor readings, in hundredths of a step."""
+    folder = Path(folder)
+    readings = []
+
+    def measure(code):
+        low, high = swing_reading(folder / READING_NAMES[len(readings)], includes, code)
+        readings.append((code, low, high))
+        return int(round(100 * (low - high) / (vdd * fullscale.LADDER_STEP_FRACTION)))
+
+    result = fullscale.swing_step(measure, fullscale.RESET, 100 * fullscale.TARGET_STEPS)
+    return SwingStep(result["code"], result["set"], tuple(readings), tuple(result["answers"]))
+
+
+READING_NAMES = ("first", "second", "third")
+
+
+# ------------------------------------------------------------------------------
 # Output impedance
 # ------------------------------------------------------------------------------
 # As in the return-loss deck: quarter 0 on, the same data in every quarter, a
 # unit AC current into padp and out of padn, channel off. Z = Vdiff / Idiff.
 
-def impedance_deck(includes):
+def impedance_deck(includes, full_scale_code):
     lines = ["orodac model output impedance", includes, "", ".param code = 15"]
     lines += _bits()
-    lines += _bias()
+    lines += _bias(full_scale_code)
     lines += _source("p0", "p0", "{vdd}")
     for quarter in (1, 2, 3):
         lines += _source(f"p{quarter}", f"p{quarter}", "0")
-    nets = ["iref", "en", "p0", "p1", "p2", "p3"]
+    nets = [*BIAS_NETS, "p0", "p1", "p2", "p3"]
 
     data = {}
     for weight in WEIGHTS:
@@ -427,9 +482,9 @@ def read_impedance(path):
     return f, data["vdiff"] / data["idiff"]
 
 
-def output_impedance(folder, includes):
+def output_impedance(folder, includes, full_scale_code):
     """Mean over codes 0, 15 and 31 of the differential pad impedance."""
-    result = spice.run(impedance_deck(includes), Path(folder), "zout")
+    result = spice.run(impedance_deck(includes, full_scale_code), Path(folder), "zout")
     admittances = []
     for code in AC_CODES:
         f, z = read_impedance(result.folder / f"zout_code{code}.txt")
@@ -454,8 +509,11 @@ def _function(module, name):
     return function
 
 
-def clock_timing(folder, includes, vdd):
-    return _function("benches.clock_path", "measure")(Path(folder), includes, vdd)
+def clock_timing(folder, includes, vdd, full_scale_code=fullscale.RESET):
+    # The clock and launch paths carry no DAC current, so the clock path can
+    # run at the reset code beside the swing step.
+    return _function("benches.clock_path", "measure")(Path(folder), includes, vdd,
+                                                      full_scale_code)
 
 
 def clock_tables(timing):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import rlm
+from model import fullscale, rlm
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS_DIR = ROOT / "model" / "params"
@@ -30,6 +30,13 @@ REFERENCE_POINTS = (18, 19)
 LOWEST_POINT, TOP_POINT = 0, 17
 FULL_SCALE_WINDOW_VPPD = (0.30, 0.55)
 
+# Bias check, swing readings as (code, side), and the settle after a full-scale code change
+BIAS_POINT = (31, 0)
+BIAS_FULL_SCALE_CODE = fullscale.CODE_MAX
+SWING_POINTS = ((fullscale.LOW_CODE, 0), (fullscale.HIGH_CODE, 0))
+SWING_TARGET = 2 * fullscale.TARGET_STEPS
+FULL_SCALE_SETTLE_PERIODS = 256
+
 
 # ------------------------------------------------------------------------------
 # Parameter file
@@ -51,8 +58,8 @@ def check_params(params, source="parameters"):
     """Checked copy of a model parameter dictionary, with the keys the logic reads."""
     if not isinstance(params, dict):
         raise ValueError(f"{source}: not a JSON object")
-    for key in ("corner", "vdd", "x_v", "iref_nominal_a", "levels_v", "ladder",
-                "comparator_offset_v", "rank1"):
+    for key in ("corner", "vdd", "x_v", "iref_nominal_a", "full_scale_code", "levels_v",
+                "ladder", "comparator_offset_v", "rank1"):
         if key not in params:
             raise ValueError(f"{source}: key {key!r} is missing")
 
@@ -61,6 +68,13 @@ def check_params(params, source="parameters"):
     checked["x_v"] = _number(source, "x_v", params["x_v"])
     checked["comparator_offset_v"] = _number(source, "comparator_offset_v",
                                              params["comparator_offset_v"])
+    try:
+        code = fullscale.check_code(params["full_scale_code"], "full_scale_code")
+    except ValueError as error:
+        raise ValueError(f"{source}: {error}") from None
+    checked["full_scale_code"] = code
+    if "full_scale_steps" in params:
+        checked["full_scale_steps"] = check_full_scale_steps(params["full_scale_steps"], code, source)
 
     levels = params["levels_v"]
     if not isinstance(levels, dict) or set(levels) != {"padp", "padn"}:
@@ -97,6 +111,34 @@ def check_params(params, source="parameters"):
         raise ValueError(f"{source}: readback_window must be four windows 0..3")
     checked["readback_window"] = [int(w) for w in window]
     return checked
+
+
+def check_full_scale_steps(points, code, source="parameters"):
+    """Measured outn steps [[full-scale code, step], ...], the file's own code among them.
+
+    A single point, when the swing step read only the reset code, leaves the
+    plant on the ideal (35 + code)/50.
+    """
+    if not isinstance(points, list) or not points:
+        raise ValueError(f"{source}: full_scale_steps must list [code, step] pairs")
+    checked = []
+    for index, point in enumerate(points):
+        if not isinstance(point, list) or len(point) != 2:
+            raise ValueError(f"{source}: full_scale_steps[{index}] must be [code, step]")
+        try:
+            point_code = fullscale.check_code(point[0], f"full_scale_steps[{index}] code")
+        except ValueError as error:
+            raise ValueError(f"{source}: {error}") from None
+        step = _number(source, f"full_scale_steps[{index}] step", point[1])
+        if step <= 0:
+            raise ValueError(f"{source}: full_scale_steps[{index}] step must be positive")
+        checked.append([point_code, step])
+    codes = [point[0] for point in checked]
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"{source}: full_scale_steps names a code twice")
+    if code not in codes:
+        raise ValueError(f"{source}: full_scale_steps must include the levels' own code {code}")
+    return sorted(checked)
 
 
 def load_params(path):
@@ -210,6 +252,14 @@ def full_scale_window(params, window_vppd=FULL_SCALE_WINDOW_VPPD):
 # Plant
 # ------------------------------------------------------------------------------
 
+def swing_register(measured):
+    """First and last swing readings as the swing_step register holds them.
+
+    A step that ended on its first reading leaves the last one at 0.
+    """
+    return (measured[0], measured[-1] if len(measured) > 1 else 0)
+
+
 def code_of_vector(vector, window, stream):
     code = 0
     for column, weight in enumerate(CELL_WEIGHTS):
@@ -220,23 +270,52 @@ def code_of_vector(vector, window, stream):
 class Plant:
     """Static levels, ladder, comparator and rank-1 readback of one corner.
 
-    iref_factor scales every pad's current, so a level moves to
-    x_v + f * (level - x_v). The bias holds no current for its first
-    bias_delay load periods.
+    iref_factor scales every pad's current, and so does the bias's
+    full-scale code, relative to the code at which the parameter file's
+    levels were taken. A level moves to x_v + f * (level - x_v). The code
+    starts at the file's own, and the cocotb harness drives it from the
+    logic's fs port. The bias holds no current for its first bias_delay
+    load periods.
     """
 
     def __init__(self, params, iref_factor=1.0, bias_delay=200,
-                 readback_latency=READBACK_LATENCY):
+                 readback_latency=READBACK_LATENCY, full_scale_code=None):
         self.params = check_params(params)
         self.iref_factor = float(iref_factor)
         self.bias_delay = int(bias_delay)
         self.readback_latency = int(readback_latency)
+        if full_scale_code is None:
+            full_scale_code = self.params["full_scale_code"]
+        self.full_scale_code = fullscale.check_code(full_scale_code, "full_scale_code")
 
-    def level(self, code, outp, period=None):
+    def current_factor(self, full_scale_code=None):
+        """Pad current over the current at which the levels were taken.
+
+        Where the file holds measured outn steps at two or more full-scale
+        codes, the current follows the straight lines through them, and the
+        end lines beyond, because the bias's step is 82 to 90% of the ideal
+        2% a code. Otherwise it follows the ideal (35 + code)/50.
+        """
+        code = self.full_scale_code if full_scale_code is None else full_scale_code
+        return self.iref_factor * self.full_scale_gain(code) / self.full_scale_gain(
+            self.params["full_scale_code"])
+
+    def full_scale_gain(self, code):
+        code = fullscale.check_code(code, "full_scale_code")
+        points = self.params.get("full_scale_steps")
+        if points is None or len(points) < 2:
+            return fullscale.gain(code)
+        codes = [point[0] for point in points]
+        steps = [point[1] for point in points]
+        index = min(max(int(np.searchsorted(codes, code)), 1), len(codes) - 1)
+        (low_code, low_step), (high_code, high_step) = points[index - 1], points[index]
+        return low_step + (code - low_code) * (high_step - low_step) / (high_code - low_code)
+
+    def level(self, code, outp, period=None, full_scale_code=None):
         """DAC-node level of one side at a code, in volts."""
         params = self.params
         side = "padp" if outp else "padn"
-        factor = self.iref_factor
+        factor = self.current_factor(full_scale_code)
         if period is not None and period < self.bias_delay:
             factor = 0.0
         x = params["x_v"]
@@ -286,19 +365,41 @@ class Plant:
                     high = middle
         return low
 
-    def trim_sums(self):
+    def point_sum(self, code, outp, full_scale_code=None):
+        """Sum of both polarities' counts at one point, and whether both lie inside the ladder."""
+        node = self.level(code, outp, full_scale_code=full_scale_code)
+        counts = [self.bisect(node, swap) for swap in (False, True)]
+        return sum(counts), all(0 < c < TAPS for c in counts)
+
+    def trim_sums(self, full_scale_code=None):
         """Sums of both polarities at every trim point, as the logic stores them."""
         sums, in_range = [], True
         for code, outp in TRIM_POINTS:
-            node = self.level(code, outp)
-            counts = [self.bisect(node, swap) for swap in (False, True)]
-            in_range &= all(0 < c < TAPS for c in counts)
-            sums.append(sum(counts))
+            total, inside = self.point_sum(code, outp, full_scale_code)
+            in_range &= inside
+            sums.append(total)
         return sums, in_range
 
-    def expected_trim(self, window=None):
+    def expected_bias(self):
+        """Whether the settled bias passes, outn below the check tap in both polarities."""
+        code, outp = BIAS_POINT
+        node = self.level(code, bool(outp), full_scale_code=BIAS_FULL_SCALE_CODE)
+        tap = bias_tap(self.params)
+        return not self.decide(node, tap, False) and self.decide(node, tap, True)
+
+    def swing_measured(self, full_scale_code):
+        """outn at code 15 less outn at code 31, in the logic's sums of two polarities."""
+        (low, _), (high, _) = (self.point_sum(code, outp, full_scale_code)
+                               for code, outp in SWING_POINTS)
+        return low - high
+
+    def expected_swing(self, start=fullscale.RESET, target=SWING_TARGET):
+        """Full-scale code, flags and measured steps the swing step must report."""
+        return fullscale.swing_step(self.swing_measured, start, target)
+
+    def expected_trim(self, window=None, full_scale_code=None):
         """Codes, ratio, full scale and flags the logic must report."""
-        sums, in_range = self.trim_sums()
+        sums, in_range = self.trim_sums(full_scale_code)
         reference = sums[REFERENCE_POINTS[0]] + sums[REFERENCE_POINTS[1]]
         measured = {}
         for (code, outp), total in zip(TRIM_POINTS, sums):
@@ -316,5 +417,7 @@ class Plant:
         return {"codes": codes, "ratio": ratio, "full_scale": span,
                 "span_ok": span_ok, "ratio_ok": ratio_ok, "sums": sums}
 
-    def differential_levels(self):
-        return [self.level(c, True) - self.level(c, False) for c in range(CODE_MAX + 1)]
+    def differential_levels(self, full_scale_code=None):
+        return [self.level(c, True, full_scale_code=full_scale_code)
+                - self.level(c, False, full_scale_code=full_scale_code)
+                for c in range(CODE_MAX + 1)]

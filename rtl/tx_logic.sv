@@ -19,6 +19,7 @@ module tx_logic (
   output logic        comp_en,
   output logic        comp_clock,
   output logic        sense_sel,
+  output logic [4:0]  fs,
   input  logic [3:0]  rb,
   input  logic        decision
 );
@@ -36,9 +37,14 @@ module tx_logic (
   logic [19:0]        level_codes;
   logic [1:0]         retimer_phase;
   logic [31:0]        phase_margin;
-  logic [7:0]         readback_window, bias_tap, status;
+  logic [7:0]         readback_window, bias_tap;
+  logic [9:0]         status;
+  logic [4:0]         full_scale_code, fs_code;
+  logic [9:0]         swing_target;
+  logic               fs_override, fs_load;
+  logic signed [10:0] swing_first, swing_last;
   logic [10:0]        full_scale_min, full_scale_max;
-  logic [15:0]        bias_timeout, train_timeout, trim_timeout;
+  logic [15:0]        bias_timeout, swing_timeout, train_timeout, trim_timeout;
   logic [3:0]         pass_mask;
   logic signed [12:0] full_scale;
   logic signed [17:0] ratio_num;
@@ -63,10 +69,14 @@ module tx_logic (
     .full_scale      (full_scale),
     .ratio_num       (ratio_num),
     .ratio_den       (ratio_den),
+    .swing_first     (swing_first),
+    .swing_last      (swing_last),
     .phase_load      (phase_load),
     .phase_found     (phase_found),
     .codes_load      (codes_load),
     .codes_found     (codes_found),
+    .fs_load         (fs_load),
+    .fs_found        (fs_code),
     .enable          (enable),
     .source          (source),
     .start           (start),
@@ -78,9 +88,12 @@ module tx_logic (
     .phase_margin    (phase_margin),
     .readback_window (readback_window),
     .bias_tap        (bias_tap),
+    .full_scale_code (full_scale_code),
+    .swing_target    (swing_target),
     .full_scale_min  (full_scale_min),
     .full_scale_max  (full_scale_max),
     .bias_timeout    (bias_timeout),
+    .swing_timeout   (swing_timeout),
     .train_timeout   (train_timeout),
     .trim_timeout    (trim_timeout)
   );
@@ -92,9 +105,12 @@ module tx_logic (
     .rb              (rb),
     .decision        (decision),
     .bias_tap        (bias_tap),
+    .full_scale_code (full_scale_code),
+    .swing_target    (swing_target),
     .full_scale_min  (full_scale_min),
     .full_scale_max  (full_scale_max),
     .bias_timeout    (bias_timeout),
+    .swing_timeout   (swing_timeout),
     .train_timeout   (train_timeout),
     .trim_timeout    (trim_timeout),
     .phase_margin    (phase_margin),
@@ -102,6 +118,9 @@ module tx_logic (
     .busy            (busy),
     .override        (override),
     .hold_code       (hold_code),
+    .fs_override     (fs_override),
+    .fs_code         (fs_code),
+    .fs_load         (fs_load),
     .mark            (mark),
     .phase_override  (phase_override),
     .train_phase     (train_phase),
@@ -115,6 +134,8 @@ module tx_logic (
     .comp_clock      (comp_clock),
     .sense_sel       (sense_sel),
     .status          (status),
+    .swing_first     (swing_first),
+    .swing_last      (swing_last),
     .pass_mask       (pass_mask),
     .full_scale      (full_scale),
     .ratio_num       (ratio_num),
@@ -176,7 +197,8 @@ module tx_logic (
   // Load clock domain
   // ----------------------------------------------------------------------------
 
-  assign s = phase_override ? train_phase : retimer_phase;
+  assign s  = phase_override ? train_phase : retimer_phase;
+  assign fs = fs_override ? fs_code : full_scale_code;
 
   // Streams whose rank 2 follows ckr by a quarter or half period go through
   // the latch. The phase select's own delay leaves the half-period transfer

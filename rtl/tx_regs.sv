@@ -10,15 +10,19 @@ module tx_regs (
   input  logic               we,
   output logic [31:0]        rdata,
   input  logic               busy,
-  input  logic [7:0]         status,
+  input  logic [9:0]         status,
   input  logic [3:0]         pass_mask,
   input  logic signed [12:0] full_scale,
   input  logic signed [17:0] ratio_num,
   input  logic signed [13:0] ratio_den,
+  input  logic signed [10:0] swing_first,
+  input  logic signed [10:0] swing_last,
   input  logic               phase_load,
   input  logic [1:0]         phase_found,
   input  logic               codes_load,
   input  logic [19:0]        codes_found,
+  input  logic               fs_load,
+  input  logic [4:0]         fs_found,
   output logic               enable,
   output logic [1:0]         source,
   output logic               start,
@@ -30,9 +34,12 @@ module tx_regs (
   output logic [31:0]        phase_margin,
   output logic [7:0]         readback_window,
   output logic [7:0]         bias_tap,
+  output logic [4:0]         full_scale_code,
+  output logic [9:0]         swing_target,
   output logic [10:0]        full_scale_min,
   output logic [10:0]        full_scale_max,
   output logic [15:0]        bias_timeout,
+  output logic [15:0]        swing_timeout,
   output logic [15:0]        train_timeout,
   output logic [15:0]        trim_timeout
 );
@@ -56,6 +63,13 @@ module tx_regs (
   localparam logic [4:0] TRAIN_RESULT      = 5'd12;
   localparam logic [4:0] FULL_SCALE        = 5'd13;
   localparam logic [4:0] RATIO             = 5'd14;
+  localparam logic [4:0] FULL_SCALE_CODE   = 5'd15;
+  localparam logic [4:0] SWING_TARGET      = 5'd16;
+  localparam logic [4:0] SWING_TIMEOUT     = 5'd17;
+  localparam logic [4:0] SWING_STEP        = 5'd18;   // first reading [10:0], last [26:16]
+
+  // 2 x 108 ladder steps, the far end's 0.40 Vppd x VDD / 0.70 V over 16 of 62 units
+  localparam logic [9:0] SWING_TARGET_RESET = 10'd216;
 
   // ----------------------------------------------------------------------------
   // FFE presets
@@ -106,6 +120,9 @@ module tx_regs (
       phase_margin    <= '0;
       readback_window <= '0;
       bias_tap        <= 8'd154;
+      full_scale_code <= 5'd15;
+      swing_target    <= SWING_TARGET_RESET;
+      swing_timeout   <= 16'd4096;   // three readings take 2227 periods
       full_scale_min  <= 11'd575;
       full_scale_max  <= 11'd1054;
       bias_timeout    <= 16'd4096;
@@ -135,6 +152,9 @@ module tx_regs (
           FULL_SCALE_WINDOW: {full_scale_max, full_scale_min} <= {wdata[26:16], wdata[10:0]};
           TIMEOUT:           {train_timeout, bias_timeout} <= wdata;
           TRIM_TIMEOUT:      trim_timeout <= wdata[15:0];
+          FULL_SCALE_CODE:   full_scale_code <= wdata[4:0];
+          SWING_TARGET:      swing_target <= wdata[9:0];
+          SWING_TIMEOUT:     swing_timeout <= wdata[15:0];
           default: ;
         endcase
       end
@@ -142,6 +162,7 @@ module tx_regs (
       // results of the sequence
       if (phase_load) retimer_phase <= phase_found;
       if (codes_load) level_codes <= codes_found;
+      if (fs_load)    full_scale_code <= fs_found;
     end
   end
 
@@ -157,7 +178,7 @@ module tx_regs (
       LEVEL_CODE:        rdata = {3'd0, level_codes[19:15], 3'd0, level_codes[14:10],
                                   3'd0, level_codes[9:5],   3'd0, level_codes[4:0]};
       RETIMER_PHASE:     rdata = {30'd0, retimer_phase};
-      STATUS:            rdata = {24'd0, status};
+      STATUS:            rdata = {22'd0, status};
       PHASE_MARGIN:      rdata = phase_margin;
       READBACK_WINDOW:   rdata = {24'd0, readback_window};
       BIAS_TAP:          rdata = {24'd0, bias_tap};
@@ -167,6 +188,10 @@ module tx_regs (
       TRAIN_RESULT:      rdata = {28'd0, pass_mask};
       FULL_SCALE:        rdata = 32'(full_scale);
       RATIO:             rdata = {ratio_den, ratio_num};
+      FULL_SCALE_CODE:   rdata = {27'd0, full_scale_code};
+      SWING_TARGET:      rdata = {22'd0, swing_target};
+      SWING_TIMEOUT:     rdata = {16'd0, swing_timeout};
+      SWING_STEP:        rdata = {5'd0, swing_last, 5'd0, swing_first};
       default:           rdata = '0;
     endcase
   end

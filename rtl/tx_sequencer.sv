@@ -1,12 +1,13 @@
 // ==============================================================================
-// tx_sequencer.sv  bias check, phase training and level trim
+// tx_sequencer.sv  bias check, swing trim, phase training and level trim
 // ==============================================================================
 
 module tx_sequencer #(
-  parameter int SETTLE_CYCLES   = 32,
-  parameter int DECISION_CYCLES = 12,
-  parameter int MARK_PERIODS    = 16,
-  parameter int MARK_DISCARD    = 8
+  parameter int SETTLE_CYCLES      = 32,
+  parameter int CODE_SETTLE_CYCLES = 256,
+  parameter int DECISION_CYCLES    = 12,
+  parameter int MARK_PERIODS       = 16,
+  parameter int MARK_DISCARD       = 8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,9 +15,12 @@ module tx_sequencer #(
   input  logic [3:0]  rb,
   input  logic        decision,
   input  logic [7:0]  bias_tap,
+  input  logic [4:0]  full_scale_code,
+  input  logic [9:0]  swing_target,
   input  logic [10:0] full_scale_min,
   input  logic [10:0] full_scale_max,
   input  logic [15:0] bias_timeout,
+  input  logic [15:0] swing_timeout,
   input  logic [15:0] train_timeout,
   input  logic [15:0] trim_timeout,
   input  logic [31:0] phase_margin,
@@ -24,6 +28,9 @@ module tx_sequencer #(
   output logic        busy,
   output logic [1:0]  override,
   output logic [4:0]  hold_code,
+  output logic        fs_override,
+  output logic [4:0]  fs_code,
+  output logic        fs_load,
   output logic [1:0]  mark,
   output logic        phase_override,
   output logic [1:0]  train_phase,
@@ -36,7 +43,9 @@ module tx_sequencer #(
   output logic        comp_en,
   output logic        comp_clock,
   output logic        sense_sel,
-  output logic [7:0]  status,
+  output logic [9:0]  status,
+  output logic signed [10:0] swing_first,
+  output logic signed [10:0] swing_last,
   output logic [3:0]  pass_mask,
   output logic signed [12:0] full_scale,
   output logic signed [17:0] ratio_num,
@@ -47,8 +56,9 @@ module tx_sequencer #(
   // States, status bits and trim points
   // ----------------------------------------------------------------------------
 
-  typedef enum logic [2:0] {
-    IDLE, BIAS, TRAIN, TRAIN_PICK, TRIM_MEASURE, TRIM_SEARCH, TRIM_FINISH
+  typedef enum logic [3:0] {
+    IDLE, BIAS, SWING_SETTLE, SWING_MEASURE, SWING_DIVIDE, SWING_DECIDE, SWING_FINISH,
+    TRAIN, TRAIN_PICK, TRIM_MEASURE, TRIM_SEARCH, TRIM_FINISH
   } state_t;
 
   localparam int BIAS_SETTLED  = 0;
@@ -59,6 +69,8 @@ module tx_sequencer #(
   localparam int TRIM_RANGE    = 5;
   localparam int TRIM_LOW      = 6;
   localparam int TRIM_TIMEOUT  = 7;
+  localparam int SWING_SET     = 8;
+  localparam int SWING_FLAG    = 9;
 
   localparam logic [1:0] OVERRIDE_NONE = 2'd0;
   localparam logic [1:0] OVERRIDE_HOLD = 2'd1;
@@ -69,6 +81,14 @@ module tx_sequencer #(
   localparam int REF_N  = 19;
   localparam int LOWEST = 0;
   localparam int TOP    = 17;
+
+  // Full-scale trim, (OFFSET + code) / 50 of nominal
+  localparam int OFFSET        = 35;
+  localparam int SWING_LOW     = 15;
+  localparam int SWING_HIGH    = 31;
+  localparam int BIAS_CODE     = 31;
+  localparam int READINGS      = 3;
+  localparam int DIVIDEND_BITS = 18;
 
   // Half a tap on an inner level moves a ratio by 0.015 at 60 taps a level, and two sets by 0.03
   localparam int TOLERANCE_NUM = 3;
@@ -148,6 +168,15 @@ module tx_sequencer #(
   logic [3:0]  decision_count;
   logic        bias_low;
 
+  logic [8:0]  code_wait;
+  logic [1:0]  swing_pass;
+  logic [9:0]  swing_low_sum;
+  logic signed [10:0] swing_measured;
+  logic [4:0]  swing_code;
+  logic [DIVIDEND_BITS-1:0] dividend, quotient;
+  logic [10:0] remainder;
+  logic [4:0]  divide_step;
+
   logic [1:0]  train_mark;
   logic [3:0]  mark_period;
   logic [3:0]  failed;
@@ -180,7 +209,8 @@ module tx_sequencer #(
   logic decided;
   logic above;
 
-  assign deciding = (state == BIAS || (state == TRIM_MEASURE && bisecting))
+  assign deciding = (state == BIAS
+                     || ((state == SWING_MEASURE || state == TRIM_MEASURE) && bisecting))
                     && settle_count == 6'(SETTLE_CYCLES);
   assign decided  = deciding && decision_count == 4'(DECISION_CYCLES - 1);
   assign above    = swap ? !decision : decision;
@@ -288,13 +318,55 @@ module tx_sequencer #(
   assign last_candidate = pick0 == 2'd3 && pick1 == 3'd4 && pick2 == 3'd4 && pick3 == 2'd3;
 
   // ----------------------------------------------------------------------------
+  // Swing arithmetic
+  // ----------------------------------------------------------------------------
+  // code' = round((OFFSET + code) x target / measured) - OFFSET, in integers
+  // as floor((2 (OFFSET + code) target + measured) / (2 measured)), with one
+  // quotient bit a cycle.
+
+  logic [11:0] divisor, partial;
+  logic [DIVIDEND_BITS-1:0] dividend_start;
+  logic        measured_positive;
+  logic [4:0]  answer;
+  logic        answer_in_range;
+  logic        answer_near;
+
+  assign measured_positive = swing_measured > 0;
+  assign divisor           = {swing_measured[10:0], 1'b0};
+  assign dividend_start    = DIVIDEND_BITS'(2 * (OFFSET + int'(swing_code)) * int'(swing_target)
+                                            + int'(swing_measured));
+  assign partial           = {remainder, dividend[DIVIDEND_BITS-1]};
+
+  always_comb begin
+    answer_in_range = 1'b0;
+    if (!measured_positive || quotient > DIVIDEND_BITS'(OFFSET + 31))
+      answer = 5'd31;
+    else if (quotient < DIVIDEND_BITS'(OFFSET))
+      answer = 5'd0;
+    else begin
+      answer          = 5'(quotient - DIVIDEND_BITS'(OFFSET));
+      answer_in_range = 1'b1;
+    end
+  end
+
+  // swing_code holds the previous answer from the second reading on
+  assign answer_near = (answer >= swing_code) ? answer - swing_code <= 5'd1
+                                              : swing_code - answer <= 5'd1;
+
+  // ----------------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------------
 
   logic [5:0] measured;
 
-  assign measured = point(index);
-  assign busy     = state != IDLE;
+  assign measured    = point(index);
+  assign busy        = state != IDLE;
+
+  // The bias check runs at fs 31, the largest full-scale current, so that it
+  // tests that current flows. Its threshold then lies near 0.4 IREF, not 0.5.
+  assign fs_override = state == BIAS || state == SWING_SETTLE || state == SWING_MEASURE
+                    || state == SWING_DIVIDE || state == SWING_DECIDE || state == SWING_FINISH;
+  assign fs_code     = (state == BIAS) ? 5'(BIAS_CODE) : swing_code;
 
   always_comb begin
     override       = OVERRIDE_NONE;
@@ -311,6 +383,13 @@ module tx_sequencer #(
         hold_code = 5'd31;
         comp_en   = 1'b1;
         tap       = bias_tap;
+      end
+      SWING_SETTLE, SWING_MEASURE, SWING_DIVIDE, SWING_DECIDE: begin
+        override  = OVERRIDE_HOLD;
+        hold_code = index[0] ? 5'(SWING_HIGH) : 5'(SWING_LOW);
+        comp_en   = 1'b1;
+        tap       = swap ? (middle1[8] ? 8'd255 : middle1[7:0])
+                         : (middle0[8] ? 8'd255 : middle0[7:0]);
       end
       TRAIN, TRAIN_PICK: begin
         override       = OVERRIDE_MARK;
@@ -358,6 +437,18 @@ module tx_sequencer #(
       swap           <= 1'b0;
       comp_clock     <= 1'b0;
       bias_low       <= 1'b0;
+      code_wait      <= '0;
+      swing_pass     <= '0;
+      swing_low_sum  <= '0;
+      swing_measured <= '0;
+      swing_code     <= 5'd15;
+      swing_first    <= '0;
+      swing_last     <= '0;
+      dividend       <= '0;
+      quotient       <= '0;
+      remainder      <= '0;
+      divide_step    <= '0;
+      fs_load        <= 1'b0;
       train_mark     <= '0;
       mark_period    <= '0;
       failed         <= '0;
@@ -397,6 +488,7 @@ module tx_sequencer #(
     end else begin
       phase_load  <= 1'b0;
       codes_load  <= 1'b0;
+      fs_load     <= 1'b0;
       // The ladder and the comparator's hold node settle for 9 periods after
       // a tap change, 8.8 ns to a tenth of a step at slow.
       comp_clock  <= deciding && decision_count == 4'(DECISION_CYCLES - 4);
@@ -423,18 +515,26 @@ module tx_sequencer #(
           end
         end
 
-        // bias: outn at code 31 below the check tap in both polarities
+        // bias: outn at code 31 and fs 31 below the check tap in both polarities
         BIAS: begin
           if (decided && !swap) begin
             bias_low <= !decision;
           end else if (decided && swap && bias_low && decision) begin
-            state                <= TRAIN;
+            state                <= SWING_SETTLE;
             status[BIAS_SETTLED] <= 1'b1;
             step_cycles          <= '0;
+            code_wait            <= '0;
+            swing_pass           <= '0;
+            swing_code           <= full_scale_code;
+            swing_first          <= '0;
+            swing_last           <= '0;
             index                <= '0;
-            train_mark           <= '0;
-            mark_period          <= '0;
-            failed               <= '0;
+            bisecting            <= 1'b1;
+            iteration            <= '0;
+            low0                 <= '0;
+            high0                <= 9'd256;
+            low1                 <= '0;
+            high1                <= 9'd256;
           end
           // the clock asserted for this period would reach an isolated comparator
           if (step_cycles == bias_timeout && !(decided && swap && bias_low && decision)) begin
@@ -442,6 +542,116 @@ module tx_sequencer #(
             comp_clock           <= 1'b0;
             status[BIAS_TIMEOUT] <= 1'b1;
           end
+        end
+
+        // swing: vbn settles at each code for CODE_SETTLE_CYCLES, the 256 load
+        // periods that the bias start-up is held to. That also covers the
+        // ladder and the hold node, so the reading skips the usual settle.
+        // The first settle also covers the step down from the bias check's fs 31.
+        SWING_SETTLE: begin
+          code_wait <= code_wait + 9'd1;
+          if (code_wait == 9'(CODE_SETTLE_CYCLES - 1)) begin
+            state          <= SWING_MEASURE;
+            settle_count   <= 6'(SETTLE_CYCLES);
+            swap           <= 1'b0;
+            decision_count <= '0;
+          end
+        end
+
+        // swing: outn at codes 15 and 31, bisected as a trim point
+        SWING_MEASURE: begin
+          if (bisecting && decided) begin
+            if (!swap && low0 < high0) begin
+              if (above) low0  <= middle0 + 9'd1;
+              else       high0 <= middle0;
+            end
+            if (swap && low1 < high1) begin
+              if (above) low1  <= middle1 + 9'd1;
+              else       high1 <= middle1;
+            end
+            if (swap) begin
+              iteration <= iteration + 4'd1;
+              if (iteration == 4'd8) bisecting <= 1'b0;
+            end
+          end else if (!bisecting) begin
+            index        <= index + 5'd1;
+            settle_count <= '0;
+            bisecting    <= 1'b1;
+            iteration    <= '0;
+            low0         <= '0;
+            high0        <= 9'd256;
+            low1         <= '0;
+            high1        <= 9'd256;
+            if (index[0]) begin
+              state          <= SWING_DIVIDE;
+              bisecting      <= 1'b0;
+              swing_measured <= $signed({1'b0, swing_low_sum})
+                              - $signed({1'b0, 10'(low0) + 10'(low1)});
+              divide_step    <= '0;
+            end else begin
+              swing_low_sum  <= 10'(low0) + 10'(low1);
+            end
+          end
+        end
+
+        // swing: a load cycle, then one quotient bit a cycle
+        SWING_DIVIDE: begin
+          divide_step <= divide_step + 5'd1;
+          if (divide_step == 5'd0) begin
+            dividend  <= dividend_start;
+            remainder <= '0;
+            quotient  <= '0;
+          end else begin
+            dividend <= dividend << 1;
+            if (partial >= divisor) begin
+              remainder <= 11'(partial - divisor);
+              quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b1};
+            end else begin
+              remainder <= partial[10:0];
+              quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b0};
+            end
+            if (divide_step == 5'(DIVIDEND_BITS)) state <= SWING_DECIDE;
+          end
+        end
+
+        // swing: an answer in range is applied and read again, and the step
+        // is set at the code before it once an answer lies within one code
+        SWING_DECIDE: begin
+          if (swing_pass == 2'd0) swing_first <= swing_measured;
+          else                    swing_last  <= swing_measured;
+          if (answer_in_range && (swing_pass == 2'd0
+                                  || (!answer_near && swing_pass != 2'(READINGS - 1)))) begin
+            state      <= SWING_SETTLE;
+            swing_pass <= swing_pass + 2'd1;
+            swing_code <= answer;
+            code_wait  <= '0;
+            index      <= '0;
+            bisecting  <= 1'b1;
+            iteration  <= '0;
+            low0       <= '0;
+            high0      <= 9'd256;
+            low1       <= '0;
+            high1      <= 9'd256;
+          end else begin
+            state   <= SWING_FINISH;
+            fs_load <= 1'b1;
+            if (swing_pass != 2'd0 && answer_in_range && answer_near) begin
+              status[SWING_SET]  <= 1'b1;
+            end else begin
+              swing_code         <= answer;
+              status[SWING_FLAG] <= 1'b1;
+            end
+          end
+        end
+
+        // the register takes the code at the end of this period, so fs holds
+        SWING_FINISH: begin
+          state       <= TRAIN;
+          step_cycles <= '0;
+          index       <= '0;
+          train_mark  <= '0;
+          mark_period <= '0;
+          failed      <= '0;
         end
 
         // training: walking one, 16 load periods a mark, four marks a phase
@@ -603,6 +813,16 @@ module tx_sequencer #(
 
         default: state <= IDLE;
       endcase
+
+      // swing time-out, last so that it wins over a finish in the same cycle
+      if ((state == SWING_SETTLE || state == SWING_MEASURE || state == SWING_DIVIDE
+           || state == SWING_DECIDE) && step_cycles == swing_timeout) begin
+        state              <= IDLE;
+        comp_clock         <= 1'b0;
+        fs_load            <= 1'b0;
+        status[SWING_SET]  <= 1'b0;
+        status[SWING_FLAG] <= 1'b1;
+      end
     end
   end
 

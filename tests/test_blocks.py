@@ -2,10 +2,12 @@
 # test_blocks.py  tests of the model's block-run readers and decks
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import blocks
+from model import blocks, fullscale
 
 VDD = 0.7
 
@@ -41,6 +43,23 @@ def test_levels_incomplete_fail(tmp_path, rows):
     write_levels(path, rows)
     with pytest.raises(blocks.BlockError):
         blocks.read_levels(path)
+
+
+def test_levels_of_the_swing_codes(tmp_path):
+    path = tmp_path / "levels.txt"
+    write_levels(path, level_rows(blocks.SWING_CODES))
+    levels = blocks.read_levels(path, blocks.SWING_CODES)
+    assert levels["dacn"] == pytest.approx([0.7 - 0.0065 * 15, 0.7 - 0.0065 * 31])
+    with pytest.raises(blocks.BlockError, match="codes 15, 30 in order"):
+        blocks.read_levels(path, (15, 30))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_levels(path)
+
+
+@pytest.mark.parametrize("codes", [(), (31, 15), (15, 15), (15, 32), (-1, 15), (15.0, 31)])
+def test_levels_refuse_codes_out_of_order_or_range(codes):
+    with pytest.raises(blocks.BlockError, match="DAC codes"):
+        blocks.levels_deck("* includes", 15, codes)
 
 
 def test_levels_garbled_or_missing_fail(tmp_path):
@@ -119,11 +138,16 @@ def test_p0_without_edges_fails():
 # Decks and hooks
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("deck", [blocks.pulse_deck("* includes"),
-                                  blocks.pulse_deck("* includes", (500e-12, 640e-12)),
-                                  blocks.levels_deck("* includes"),
-                                  blocks.impedance_deck("* includes")])
-def test_decks_follow_the_bench_rules(deck):
+DECKS = [lambda code: blocks.pulse_deck("* includes", code),
+         lambda code: blocks.pulse_deck("* includes", code, (500e-12, 640e-12)),
+         lambda code: blocks.levels_deck("* includes", code),
+         lambda code: blocks.levels_deck("* includes", code, blocks.SWING_CODES),
+         lambda code: blocks.impedance_deck("* includes", code)]
+
+
+@pytest.mark.parametrize("build", DECKS)
+def test_decks_follow_the_bench_rules(build):
+    deck = build(15)
     assert "Vsupply supply 0 {vdd}" in deck
     assert "{cwire*cscale}" in deck
     assert "output_stage" in deck and "Xout dacp dacn padp padn supply 0 output_stage" in deck
@@ -131,8 +155,33 @@ def test_decks_follow_the_bench_rules(deck):
     assert " eq " not in deck
 
 
+@pytest.mark.parametrize("build", DECKS)
+def test_decks_draw_iref_and_hold_the_full_scale_code(build):
+    deck = build(25)
+    assert "Iref iref 0 1.0000e-04\n" in deck and "Iref 0 iref" not in deck
+    assert "Riref iref 0 {1.0000e+06*rscale}\n" in deck
+    assert "Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn supply 0 bias\n" in deck
+    # 25 is 11001 from fs4 down to fs0
+    for pin, level in zip(blocks.FULL_SCALE_PINS, (1, 0, 0, 1, 1)):
+        assert f"V{pin} {pin}_src 0 {'{vdd}' if level else '0'}\n" in deck
+        assert f"R{pin} {pin}_src {pin} {blocks.SOURCE_OHMS}\n" in deck
+        assert f"Cw_{pin} {pin} 0 {{cwire*cscale}}" in deck
+
+
+@pytest.mark.parametrize("code", [-1, 32, 15.0, True, None])
+def test_decks_refuse_a_bad_full_scale_code(code):
+    for build in DECKS:
+        with pytest.raises(ValueError):
+            build(code)
+
+
+def test_levels_sweep_only_the_codes_asked_for():
+    assert "foreach value 15 31\n" in blocks.levels_deck("* includes", 15, blocks.SWING_CODES)
+    assert "foreach value 0 1 2 " in blocks.levels_deck("* includes", 15)
+
+
 def test_far_end_follows_the_corner():
-    deck = blocks.pulse_deck("* includes")
+    deck = blocks.pulse_deck("* includes", 15)
     assert "{50*rscale}" in deck and "{150f*cscale}" in deck and "{0.7 + 0}" in deck
 
 
@@ -141,3 +190,78 @@ def test_missing_block_function_names_itself():
         blocks._function("benches.nokit_module", "comparator_offset")
     with pytest.raises(blocks.MissingFunction, match="no nokit_function"):
         blocks._function("model.pam4", "nokit_function")
+
+
+# ------------------------------------------------------------------------------
+# Swing step
+# ------------------------------------------------------------------------------
+
+def reading_of(steps_at):
+    """Stand-in for swing_reading: outn falls steps_at[code] ladder steps from 15 to 31."""
+    calls = []
+
+    def reading(folder, includes, code):
+        calls.append((folder.name, code))
+        low = 0.62
+        return low, low - steps_at(code) * VDD * fullscale.LADDER_STEP_FRACTION
+    return reading, calls
+
+
+def linear(steps_at_reset):
+    return lambda code: steps_at_reset * fullscale.gain(code)
+
+
+def test_swing_step_set_on_a_linear_current(monkeypatch):
+    # 100 steps at code 15 ask for 50 x 108/100 - 35 = 19, where 108 are read
+    reading, calls = reading_of(linear(100))
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (19, True, (19, 19))
+    assert calls == [("first", 15), ("second", 19)]
+    assert [code for code, _, _ in step.readings] == [15, 19]
+    assert step.readings[0][1] - step.readings[0][2] == pytest.approx(
+        100 * VDD * fullscale.LADDER_STEP_FRACTION)
+
+
+def test_swing_step_set_within_one_code(monkeypatch):
+    # the second reading asks for code 20, one away from 19
+    reading, _ = reading_of(lambda code: 100 if code == 15 else 107)
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (19, True, (19, 20))
+
+
+def test_swing_step_flagged_when_the_third_answer_moves_on(monkeypatch):
+    # A current that never rises asks for 19, then 54 x 1.08 - 35 = 23, then
+    # 58 x 1.08 - 35 = 28. The step reads a third time since the bias's own
+    # step fell short of 2% a code, and still ends flagged here.
+    reading, calls = reading_of(lambda code: 100)
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (28, False, (19, 23, 28))
+    assert calls == [("first", 15), ("second", 19), ("third", 23)]
+
+
+def test_swing_step_settled_by_the_third_reading(monkeypatch):
+    # the step reads 100, then 104 at 19 (asks for 21), then 108 at 21 (asks for 21)
+    reading, calls = reading_of(lambda code: {15: 100, 19: 104, 21: 108}[code])
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (21, True, (19, 21, 21))
+    assert [code for _, code in calls] == [15, 19, 21]
+
+
+@pytest.mark.parametrize("steps, end", [(60, 31), (200, 0)])
+def test_swing_step_out_of_range_ends_after_one_reading(monkeypatch, steps, end):
+    reading, calls = reading_of(linear(steps))
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (end, False, (end,))
+    assert calls == [("first", 15)]
+
+
+def test_swing_step_second_answer_out_of_range(monkeypatch):
+    reading, _ = reading_of(lambda code: 100 if code == 15 else 60)
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    assert (step.code, step.set, step.answers) == (31, False, (19, 31))

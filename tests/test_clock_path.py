@@ -2,12 +2,16 @@
 # test_clock_path.py  edge finding and phase choice of the clock path
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import clock_path
 from benches import slice_bench as sb
 from model import spice
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def timing(ckr_delay, spans):
@@ -56,3 +60,82 @@ def test_flat_clock_fails():
 def test_missing_vector_fails():
     with pytest.raises(KeyError):
         clock_path.analyse({"time": np.linspace(0, 1e-9, 11)}, 0.7, 2)
+
+
+
+# ------------------------------------------------------------------------------
+# Slice deck and bias point
+# ------------------------------------------------------------------------------
+
+def subcircuit_ports(path, name):
+    lines = path.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_slice_ports_follow_the_subcircuit():
+    ports = subcircuit_ports(ROOT / "circuits" / "slice.sp", "slice")
+    assert sb.slice_ports()[:-2] == ports[:-2]
+    assert ports[-2:] == ["vdd", "vss"] and sb.slice_ports()[-2:] == ["supply", "0"]
+    assert ports[ports.index("en") + 1:ports.index("en") + 6] == list(sb.FULL_SCALE_PINS)
+
+
+def test_slice_passes_the_code_to_the_bias():
+    bias = subcircuit_ports(ROOT / "circuits" / "bias.sp", "bias")
+    line = next(line for line in (ROOT / "circuits" / "slice.sp").read_text().splitlines()
+                if line.startswith("Xbias"))
+    assert line.split()[1:-1] == bias
+    assert line.split()[-1] == "bias"
+
+
+def test_deck_drives_the_full_scale_code_and_draws_iref():
+    text, _ = sb.deck(sb.BenchSettings(stop=1e-9, full_scale_code=25), "* no models")
+    # 25 is 11001 from fs4 down to fs0
+    for pin, level in zip(sb.FULL_SCALE_PINS, (1, 0, 0, 1, 1)):
+        assert f"V{pin} {pin}_src 0 {'{vdd}' if level else '0'}\n" in text
+        assert f"R{pin} {pin}_src {pin} {sb.CONTROL_SOURCE_OHMS}\n" in text
+        assert f"Cw_{pin} {pin} 0 {{cwire*cscale}}\n" in text
+    assert "Iref iref 0 1.0000e-04\n" in text and "Iref 0 iref" not in text
+    assert "Riref iref 0 1.0000e+06\n" in text
+
+
+@pytest.mark.parametrize("code", [-1, 32, 15.0, True, None])
+def test_deck_refuses_a_bad_full_scale_code(code):
+    with pytest.raises(ValueError):
+        sb.deck(sb.BenchSettings(stop=1e-9, full_scale_code=code), "* no models")
+
+
+def test_bench_settings_need_the_code():
+    with pytest.raises(TypeError):
+        sb.BenchSettings(stop=1e-9)
+
+
+def test_bias_point_at_the_full_scale_code(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        text = "v(vbn) = 3.012e-01\nv(xbias.mir) = 3.050e-01\nv(iref) = 4.200e-01\norodac_done\n"
+        return spice.Result(folder=folder, deck=folder / f"{name}.sp", log=folder / f"{name}.log",
+                            text=text)
+    monkeypatch.setattr(spice, "run", run)
+    point = sb.bias_point("* no models", tmp_path, 6)
+    assert point == {"xs.vbn": 0.3012, "xs.xbias.mir": 0.305, "iref": 0.42}
+    deck = decks[0]
+    assert "Iref iref 0 1.0000e-04\n" in deck
+    assert "Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn supply 0 bias\n" in deck
+    # 6 is 00110 from fs4 down to fs0
+    for pin, level in zip(sb.FULL_SCALE_PINS, (0, 1, 1, 0, 0)):
+        assert f"V{pin} {pin}_src 0 {'{vdd}' if level else '0'}\n" in deck
+
+
+def test_bias_point_without_its_nodes_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: spice.Result(
+        folder=folder, deck=folder / "b.sp", log=folder / "b.log", text="v(vbn) = 0.3\n"))
+    with pytest.raises(spice.SimulationError, match="bias operating point"):
+        sb.bias_point("* no models", tmp_path, 15)

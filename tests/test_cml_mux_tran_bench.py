@@ -94,6 +94,7 @@ def pad_points(data, edge_at):
 
 def deck(data, overlaps, notches, edge_at, tail_low, drop=None):
     lines = ["cml_mux_tran stub",
+             ".param fs_code = 15",
              f"Vsupply supply 0 {SUPPLY}",
              "Rload   supply 0 350",
              "Vdac    dacp   0 0.6",
@@ -104,7 +105,7 @@ def deck(data, overlaps, notches, edge_at, tail_low, drop=None):
              "Icelln  celln  0 0",
              f"Vpadp   padp   0 {pwl(pad_points(data, edge_at))}",
              "Vpadn   padn   0 0",
-             f"Vtail   tail_ext 0 PWL(0 0.3 1.5n 0.3 1.51n {tail_low} 1.52n 0.3 {STOP} 0.3)"]
+             f"Vtail   tail_ext 0 PWL(0 0.3 1.5n 0.3 1.51n {{{tail_low}}} 1.52n 0.3 {STOP} 0.3)"]
     ports = []
     for k in range(4):
         for side, name in ((1, "n"), (0, "p")):
@@ -122,10 +123,11 @@ def deck(data, overlaps, notches, edge_at, tail_low, drop=None):
     return "\n".join(lines) + "\n" + control + spice.END_CONTROL + "\n.endc\n.end\n"
 
 
-def run(folder, data=None, overlaps=None, notches=None, edge_at=(10, 2), tail_low=0.21, drop=None):
+def run(folder, data=None, overlaps=None, notches=None, edge_at=(10, 2), tail_low=0.21, drop=None,
+        names=NAMES):
     data = bits() if data is None else data
     result = spice.run(deck(data, overlaps or {}, notches or {}, edge_at, tail_low, drop), folder)
-    return spice.measures(result, NAMES)
+    return spice.measures(result, names)
 
 
 def equal_and_different(data):
@@ -182,6 +184,25 @@ def test_notch_sorted_by_data(tmp_path, equal_notch, different_notch):
     assert values["notch_equal_ps"] == pytest.approx(equal_notch[1] * 1e12, abs=0.5)
     assert values["notch_different_pct"] == pytest.approx(100 * different_notch[0], abs=0.2)
     assert values["notch_different_ps"] == pytest.approx(different_notch[1] * 1e12, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Both ends of the trim codes
+# ------------------------------------------------------------------------------
+# The stub's tail dips further as the full-scale code rises, or falls.
+
+@pytest.mark.parametrize("slope", [-1e-3, 1e-3])
+def test_both_codes_and_the_worse(tmp_path, slope):
+    names = NAMES + tuple(f"fs{code}_{name}" for code in (7, 27) for name in NAMES)
+    values = run(tmp_path, tail_low=f"0.21 + {slope}*(fs_code - 7)", names=names)
+    at7, at27 = 0.21, 0.21 + slope * 20
+    assert values["fs7_cs_drain_min_v"] == pytest.approx(at7, abs=1e-3)
+    assert values["fs27_cs_drain_min_v"] == pytest.approx(at27, abs=1e-3)
+    assert values["cs_drain_min_v"] == pytest.approx(min(at7, at27), abs=1e-3)
+    for name in NAMES:
+        if name != "cs_drain_min_v":
+            assert values[f"fs7_{name}"] == pytest.approx(values[f"fs27_{name}"], abs=1e-6)
+            assert values[name] == pytest.approx(values[f"fs7_{name}"], abs=1e-6)
 
 
 # ------------------------------------------------------------------------------

@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from types import SimpleNamespace
+
 from benches import lane
 from benches import slice_bench as sb
 from model import plant
@@ -118,3 +120,15 @@ def test_cpu_seconds_counts_a_finished_child():
     spent = lane.cpu_seconds() - before
     assert 0.05 < spent < 30
     assert lane.cpu_seconds(own=True) > lane.cpu_seconds()
+
+
+def test_lane_takes_the_logic_full_scale_code():
+    assert lane.logic_full_scale_code(SimpleNamespace(full_scale_code=25)) == 25
+
+
+@pytest.mark.parametrize("training", [SimpleNamespace(phase=2), SimpleNamespace(full_scale_code=None),
+                                      SimpleNamespace(full_scale_code=32),
+                                      SimpleNamespace(full_scale_code=12.0)])
+def test_lane_without_a_logic_full_scale_code_fails(training):
+    with pytest.raises(ValueError, match="full_scale_code"):
+        lane.logic_full_scale_code(training)

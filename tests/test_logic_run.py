@@ -19,13 +19,30 @@ def trained(tmp_path_factory):
 
 def test_training_matches_the_model(trained):
     params, result = trained
-    expected = plant.Plant(params).expected_trim()
+    slice_plant = plant.Plant(params)
+    swing = slice_plant.expected_swing()
+    expected = slice_plant.expected_trim(full_scale_code=swing["code"])
     assert result.trained
+    assert result.swing_set and not result.swing_flagged
+    assert result.full_scale_code == swing["code"]
+    assert result.swing_measured == plant.swing_register(swing["measured"])
     assert result.phase == plant.choose_phase(plant.pass_mask(params), plant.phase_margins(params))
     assert result.level_codes == expected["codes"]
+    assert result.full_scale == expected["full_scale"]
     assert result.preset == params["ffe_preset"]
     assert result.taps == presets.preset(params["ffe_preset"])
     assert result.trace["decisions"] and result.trace["readback"]
+    assert [code for _, code in result.trace["full_scale"]] == [15, 31, 15, swing["code"]]
+
+
+def test_status_flags():
+    fields = dict(phase=2, level_codes=(0, 10, 20, 30), preset=0, taps=(0, 31, 0), pass_mask=15,
+                  full_scale=830, ratio=1.0, full_scale_code=31)
+    flagged = logic_run.Training(status=0b10_0001_0101, **fields)
+    assert not flagged.trained and flagged.swing_flagged and not flagged.swing_set
+    done = logic_run.Training(status=0b01_0001_0101, **fields)
+    assert done.trained and done.swing_set and not done.swing_flagged
+    assert not logic_run.Training(status=0b00_0001_0101, **fields).trained
 
 
 def test_launch_words_carry_the_prbs(trained, tmp_path):

@@ -9,7 +9,7 @@ import json
 import pytest
 
 from benches import clock_path
-from model import plant
+from model import fullscale, plant
 
 CASE = plant.ROOT / "tests" / "cases" / "logic_tt.json"
 
@@ -41,10 +41,92 @@ def test_iref_scales_about_the_zero_current_level(params):
     assert plant.Plant(params, iref_factor=0.0).level(5, outp=True) == params["x_v"]
 
 
+def test_full_scale_code_scales_about_the_zero_current_level(params):
+    x = params["x_v"]
+    raw = params["levels_v"]["padn"][31] - x
+    for code in (0, 15, 27, 31):
+        slice_plant = plant.Plant(params, full_scale_code=code)
+        assert slice_plant.level(31, outp=False) - x == pytest.approx(raw * (35 + code) / 50)
+    weak = plant.Plant(params, iref_factor=0.6)
+    assert weak.level(31, False, full_scale_code=31) - x == pytest.approx(raw * 0.6 * 1.32)
+
+
+def test_levels_taken_at_another_code(params):
+    # levels of a file taken at code 27 are the plant's at 27, and code 15
+    # carries 50/62 of their current
+    changed = plant.check_params(dict(params, full_scale_code=27))
+    level = params["levels_v"]["padp"][20]
+    assert plant.Plant(changed).full_scale_code == 27
+    assert plant.Plant(changed).level(20, True) == level
+    at_reset = plant.Plant(changed, full_scale_code=15).level(20, True) - params["x_v"]
+    assert at_reset == pytest.approx((level - params["x_v"]) * 50 / 62)
+    assert plant.Plant(changed).expected_swing()["measured"][0] == \
+        plant.Plant(changed, full_scale_code=15).swing_measured(15)
+
+
+def test_swing_readings(params):
+    # outn falls by 16 units from code 15 to code 31, 103 mV of 1.043 mV taps, twice
+    slice_plant = plant.Plant(linear(params, 0.003))
+    at_reset = slice_plant.swing_measured(15)
+    assert at_reset == pytest.approx(2 * 16 * 8e-3 / 31 * 25 / 1.0431e-3, abs=2)
+    assert slice_plant.swing_measured(31) == pytest.approx(at_reset * 66 / 50, abs=2)
+    expected = slice_plant.expected_swing()
+    assert expected["set"] and expected["code"] == 20
+    assert expected["measured"] == (slice_plant.swing_measured(15), slice_plant.swing_measured(20))
+
+
+def test_current_follows_measured_steps(params):
+    # steps of 100 at code 15 and 110 at code 25, from levels taken at 25
+    changed = plant.check_params(dict(params, full_scale_code=25,
+                                      full_scale_steps=[[25, 110.0], [15, 100.0]]))
+    assert changed["full_scale_steps"] == [[15, 100.0], [25, 110.0]]
+    slice_plant = plant.Plant(changed)
+    assert slice_plant.current_factor(25) == 1.0
+    assert slice_plant.current_factor(15) == pytest.approx(100 / 110)
+    assert slice_plant.current_factor(20) == pytest.approx(105 / 110)
+    assert slice_plant.current_factor(31) == pytest.approx(116 / 110)
+    assert slice_plant.current_factor(0) == pytest.approx(85 / 110)
+    x = params["x_v"]
+    at_reset = slice_plant.level(31, False, full_scale_code=15) - x
+    assert at_reset == pytest.approx((params["levels_v"]["padn"][31] - x) * 100 / 110)
+
+
+def test_current_between_three_measured_steps(params):
+    changed = plant.check_params(dict(params, full_scale_steps=[[0, 80.0], [15, 100.0], [31, 112.0]]))
+    slice_plant = plant.Plant(changed)
+    assert slice_plant.current_factor(5) == pytest.approx((80 + 5 * 20 / 15) / 100)
+    assert slice_plant.current_factor(23) == pytest.approx((100 + 8 * 12 / 16) / 100)
+
+
+def test_trim_at_the_swing_code(params):
+    slice_plant = plant.Plant(linear(params, 0.003))
+    at_reset = slice_plant.expected_trim()["full_scale"]
+    at_code = slice_plant.expected_trim(full_scale_code=20)["full_scale"]
+    assert at_code == pytest.approx(at_reset * 55 / 50, rel=0.01)
+    assert slice_plant.full_scale_code == fullscale.RESET
+
+
 def test_bias_holds_no_current_until_settled(params):
     slice_plant = plant.Plant(params, bias_delay=10)
     assert slice_plant.level(31, False, period=9) == params["x_v"]
     assert slice_plant.level(31, False, period=10) == params["levels_v"]["padn"][31]
+
+
+def test_bias_check_at_the_largest_full_scale_code(params):
+    # At half the reference current outn at code 31 lies 7 mV above the
+    # check tap at code 15 and 24 mV below it at code 31.
+    x = params["x_v"]
+    tap = plant.bias_tap(params)
+    halved = plant.Plant(params, iref_factor=0.5)
+    node = halved.level(31, False, full_scale_code=plant.BIAS_FULL_SCALE_CODE)
+    assert plant.BIAS_FULL_SCALE_CODE == 31
+    assert node - x == pytest.approx(0.5 * 66 / 50 * (params["levels_v"]["padn"][31] - x))
+    assert halved.expected_bias()
+    assert plant.Plant(params, iref_factor=0.5, full_scale_code=15).expected_bias()
+    at_reset = halved.level(31, False, full_scale_code=fullscale.RESET)
+    assert halved.decide(at_reset, tap, False)
+    assert not plant.Plant(params, iref_factor=0.35).expected_bias()
+    assert not plant.Plant(params, iref_factor=0.0).expected_bias()
 
 
 def test_ladder_taps(params):
@@ -169,9 +251,27 @@ def test_garbled_file_fails(tmp_path):
     (lambda p: p["rank1"]["offset_ps"].pop(), "four phases"),
     (lambda p: p.update(comparator_offset_v="3 mV"), "comparator_offset_v"),
     (lambda p: p.update(readback_window=[0, 1, 2, 4]), "readback_window"),
+    (lambda p: p.pop("full_scale_code"), "full_scale_code"),
+    (lambda p: p.update(full_scale_code=32), "full_scale_code must be an integer 0..31"),
+    (lambda p: p.update(full_scale_code=15.0), "full_scale_code must be an integer 0..31"),
+    (lambda p: p.update(full_scale_code=True), "full_scale_code must be an integer 0..31"),
+    (lambda p: p.update(full_scale_steps=[]), "must list"),
+    (lambda p: p.update(full_scale_steps=[[20, 100.0]]), "own code 15"),
+    (lambda p: p.update(full_scale_steps=[[15, 100.0], [25]]), r"full_scale_steps\[1\] must be"),
+    (lambda p: p.update(full_scale_steps=[[15, 100.0], [32, 110.0]]), "code must be an integer"),
+    (lambda p: p.update(full_scale_steps=[[15, 100.0], [25, 0.0]]), "must be positive"),
+    (lambda p: p.update(full_scale_steps=[[15, 100.0], [15, 110.0]]), "names a code twice"),
+    (lambda p: p.update(full_scale_steps=[[20, 100.0], [25, 110.0]]), "own code 15"),
 ])
 def test_garbled_parameters_fail(change, message):
     params = json.loads(CASE.read_text())
     change(params)
     with pytest.raises(ValueError, match=message):
         plant.check_params(params)
+
+
+def test_one_step_point_keeps_the_ideal_gain():
+    params = json.loads(CASE.read_text())
+    params["full_scale_steps"] = [[params["full_scale_code"], 100.0]]
+    model = plant.Plant(params)
+    assert model.full_scale_gain(25) == pytest.approx(fullscale.gain(25))

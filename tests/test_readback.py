@@ -128,7 +128,7 @@ def test_walking_launch_polarity_and_timing(inverts, level_of_mark):
 
 
 def test_sweep_deck_drives_s_by_pwl():
-    text, _ = clock_path.sweep_deck(timing(), "* no models", {})
+    text, _ = clock_path.sweep_deck(timing(), "* no models", {}, 15)
     assert "Vs0 s0_src 0 PWL(" in text
     assert "Vs1 s1_src 0 PWL(" in text
     assert "Vs0 s0_src 0 0\n" not in text

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import return_loss
+from model import fullscale, return_loss, spice
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "return_loss.py"
+DECK   = ROOT / "benches" / "return_loss.sp"
 CODES  = (0, 15, 31)
 EDGE   = 12.5e9
 
@@ -172,3 +173,47 @@ def test_garbled_result_fails(tmp_path, name):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert return_loss.main([]) == 2
+
+
+# ------------------------------------------------------------------------------
+# The deck's own control block
+# ------------------------------------------------------------------------------
+# Sources stand in for the DAC node, whose LSB follows the full-scale code as
+# the trim does, and each pad is a resistor of 50 + code ohm to ground, so the
+# return loss shows the code at which the AC runs were taken.
+
+DECK_STUB = """return loss stub
+.param code    = 15
+.param fs_code = 15
+.param unit    = {unit}
+.param lsb     = {{unit*(35 + fs_code)/50}}
+Vdd     vdd    0  0.7
+Vdacn   dacn   0  {{0.68 - lsb*code}}
+Rp      padp   0  {{50 + fs_code}}
+Rn      padn   0  {{50 + fs_code}}
+Iprobe  padn   probe  dc 0 ac 1
+Vprobe  probe  padp   0
+"""
+
+
+def run_deck_control(folder, unit):
+    text = DECK.read_text()
+    control = text[text.index(".control"):text.index(".endc")]
+    deck = DECK_STUB.format(unit=unit) + control + spice.END_CONTROL + "\n.endc\n.end\n"
+    result = spice.run(deck, folder)
+    return spice.measures(result, ("full_scale_code", "swing_flag"))
+
+
+@pytest.mark.parametrize("unit, code, flag", [(6.5e-3, 18, 0), (7.2e-3, 13, 0), (2.5e-3, 31, 1)])
+def test_deck_measures_at_the_trimmed_code(tmp_path, unit, code, flag):
+    values = run_deck_control(tmp_path, unit)
+    expected, in_range = fullscale.code_from_levels(0.68 - 15 * unit, 0.68 - 31 * unit, 0.7)
+    assert (expected, int(not in_range)) == (code, flag)
+    assert values == {"full_scale_code": code, "swing_flag": flag}
+
+    status, figures, error = run_script(tmp_path)
+    assert status == 0, error
+    side = 50 + code
+    expected_db = -20 * np.log10(abs(side - 50) / (side + 50))
+    for item in CODES:
+        assert figures[f"rl_code{item}_db"] == pytest.approx(expected_db, abs=0.01)

@@ -2,33 +2,44 @@
 # test_swing_bench.py  figures of the swing deck on known levels
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
 
-from model import spice
+from model import fullscale, spice
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "swing.sp"
-NAMES = ("swing_vppd", "pad_min_v", "cs_drain_v", "switch_vds_v",
-         "fullscale_ma", "inl_systematic_lsb")
+NAMES = ("full_scale_code", "swing_flag", "swing_vppd", "dac_swing_vppd", "pad_min_v",
+         "cs_drain_v", "switch_vds_v", "fullscale_ma", "inl_systematic_lsb")
+VDD   = 0.7
+STEP  = VDD * fullscale.LADDER_STEP_FRACTION
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-# Sources stand in for the DAC. The pads step 10 mV a code plus a bow in LSB,
-# so every figure of the deck is known in closed form.
+# Sources stand in for the DAC. The pads step one LSB a code plus a bow in LSB,
+# and the LSB follows the full-scale code as ((35 + code)/50)^power, so power
+# 1 is the ideal trim and power 0 a trim that moves nothing. Every figure of
+# the deck is then known in closed form.
 
 STUB = """* sources in place of the DAC
-.param code = 31
-.param lsb  = 10m
+.param code    = 31
+.param fs_code = 15
+.param unit    = {unit}
+.param power   = {power}
+.param gain    = {{pow((35 + fs_code)/50, power)}}
+.param lsb     = {{unit*gain}}
+Vdd     vdd    0  {vdd}
 Vpadp   padp   0  {{0.7}}
 Vpadn   padn   0  {{0.7 - lsb*code - lsb*({bow})}}
 Vfarp   farp   0  {{0.69}}
 Vfarn   farn   0  {{0.69 - 0.8*lsb*code}}
+Vdacp   dacp   0  {{0.68}}
 Vdacn   dacn   0  {{0.68 - lsb*code}}
 Vsense  vsense_node 0 0
-Isense  vsense_node 0 8m
+Isense  vsense_node 0 {{8m*gain}}
 .subckt tail_stub a params: level=0.3
 Rtie    a      tail  1k
 Vtail   tail   0     {{level}}
@@ -48,31 +59,94 @@ def control_block():
     return text[start:end]
 
 
-def run_stub(folder, bow="0", tail4="0.28", drop=None):
-    netlist = STUB.format(bow=bow, tail4=tail4)
+def run_stub(folder, bow="0", tail4="0.28", unit=6.5e-3, power=1, drop=None, answers=False):
+    netlist = STUB.format(bow=bow, tail4=tail4, unit=unit, power=power, vdd=VDD)
     if drop:
         netlist = "\n".join(line for line in netlist.splitlines() if not line.startswith(drop))
     deck = "swing stub\n" + netlist + "\n" + control_block() + spice.END_CONTROL + "\n.endc\n.end\n"
     result = spice.run(deck, folder)
-    return spice.measures(result, NAMES)
+    values = spice.measures(result, NAMES)
+    if answers:
+        return values, printed_answers(result.text)
+    return values
+
+
+def printed_answers(text):
+    """Answers of the deck's swing step line, as integers."""
+    found = re.findall(r"^swing step answers (.*), full-scale code (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise AssertionError(f"the deck printed {len(found)} swing step lines")
+    return tuple(int(word) for word in found[0][0].split(", "))
 
 
 def gauss(centre, height):
     return f"{height}*exp(-(code - {centre})*(code - {centre}))"
 
 
+def model_step(unit, power):
+    """The swing step of model/fullscale.py on the stub's levels of dacn."""
+    def measure(code):
+        lsb = unit * ((35 + code) / 50) ** power
+        return round(100 * 16 * lsb / STEP)
+    return fullscale.swing_step(measure, target=100 * fullscale.TARGET_STEPS)
+
+
 # ------------------------------------------------------------------------------
-# Known levels
+# Swing step
+# ------------------------------------------------------------------------------
+# 6.5 mV an LSB at code 15 asks for code 18, which the ideal trim confirms.
+
+def test_step_sets_the_code(tmp_path):
+    values = run_stub(tmp_path)
+    assert fullscale.code_from_levels(0.68 - 15 * 6.5e-3, 0.68 - 31 * 6.5e-3, VDD) == (18, True)
+    assert values["full_scale_code"] == 18
+    assert values["swing_flag"] == 0
+
+
+# A trim that moves nothing (power 0) ended flagged at code 21 while the step
+# took two readings. It now reads code 21 as well, which asks for 24.
+@pytest.mark.parametrize("unit, power, code, flag, answers", [
+    (2.5e-3, 1,   31, 1, (31,)),          # first answer above the range
+    (12e-3,  1,   0,  1, (0,)),           # first answer below the range
+    (5.3e-3, 0,   31, 1, (30, 31)),       # second answer above the range
+    (6.5e-3, 0.6, 18, 0, (18, 19)),       # second answer one code off
+    (7.2e-3, 1,   13, 0, (13, 13)),
+    (6.5e-3, 0.5, 20, 0, (18, 20, 21)),   # third answer one code off
+    (6.5e-3, 0,   24, 1, (18, 21, 24)),   # third answer three codes off
+    (6.5e-3, 0.3, 22, 1, (18, 20, 22)),   # third answer two codes off
+    (5.8e-3, 0.5, 31, 1, (24, 30, 31)),   # third answer above the range
+])
+def test_step_ends_as_the_model_does(tmp_path, unit, power, code, flag, answers):
+    values, printed = run_stub(tmp_path, unit=unit, power=power, answers=True)
+    expected = model_step(unit, power)
+    assert (expected["code"], int(not expected["set"]), expected["answers"]) == (code, flag, answers)
+    assert values["full_scale_code"] == code
+    assert values["swing_flag"] == flag
+    assert printed == answers
+
+
+# ------------------------------------------------------------------------------
+# Figures at the trimmed code
 # ------------------------------------------------------------------------------
 
 def test_straight_line_figures(tmp_path):
     values = run_stub(tmp_path)
-    assert values["swing_vppd"] == pytest.approx(0.8 * 0.31, abs=1e-6)
-    assert values["pad_min_v"] == pytest.approx(0.7 - 0.31, abs=1e-6)
+    lsb = 6.5e-3 * 53 / 50
+    assert values["swing_vppd"] == pytest.approx(0.8 * 31 * lsb, abs=1e-6)
+    assert values["dac_swing_vppd"] == pytest.approx(31 * lsb, abs=1e-6)
+    assert values["pad_min_v"] == pytest.approx(0.7 - 31 * lsb, abs=1e-6)
     assert values["cs_drain_v"] == pytest.approx(0.28, abs=1e-6)
-    assert values["switch_vds_v"] == pytest.approx(0.68 - 0.31 - 0.33, abs=1e-6)
-    assert values["fullscale_ma"] == pytest.approx(8.0, abs=1e-6)
+    assert values["switch_vds_v"] == pytest.approx(0.68 - 31 * lsb - 0.33, abs=1e-6)
+    assert values["fullscale_ma"] == pytest.approx(8.0 * 53 / 50, abs=1e-6)
     assert values["inl_systematic_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_figures_follow_a_flagged_code(tmp_path):
+    # This code was 21 while the step took two readings.
+    values = run_stub(tmp_path, unit=6.5e-3, power=0)
+    assert values["full_scale_code"] == 24
+    assert values["fullscale_ma"] == pytest.approx(8.0, abs=1e-6)
+    assert values["swing_vppd"] == pytest.approx(0.8 * 31 * 6.5e-3, abs=1e-6)
 
 
 def test_bow_in_lsb(tmp_path):
@@ -102,7 +176,7 @@ def test_lowest_drain_of_any_cell(tmp_path, tail4):
 # Missing nodes
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("drop", ["X1 ", "Vdacn", "Vfarn"])
+@pytest.mark.parametrize("drop", ["X1 ", "Vdacn", "Vfarn", "Vdacp", "Vdd"])
 def test_missing_node_fails(tmp_path, drop):
     with pytest.raises(spice.SimulationError):
         run_stub(tmp_path, drop=drop)

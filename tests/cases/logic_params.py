@@ -4,33 +4,31 @@
 #
 # Writes tests/cases/logic_{tt,slow,fast}.json:
 #     .venv/bin/python tests/cases/logic_params.py
-# The levels follow the static operating table of the plan with a small
-# compression and cell error. They stand in for model/params until the
-# block runs write those.
+# The levels are those of ideal cells with a small compression and cell
+# error, at the full-scale current that code 15 gives at each corner. Those
+# currents (7.98, 7.63 and 8.52 mA) come from schematic DC runs of the swing
+# bench's DAC and are not computed here.
 
 import json
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 GENERATOR = ".venv/bin/python tests/cases/logic_params.py"
 
-FULL_SCALE_A = 8e-3
 WEIGHTS = (16, 8, 4, 2, 1)
 CELL_ERROR = (0.004, -0.006, 0.008, -0.01, 0.012)
 COMPRESSION_PER_V = 0.08
 
-#            vdd    temp  R_th    offset   half window  rank-1 offsets at s = 0
+#            vdd    temp  R_th   I_fs      offset   half window  rank-1 offsets at s = 0
 CORNERS = {
-    "tt":   (0.700,  27, 25.00,  0.003,  (72, 70, 71, 73), (-85, -83, -86, -84)),
-    "slow": (0.665, 125, 28.75, -0.004,  (65, 64, 66, 65), (-50, -52, -49, -51)),
-    "fast": (0.735, -40, 21.25,  0.002,  (75, 76, 74, 75), (-95, -96, -94, -93)),
+    "tt":   (0.700,  27, 25.00, 7.98e-3,  0.003,  (72, 70, 71, 73), (-85, -83, -86, -84)),
+    "slow": (0.665, 125, 28.75, 7.63e-3, -0.004,  (65, 64, 66, 65), (-50, -52, -49, -51)),
+    "fast": (0.735, -40, 21.25, 8.52e-3,  0.002,  (75, 76, 74, 75), (-95, -96, -94, -93)),
 }
 
 
-def pad_levels(x, r_th):
-    unit = FULL_SCALE_A / 31
+def pad_levels(x, r_th, full_scale):
+    unit = full_scale / 31
     cells = [w * unit * (1 + e) for w, e in zip(WEIGHTS, CELL_ERROR)]
     total = sum(cells)
     padp, padn = [], []
@@ -43,15 +41,16 @@ def pad_levels(x, r_th):
 
 
 def corner(name):
-    vdd, temp, r_th, offset, half, first = CORNERS[name]
+    vdd, temp, r_th, full_scale, offset, half, first = CORNERS[name]
     x = (vdd + 0.7) / 2
-    padp, padn = pad_levels(x, r_th)
+    padp, padn = pad_levels(x, r_th, full_scale)
     return {
         "corner": name,
         "generator": GENERATOR,
         "vdd": vdd,
         "temp": temp,
         "iref_nominal_a": 100e-6,
+        "full_scale_code": 15,
         "x_v": x,
         "levels_v": {"padp": padp, "padn": padn},
         "ladder": {"bottom_v": round(0.62 * vdd, 6), "top_v": vdd, "taps": 256},

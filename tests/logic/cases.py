@@ -12,10 +12,11 @@ from cocotb.triggers import FallingEdge
 
 from benches import clock_path
 from benches import logic_harness as harness
-from model import pam4, plant, presets, rlm
+from model import fullscale, pam4, plant, presets, rlm
 
 CASES = plant.ROOT / "tests" / "cases"
-EXPECTED_DONE = harness.BIAS_SETTLED | harness.PHASE_TRAINED | harness.TRIM_DONE
+EXPECTED_DONE = harness.BIAS_SETTLED | harness.SWING_SET | harness.PHASE_TRAINED | harness.TRIM_DONE
+SWING_FLAGGED = EXPECTED_DONE & ~harness.SWING_SET | harness.SWING_FLAG
 
 
 def case_params(corner="tt"):
@@ -30,20 +31,25 @@ def with_offsets(params, offsets, half_windows=None):
     return plant.check_params(changed)
 
 
-async def sequence(dut, params, iref_factor=1.0, margins=None, timeouts=None):
-    """Reset, program the model's registers, run the sequencer against the plant."""
-    slice_plant = plant.Plant(params, iref_factor=iref_factor)
+async def sequence(dut, params, iref_factor=1.0, margins=None, writes=None, slice_plant=None):
+    """Reset, program the model's registers, run the sequencer against the plant.
+
+    writes holds further register values by address, written before the start.
+    """
+    if slice_plant is None:
+        slice_plant = plant.Plant(params, iref_factor=iref_factor)
     trace = harness.Trace()
     await harness.start(dut)
     harness.spawn(harness.drive_plant(dut, slice_plant, trace))
     await harness.configure(dut, params, margins)
-    if timeouts:
-        for address, count in timeouts.items():
-            await harness.write(dut, address, count)
+    if writes:
+        for address, data in writes.items():
+            await harness.write(dut, address, data)
     periods = await harness.run_sequence(dut)
     found = await harness.results(dut)
     found["periods"] = periods
     assert not trace.errors, trace.errors[:3]
+    assert found["fs"] == found["full_scale_code"] == slice_plant.full_scale_code
     return slice_plant, trace, found
 
 
@@ -54,13 +60,27 @@ def check_training(params, found, margins=None):
     assert found["phase"] == plant.choose_phase(mask, margins)
 
 
+def check_swing(slice_plant, found, target=plant.SWING_TARGET):
+    """Full-scale code, swing flags and readings against the plant's own swing step."""
+    expected = slice_plant.expected_swing(target=target)
+    assert found["full_scale_code"] == expected["code"], \
+        f"full-scale code {found['full_scale_code']}, model {expected['code']}"
+    status = found["status"]
+    assert bool(status & harness.SWING_SET) == expected["set"], f"status {status:010b}"
+    assert bool(status & harness.SWING_FLAG) != expected["set"], f"status {status:010b}"
+    readings = plant.swing_register(expected["measured"])
+    assert found["swing"] == readings, f"swing readings {found['swing']}, model {readings}"
+    return expected
+
+
 def check_trim(slice_plant, found):
-    expected = slice_plant.expected_trim()
+    code = found["full_scale_code"]
+    expected = slice_plant.expected_trim(full_scale_code=code)
     assert found["codes"] == expected["codes"], f"codes {found['codes']}, model {expected['codes']}"
     assert found["full_scale"] == expected["full_scale"]
     number, span = found["ratio"]
     assert Fraction(number, span) == expected["ratio"]
-    true_levels = slice_plant.differential_levels()
+    true_levels = slice_plant.differential_levels(full_scale_code=code)
     achieved = rlm.rlm([true_levels[c] for c in found["codes"]])
     assert achieved >= 0.93, f"ratio {achieved:.4f} on the plant's own levels"
     return achieved
@@ -68,10 +88,12 @@ def check_trim(slice_plant, found):
 
 async def nominal(dut, params):
     slice_plant, trace, found = await sequence(dut, params)
-    assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
+    check_swing(slice_plant, found)
     check_training(params, found)
     check_trim(slice_plant, found)
     dut._log.info(f"phase {found['phase']}, pass {found['pass_mask']:04b}, "
+                  f"full-scale code {found['full_scale_code']}, swing {found['swing']}, "
                   f"codes {found['codes']}, full scale {found['full_scale']}, "
                   f"{found['periods']} load periods")
 
@@ -87,6 +109,12 @@ async def reset_values_and_presets(dut):
     assert harness.unpack_codes(await harness.read(dut, harness.LEVEL_CODE)) == pam4.LEVEL_CODES
     assert harness.unpack_taps(await harness.read(dut, harness.FFE)) == (0, 31, 0)
     assert await harness.read(dut, harness.STATUS) == 0
+    assert await harness.read(dut, harness.FULL_SCALE_CODE) == fullscale.RESET
+    assert harness.value(dut.fs) == fullscale.RESET
+    assert await harness.read(dut, harness.SWING_TARGET) == plant.SWING_TARGET
+    await harness.write(dut, harness.FULL_SCALE_CODE, 27)
+    assert harness.value(dut.fs) == 27
+    await harness.write(dut, harness.FULL_SCALE_CODE, fullscale.RESET)
     for index, taps in enumerate(presets.PRESETS):
         await harness.write(dut, harness.FFE_PRESET, index)
         assert harness.unpack_taps(await harness.read(dut, harness.FFE)) == taps, index
@@ -186,6 +214,9 @@ async def nominal_case_slow(dut):
 
 @cocotb.test()
 async def nominal_case_fast(dut):
+    # This case ended with the swing flag at code 31 while these levels held
+    # 8 mA at code 15. At the bias's own 8.52 mA the step comes to code 30
+    # and is set.
     await nominal(dut, case_params("fast"))
 
 
@@ -208,38 +239,113 @@ async def nominal_model_fast(dut):
 # Calibration that can't succeed
 # ------------------------------------------------------------------------------
 
+def trim_outcome(slice_plant, found):
+    """Trim status bits that the plant's levels call for at the found code, and its results."""
+    trim = slice_plant.expected_trim(full_scale_code=found["full_scale_code"])
+    if trim["span_ok"] and trim["ratio_ok"]:
+        check_trim(slice_plant, found)
+        return trim, harness.TRIM_DONE
+    assert found["full_scale"] == trim["full_scale"]
+    assert found["codes"] == pam4.LEVEL_CODES
+    bits = 0 if trim["span_ok"] else harness.TRIM_RANGE
+    return trim, bits | (0 if trim["ratio_ok"] else harness.TRIM_LOW)
+
+
 @cocotb.test()
 async def iref_zero_times_out_in_bias(dut):
+    # The bias check now holds fs at 31, so the trace shows that code until
+    # the time-out returns fs to the register's.
     params = case_params("tt")
-    _, trace, found = await sequence(dut, params, iref_factor=0.0)
-    assert found["status"] == harness.BIAS_TIMEOUT, f"status {found['status']:08b}"
+    slice_plant, trace, found = await sequence(dut, params, iref_factor=0.0)
+    assert not slice_plant.expected_bias()
+    assert found["status"] == harness.BIAS_TIMEOUT, f"status {found['status']:010b}"
     assert trace.marked == 0, "the training pattern was sent"
+    assert {decision[1] for decision in trace.decisions} == {31}, "the swing step read outn"
     assert found["codes"] == pam4.LEVEL_CODES
     assert found["phase"] == 2
+    assert found["full_scale_code"] == fullscale.RESET
+    assert [code for _, code in trace.full_scale] == [fullscale.RESET, 31, fullscale.RESET]
 
 
 @cocotb.test()
 async def iref_halved_stops_flagged(dut):
-    # Half the reference current leaves outn at code 31 within a few mV of
-    # the 0.85 VDD tap, so the step that stops depends on the corner.
+    # This case took either the bias time-out or the later flags while the
+    # bias check ran at code 15, where half the current left outn within a
+    # few mV of the check tap. The check now runs at fs 31 and passes, and
+    # the swing and the trim's window both flag.
     params = case_params("tt")
     slice_plant, _, found = await sequence(dut, params, iref_factor=0.5)
-    above = slice_plant.level(31, False) > plant.tap_voltage(params, plant.bias_tap(params))
-    expected = harness.BIAS_TIMEOUT if above else harness.TRIM_RANGE
-    assert found["status"] & expected, f"status {found['status']:08b}"
-    assert not found["status"] & harness.TRIM_DONE
-    assert found["codes"] == pam4.LEVEL_CODES
+    assert slice_plant.expected_bias()
+    expected = SWING_FLAGGED & ~harness.TRIM_DONE | harness.TRIM_RANGE
+    assert found["status"] == expected, f"status {found['status']:010b}"
+    assert found["full_scale_code"] == 31
+    check_swing(slice_plant, found)
+    trim, _ = trim_outcome(slice_plant, found)
+    assert not trim["span_ok"] and trim["ratio_ok"]
 
 
 @cocotb.test()
-async def iref_weak_flags_trim(dut):
+async def iref_halved_model_corners(dut):
+    # This case expected the bias time-out at every corner while the check
+    # ran at code 15. At fs 31 half the current passes it, the swing ends
+    # flagged at code 31, and the full scale lies below its window at tt
+    # and fast. At slow it reads 0.299 Vppd (620 against a window floor of
+    # 623), so the window flags there by three counts.
+    for corner in ("tt", "slow", "fast"):
+        params = plant.corner_params(corner)
+        slice_plant, trace, found = await sequence(dut, params, iref_factor=0.5)
+        assert slice_plant.expected_bias(), corner
+        assert found["full_scale_code"] == 31, corner
+        check_swing(slice_plant, found)
+        trim, bits = trim_outcome(slice_plant, found)
+        expected = harness.BIAS_SETTLED | harness.SWING_FLAG | harness.PHASE_TRAINED | bits
+        assert found["status"] == expected, f"{corner}: status {found['status']:010b}"
+        if corner != "slow":
+            assert not trim["span_ok"], corner
+        dut._log.info(f"{corner}: full scale {found['full_scale']}, window "
+                      f"{plant.full_scale_window(params)}, status {found['status']:010b}")
+        assert [code for _, code in trace.full_scale] == [fullscale.RESET, 31, fullscale.RESET, 31]
+
+
+@cocotb.test()
+async def iref_weak_flags_swing(dut):
+    # This case expected the trim's range flag until the design gained the
+    # swing step. The step now raises the current to code 31, which brings
+    # the full scale back into its window, so the swing is flagged and the
+    # levels are trimmed.
     params = case_params("slow")
     slice_plant, _, found = await sequence(dut, params, iref_factor=0.6)
-    assert found["status"] & harness.BIAS_SETTLED, f"status {found['status']:08b}"
-    assert found["status"] & harness.TRIM_RANGE, f"status {found['status']:08b}"
-    assert not found["status"] & harness.TRIM_DONE
+    assert found["status"] == SWING_FLAGGED, f"status {found['status']:010b}"
+    assert found["full_scale_code"] == 31
+    check_swing(slice_plant, found)
+    check_trim(slice_plant, found)
+
+
+@cocotb.test()
+async def iref_weak_model_trims_levels(dut):
+    for corner in ("tt", "slow"):
+        params = plant.corner_params(corner)
+        slice_plant, _, found = await sequence(dut, params, iref_factor=0.6)
+        assert found["status"] == SWING_FLAGGED, f"{corner}: status {found['status']:010b}"
+        assert found["full_scale_code"] == 31, corner
+        check_swing(slice_plant, found)
+        check_trim(slice_plant, found)
+
+
+@cocotb.test()
+async def iref_weak_fast_flags_swing_and_trim(dut):
+    # At fast 0.6 of the reference current leaves the full scale below its
+    # window even at code 31.
+    params = plant.corner_params("fast")
+    slice_plant, _, found = await sequence(dut, params, iref_factor=0.6)
+    expected = SWING_FLAGGED & ~harness.TRIM_DONE | harness.TRIM_RANGE
+    assert found["status"] == expected, f"status {found['status']:010b}"
+    assert found["full_scale_code"] == 31
+    check_swing(slice_plant, found)
+    trim = slice_plant.expected_trim(full_scale_code=31)
+    assert not trim["span_ok"] and trim["ratio_ok"]
+    assert found["full_scale"] == trim["full_scale"]
     assert found["codes"] == pam4.LEVEL_CODES
-    assert found["full_scale"] == slice_plant.expected_trim()["full_scale"]
 
 
 @cocotb.test()
@@ -256,7 +362,7 @@ async def trim_beyond_its_range(dut):
     params = plant.check_params(params)
     slice_plant, _, found = await sequence(dut, params)
     assert slice_plant.expected_trim()["ratio"] < 0.93
-    assert found["status"] & harness.TRIM_LOW, f"status {found['status']:08b}"
+    assert found["status"] & harness.TRIM_LOW, f"status {found['status']:010b}"
     assert not found["status"] & harness.TRIM_DONE
     assert found["codes"] == pam4.LEVEL_CODES
 
@@ -264,9 +370,130 @@ async def trim_beyond_its_range(dut):
 @cocotb.test()
 async def training_time_out(dut):
     params = case_params("tt")
-    _, _, found = await sequence(dut, params, timeouts={harness.TIMEOUT: 4096 | 100 << 16})
-    assert found["status"] == harness.BIAS_SETTLED | harness.PHASE_FAILED
+    _, _, found = await sequence(dut, params, writes={harness.TIMEOUT: 4096 | 100 << 16})
+    assert found["status"] == harness.BIAS_SETTLED | harness.SWING_SET | harness.PHASE_FAILED
     assert found["phase"] == 2
+
+
+# ------------------------------------------------------------------------------
+# Swing step
+# ------------------------------------------------------------------------------
+
+class WeakTrimGroup(plant.Plant):
+    """Bias whose weight-16 trim group mirrors fewer than its 16 units."""
+
+    def __init__(self, params, units=12, **options):
+        super().__init__(params, **options)
+        self.units = units
+
+    def current_factor(self, full_scale_code=None):
+        code = self.full_scale_code if full_scale_code is None else full_scale_code
+        return super().current_factor(code - 16 + self.units if code & 16 else code)
+
+
+class CappedBias(plant.Plant):
+    """Bias whose current stops rising above one full-scale code."""
+
+    def __init__(self, params, ceiling, **options):
+        super().__init__(params, **options)
+        self.ceiling = ceiling
+
+    def current_factor(self, full_scale_code=None):
+        code = self.full_scale_code if full_scale_code is None else full_scale_code
+        return super().current_factor(min(code, self.ceiling))
+
+
+SWING_TIMEOUT_RESET = 4096
+
+
+def swing_periods(trace):
+    """Load periods from the end of the bias check to the first training phase."""
+    start = trace.full_scale[2][0]
+    return next(period for period, phase, _ in trace.readback if period > start and phase == 0) - start
+
+
+async def swing_case(dut, params, slice_plant, answers, status):
+    slice_plant, trace, found = await sequence(dut, params, slice_plant=slice_plant)
+    expected = check_swing(slice_plant, found)
+    assert expected["answers"] == answers, f"answers {expected['answers']}"
+    assert found["status"] == status, f"status {found['status']:010b}"
+    # every answer but the last is applied and read again
+    codes = [fullscale.RESET, 31, fullscale.RESET] + list(answers[:-1])
+    if expected["code"] != codes[-1]:
+        codes.append(expected["code"])
+    assert [code for _, code in trace.full_scale] == codes
+    check_trim(slice_plant, found)
+    periods = swing_periods(trace)
+    assert await harness.read(dut, harness.SWING_TIMEOUT) == SWING_TIMEOUT_RESET
+    assert periods < SWING_TIMEOUT_RESET
+    dut._log.info(f"swing answers {answers}, code {found['full_scale_code']}, "
+                  f"readings {found['swing']}, {periods} load periods")
+    return expected
+
+
+@cocotb.test()
+async def swing_weak_group_settles_on_third_reading(dut):
+    # This plant ended flagged at code 21 while the step took two readings.
+    # Code 17 acts as 13 and asks for 21, and the third reading, at 21 acting
+    # as 17, asks for 21 again, so the step is now set there.
+    params = plant.corner_params("tt")
+    expected = await swing_case(dut, params, WeakTrimGroup(params), (17, 21, 21), EXPECTED_DONE)
+    assert expected["set"] and expected["code"] == 21
+
+
+@cocotb.test()
+async def swing_unsettled_flags_third_code(dut):
+    # A weight-16 group of 6 units makes code 17 act as 7, which asks for 29,
+    # and code 29 act as 19, which asks for 27. The readings never settle, so
+    # the step ends flagged at the third answer.
+    params = plant.corner_params("tt")
+    expected = await swing_case(dut, params, WeakTrimGroup(params, units=6), (17, 29, 27),
+                                SWING_FLAGGED)
+    assert not expected["set"] and expected["code"] == 27
+
+
+@cocotb.test()
+async def swing_third_reading_settles_fast(dut):
+    # The bias's current rises 87% of the ideal step at fast, so the first
+    # answer falls two codes short and the third reading confirms the second.
+    params = plant.corner_params("fast")
+    params["full_scale_steps"] = [[15, 90.68], [25, 106.13]]
+    params = plant.check_params(params)
+    expected = await swing_case(dut, params, plant.Plant(params), (24, 26, 26), EXPECTED_DONE)
+    assert expected["set"] and expected["code"] == 26
+
+
+@cocotb.test()
+async def swing_third_answer_out_of_range_flags_the_top(dut):
+    # A current that stops rising above code 22 asks for 31 at code 26, and
+    # code 31 asks for a code above the range. The end is the second answer
+    # itself, but the step is flagged.
+    params = plant.corner_params("fast")
+    expected = await swing_case(dut, params, CappedBias(params, 22), (26, 31, 31), SWING_FLAGGED)
+    assert not expected["set"] and expected["code"] == 31
+
+
+@cocotb.test()
+async def swing_time_out(dut):
+    params = plant.corner_params("tt")
+    _, trace, found = await sequence(dut, params, writes={harness.SWING_TIMEOUT: 300})
+    assert found["status"] == harness.BIAS_SETTLED | harness.SWING_FLAG, \
+        f"status {found['status']:010b}"
+    assert trace.marked == 0, "the training pattern was sent"
+    assert found["full_scale_code"] == fullscale.RESET
+    assert found["codes"] == pam4.LEVEL_CODES
+
+
+@cocotb.test()
+async def swing_target_register(dut):
+    # The target is a register, so a target twice too large is seen as a
+    # step that ends flagged at code 31.
+    params = plant.corner_params("tt")
+    slice_plant, _, found = await sequence(dut, params,
+                                           writes={harness.SWING_TARGET: 2 * plant.SWING_TARGET})
+    expected = check_swing(slice_plant, found, target=2 * plant.SWING_TARGET)
+    assert expected["code"] == 31 and not expected["set"]
+    assert found["full_scale_code"] == 31
 
 
 # ------------------------------------------------------------------------------
@@ -354,7 +581,7 @@ async def best_set_needs_code_30(dut):
             params["levels_v"][side][code] = params["x_v"] - drop * (1 - 0.12 * drop)
     params = plant.check_params(params)
     slice_plant, _, found = await sequence(dut, params)
-    assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
     assert found["codes"] == (0, 10, 20, 30)
     check_trim(slice_plant, found)
 
@@ -381,6 +608,14 @@ def linear_params(shifts):
     return plant.check_params(params)
 
 
+def hold_code_15(params):
+    """Swing target at the plant's own step, so that the swing step keeps code 15.
+
+    The shifts of these cases are sized in taps at code 15.
+    """
+    return {harness.SWING_TARGET: plant.Plant(params).swing_measured(15)}
+
+
 @cocotb.test()
 async def near_best_wide_set_both_orders(dut):
     # The set of best ratio spans 27 codes and one about 0.02 below it spans
@@ -390,8 +625,10 @@ async def near_best_wide_set_both_orders(dut):
         ({("padn", 20): -2.6e-3, ("padn", 21): -0.65e-3}, (1, 10, 19, 28), (1, 11, 21, 31)),
     )
     for shifts, narrow, wide in orders:
-        slice_plant, _, found = await sequence(dut, linear_params(shifts))
-        assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+        params = linear_params(shifts)
+        slice_plant, _, found = await sequence(dut, params, writes=hold_code_15(params))
+        assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
+        assert found["full_scale_code"] == 15
         assert found["codes"] == wide, f"codes {found['codes']}"
         check_trim(slice_plant, found)
 
@@ -408,8 +645,10 @@ async def near_set_below_minimum_not_taken(dut):
     # best set 1/11/21/31 is kept although it is narrower.
     shifts = {("padn", 20): -0.55 * UNIT_V, ("padn", 21): -0.2 * UNIT_V,
               ("padn", 28): 0.5 * UNIT_V}
-    slice_plant, _, found = await sequence(dut, linear_params(shifts))
-    assert found["status"] == EXPECTED_DONE, f"status {found['status']:08b}"
+    params = linear_params(shifts)
+    slice_plant, _, found = await sequence(dut, params, writes=hold_code_15(params))
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
+    assert found["full_scale_code"] == 15
     assert found["codes"] == (1, 11, 21, 31), f"codes {found['codes']}"
     check_trim(slice_plant, found)
 

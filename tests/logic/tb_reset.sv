@@ -22,6 +22,7 @@ module tb_reset;
   logic [3:0]  lat;
   logic [7:0]  tap;
   logic        swap, comp_en, comp_clock, sense_sel;
+  logic [4:0]  fs;
 
   tx_logic dut (.*);
 
@@ -60,6 +61,7 @@ module tb_reset;
     count_unknown("comp_en",    80'(comp_en),     1);
     count_unknown("comp_clock", 80'(comp_clock),  1);
     count_unknown("sense_sel",  80'(sense_sel),   1);
+    count_unknown("fs",         80'(fs),          5);
   endtask
 
   task automatic read_register(input logic [4:0] address, output logic [31:0] data);
@@ -89,11 +91,16 @@ module tb_reset;
     expect_value("launch",     launch,          80'd0);
     expect_value("comp_en",    80'(comp_en),    80'd0);
     expect_value("comp_clock", 80'(comp_clock), 80'd0);
-    read_register(5'd0,  data); expect_value("control",       80'(data), 80'h0);
-    read_register(5'd1,  data); expect_value("ffe",           80'(data), 80'h00_1f_00);
-    read_register(5'd3,  data); expect_value("level_code",    80'(data), 80'h1e_14_0a_00);
-    read_register(5'd4,  data); expect_value("retimer_phase", 80'(data), 80'h2);
-    read_register(5'd5,  data); expect_value("status",        80'(data), 80'h0);
+    expect_value("fs",         80'(fs),         80'd15);
+    read_register(5'd0,  data); expect_value("control",         80'(data), 80'h0);
+    read_register(5'd1,  data); expect_value("ffe",             80'(data), 80'h00_1f_00);
+    read_register(5'd3,  data); expect_value("level_code",      80'(data), 80'h1e_14_0a_00);
+    read_register(5'd4,  data); expect_value("retimer_phase",   80'(data), 80'h2);
+    read_register(5'd5,  data); expect_value("status",          80'(data), 80'h0);
+    read_register(5'd15, data); expect_value("full_scale_code", 80'(data), 80'd15);
+    read_register(5'd16, data); expect_value("swing_target",    80'(data), 80'd216);
+    read_register(5'd17, data); expect_value("swing_timeout",   80'(data), 80'd4096);
+    read_register(5'd18, data); expect_value("swing_step",      80'(data), 80'h0);
     for (int address = 0; address < 32; address++) begin
       read_register(5'(address), data);
       count_unknown("reg_rdata", 80'(data), 32);
