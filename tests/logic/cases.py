@@ -433,22 +433,24 @@ async def swing_case(dut, params, slice_plant, answers, status):
 
 @cocotb.test()
 async def swing_weak_group_settles_on_third_reading(dut):
-    # This plant ended flagged at code 21 while the step took two readings.
-    # Code 17 acts as 13 and asks for 21, and the third reading, at 21 acting
-    # as 17, asks for 21 again, so the step is now set there.
-    params = plant.corner_params("tt")
-    expected = await swing_case(dut, params, WeakTrimGroup(params), (17, 21, 21), EXPECTED_DONE)
-    assert expected["set"] and expected["code"] == 21
+    # This plant ended flagged while the step took two readings. On the
+    # synthetic typical set code 21 acts as 17 and asks for 25, and the third
+    # reading, at 25 acting as 21, asks for 25 again, so the step is set there.
+    # The case runs on the fixed synthetic set, because the model's files move
+    # with every refresh.
+    params = case_params("tt")
+    expected = await swing_case(dut, params, WeakTrimGroup(params), (21, 25, 25), EXPECTED_DONE)
+    assert expected["set"] and expected["code"] == 25
 
 
 @cocotb.test()
 async def swing_unsettled_flags_third_code(dut):
-    # A weight-16 group of 6 units makes code 17 act as 7, which asks for 29,
-    # and code 29 act as 19, which asks for 27. The readings never settle, so
-    # the step ends flagged at the third answer.
-    params = plant.corner_params("tt")
-    expected = await swing_case(dut, params, WeakTrimGroup(params, units=6), (17, 29, 27),
-                                SWING_FLAGGED)
+    # A current that stops rising above code 18 reads the same at 21 and 24,
+    # so the answers walk on (21, 24, 27) and the step ends flagged at the
+    # third answer. It used a weight-16 group of 6 units on the model's
+    # typical file, whose levels moved when the model was refreshed.
+    params = case_params("tt")
+    expected = await swing_case(dut, params, CappedBias(params, 18), (21, 24, 27), SWING_FLAGGED)
     assert not expected["set"] and expected["code"] == 27
 
 
@@ -456,20 +458,22 @@ async def swing_unsettled_flags_third_code(dut):
 async def swing_third_reading_settles_fast(dut):
     # The bias's current rises 87% of the ideal step at fast, so the first
     # answer falls two codes short and the third reading confirms the second.
-    params = plant.corner_params("fast")
-    params["full_scale_steps"] = [[15, 90.68], [25, 106.13]]
-    params = plant.check_params(params)
+    # tests/cases/model_fast_measured_steps.json is a copy of the model bench's
+    # fast parameters, with outn steps of 90.68 and 106.13 ladder steps at
+    # codes 15 and 25.
+    params = plant.load_params(CASES / "model_fast_measured_steps.json")
     expected = await swing_case(dut, params, plant.Plant(params), (24, 26, 26), EXPECTED_DONE)
     assert expected["set"] and expected["code"] == 26
 
 
 @cocotb.test()
 async def swing_third_answer_out_of_range_flags_the_top(dut):
-    # A current that stops rising above code 22 asks for 31 at code 26, and
-    # code 31 asks for a code above the range. The end is the second answer
-    # itself, but the step is flagged.
-    params = plant.corner_params("fast")
-    expected = await swing_case(dut, params, CappedBias(params, 22), (26, 31, 31), SWING_FLAGGED)
+    # On the synthetic typical set a current that stops rising above code 16
+    # asks for 21, then 26, then a code above the range, so the step ends
+    # flagged at 31. It ran on the model's fast file, whose levels moved when
+    # the model was refreshed.
+    params = case_params("tt")
+    expected = await swing_case(dut, params, CappedBias(params, 16), (21, 26, 31), SWING_FLAGGED)
     assert not expected["set"] and expected["code"] == 31
 
 
