@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from model import blocks, fullscale, spice
 
 WEIGHTS = (16, 8, 4, 2, 1)
 CODES = 32
@@ -89,12 +89,12 @@ def _static(name, node, value):
             f"R{name} {node}_src {node} {CONTROL_SOURCE_OHMS}"]
 
 
-def deck(includes, control, timeline):
+def deck(includes, control, timeline, full_scale_code):
     lines = ["orodac dac static levels", includes, ""]
 
     # supply and reference
     lines += ["Vdd supply 0 {vdd}",
-              f"Iref 0 iref {IREF:.4e}",
+              f"Iref iref 0 {IREF:.4e}",
               f"Riref iref 0 {{{IREF_SOURCE_OHMS:.4e}*rscale}}"]
     lines += _static("en", "en", "{vdd}")
     lines.append("")
@@ -108,6 +108,9 @@ def deck(includes, control, timeline):
     # too small at the reference node. 5 ps edges stop fewer, and a stopped
     # run is tried again with other settings.
     nets = ["iref", "en"]
+    for bit, value in enumerate(fullscale.bits(full_scale_code)):
+        lines += _static(f"fs{bit}", f"fs{bit}", "{vdd}" if value else "0")
+        nets.append(f"fs{bit}")
     for quarter in range(QUARTERS):
         lines += [f"Vp{quarter} p{quarter}_src 0 PWL({timeline.pulse_points(quarter)})",
                   f"Rp{quarter} p{quarter}_src p{quarter} {CONTROL_SOURCE_OHMS}"]
@@ -125,7 +128,7 @@ def deck(includes, control, timeline):
     lines.append("")
 
     # transmitter
-    lines.append("Xbias iref en vbn supply 0 bias")
+    lines.append("Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn supply 0 bias")
     for weight in WEIGHTS:
         data = " ".join([f"d{weight} d{weight}b"] * QUARTERS)
         lines.append(f"X{weight} {data} p0 p1 p2 p3 vbn dacp dacn supply 0 cml_mux w={weight}")
@@ -301,13 +304,13 @@ def unit_source(netlist_text):
     return found[0]
 
 
-def run_levels(includes, folder, name, shifts=None, saves=(), report=()):
+def run_levels(includes, folder, name, full_scale_code, shifts=None, saves=(), report=()):
     """One stepped run, retried with the next settings if ngspice stops on its time step."""
     for attempt, (edge, max_step, option) in enumerate(SETTINGS, start=1):
         timeline = Timeline(edge=edge)
         control = level_control(timeline, shifts, saves, report, max_step, option)
         try:
-            result = spice.run(deck(includes, control, timeline), folder, name)
+            result = spice.run(deck(includes, control, timeline, full_scale_code), folder, name)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -320,12 +323,12 @@ def run_levels(includes, folder, name, shifts=None, saves=(), report=()):
     raise spice.SimulationError(f"{name} stopped on its time step with every setting")
 
 
-def nominal(includes, folder, source):
+def nominal(includes, folder, source, full_scale_code):
     """Levels without mismatch, the device list and the unit source gm/I at code 31."""
     # ngspice writes its convergence notes unbuffered to stderr, and they can
     # split a buffered stdout line, so the device list is printed last.
     gm, ids = f"@n.x1.{source}[gm]", f"@n.x1.{source}[ids]"
-    result, timeline = run_levels(includes, folder, "nominal", saves=(gm, ids),
+    result, timeline = run_levels(includes, folder, "nominal", full_scale_code, saves=(gm, ids),
                                   report=["show all : nfin"])
     levels, values = read_levels(folder, extra=(gm, ids), timeline=timeline)
     devices = parse_devices(result.text)
@@ -335,9 +338,9 @@ def nominal(includes, folder, source):
     return levels, devices, gm_per_i
 
 
-def sample(includes, folder, devices, seed):
+def sample(includes, folder, devices, seed, full_scale_code):
     shifts = draw_shifts(devices, seed)
-    _, timeline = run_levels(includes, folder, f"seed{seed:02d}", shifts=shifts)
+    _, timeline = run_levels(includes, folder, f"seed{seed:02d}", full_scale_code, shifts=shifts)
     return Sample(seed=seed, levels=read_levels(folder, timeline=timeline), shifts=shifts)
 
 
@@ -359,10 +362,19 @@ def main():
     includes = spice.signoff_includes()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dac"))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    levels, devices, gm_per_i = nominal(includes, folder, unit_source(netlist))
-    samples = [sample(includes, folder, devices, seed) for seed in SEEDS]
+    # full-scale code by the logic's swing step on the DC levels without mismatch
+    step = blocks.swing_step(folder / "swing", includes, vdd)
+    if not step.set:
+        raise spice.SimulationError(f"the swing step ended flagged at code {step.code} "
+                                    f"(answers {step.answers})")
+    code = step.code
 
+    levels, devices, gm_per_i = nominal(includes, folder, unit_source(netlist), code)
+    samples = [sample(includes, folder, devices, seed, code) for seed in SEEDS]
+
+    print(f"full_scale_code = {code}")
     for name, value in figures(levels, samples, devices, gm_per_i).items():
         print(f"{name} = {value:.4g}")
 

@@ -86,10 +86,14 @@ input through a source impedance with real edges.
      - rail-to-rail quadrature clocks, 6.25 GHz, 15 ps 20-80%, 100 Ω source
    * - iref
      - in
-     - reference current, 100 µA into the bias mirror
+     - reference current, 100 µA drawn out of the bias's PMOS input diode
    * - en
      - in
      - bias enable, active high
+   * - fs0 to fs4
+     - in
+     - full-scale trim code of the bias, fs0 the least significant bit,
+       (35 + code)/50 of the current at code 15
    * - rst_n
      - in
      - divider reset, active low
@@ -240,11 +244,73 @@ inductor, so each coil is an ideal inductor whose resistance follows rscale
 and whose capacitances follow cscale. The pulse generator drives 62 unit AND
 inputs a pulse and holds the overlap at the switch gates.
 
+5.1 Full-scale trim
+-------------------
+
+The bias (``circuits/bias.sp``) draws IREF out of a PMOS diode of 54 one-fin
+units. A PMOS array of 35 fixed units and binary groups of 1, 2, 4, 8 and 16
+units, selected by fs0 to fs4, mirrors it straight into the reference diode
+of the cells' current sources (11 fins against 868). The full-scale current
+is therefore (35 + code)/50 of its value at code 15, with reset code 15. The
+diode has 54 units rather than 50 because the array's larger source-drain
+voltage gives it 8% more current a unit, so code 15 gives 8.0 mA at typical.
+Every unit sits behind its own share of a source switch, the fixed group's
+switch being the enable. The swing step of the logic (section 7.5) sets the
+code at start-up so that the far end swings 0.40 Vppd × VDD / 0.70 V.
+
+The table gives the full-scale current of the swing bench's DAC at codes 0,
+15 and 31 and the trimmed code (DC, schematic), and the settling of the bias
+bench (bias_start, code 31 held on outn). The step is 82 to 90% of 2% a code
+over the codes that each corner uses, because the array's source-drain
+voltage and the reference diode's drain follow the current (design note 36).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Full-scale current at codes 0, 15, 31 (mA)
+     - 5.81, 7.98, 10.08
+     - 5.71, 7.63, 9.12
+     - 6.19, 8.52, 10.85
+   * - Trimmed code, swing step answers
+     - 17 (17, 17)
+     - 10 (10, 9)
+     - 25 (25, 26)
+   * - Full-scale current at the trimmed code (mA)
+     - 8.26
+     - 7.03
+     - 10.00
+   * - Settling from enable at code 31, 1% (load periods)
+     -
+     - 115.6
+     -
+   * - Settling after the change from 31 to the trimmed code (load periods)
+     -
+     - 86.3
+     -
+
+The currents at codes 0, 15 and 31 come from DC runs of the swing bench's
+DAC with the trim swept; the other rows from ``signoff sim
+signoff/orodac.toml swing --corner X`` and ``bias_start --corner slow``. The
+sequencer waits 256 load periods after enable and after every change of the
+code.
+
+5.2 Figures at the trimmed code
+-------------------------------
+
 The table gives the figures of the swing bench (DC, pulse p0 held on, all 32
 codes, into the 100 Ω far end through the channel), the return-loss bench (AC
-at the pads, codes 0, 15 and 31, lowest over 0.1 to 12.5 GHz) and the
-cml_mux_tran and clocks benches (transients with the real clock buffer, pulse
-generator, phase select and retimers), all schematic.
+at the pads, codes 0, 15 and 31, lowest over 0.1 to 12.5 GHz, with the
+channel and far end on bias tees so that the pads sit at their DC levels) and
+the cml_mux_tran and clocks benches (transients with the real clock buffer,
+pulse generator, phase select and retimers), all schematic. swing and
+return_loss run the swing step on their own DC levels and take their figures
+at the code it keeps. cml_mux_tran starts with every quarter off, so it
+cannot take the step, and runs at codes 7 and 27, the ends of what the
+corners need. Its table entries are the worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -254,77 +320,83 @@ generator, phase select and retimers), all schematic.
      - Slow
      - Fast
      - Limit or target
+   * - Full-scale code
+     - 17
+     - 10
+     - 25
+     -
    * - Full-scale swing at the far end (Vppd)
-     - 0.390
-     - 0.432
-     - 0.340
+     - 0.403
+     - 0.393
+     - 0.414
      - ≥ 0.30
+   * - Full-scale swing at the DAC node (Vppd)
+     - 0.431
+     - 0.419
+     - 0.444
+     -
    * - Differential return loss (dB)
-     - 14.86
-     - 11.79
-     - 19.81
+     - 14.02
+     - 10.74
+     - 18.87
      - ≥ 7
    * - Return loss, every wire load doubled (dB)
-     -
-     - 11.79
-     - 19.86
-     - ≥ 7 (stretch)
-   * - Full-scale current (mA)
-     - 7.99
-     - 7.71
-     - 8.20
-     - 8.0
+     - 14.04
+     - 10.75
+     - 18.92
+     - ≥ 7 at slow and fast (stretch)
    * - Lowest pad voltage (V)
-     - 0.501
-     - 0.463
-     - 0.543
+     - 0.494
+     - 0.483
+     - 0.505
      -
    * - Current-source drain, static (V)
-     - 0.300
-     - 0.228
-     - 0.369
+     - 0.294
+     - 0.249
+     - 0.335
      - ≥ 0.20 at slow
    * - Conducting switch drain to source at code 31 (V)
      - 0.191
      - 0.224
-     - 0.167
-     - 0.20 (plan)
-   * - Systematic INL (LSB)
-     - 0.015
-     - 0.037
-     - 0.009
-     - ≤ 0.1
-   * - Overlap at the switch gates (ps)
-     - 13.7 to 13.9
-     - 15.0 to 15.3
-     - 12.5 to 12.8
-     - 12 to 16
-   * - Switch-gate 20-80% edge (ps)
-     - 5.6
-     - 8.6
-     - 3.8
-     - ≤ 10
-   * - Lowest source drain through the hand-overs (V)
-     - 0.294
-     - 0.224
-     - 0.359
-     - ≥ 0.20 at slow
-   * - Hand-over dip, equal and different data (%)
-     - 16.2, 18.9
-     - 12.7, 16.1
-     - 16.3, 18.7
+     - 0.161
      -
-   * - Pad edge, 20-80%, cml_mux_tran (ps)
-     - 12.8
-     - 14.1
-     - 11.4
+   * - Systematic INL (LSB)
+     - 0.017
+     - 0.022
+     - 0.021
+     - ≤ 0.1
+   * - Overlap at the switch gates, codes 7 and 27 (ps)
+     - 13.6 to 14.1
+     - 14.9 to 15.5
+     - 12.5 to 12.9
+     - 12 to 16
+   * - Lowest source drain through the hand-overs, codes 7 and 27 (V)
+     - 0.320, 0.256
+     - 0.256, 0.190
+     - 0.376, 0.320
+     - ≥ 0.20 at slow
+   * - Hand-over dip, codes 7 and 27 (%)
+     - 17.4, 19.8
+     - 15.3, 16.0
+     - 17.6, 20.2
+     -
+   * - Pad edge, 20-80%, cml_mux_tran, codes 7 and 27 (ps)
+     - 12.6, 13.2
+     - 13.7, 14.4
+     - 11.2, 11.8
      - ≤ 20 at slow
 
-The conducting switch keeps less than the planned 0.20 V at fast, because its
-gate drive is 70 mV higher there. It stays in saturation, as the fast INL of
-0.009 LSB shows. The hand-over dip follows a bump of the same charge, because
+At fast the trimmed current raises the conducting switch's gate drive while
+the pad falls, so the switch keeps 0.161 V. It stays in saturation, as the
+fast INL of 0.021 LSB shows, and return loss and the pad edge hold. At slow
+the hand-over drain falls to 0.190 V at code 27, which no slow part uses; the
+slow corner trims to code 10, between the two runs. The return-loss bench now
+carries the channel and far end behind 1 H bias tees, because without them
+its pads sat at the wrong DC levels and its swing step asked for code 0.
+Rerun on the old bench at code 17, typical gave 14.96 dB against 14.02 dB
+with the tees. The hand-over dip follows a bump of the same charge, because
 the tail rises while both switches of a hand-over conduct and then gives the
-charge back. The tail never falls below its static value.
+charge back.
 
 6. Trim hardware and mismatch
 =============================
@@ -382,9 +454,9 @@ NMOS does not leak. The settling row comes from the ladder_settle bench
 (ladder, sense switch and tracking comparator, schematic). The comparator's
 noise was not simulated. By hand the
 sampled kT/C noise on the hold capacitors is 0.47 mV rms at 125 °C, about half
-a ladder step. From enable, vbn settles within 1% in 70.8 ns and the full
-scale in 81.0 ns at slow (bias_start), so the sequencer's bias count is 256
-load periods.
+a ladder step. From enable at full-scale code 31, vbn settles within 1% in
+70.5 ns and the full scale in 74.0 ns (115.6 load periods) at slow
+(bias_start), so the sequencer's bias count is 256 load periods.
 
 In the slice the sense switch, ladder and comparator form the trim path on
 the DAC nodes, and with comp_en low they only load the nodes. The trim_path

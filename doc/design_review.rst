@@ -272,8 +272,8 @@ table gives each finding and its cover.
        the sequencer's timing, a settled bias and a probe on the DAC node
        shows a gap. The DC levels of the mismatch run are checked against
        levels with clocks running at typical and fast.
-     - trim_path at every corner (*not built yet*), dac bench's check at
-       typical and fast
+     - trim_path at every corner, dac bench's check at typical and fast
+       (*not built yet*)
    * - W4
      - At the trimmed current at fast the conducting switch keeps only 0.14
        to 0.15 V, and a switch small enough to restore 0.20 V leaves the

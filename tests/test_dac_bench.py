@@ -193,7 +193,7 @@ def test_stopped_run_is_retried_with_the_next_settings(tmp_path, monkeypatch):
         return "result"
 
     monkeypatch.setattr(dac.spice, "run", fake_run)
-    result, timeline = dac.run_levels("", tmp_path, "seed01")
+    result, timeline = dac.run_levels("", tmp_path, "seed01", 15)
     assert result == "result" and len(decks) == 2
     assert timeline.edge == dac.SETTINGS[1][0]
 
@@ -204,11 +204,20 @@ def test_other_failures_and_exhausted_settings_fail(tmp_path, monkeypatch):
 
     monkeypatch.setattr(dac.spice, "run", garbled)
     with pytest.raises(SimulationError, match="measure missing"):
-        dac.run_levels("", tmp_path, "seed01")
+        dac.run_levels("", tmp_path, "seed01", 15)
 
     def stopped(deck, folder, name):
         raise SimulationError("run.sp: Timestep too small")
 
     monkeypatch.setattr(dac.spice, "run", stopped)
     with pytest.raises(SimulationError, match="every setting"):
-        dac.run_levels("", tmp_path, "seed01")
+        dac.run_levels("", tmp_path, "seed01", 15)
+
+
+def test_deck_drives_the_trim_code_and_draws_iref():
+    text = dac.deck("* includes", "op", dac.Timeline(), 21)
+    assert "Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn supply 0 bias" in text
+    assert "Iref iref 0 1.0000e-04" in text
+    # 21 = 10101, fs0 the least significant bit
+    for bit, level in enumerate(("{vdd}", "0", "{vdd}", "0", "{vdd}")):
+        assert f"Vfs{bit} fs{bit}_src 0 {level}" in text
