@@ -92,7 +92,7 @@ wire-blocks: venv netlists
 	$(PY) -m benches.wire_blocks -j $(shell nproc) --corner slow,tt
 
 # Trim readings of the whole slice against model/params, outside the sign-off
-# because each corner costs about two CPU hours (clock path and two 9 ns runs).
+# because each corner costs about 1.5 CPU hours (two 10.8 ns runs of the slice).
 trim-path: venv netlists
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \

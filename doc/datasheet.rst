@@ -460,45 +460,63 @@ a ladder step. From enable at full-scale code 31, vbn settles within 1% in
 
 In the slice the sense switch, ladder and comparator form the trim path on
 the DAC nodes, and with comp_en low they only load the nodes. The trim_path
-bench (``make trim-path``, schematic) runs the whole slice with code 31 held
-and clocks running, the comparator reading outn against taps three below and
-four above the model's flip tap, one decision in each swap polarity. The run
-starts from initial conditions, and the devices' internal nodes take none,
-so the string is disturbed by the first step and still settling at the
-decisions. Every decision is therefore judged against the voltages that the
-comparator tracked, and the table gives the level and tap the comparator saw
-at the second decision against the model.
+bench (``make trim-path``, schematic) runs the whole slice at the corner's
+trimmed full-scale code with code 31 held and clocks running, the comparator
+reading outn against taps three below and four above the model's flip tap.
+Its decisions follow the sequencer's timing as the RTL gives it: the tap and
+swap change at the start of a 12-period slot (7.68 ns) and the comparator
+clock rises 9 load periods (5.76 ns) later. The architecture's 11.5 ns counts
+periods of 1.28 ns and does not match the RTL. vbn starts from the bias
+operating point and is held there by a bench switch until the judged slot
+opens at 4.17 ns, because the start-up transient otherwise moves it by
+millivolts through its filter. The first decision falls in the start-up and
+is printed but not judged. The second, swapped decision is judged, and the
+table gives the time means over the load period before its clock against the
+model's static level at the trimmed code.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (trim_path, code 31 on outn)
-     - Typical
-     - Slow
-     - Fast
-   * - Decisions that agree with the tracked voltages
-     - 4 of 4
-     - 4 of 4
-     - 4 of 4
-   * - Decisions that agree with the model
-     - 2 of 4
-     - 2 of 4
-     - 2 of 4
-   * - Tracked DAC-node level less the model's static level (mV)
-     - −3.7 to −5.7
-     - −1.8 to −4.5
-     - −4.7 to −6.0
-   * - Tracked tap less the ideal tap (mV)
-     - −0.6 to −2.9
-     - −1.0 to −3.7
-     - −0.5 to −2.1
+     - Typical (17)
+     - Slow (10)
+     - Fast (25)
+   * - Judged decisions that agree with the model
+     - 2 of 2
+     - 2 of 2
+     - 2 of 2
+   * - DAC node less the model's static level (mV)
+     - −1.12
+     - −1.98
+     - −0.98
+   * - Sense node less the model's static level (mV)
+     - −1.39
+     - −1.85
+     - −1.24
+   * - Tap less the ideal tap (mV)
+     - 0.00
+     - 0.02
+     - 0.00
+   * - vbn less its operating point at the decision (mV)
+     - −0.04
+     - 0.07
+     - 0.08
+   * - Run time, wall / CPU (min)
+     - 44 / 85
+     - 42 / 81
+     - 49 / 94
 
-With clocks running, the comparator tracked a DAC-node level 1.8 to 6.0 mV
-below the static level that the model takes from a held pulse, so both
-decisions three taps below the model's flip read the level as below the tap.
-The two runs of a corner differ only in the tap and still differ by up to
-2.7 mV in the level, so part of the difference is the run's own settling.
-The cause is not separated yet, and the difference is on the pending list.
+With the sequencer's timing the hold node no longer remembers the previous
+voltage: the two runs of a corner, 7 taps apart, agree to 0.013 mV. The DAC
+node itself lies 1.0 to 2.0 mV below the model's static level at every
+corner, and the pads show the same offset while the idle side matches to
+0.001 mV, so with clocks running the steered current is about 0.4 to 0.9%
+above the DC level with quarter 0 held on. That gap is real, its cause is not
+found, and the model still takes DC levels (pending list). Part of the
+1.8 to 6.0 mV that an earlier run reported came from the bench's own
+averaging: the DAC node carries 53 to 61 mV peak-to-peak of hand-over
+ripple, and a plain mean of the simulator's unevenly spaced samples misreads
+it by up to 1.9 mV, so the bench now takes a time average.
 
 The dac bench draws DELVTRAND for every transistor instance of the bias, the
 five CML muxes and the output stage from a normal distribution of sigma
@@ -939,7 +957,8 @@ the sign-off run of commit bbad9fd, with every core busy, they were 5.6 and
 aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
 evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
 attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
-prints the CPU time of every bench at one corner.
+prints the CPU time of every bench at every corner, and of every planted
+fault as the CPU of its bench at the fault's corners in the same run.
 
 10. Crossed corners
 ===================
@@ -1105,6 +1124,12 @@ Every row that is not met, and every block and planted fault not yet built,
 stands on the pending list (``signoff/pending``) with its reason. The logic's
 OpenROAD flow and its layout fault and the logic-to-launch constraint are
 not built yet. Attempts at rows still missed are recorded in ``doc/attempts/``.
+
+The mismatch run still holds each code and quarter for 2 ns in one transient
+(about 20 CPU minutes a corner on an idle core). Its DC operating points and
+the check of DC levels against clocked levels at typical and fast are not
+built yet. The model still takes its levels from DC operating points (see
+the trim_path figures of section 6 for the clocked readings).
 
 With the divider's or the retimer's wire loads doubled, the clock-path
 bench's readback sweep loses its capture margin at slow (one readback error

@@ -468,3 +468,17 @@ code from the first, and keeps the second answer when the third confirms it
 The model also takes its full-scale dependence from the measured readings
 (full_scale_steps in the parameter files) instead of the ideal law, so the
 logic on the model reads what the transistors give.
+
+39. Trim-path readings and the hold node
+========================================
+
+The trim_path bench took its second decision 0.64 ns after the swap, where
+the sequencer allows 5.76 ns from a tap or swap change to the comparator
+clock, and averaged the sense node's samples as they fell. Two runs 7 taps
+apart then differed by up to 2.7 mV in a level, which a 25 Ω node cannot do.
+The hold capacitor kept part of the previous voltage, and the plain mean of
+unevenly spaced samples over 53 to 61 mV of hand-over ripple misread the
+level by up to 1.9 mV. The bench now follows the RTL's decision timing,
+takes time averages and probes the DAC node. The two runs agree to 0.013 mV,
+and a gap of 1.0 to 2.0 mV below the DC level remains at the DAC node itself
+(trim_path at every corner, schematic), which is on the pending list.

@@ -43,6 +43,15 @@ transistor lane's 127 symbols at every corner.
      - 29.4 / 32.3 / 23.4 (schematic)
      - ``signoff sim signoff/orodac.toml lane --corner X`` on the commit that
        carries this record
+   * - 5
+     - Full-scale trim in the bias (5-bit code, (35 + code)/50 of the
+       current at code 15), set at start-up by the logic's swing step so
+       that the far end swings 0.40 Vppd × VDD / 0.70 V. The lane runs at
+       the code that the logic found on the model (26 at fast), codes 0,
+       10, 20, 30 and preset 3.
+     - fast 27.1 (schematic), 0 symbol errors in 127, eye width 0.488 UI
+     - ``signoff sim signoff/orodac.toml lane --corner fast`` on the circuits
+       of commit 8fe59de
 
 Attempt 3 lost about 10 mV at typical against attempt 2. The trim keeps the
 set of best ratio however small its span, and 2 to 29 spans 27 codes where 0
@@ -60,3 +69,7 @@ same symbols and codes on the model of fast with preset 6 (−1, 24, −6) gave
 but preset 6 has the smaller eye at 1e-12 once noise and jitter are added.
 The next attempt weighs the preset choice at fast against the transistor
 eye.
+
+Attempt 5 meets the row at fast. The trim raises the fast corner's far-end
+swing from 0.340 to 0.414 Vppd (swing bench at code 25), and the eye follows
+it. The doubled-wire lane at fast in the same run gave 27.0 mV.

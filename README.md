@@ -4,19 +4,20 @@ orodac is a 50 Gb/s PAM4 transmitter slice (25 GBd, UI = 40 ps) on the
 ASAP7 predictive FinFET kit at 0.7 V. It takes 32 Gray-coded symbols a word
 at 781.25 MHz and drives a differential pad, 50 Ω a side to VDD behind a
 bridged T-coil, through a package and a short board route. The DAC is a
-5-bit binary current-steering array (cells of weight 16, 8, 4, 2 and 1, 8 mA
-full scale). Each cell has its own quarter-rate path: launch flops on two
+5-bit binary current-steering array (cells of weight 16, 8, 4, 2 and 1). Its
+full-scale current is trimmed at start-up by a 5-bit code in the bias, so
+that the far end swings 0.40 Vppd × VDD / 0.70 V at every corner. Each cell has its own quarter-rate path: launch flops on two
 load-clock phases, four static 4:1 muxes, four two-rank TSPC retimers on one
 trained phase, and a CML 4:1 mux whose ANDs gate each stream with its 25%
 pulse onto one switch a side on the cell's current source. Synthesisable
-logic computes the FFE and level map and runs the bias check, phase training
-and level trim.
+logic computes the FFE and level map and runs the bias check, swing step
+(full-scale trim), phase training and level trim.
 
 ```
  word[63:0] @ 781.25 MHz               quadrature 6.25 GHz            IREF
         |                                      |                        |
- tx_logic (regs, PRBS, Gray, level map,  clock_buffer --> ck0..ck270     bias --> vbn
- FFE, transposition, sequencer)               |      |          |          |
+ tx_logic (regs, PRBS, Gray, level map,  clock_buffer --> ck0..ck270     bias (fs) --> vbn
+ FFE, transposition, sequencer) --fs-->      |      |          |          |
         | launch[79:0]            divider (ld, sel) pulse_generator phase_select (s)
  80 kit flops (ld0, ld180) <----------+      | p0..p3       | ckr, ckb
  20 static_mux <-- sel0..3                   |              |
@@ -91,8 +92,10 @@ shortest bench at the crossed corners and records the result in
 swing and model with every wire load doubled and records them in
 `doc/results/wire2x.rst`, `make wire-blocks` doubles one block's wire loads at a time
 and records the movements in `doc/results/wire_blocks.rst`, `make trim-path` runs the trim readings of the
-whole slice at every corner, and `make cpu-times` prints the CPU time of each
-bench at one corner. The committed files in `model/params/` are
+whole slice at every corner, and `make cpu-times` prints the CPU minutes of
+every bench at every corner and of every planted fault. `make cpu-times`
+runs about 300 CPU minutes of benches (three lanes among them), which takes
+about an hour on 8 cores; each run's log is in `build/cpu_times/BENCH_CORNER/`. The committed files in `model/params/` are
 written by the model bench (`make model-params`) and serve the logic bench
 as its per-corner model of the slice.
 
