@@ -524,11 +524,12 @@ five CML muxes and the output stage from a normal distribution of sigma
 and read at the end of its hold, one transient a sample. INL is taken against
 the end-point line of each quarter. The ratio after trim is that of the code
 set that ``model/rlm.py`` keeps from the measured levels, which is the set
-that the logic's trim chooses from the same levels. Because the trim keeps
-the widest set within 0.03 of the best ratio, the worst sample at fast keeps
-0.950 where the best set of the same levels reaches above 0.96, and the
-ratio's stretch row misses there. It does not yet include the
-ladder's and comparator's errors. The table gives its figures (schematic).
+that the logic's trim chooses from the same levels. The bench runs at the full-scale code that the swing step finds on the DC
+levels without mismatch (17, 10 and 25). It does not yet include the
+ladder's and comparator's errors. The table gives its figures (schematic,
+sign-off run of ``.ci/run`` on a clean clone of commit d7f347e). At the
+trimmed code the worst ratio at fast is 0.978, above the 0.96 stretch, where
+the fixed current gave 0.950.
 
 .. list-table::
    :header-rows: 1
@@ -539,29 +540,29 @@ ladder's and comparator's errors. The table gives its figures (schematic).
      - Fast
      - Limit
    * - Worst INL before trim (LSB)
-     - 0.107
-     - 0.098
-     - 0.149
+     - 0.113
+     - 0.087
+     - 0.129
      - ≤ 0.5
    * - INL without mismatch (LSB)
-     - 0.040
-     - 0.050
-     - 0.038
+     - 0.039
+     - 0.035
+     - 0.067
      -
    * - Worst level-mismatch ratio after trim
      - 0.982
-     - 0.982
-     - 0.950
+     - 0.984
+     - 0.978
      - ≥ 0.93 (0.96 stretch)
    * - RMS of the drawn one-fin threshold shifts (mV)
-     - 9.871
-     - 9.871
-     - 9.871
+     - 9.886
+     - 9.886
+     - 9.886
      - 9.5 to 10.5
    * - Unit current source gm/I (1/V)
-     - 9.48
-     - 6.72
-     - 12.41
+     - 9.23
+     - 7.45
+     - 10.74
      -
 
 7. Logic
@@ -806,9 +807,9 @@ bathtub at slow.
      - Fast
      - Limit
    * - Smallest eye height, 127-symbol replay (mV)
-     - 30.54
-     - 34.74
-     - 25.62
+     - 31.45
+     - 31.82
+     - 30.27
      - ≥ 25
    * - Smallest eye width at 1e-12, estimate (UI)
      - 0.221
@@ -816,9 +817,9 @@ bathtub at slow.
      - 0.231
      - ≥ 0.2 (stretch)
    * - Smallest eye height at 1e-12, estimate (mV)
-     - 16.21
-     - 16.07
-     - 13.10
+     - 16.78
+     - 14.44
+     - 16.35
      -
    * - Chosen preset (pre, main, post)
      - 3 (0, 22, −9)
@@ -826,14 +827,14 @@ bathtub at slow.
      - 3 (0, 22, −9)
      -
    * - Pad edge, 20-80% (ps)
-     - 14.95
-     - 17.69
-     - 12.77
+     - 15.02
+     - 17.36
+     - 13.12
      - ≤ 20 at slow
    * - Far-end edge, 20-80% (ps)
-     - 69.9
-     - 74.5
-     - 66.5
+     - 69.8
+     - 75.1
+     - 66.7
      -
    * - Zero-current pad level (V)
      - 0.700
@@ -841,9 +842,9 @@ bathtub at slow.
      - 0.718
      -
    * - CPU time of the bench (s)
-     - 566
-     - 481
-     - 614
+     - 906
+     - 865
+     - 784
      -
 
 The model bench also prints the 17 clock and launch delays that it takes
@@ -886,29 +887,29 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      - 0
    * - Smallest eye height (mV)
-     - 29.4
-     - 32.3
-     - 23.2
+     - 29.95
+     - 29.49
+     - 27.14
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.476
-     - 0.458
-     - 0.490
+     - 0.475
+     - 0.462
+     - 0.488
      - ≥ 0.25
    * - Model eye height, same symbols and codes (mV, model)
-     - 30.5
-     - 34.7
-     - 25.6
+     - 31.45
+     - 31.82
+     - 30.27
      - within 20%
    * - Model eye error (%)
-     - 4.1
-     - 7.5
-     - 10.5
+     - 5.0
+     - 7.9
+     - 11.6
      - ≤ 20
    * - Energy from the slice supply (pJ/bit)
-     - 0.127
-     - 0.108
-     - 0.156
+     - 0.131
+     - 0.105
+     - 0.173
      - ≤ 1.2 at typical
    * - Retimer phase s trained by the logic
      - 2
@@ -936,11 +937,12 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      -
 
-The eye misses its row at fast by 1.8 mV. The trim keeps the widest code
-set within 0.03 of the best ratio, 0 to 30, and the fast corner's
-terminations, 15% below nominal, give 0.340 Vppd of swing against 0.390 at
-typical. The model's preset, chosen by the eye at 1e-12, keeps a main tap
-of 22. The attempts are recorded with the row. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
+The lane runs at the full-scale code that the logic found on the model, 17,
+10 and 26 at typical, slow and fast (the model bench's own step kept 25 at
+fast, one code lower, because the logic reads whole half taps). The trim
+raised the fast corner's eye from 23.2 mV at the fixed current to 27.14 mV,
+and the attempts are recorded with the row. The figures come from the
+sign-off run of ``.ci/run`` on a clean clone of commit d7f347e. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
 into every transition at the pad. The model bench gives the pulse's edge.
 
 The energy is the mean power from the slice's own supply over the 127
@@ -952,8 +954,10 @@ lane carries their load on the DAC node and their leakage.
 The lane prints its own CPU time: deck_cpu_s_per_bit is the transistor
 deck's CPU time over the bits it simulates, and lane_cpu_s_per_bit the whole
 bench (clock path, model and logic included) over the 254 bits compared. In
-the sign-off run of commit bbad9fd, with every core busy, they were 5.6 and
-11.6 s at typical, 5.2 and 10.6 s at slow, and 6.0 and 12.3 s at fast. The
+the sign-off run of commit d7f347e, with more runs than cores, they were 4.7
+and 10.4 s at typical, 4.4 and 9.7 s at slow, and 5.1 and 11.3 s at fast.
+The work before the deck (clock path, model's block runs, logic) took 8 minutes
+wall at fast on a lightly loaded machine and 23 to 25 minutes in that run. The
 aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
 evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
 attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
@@ -1136,8 +1140,7 @@ bench's readback sweep loses its capture margin at slow (one readback error
 with the divider doubled, −40.1 ps of margin with the retimer doubled). The
 logic trains on that readback, so this is open.
 
-Two stretch rows are missed. The ratio after trim is 0.950 at fast against
-0.96, because the trim gives up to 0.03 of ratio for the widest code set,
-which the binding eye height at fast needs. The model's eye width at 1e-12 is
-0.197 UI at slow against 0.2 (0.185 with doubled wires), with the preset
-chosen for the eye height at 1e-12.
+One stretch row is missed. The model's eye width at 1e-12 is 0.197 UI at
+slow against 0.2, with the preset chosen for the eye height at 1e-12. The
+ratio after trim, 0.950 at fast with the fixed current, is 0.978 at the
+trimmed code.

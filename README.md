@@ -38,38 +38,42 @@ The datasheet is `doc/datasheet.rst`. The design review table is
 
 The table gives every row of the specification at the three corners. Lane
 and block figures are schematic (transistors with estimated wire loads, no
-layout). Model figures are marked. Each comes from
-`signoff sim signoff/orodac.toml BENCH --corner X` on the circuits of this
-commit, the dac figures from its 16-seed mismatch run.
+layout). Model figures are marked. Each comes from the `signoff run` of
+`.ci/run` on a clean clone of commit d7f347e, whose circuits, benches and
+logic are those of this commit. Every bench runs at the full-scale code that
+the swing step found at its corner (17, 10 and 25 on the DC levels; the logic
+found 17, 10 and 26 on the model, and the lane runs at the logic's code).
 
 | Row (bench) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Full-scale swing at the far end, Vppd (swing) | 0.390 | 0.432 | 0.340 | ≥ 0.30 |
-| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.86 | 11.79 | 19.82 | ≥ 7 |
-| Worst INL before trim, 16 seeds, LSB (dac) | 0.107 | 0.098 | 0.149 | ≤ 0.5 |
-| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.982 | 0.950 | ≥ 0.93 (0.96 stretch) |
-| Mismatch samples / threshold sigma, mV (dac) | 16 / 9.87 | 16 / 9.87 | 16 / 9.87 | ≥ 16 / 9.5 to 10.5 |
+| Full-scale swing at the far end, Vppd (swing) | 0.403 | 0.393 | 0.414 | ≥ 0.30 |
+| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.02 | 10.74 | 18.87 | ≥ 7 |
+| Worst INL before trim, 16 seeds, LSB (dac) | 0.113 | 0.087 | 0.129 | ≤ 0.5 |
+| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.984 | 0.978 | ≥ 0.93 (0.96 stretch) |
+| Mismatch samples / threshold sigma, mV (dac) | 16 / 9.89 | 16 / 9.89 | 16 / 9.89 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 29.4 | 32.3 | 23.2 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.476 | 0.458 | 0.490 | ≥ 0.25 |
-| Energy from the slice supply, pJ/bit (lane) | 0.127 | 0.108 | 0.156 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 4.1 | 7.5 | 10.5 | ≤ 20 |
-| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 32.2 / 0.443 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
-| Smallest eye height, 127-symbol replay, mV (model) | 30.5 | 34.7 | 25.6 | ≥ 25 |
+| Smallest far-end eye height, mV (lane) | 29.95 | 29.49 | 27.14 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.475 | 0.462 | 0.488 | ≥ 0.25 |
+| Energy from the slice supply, pJ/bit (lane) | 0.131 | 0.105 | 0.173 | ≤ 1.2 at typical |
+| Model eye against the transistor eye, % (lane, model) | 5.0 | 7.9 | 11.6 | ≤ 20 |
+| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 29.44 / 0.447 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
+| Doubled wire loads: return loss, dB (return_loss) | | 10.75 | 18.92 | ≥ 7 (stretch) |
+| Smallest eye height, 127-symbol replay, mV (model) | 31.45 | 31.82 | 30.27 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.231 | ≥ 0.2 (stretch) |
-| Logic bench failures / cases / unknown outputs (logic) | 0 / 26 / 0 | | | 0 / ≥ 6 / 0 |
+| Logic bench failures / cases / unknown outputs (logic) | 0 / 35 / 0 | | | 0 / ≥ 6 / 0 |
 | Flow setup, hold, violations, derate (flow) | not built | | | |
 
-The eye height misses at fast by 1.8 mV. The trim keeps codes 0, 10, 20, 30
-at every corner, and the fast corner's 15% lower terminations cost about 13%
-of the eye against typical. The stretch row of the eye width at 1e-12 misses
-at slow, and the ratio's stretch row misses at fast (0.950), because the trim
-now gives up to 0.03 of ratio for a wider code set. With every wire load doubled, the slow lane carries the 127
-symbols without error (32.2 mV, 0.443 UI), since the stream whose rank 2 follows ckr by half a period goes
-through the retimer latch. The far-end eyes of these lane runs are in `doc/plots/eye_tt.png`,
-`doc/plots/eye_slow.png` and `doc/plots/eye_fast.png`, the statistical eye and bathtub at slow in
-`doc/plots/bathtub_slow.png`, the training trace in
-`doc/plots/training_trace.png` and the channel's loss in
+The full-scale trim raised the fast corner's far-end swing from 0.340 to
+0.414 Vppd and its eye from 23.2 to 27.1 mV, so every binding row is met at
+every corner. The stretch row of the eye width at 1e-12 misses at slow
+(0.197 UI). The ratio after trim now keeps 0.978 at fast, above its 0.96
+stretch. With every wire load doubled, the slow lane carries the 127 symbols
+without error (29.4 mV, 0.447 UI). The far-end eyes in `doc/plots/eye_tt.png`,
+`doc/plots/eye_slow.png` and `doc/plots/eye_fast.png` are those of an earlier
+lane run at the fixed 8 mA (commit bbad9fd) and were not redrawn. The
+statistical eye and bathtub at slow are in `doc/plots/bathtub_slow.png` and
+the training trace in `doc/plots/training_trace.png`, both drawn from the
+model parameters of this commit, and the channel's loss is in
 `doc/plots/channel_loss.png`.
 
 ## Use
@@ -116,14 +120,14 @@ numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (versions in
 
 ## Status
 
-The lane carries 127 PRBS7 symbols without error at every corner, with the
-phase, level codes and preset that the logic found on each corner's model and
-launch bits recorded from the logic's outputs. The comparator, ladder and
-sense switch are joined into the slice, so the lane and the return-loss bench
-carry their load on the DAC node. With every wire load doubled the lane still
-carries PRBS7 without error at slow, and return loss and swing hardly move
-(`doc/results/wire2x.rst`). The far-end eye misses its row at fast. The lane
-costs about 5 to 6 CPU seconds a simulated bit, against an aim of 1.5
-(`doc/attempts/lane_cost.rst`). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+The lane carries 127 PRBS7 symbols without error at every corner, at the
+full-scale code, phase, level codes and preset that the logic found on each
+corner's model, and every binding row of the specification is met on
+schematic. With every wire load doubled the lane still carries PRBS7 without
+error at slow. The mismatch run still holds each code in a transient instead
+of DC operating points, the model still takes DC levels although the
+clocked DAC node lies 1.0 to 2.0 mV below them, and CI took about 85 minutes
+on a clean clone with other runs on the machine, against an aim of 45. The
+logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
