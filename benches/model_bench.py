@@ -23,7 +23,7 @@ SYMBOLS      = 127
 IREF_NOMINAL = blocks.IREF
 LADDER_TAPS  = 256
 PARAM_KEYS   = ("generator", "corner", "vdd", "temp", "iref_nominal_a", "full_scale_code",
-                "full_scale_steps", "x_v",
+                "full_scale_steps", "swing_readings_v", "x_v",
                 "levels_v", "pad_levels_v", "ladder", "comparator_offset_v", "rank1", "delays_ps",
                 "pulse", "ffe_preset")
 
@@ -54,6 +54,12 @@ def corner_scale(name):
 def swing(positive, negative):
     """Differential step from code 0 to code 31."""
     return (positive[-1] - negative[-1]) - (positive[0] - negative[0])
+
+
+def swing_readings(readings):
+    """[code, outn at 15, outn at 31] of the swing step's readings, the last of each code."""
+    last = {code: (low, high) for code, low, high in readings}
+    return [[code, *last[code]] for code in sorted(last)]
 
 
 def full_scale_steps(readings, vdd):
@@ -217,24 +223,27 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
     cscale = corner_scale("cscale") if cscale is None else cscale
 
     with BlockRuns(workers) as runs:
-        # runs that need nothing, the swing step first because the DAC runs wait for it
-        runs.submit("swing", blocks.swing_step, folder / "swing", includes, vdd)
+        # runs that need nothing, the longest first; the swing step counts its
+        # readings on the ladder with the comparator's offset, so those go next
         if timing is None:
             runs.submit("clock_path", blocks.clock_timing, folder / "clock_path", includes, vdd)
-        runs.submit("comparator", blocks.comparator_offset, folder / "comparator", includes)
         runs.submit("ladder", blocks.ladder_span, folder / "ladder", includes)
+        runs.submit("comparator", blocks.comparator_offset, folder / "comparator", includes)
         runs.submit("channel", channel.sdd_from_ngspice, folder / "channel",
                     blocks.CHANNEL_POINTS, blocks.CHANNEL_STEP)
+        runs.submit("swing", blocks.swing_step, folder / "swing", includes,
+                    runs.result("ladder"), runs.result("comparator"))
 
         # DAC and output network at the trimmed full-scale code
         step = runs.result("swing")
         code = step.code
         runs.submit("pulse", blocks.pulse_response, folder / "pulse", includes, vdd, code)
         runs.submit("zout", blocks.output_impedance, folder / "zout", includes, code)
-        runs.submit("levels", blocks.static_levels, folder / "levels", includes, code)
+        runs.submit("levels", blocks.levels_running, folder / "levels", includes, code)
         pad = runs.result("pulse")
         f_out, z_out = runs.result("zout")
-        levels = runs.result("levels")
+        running = runs.result("levels")
+        levels = running.levels
         network = runs.result("channel")
 
         # far-end pulse of one code unit, while the other runs finish
@@ -287,12 +296,20 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         "far_swing_vppd": swing(levels["farp"], levels["farn"]),
         "x_v": blocks.zero_current_level(levels),
         "pulse_data_margin_ps": pad.data_margin * 1e12,
+        "level_gain_p": running.gains["dacp"],
+        "level_gain_n": running.gains["dacn"],
+        "clocked_shift_code31_mv": (levels["dacn"][-1] - running.dc["dacn"][-1]) * 1e3,
+        "tail_dc_code31_v": running.dc["x16.tail"][-1],
+        "tail_running_code31_v": running.clocked_ends["x16.tail"][-1],
     }
     for index, height in enumerate(replay.eye_heights_v):
         figures[f"eye{index}_height_mv"] = height * 1e3
-    # outn from code 15 to 31 in ladder steps, at code 15 and then at the first answer
-    for (_, low, high), answer, name in zip(step.readings, step.answers, blocks.READING_NAMES):
+    # outn from code 15 to 31 in ideal ladder steps and in the logic's half
+    # taps, at code 15 and then at each answer
+    for (_, low, high), answer, counted, name in zip(step.readings, step.answers, step.measured,
+                                                     blocks.READING_NAMES):
         figures[f"swing_{name}_steps"] = (low - high) / (vdd * fullscale.LADDER_STEP_FRACTION)
+        figures[f"swing_{name}_half_taps"] = counted
         figures[f"swing_{name}_code"] = answer
 
     params = {
@@ -304,6 +321,7 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         "iref_nominal_a": IREF_NOMINAL,
         "full_scale_code": code,
         "full_scale_steps": full_scale_steps(step.readings, vdd),
+        "swing_readings_v": swing_readings(step.readings),
         "x_v": figures["x_v"],
         "levels_v": {"padp": levels["dacp"].tolist(), "padn": levels["dacn"].tolist()},
         "pad_levels_v": {"padp": levels["padp"].tolist(), "padn": levels["padn"].tolist()},

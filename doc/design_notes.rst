@@ -482,3 +482,97 @@ level by up to 1.9 mV. The bench now follows the RTL's decision timing,
 takes time averages and probes the DAC node. The two runs agree to 0.013 mV,
 and a gap of 1.0 to 2.0 mV below the DC level remains at the DAC node itself
 (trim_path at every corner, schematic), which is on the pending list.
+
+40. Levels with clocks running
+==============================
+
+With clocks running and the sequencer's timing, trim_path found the DAC node
+at code 31 1.12, 1.98 and 0.98 mV below the model's DC level at typical, slow
+and fast (note 39), while the idle side matched. The DC levels hold quarter 0
+on alone. In the slice adjacent quarter pulses overlap at the switch gates,
+so for part of every quarter two switches of a cell conduct in parallel and
+the tail rises. The 20 nm current source has a low output resistance, so the
+higher tail gives more current. In an operating point of the dac bench's
+deck at typical with quarters 0 and 1 both held on (a one-off run, not a
+bench), the weight-16 cell's tail rose from 0.294 to 0.366 V and its current
+by 2.8%. Averaged over the clock, the tail sits 13 to 15 mV above its DC
+point and the cells carry 0.44 to 0.89% more current (model bench, table
+below). vbn is not the cause. In one-off 40 ns runs of the dac bench's
+clocked deck at typical (ideal quarter pulses, code 31), vbn left free was
+kicked by 2.8 mV at the start and was still returning to its operating point
+after 40 ns with a time constant near 10 ns, while with vbn held at that
+point the differential level already lay 1.40 mV above the DC level from the
+fourth clock period on.
+
+The model now takes the levels as the comparator reads them. A clocked run
+through the slice's clock buffer and pulse generator holds codes 0 and 31
+for a few clock periods with vbn held at its own operating point, and every
+node's drop from its zero-current level is scaled by the ratio of its
+clocked to its DC drop. The DC sweep keeps the shape of the 32 levels, and
+the dac bench's check finds the shape unchanged with clocks running, within
+0.002 LSB after gain and offset. The swing step's readings are clocked runs
+too, so its code moved from 17 to 16 at typical and from 25 to 26 at fast,
+where the lane's logic had already put fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, code 31)
+     - Typical
+     - Slow
+     - Fast
+   * - Weight-16 tail, DC / clocked (V)
+     - 0.297 / 0.311
+     - 0.249 / 0.264
+     - 0.332 / 0.344
+   * - Clocked over DC drop of the DAC node
+     - 1.0054
+     - 1.0089
+     - 1.0044
+   * - Model's DAC node less its DC level (mV)
+     - −1.14
+     - −1.87
+     - −1.00
+   * - trim_path's DAC node less the DC level (mV)
+     - −1.12
+     - −1.98
+     - −0.98
+
+41. DC points of the mismatch run
+=================================
+
+The dac bench first held every code of every quarter for 2 ns in one
+transient a sample, about 20 CPU minutes a corner. As one DC sweep a sample
+(a pwl() table of every source in a swept state variable) Newton from the
+previous point failed across nearly every gate threshold, at slow and with
+mismatch even in steps of 6 mV, because the kit's model has no junction
+limiting, and each failure fell back to gmin stepping at 400 to 500
+iterations. Each state is now solved with the NAND and gate nodes of every
+gating chain held at their logic levels through 100 Ω, and read at a point
+of the sweep where the holds are released and carry no current, so the
+level is that of the bare circuit. The check with clocks running first left
+vbn free after 250 clock periods, and vbn was still settling with a 10 ns
+time constant, which the Gray-ordered holds turned into a residual of
+0.013 LSB. With vbn held at its operating point, as in the model's clocked
+run, the residual is 0.002 LSB and the run needs 6 periods to start.
+
+42. Swing step counted in ideal ladder steps
+============================================
+
+With clocked readings, the model bench's swing step ended at code 10 at slow
+and 26 at fast, while the logic running on the resulting model parameters
+ended at 8 and 25. The bench took each reading in ideal ladder steps of
+1.4585e-3 × VDD, where the logic counts taps of the corner's own ladder,
+0.63% finer than ideal at slow and 0.30% coarser at fast (ladder bench), in
+whole counts of each polarity. Near the rule's half-code boundaries either
+difference moves the answer by a code, and a second answer two codes away
+then sends the step on to a third reading. The plant also rebuilt each
+reading from the levels at the file's own code, which placed outn up to half
+a tap away from where the transistors put it and changed a count.
+
+The bench now counts every reading on the ladder and comparator offset of
+its corner, as the logic does, after the ladder and comparator runs. The
+parameter files keep the readings themselves (swing_readings_v), and the
+plant returns them for outn at codes 15 and 31 at every full-scale code that
+the bench read, so the logic on the model follows the bench's readings and
+ends at its code.

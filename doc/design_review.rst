@@ -270,10 +270,12 @@ table gives each finding and its cover.
      - Serious
      - The model's levels move away from DC only where a trim-path run with
        the sequencer's timing, a settled bias and a probe on the DAC node
-       shows a gap. The DC levels of the mismatch run are checked against
-       levels with clocks running at typical and fast.
+       shows a gap. That run showed 1.0 to 2.0 mV at the DAC node, from
+       the overlap of adjacent quarter pulses, so the model takes levels
+       with clocks running (design note 40). The DC levels of the mismatch
+       run are checked against levels with clocks running at typical and
+       fast.
      - trim_path at every corner, dac bench's check at typical and fast
-       (*not built yet*)
    * - W4
      - At the trimmed current at fast the conducting switch keeps only 0.14
        to 0.15 V, and a switch small enough to restore 0.20 V leaves the

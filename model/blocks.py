@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, fullscale, pam4, spice
+from model import channel, fullscale, pam4, plant, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -330,7 +330,9 @@ def levels_deck(includes, full_scale_code, codes=ALL_CODES):
     return "\n".join(lines) + "\n"
 
 
-LEVEL_NODES = ("dacp", "dacn", "padp", "padn", "farp", "farn")
+# The tail of the weight-16 cell is read with the levels, because it shows
+# why the levels move once the clocks run (see the clocked levels below).
+LEVEL_NODES = ("dacp", "dacn", "padp", "padn", "farp", "farn", "x16.tail")
 
 
 def _dac_codes(codes):
@@ -385,10 +387,182 @@ def zero_current_level(levels):
 
 
 # ------------------------------------------------------------------------------
+# Levels with clocks running
+# ------------------------------------------------------------------------------
+# The comparator reads a pad with a code held and the clocks running, and
+# there a cell carries more current than with quarter 0 held on. Adjacent
+# quarter pulses overlap, two switches of a cell conduct in parallel, its tail
+# rises (0.294 to 0.366 V at typical with two quarters held on), and the
+# current source's output conductance turns the higher average tail into
+# 0.6 to 0.9% more current (design notes). The run here holds each code in
+# every quarter for a few clock periods through the slice's clock buffer and
+# pulse generator and averages each node over the last periods of the hold.
+#
+# vbn is held at its own operating point, taken by an op in the same run:
+# left free it is kicked by millivolts at the start and settles back to that
+# point with a 10 ns time constant, which would need 40 ns a run.
+
+CLOCKED_FIRST_PERIODS = 6       # start-up of the clock buffer and pulse generator
+CLOCKED_HOLD_PERIODS  = 4       # each later code; a code change settles within one
+CLOCKED_AVERAGE       = 2       # periods averaged at the end of each hold
+CLOCKED_STEP          = 1e-12
+CLOCKED_MAX_STEP      = 2e-12
+HOLD_OHMS             = 1
+OPEN_OHMS             = 1e12
+
+
+def clocked_hold_end(index):
+    """End of the index-th code's hold from the first clock edge."""
+    return CLOCK_START + (CLOCKED_FIRST_PERIODS + index * CLOCKED_HOLD_PERIODS) * CLOCK_PERIOD
+
+
+def clocked_levels_deck(includes, full_scale_code, codes=ALL_CODES):
+    codes = _dac_codes(codes)
+    lines = ["orodac model levels with clocks running", includes, ""]
+    lines += _bias(full_scale_code)
+    lines += [f"Rvbn_hold vbn vbn_hold {OPEN_OHMS:.0e}",
+              "Vvbn_hold vbn_hold 0 0", ""]
+
+    # quadrature clocks, clock buffer and pulse generator, as in the pulse deck
+    lines += _clock("ckip", "cki_p", CLOCK_START)
+    lines += _clock("ckin", "cki_n", CLOCK_START + CLOCK_PERIOD / 2)
+    lines += _clock("ckqp", "ckq_p", CLOCK_START + CLOCK_PERIOD / 4)
+    lines += _clock("ckqn", "ckq_n", CLOCK_START + 3 * CLOCK_PERIOD / 4)
+    lines += ["Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer",
+              "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator", ""]
+    nets = ["cki_p", "cki_n", "ckq_p", "ckq_n", "ck0", "ck90", "ck180", "ck270",
+            "p0", "p1", "p2", "p3", *BIAS_NETS]
+
+    # each code in every quarter; a change lies inside a hold's first period
+    data = {}
+    for weight in WEIGHTS:
+        points = []
+        for index, code in enumerate(codes):
+            level = code // weight % 2
+            if index == 0:
+                points.append((0.0, level))
+            elif level != points[-1][1]:
+                change = clocked_hold_end(index - 1) + CLOCK_PERIOD / 8
+                points += [(change, 1 - level), (change + SOURCE_EDGE, level)]
+        lines += _source(f"d{weight}", f"d{weight}", _pwl(points))
+        lines += _source(f"db{weight}", f"db{weight}", _pwl([(t, 1 - v) for t, v in points]))
+        data[weight] = [f"d{weight}", f"db{weight}"] * 4
+        nets += [f"d{weight}", f"db{weight}"]
+    lines.append("")
+
+    resistance = channel_resistance()
+    lines += _cells(data)
+    lines += ["Xout dacp dacn padp padn supply 0 output_stage",
+              f"Rchp padp farp {resistance:.6e}",
+              f"Rchn padn farn {resistance:.6e}"]
+    lines += _far_end(("farp", "farn"))
+    nets += ["dacp", "dacn", "padp", "padn", "farp", "farn", "vfar", "vbn"]
+    lines += _wires(nets)
+
+    vectors = " ".join(f"v({node})" for node in LEVEL_NODES)
+    stop = clocked_hold_end(len(codes) - 1)
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
+              "op",
+              "let vbn_point = v(vbn)",
+              "alter vvbn_hold dc = $&vbn_point",
+              f"alter rvbn_hold = {HOLD_OHMS}",
+              f"save {vectors} v(vbn)",
+              f"tran {CLOCKED_STEP:.1e} {stop:.6e} 0 {CLOCKED_MAX_STEP:.1e}",
+              f"wrdata clocked.txt {vectors} v(vbn)",
+              spice.END_CONTROL,
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_clocked_levels(path, codes=ALL_CODES):
+    """Each node averaged over the last CLOCKED_AVERAGE periods of each code's hold."""
+    codes = _dac_codes(codes)
+    names = ["time", *(f"v({node})" for node in LEVEL_NODES)]
+    data = spice.read_wrdata(Path(path), names)
+    time = data["time"]
+    if time[-1] < clocked_hold_end(len(codes) - 1) * (1 - 1e-9):
+        raise BlockError(f"{path} ends at {time[-1]:.4g} s, before the last hold")
+    levels = {node: np.empty(len(codes)) for node in LEVEL_NODES}
+    for index in range(len(codes)):
+        end = clocked_hold_end(index)
+        start = end - CLOCKED_AVERAGE * CLOCK_PERIOD
+        inside = (time > start) & (time < end)
+        times = np.concatenate(([start], time[inside], [end]))
+        for node in LEVEL_NODES:
+            values = np.interp(times, time, data[f"v({node})"])
+            levels[node][index] = np.trapezoid(values, times) / (end - start)
+    return levels
+
+
+def clocked_levels(folder, includes, full_scale_code, codes=ALL_CODES):
+    stale = Path(folder) / "clocked.txt"
+    if stale.exists():
+        stale.unlink()
+    result = spice.run(clocked_levels_deck(includes, full_scale_code, codes), Path(folder), "clocked")
+    return read_clocked_levels(result.folder / "clocked.txt", codes)
+
+
+# Each side's nodes lie on resistors from their zero-current level, so a cell
+# current larger by a factor g moves every node of that side g times as far
+# from it. The factor of each node is taken at the code where its side
+# carries the whole current: code 0 for the p side, code 31 for the n side.
+RUNNING_CODES = (0, pam4.CODE_MAX)
+SIDE_OF = {"dacp": "p", "padp": "p", "farp": "p", "dacn": "n", "padn": "n", "farn": "n"}
+
+
+def running_gains(dc, clocked_ends):
+    """Factor g of each node: its clocked drop from zero current over its DC drop.
+
+    dc holds the 32 DC levels of each node, clocked_ends the clocked levels at
+    codes 0 and 31.
+    """
+    gains = {}
+    for node, side in SIDE_OF.items():
+        zero, full = (pam4.CODE_MAX, 0) if side == "p" else (0, pam4.CODE_MAX)
+        drop = dc[node][zero] - dc[node][full]
+        running = dc[node][zero] - clocked_ends[node][RUNNING_CODES.index(full)]
+        if not drop > 0 or not np.isfinite(running):
+            raise BlockError(f"{node} carries no DC current at code {full}")
+        gains[node] = float(running / drop)
+    return gains
+
+
+def running_levels(dc, gains):
+    """Levels as the comparator reads them: each node's DC drop scaled by its factor."""
+    levels = {}
+    for node, side in SIDE_OF.items():
+        zero = dc[node][pam4.CODE_MAX if side == "p" else 0]
+        levels[node] = zero - gains[node] * (zero - np.asarray(dc[node]))
+    return levels
+
+
+@dataclass(frozen=True)
+class RunningLevels:
+    dc: dict                  # node -> 32 DC levels, quarter 0 held on
+    clocked_ends: dict        # node -> clocked levels at codes 0 and 31
+    gains: dict               # node -> factor on its drop from zero current
+    levels: dict              # node -> 32 levels as the comparator reads them
+
+
+def levels_running(folder, includes, full_scale_code):
+    """DC levels of every code, the clocked ends, and the levels the comparator reads."""
+    folder = Path(folder)
+    dc = static_levels(folder / "dc", includes, full_scale_code)
+    ends = clocked_levels(folder / "clocked", includes, full_scale_code, RUNNING_CODES)
+    gains = running_gains(dc, ends)
+    return RunningLevels(dc=dc, clocked_ends=ends, gains=gains, levels=running_levels(dc, gains))
+
+
+# ------------------------------------------------------------------------------
 # Swing step
 # ------------------------------------------------------------------------------
-# The logic's swing step, run on transistor DC levels of outn (dacn) at DAC
-# codes 15 and 31, each reading at the code the one before it asked for.
+# The logic's swing step, run on transistor levels of outn (dacn) at DAC
+# codes 15 and 31 with clocks running, each reading at the code the one
+# before it asked for, and counted on the corner's ladder.
 
 @dataclass(frozen=True)
 class SwingStep:
@@ -396,26 +570,36 @@ class SwingStep:
     set: bool                 # False when it ended flagged
     readings: tuple           # (full-scale code, outn at 15, outn at 31) of each run
     answers: tuple            # code the rule gave after each reading
+    measured: tuple           # each reading in the logic's half taps
 
 
 def swing_reading(folder, includes, full_scale_code):
-    """outn at DAC codes 15 and 31 at one full-scale code."""
-    levels = static_levels(folder, includes, full_scale_code, SWING_CODES)
+    """outn at DAC codes 15 and 31 at one full-scale code, clocks running."""
+    levels = clocked_levels(folder, includes, full_scale_code, SWING_CODES)
     return float(levels["dacn"][0]), float(levels["dacn"][1])
 
 
-def swing_step(folder, includes, vdd):
-    """The logic's rule of model/fullscale.py on transistor readings, in hundredths of a step."""
+def swing_step(folder, includes, ladder, offset):
+    """The logic's swing step on transistor readings.
+
+    Each reading is counted on the ladder (bottom and top tap voltages) with
+    the comparator offset as the logic counts it, both polarities summed in
+    half taps, because a reading in ideal ladder steps rounds to another code
+    near the rule's half-code boundaries.
+    """
     folder = Path(folder)
+    counting = {"ladder": {"bottom_v": ladder[0], "top_v": ladder[1]},
+                "comparator_offset_v": offset}
     readings = []
 
     def measure(code):
         low, high = swing_reading(folder / READING_NAMES[len(readings)], includes, code)
         readings.append((code, low, high))
-        return int(round(100 * (low - high) / (vdd * fullscale.LADDER_STEP_FRACTION)))
+        return sum(plant.point_counts(counting, low)) - sum(plant.point_counts(counting, high))
 
-    result = fullscale.swing_step(measure, fullscale.RESET, 100 * fullscale.TARGET_STEPS)
-    return SwingStep(result["code"], result["set"], tuple(readings), tuple(result["answers"]))
+    result = fullscale.swing_step(measure, fullscale.RESET, 2 * fullscale.TARGET_STEPS)
+    return SwingStep(result["code"], result["set"], tuple(readings), tuple(result["answers"]),
+                     tuple(result["measured"]))
 
 
 READING_NAMES = ("first", "second", "third")

@@ -75,6 +75,8 @@ def check_params(params, source="parameters"):
     checked["full_scale_code"] = code
     if "full_scale_steps" in params:
         checked["full_scale_steps"] = check_full_scale_steps(params["full_scale_steps"], code, source)
+    if "swing_readings_v" in params:
+        checked["swing_readings_v"] = check_swing_readings(params["swing_readings_v"], source)
 
     levels = params["levels_v"]
     if not isinstance(levels, dict) or set(levels) != {"padp", "padn"}:
@@ -111,6 +113,27 @@ def check_params(params, source="parameters"):
         raise ValueError(f"{source}: readback_window must be four windows 0..3")
     checked["readback_window"] = [int(w) for w in window]
     return checked
+
+
+def check_swing_readings(rows, source="parameters"):
+    """Transistor readings [[full-scale code, outn at 15, outn at 31], ...], by code."""
+    if not isinstance(rows, list) or not rows:
+        raise ValueError(f"{source}: swing_readings_v must list [code, outn15, outn31] rows")
+    readings = {}
+    for index, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != 3:
+            raise ValueError(f"{source}: swing_readings_v[{index}] must be [code, outn15, outn31]")
+        try:
+            code = fullscale.check_code(row[0], f"swing_readings_v[{index}] code")
+        except ValueError as error:
+            raise ValueError(f"{source}: {error}") from None
+        if code in readings:
+            raise ValueError(f"{source}: swing_readings_v names code {code} twice")
+        low, high = (_number(source, f"swing_readings_v[{index}]", value) for value in row[1:])
+        if not high < low:
+            raise ValueError(f"{source}: swing_readings_v[{index}] outn does not fall from 15 to 31")
+        readings[code] = (low, high)
+    return [[code, *readings[code]] for code in sorted(readings)]
 
 
 def check_full_scale_steps(points, code, source="parameters"):
@@ -234,6 +257,35 @@ def tap_step(params):
     return (ladder["top_v"] - ladder["bottom_v"]) / (TAPS - 1)
 
 
+def decide(params, node, tap, swap):
+    """Comparator decision with the DAC node on inp and the tap on inn."""
+    offset = params["comparator_offset_v"]
+    threshold = tap_voltage(params, tap)
+    if swap:
+        return threshold - node + offset > 0
+    return node - threshold + offset > 0
+
+
+def bisect(params, node, swap):
+    """Taps the logic counts below the node in one polarity."""
+    low, high = 0, TAPS
+    for _ in range(9):
+        if low < high:
+            middle = (low + high) // 2
+            decision = decide(params, node, middle, swap)
+            above = (not decision) if swap else decision
+            if above:
+                low = middle + 1
+            else:
+                high = middle
+    return low
+
+
+def point_counts(params, node):
+    """Counts of both polarities at one node voltage, as the logic takes a point."""
+    return [bisect(params, node, swap) for swap in (False, True)]
+
+
 def bias_tap(params):
     """Tap nearest 0.85 VDD."""
     target = BIAS_FRACTION * params["vdd"]
@@ -281,6 +333,8 @@ class Plant:
     def __init__(self, params, iref_factor=1.0, bias_delay=200,
                  readback_latency=READBACK_LATENCY, full_scale_code=None):
         self.params = check_params(params)
+        self.swing_readings = {code: (low, high)
+                               for code, low, high in self.params.get("swing_readings_v", [])}
         self.iref_factor = float(iref_factor)
         self.bias_delay = int(bias_delay)
         self.readback_latency = int(readback_latency)
@@ -312,22 +366,27 @@ class Plant:
         return low_step + (code - low_code) * (high_step - low_step) / (high_code - low_code)
 
     def level(self, code, outp, period=None, full_scale_code=None):
-        """DAC-node level of one side at a code, in volts."""
+        """DAC-node level of one side at a code, in volts.
+
+        outn at codes 15 and 31 at a full-scale code that the model bench's
+        swing step read is that reading, so that the logic's step on the
+        model counts what the transistors gave and ends where the bench did.
+        """
         params = self.params
         side = "padp" if outp else "padn"
-        factor = self.current_factor(full_scale_code)
-        if period is not None and period < self.bias_delay:
-            factor = 0.0
+        full_scale = self.full_scale_code if full_scale_code is None else full_scale_code
         x = params["x_v"]
+        if period is not None and period < self.bias_delay:
+            return x
+        swing_codes = [point for point, _ in SWING_POINTS]
+        if not outp and code in swing_codes and full_scale in self.swing_readings:
+            read = self.swing_readings[full_scale][swing_codes.index(code)]
+            return x + self.iref_factor * (read - x)
+        factor = self.current_factor(full_scale)
         return x + factor * (params["levels_v"][side][code] - x)
 
     def decide(self, node, tap, swap):
-        """Comparator decision with the DAC node on inp and the tap on inn."""
-        offset = self.params["comparator_offset_v"]
-        threshold = tap_voltage(self.params, tap)
-        if swap:
-            return threshold - node + offset > 0
-        return node - threshold + offset > 0
+        return decide(self.params, node, tap, swap)
 
     def readback(self, history, phase):
         """rb[3:0] from launch vectors, oldest first, at retimer phase s.
@@ -351,24 +410,9 @@ class Plant:
 
     # reference of the trim ------------------------------------------------------
 
-    def bisect(self, node, swap):
-        """Taps the logic counts below the node in one polarity."""
-        low, high = 0, TAPS
-        for _ in range(9):
-            if low < high:
-                middle = (low + high) // 2
-                decision = self.decide(node, middle, swap)
-                above = (not decision) if swap else decision
-                if above:
-                    low = middle + 1
-                else:
-                    high = middle
-        return low
-
     def point_sum(self, code, outp, full_scale_code=None):
         """Sum of both polarities' counts at one point, and whether both lie inside the ladder."""
-        node = self.level(code, outp, full_scale_code=full_scale_code)
-        counts = [self.bisect(node, swap) for swap in (False, True)]
+        counts = point_counts(self.params, self.level(code, outp, full_scale_code=full_scale_code))
         return sum(counts), all(0 < c < TAPS for c in counts)
 
     def trim_sums(self, full_scale_code=None):

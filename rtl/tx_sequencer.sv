@@ -501,6 +501,25 @@ module tx_sequencer #(
         settle_count <= settle_count + 6'd1;
       end
 
+      // One bisection step for the swing readings and the trim points alike:
+      // each decision narrows the search of its swap polarity, and a pair of
+      // decisions ends an iteration. The states below start and end the
+      // searches; they come later, so their assignments take precedence.
+      if ((state == SWING_MEASURE || state == TRIM_MEASURE) && decided) begin
+        if (!swap && low0 < high0) begin
+          if (above) low0  <= middle0 + 9'd1;
+          else       high0 <= middle0;
+        end
+        if (swap && low1 < high1) begin
+          if (above) low1  <= middle1 + 9'd1;
+          else       high1 <= middle1;
+        end
+        if (swap) begin
+          iteration <= iteration + 4'd1;
+          if (iteration == 4'd8) bisecting <= 1'b0;
+        end
+      end
+
       case (state)
 
         // idle
@@ -558,22 +577,9 @@ module tx_sequencer #(
           end
         end
 
-        // swing: outn at codes 15 and 31, bisected as a trim point
+        // swing: outn at codes 15 and 31, each bisected as a trim point
         SWING_MEASURE: begin
-          if (bisecting && decided) begin
-            if (!swap && low0 < high0) begin
-              if (above) low0  <= middle0 + 9'd1;
-              else       high0 <= middle0;
-            end
-            if (swap && low1 < high1) begin
-              if (above) low1  <= middle1 + 9'd1;
-              else       high1 <= middle1;
-            end
-            if (swap) begin
-              iteration <= iteration + 4'd1;
-              if (iteration == 4'd8) bisecting <= 1'b0;
-            end
-          end else if (!bisecting) begin
+          if (!bisecting) begin
             index        <= index + 5'd1;
             settle_count <= '0;
             bisecting    <= 1'b1;
@@ -697,22 +703,9 @@ module tx_sequencer #(
           end
         end
 
-        // trim: two interleaved bisections a point, then store the sum
+        // trim: two interleaved bisections a point (above), then store the sum
         TRIM_MEASURE: begin
-          if (bisecting && decided) begin
-            if (!swap && low0 < high0) begin
-              if (above) low0  <= middle0 + 9'd1;
-              else       high0 <= middle0;
-            end
-            if (swap && low1 < high1) begin
-              if (above) low1  <= middle1 + 9'd1;
-              else       high1 <= middle1;
-            end
-            if (swap) begin
-              iteration <= iteration + 4'd1;
-              if (iteration == 4'd8) bisecting <= 1'b0;
-            end
-          end else if (!bisecting) begin
+          if (!bisecting) begin
             sums[index] <= 10'(low0) + 10'(low1);
             if (low0 == 9'd0 || low0 == 9'd256 || low1 == 9'd0 || low1 == 9'd256)
               range_error <= 1'b1;

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, fullscale
+from model import blocks, fullscale, spice
 
 VDD = 0.7
 
@@ -21,9 +21,9 @@ def write_levels(path, rows):
 
 
 def level_rows(codes=range(32)):
-    # scale column, code, dacp dacn padp padn farp farn
+    # scale column, code, dacp dacn padp padn farp farn, tail of the weight-16 cell
     return [[VDD, c, 0.5 + 0.0065 * c, 0.7 - 0.0065 * c, 0.5 + 0.0065 * c,
-             0.7 - 0.0065 * c, 0.51 + 0.0064 * c, 0.7 - 0.0064 * c] for c in codes]
+             0.7 - 0.0065 * c, 0.51 + 0.0064 * c, 0.7 - 0.0064 * c, 0.29] for c in codes]
 
 
 def test_levels_known_answer(tmp_path):
@@ -142,7 +142,9 @@ DECKS = [lambda code: blocks.pulse_deck("* includes", code),
          lambda code: blocks.pulse_deck("* includes", code, (500e-12, 640e-12)),
          lambda code: blocks.levels_deck("* includes", code),
          lambda code: blocks.levels_deck("* includes", code, blocks.SWING_CODES),
-         lambda code: blocks.impedance_deck("* includes", code)]
+         lambda code: blocks.impedance_deck("* includes", code),
+         lambda code: blocks.clocked_levels_deck("* includes", code, blocks.RUNNING_CODES),
+         lambda code: blocks.clocked_levels_deck("* includes", code, blocks.SWING_CODES)]
 
 
 @pytest.mark.parametrize("build", DECKS)
@@ -211,11 +213,21 @@ def linear(steps_at_reset):
     return lambda code: steps_at_reset * fullscale.gain(code)
 
 
+# A ladder whose step is the rule's ideal one, with outn at code 15 (0.62 V)
+# half-way between two taps, so that a reading of n steps counts 2n half taps.
+STEP_V = VDD * fullscale.LADDER_STEP_FRACTION
+LADDER = (0.62 - 200.5 * STEP_V, 0.62 + 54.5 * STEP_V)
+
+
+def swing_step(ladder=LADDER, offset=0.0):
+    return blocks.swing_step(Path("swing"), "* includes", ladder, offset)
+
+
 def test_swing_step_set_on_a_linear_current(monkeypatch):
     # 100 steps at code 15 ask for 50 x 108/100 - 35 = 19, where 108 are read
     reading, calls = reading_of(linear(100))
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (19, True, (19, 19))
     assert calls == [("first", 15), ("second", 19)]
     assert [code for code, _, _ in step.readings] == [15, 19]
@@ -227,7 +239,7 @@ def test_swing_step_set_within_one_code(monkeypatch):
     # the second reading asks for code 20, one away from 19
     reading, _ = reading_of(lambda code: 100 if code == 15 else 107)
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (19, True, (19, 20))
 
 
@@ -237,7 +249,7 @@ def test_swing_step_flagged_when_the_third_answer_moves_on(monkeypatch):
     # step fell short of 2% a code, and still ends flagged here.
     reading, calls = reading_of(lambda code: 100)
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (28, False, (19, 23, 28))
     assert calls == [("first", 15), ("second", 19), ("third", 23)]
 
@@ -246,7 +258,7 @@ def test_swing_step_settled_by_the_third_reading(monkeypatch):
     # the step reads 100, then 104 at 19 (asks for 21), then 108 at 21 (asks for 21)
     reading, calls = reading_of(lambda code: {15: 100, 19: 104, 21: 108}[code])
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (21, True, (19, 21, 21))
     assert [code for _, code in calls] == [15, 19, 21]
 
@@ -255,7 +267,7 @@ def test_swing_step_settled_by_the_third_reading(monkeypatch):
 def test_swing_step_out_of_range_ends_after_one_reading(monkeypatch, steps, end):
     reading, calls = reading_of(linear(steps))
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (end, False, (end,))
     assert calls == [("first", 15)]
 
@@ -263,5 +275,116 @@ def test_swing_step_out_of_range_ends_after_one_reading(monkeypatch, steps, end)
 def test_swing_step_second_answer_out_of_range(monkeypatch):
     reading, _ = reading_of(lambda code: 100 if code == 15 else 60)
     monkeypatch.setattr(blocks, "swing_reading", reading)
-    step = blocks.swing_step(Path("swing"), "* includes", VDD)
+    step = swing_step()
     assert (step.code, step.set, step.answers) == (31, False, (19, 31))
+
+
+def test_swing_step_counts_on_the_corner_ladder(monkeypatch):
+    # The same 100 steps on a ladder 1% finer count 202 half taps, so the rule
+    # asks for round(50 x 216/202) - 35 = 18 where the ideal ladder gives 19.
+    reading, _ = reading_of(lambda code: 100)
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    bottom = LADDER[0]
+    finer = (bottom, bottom + 255 * 0.99 * STEP_V)
+    step = swing_step(ladder=finer)
+    assert step.measured[0] == 202 and step.answers[0] == 18
+    assert swing_step().measured[0] == 200
+
+
+def test_swing_step_cancels_the_comparator_offset(monkeypatch):
+    reading, _ = reading_of(lambda code: 100)
+    monkeypatch.setattr(blocks, "swing_reading", reading)
+    assert swing_step(offset=2.2 * STEP_V).measured == swing_step().measured
+
+
+# ------------------------------------------------------------------------------
+# Levels with clocks running
+# ------------------------------------------------------------------------------
+
+def test_clocked_deck_holds_vbn_at_its_own_operating_point():
+    deck = blocks.clocked_levels_deck("* includes", 17, blocks.SWING_CODES)
+    control = deck.split(".control")[1]
+    # the op comes first with the hold open, then the hold closes at that point
+    assert control.index("op\n") < control.index("alter vvbn_hold dc = $&vbn_point")
+    assert control.index(f"alter rvbn_hold = {blocks.HOLD_OHMS}") < control.index("tran ")
+    assert f"Rvbn_hold vbn vbn_hold {blocks.OPEN_OHMS:.0e}" in deck
+    assert "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator" in deck
+    stop = blocks.clocked_hold_end(1)
+    assert f"tran {blocks.CLOCKED_STEP:.1e} {stop:.6e} " in control
+
+
+def test_clocked_deck_changes_data_inside_a_hold_only():
+    deck = blocks.clocked_levels_deck("* includes", 17, (0, 31))
+    line = next(row for row in deck.splitlines() if row.startswith("Vd16 "))
+    change = blocks.clocked_hold_end(0) + blocks.CLOCK_PERIOD / 8
+    assert f"{change:.5e} {{0*vdd}}" in line and f"{change + blocks.SOURCE_EDGE:.5e} {{1*vdd}}" in line
+    # the change and its edge lie before the averaged window of the next hold
+    window = blocks.clocked_hold_end(1) - blocks.CLOCKED_AVERAGE * blocks.CLOCK_PERIOD
+    assert change + blocks.SOURCE_EDGE < window
+
+
+def write_clocked(path, codes, level_of, ripple=0.01):
+    """Waveforms that hold level_of(node, code) through each hold with a
+    ripple that averages to zero over a clock period."""
+    stop = blocks.clocked_hold_end(len(codes) - 1)
+    time = np.arange(0, stop + 1e-13, 0.5e-12)
+    columns = [time]
+    for node in blocks.LEVEL_NODES:
+        values = np.empty(time.size)
+        for index in range(len(codes)):
+            # the code changes an eighth of a period into the hold, as in the deck
+            start = 0 if index == 0 else blocks.clocked_hold_end(index - 1) + blocks.CLOCK_PERIOD / 8
+            inside = time >= start
+            values[inside] = level_of(node, codes[index])
+        values += ripple * np.sin(2 * np.pi * time / blocks.CLOCK_PERIOD)
+        columns.append(values)
+    columns.append(np.full(time.size, 0.33))
+    names = ["time", *(f"v({node})" for node in blocks.LEVEL_NODES), "v(vbn)"]
+    path.write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join(f"{value:.12e}" for value in row) for row in np.array(columns).T) + "\n")
+
+
+def test_clocked_levels_known_answer(tmp_path):
+    path = tmp_path / "clocked.txt"
+    level = lambda node, code: 0.7 - 0.001 * code - 0.1 * blocks.LEVEL_NODES.index(node)
+    write_clocked(path, (0, 31), level)
+    levels = blocks.read_clocked_levels(path, (0, 31))
+    for node in blocks.LEVEL_NODES:
+        assert levels[node] == pytest.approx([level(node, 0), level(node, 31)], abs=1e-6)
+
+
+def test_clocked_levels_short_or_missing_fail(tmp_path):
+    path = tmp_path / "clocked.txt"
+    write_clocked(path, (0,), lambda node, code: 0.6)
+    with pytest.raises(blocks.BlockError, match="before the last hold"):
+        blocks.read_clocked_levels(path, (0, 31))
+    with pytest.raises(spice.SimulationError):
+        blocks.read_clocked_levels(tmp_path / "nokit.txt", (0, 31))
+
+
+def linear_sides(gain=1.0, zero=0.7):
+    codes = np.arange(32)
+    drop_p, drop_n = 0.0068 * (31 - codes), 0.0068 * codes
+    levels = {}
+    for node, scale in (("dac", 1.0), ("pad", 0.98), ("far", 0.95)):
+        levels[f"{node}p"] = zero - gain * scale * drop_p
+        levels[f"{node}n"] = zero - gain * scale * drop_n
+    return levels
+
+
+def test_running_levels_scale_each_drop_from_zero_current():
+    dc, clocked = linear_sides(), linear_sides(1.007)
+    ends = {node: values[list(blocks.RUNNING_CODES)] for node, values in clocked.items()}
+    gains = blocks.running_gains(dc, ends)
+    assert all(value == pytest.approx(1.007) for value in gains.values())
+    levels = blocks.running_levels(dc, gains)
+    for node in dc:
+        assert levels[node] == pytest.approx(clocked[node])
+
+
+def test_running_gains_need_current_at_the_end_codes():
+    dc = linear_sides()
+    dc["dacn"] = np.full(32, 0.7)
+    ends = {node: values[list(blocks.RUNNING_CODES)] for node, values in dc.items()}
+    with pytest.raises(blocks.BlockError, match="dacn carries no DC current"):
+        blocks.running_gains(dc, ends)

@@ -2,6 +2,8 @@
 # test_fullscale.py  tests of the full-scale trim's arithmetic
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from model import fullscale, plant
@@ -55,20 +57,10 @@ def test_next_code_rounds_in_integers(code, measured, answer):
 # ------------------------------------------------------------------------------
 # Committed corners
 # ------------------------------------------------------------------------------
-# The parameter files used to hold levels taken at code 15. They now hold
-# levels taken at the code that the model bench's swing step kept (17, 10 and
-# 25), so the transistor rule is applied at that code and both rules end next
-# to it.
-
-EXPECTED = {"tt": (17, 17), "slow": (9, 10), "fast": (26, 26)}
-
-# outn steps in ladder steps that the model bench read on transistors
-MEASURED_STEPS = {
-    "tt":   [[15, 104.59], [17, 108.14]],
-    "slow": [[10, 110.5], [15, 119.4]],
-    "fast": [[15, 90.68], [25, 106.13]],
-}
-
+# The parameter files hold levels taken at the code that the model bench's
+# swing step kept, with clocks running, and its readings counted on the
+# ladder as the logic counts them, so the logic on the model ends at that
+# same code.
 
 def test_code_from_transistor_levels(corner):
     # outn's DAC-node levels at codes 15 and 31, taken at the file's own full-scale code
@@ -77,24 +69,24 @@ def test_code_from_transistor_levels(corner):
     code, in_range = fullscale.code_from_levels(levels[15], levels[31], params["vdd"],
                                                 code=params["full_scale_code"])
     assert in_range and 0 < code < 31
-    assert code == EXPECTED[name][0]
     assert abs(code - params["full_scale_code"]) <= 1
 
 
 def test_swing_step_of_the_logic(corner):
-    # The committed files hold the measured outn steps, so the model's current
-    # follows the transistors, and fast needs its third reading (24, 26, 26).
     name, params = corner
     expected = plant.Plant(params).expected_swing()
     assert expected["set"]
-    assert expected["code"] == EXPECTED[name][1]
+    assert expected["code"] == params["full_scale_code"]
     assert len(expected["answers"]) in (2, 3)
     assert abs(expected["answers"][-1] - expected["answers"][-2]) <= 1
     # The kept code's own reading may ask for the next code, and rounding adds
-    # half a code, so its step lies within one and a half codes of the target
-    # (slow reads 222 at code 10 and asks for 9).
+    # half a code, so its step lies within one and a half codes of the target.
     one_code = plant.SWING_TARGET / (fullscale.OFFSET + expected["code"])
     assert abs(expected["measured"][-1] - plant.SWING_TARGET) < 1.5 * one_code
+
+
+# Fixed parameter sets of commit d2beb7a, when the model took DC levels
+FIXED = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.mark.parametrize("name, answers, code", [
@@ -105,8 +97,7 @@ def test_swing_step_of_the_logic(corner):
 def test_swing_step_on_measured_steps(name, answers, code):
     # At fast the bias's current rises 87% of the ideal step, so the first
     # answer falls two codes short and the third reading confirms the second.
-    params = plant.corner_params(name)
-    params["full_scale_steps"] = MEASURED_STEPS[name]
+    params = plant.load_params(FIXED / f"model_{name}_dc_levels.json")
     expected = plant.Plant(params).expected_swing()
     assert expected["answers"] == answers
     assert expected["code"] == code and expected["set"]

@@ -18,7 +18,7 @@ from model import blocks, channel, spice
 STEP = 0.5e-12
 TRIMMED = 17
 SWING = blocks.SwingStep(code=TRIMMED, set=True, readings=((15, 0.62, 0.53), (17, 0.62, 0.52)),
-                         answers=(TRIMMED, TRIMMED + 1))
+                         answers=(TRIMMED, TRIMMED + 1), measured=(190, 212))
 
 
 def stand_ins(monkeypatch, with_clock=False):
@@ -50,10 +50,15 @@ def stand_ins(monkeypatch, with_clock=False):
     levels.update(padp=levels["dacp"], padn=levels["dacn"],
                   farp=levels["dacp"] + 0.002, farn=levels["dacn"] - 0.002)
 
-    def static(folder, includes, code):
+    def running(folder, includes, code):
+        # DC levels that the bench must not take: it takes the running ones
         codes_used["levels"] = code
-        return levels
-    monkeypatch.setattr(blocks, "static_levels", static)
+        dc = {node: values + 0.01 for node, values in levels.items()}
+        dc["x16.tail"] = np.full(32, 0.29)
+        ends = {"x16.tail": np.array([0.31, 0.31])}
+        return blocks.RunningLevels(dc=dc, clocked_ends=ends, levels=levels,
+                                    gains={node: 1.005 for node in levels})
+    monkeypatch.setattr(blocks, "levels_running", running)
 
     def route(folder, points, step):
         grid = step * np.arange(1, points + 1)
@@ -101,7 +106,8 @@ def test_dac_runs_take_the_trimmed_code(monkeypatch, tmp_path):
 
 def test_flagged_swing_step_is_printed(monkeypatch, tmp_path):
     codes_used = stand_ins(monkeypatch, with_clock=True)
-    flagged = blocks.SwingStep(code=31, set=False, readings=((15, 0.62, 0.58),), answers=(31,))
+    flagged = blocks.SwingStep(code=31, set=False, readings=((15, 0.62, 0.58),), answers=(31,),
+                               measured=(80,))
     monkeypatch.setattr(blocks, "swing_step", lambda *a: flagged)
     figures, params = model_bench.run_model(tmp_path, "* includes", 0.7, "tt",
                                             rscale=1.0, cscale=1.0)
@@ -111,19 +117,26 @@ def test_flagged_swing_step_is_printed(monkeypatch, tmp_path):
 
 
 def test_missing_blocks_fail_with_their_names(monkeypatch, tmp_path):
-    stand_ins(monkeypatch)
+    stand_ins(monkeypatch, with_clock=True)
+
+    def absent(*args):
+        raise blocks.MissingFunction("benches.clock_path has no clock_tables()")
+    monkeypatch.setattr(blocks, "clock_tables", absent)
+
+    with pytest.raises(model_bench.MissingBlocks, match="clock_tables") as caught:
+        model_bench.run_model(tmp_path, "* includes", 0.7, "tt", rscale=1.0, cscale=1.0)
+    assert "eye_height_mv" in caught.value.figures
+
+
+def test_swing_step_needs_the_comparator(monkeypatch, tmp_path):
+    # the swing step counts its readings with the comparator's offset
+    stand_ins(monkeypatch, with_clock=True)
 
     def absent(*args):
         raise blocks.MissingFunction("benches.trim_blocks has no comparator_offset()")
-    monkeypatch.setattr(blocks, "clock_timing", lambda *a: "timing")
-    monkeypatch.setattr(blocks, "clock_tables", lambda timing: ({}, {}))
     monkeypatch.setattr(blocks, "comparator_offset", absent)
-    monkeypatch.setattr(blocks, "ladder_span", lambda *a: (0.43, 0.7))
-
-    with pytest.raises(model_bench.MissingBlocks, match="comparator_offset") as caught:
+    with pytest.raises(blocks.MissingFunction, match="comparator_offset"):
         model_bench.run_model(tmp_path, "* includes", 0.7, "tt", rscale=1.0, cscale=1.0)
-    assert "eye_height_mv" in caught.value.figures
-    assert caught.value.params["comparator_offset_v"] is None
 
 
 def test_missing_corner_scale_fails(monkeypatch, tmp_path):
@@ -170,15 +183,14 @@ def test_save_refuses_incomplete_params(monkeypatch, tmp_path, change):
 
 def test_first_runs_are_in_flight_together(monkeypatch, tmp_path):
     stand_ins(monkeypatch, with_clock=True)
-    # each of the four first runs waits until all four have started
-    meeting = threading.Barrier(4, timeout=60)
+    # each of the three first runs waits until all three have started
+    meeting = threading.Barrier(3, timeout=60)
 
     def meet(result):
         def run(*args):
             meeting.wait()
             return result
         return run
-    monkeypatch.setattr(blocks, "swing_step", meet(SWING))
     monkeypatch.setattr(blocks, "clock_timing", meet("timing"))
     monkeypatch.setattr(blocks, "comparator_offset", meet(1e-3))
     monkeypatch.setattr(blocks, "ladder_span", meet((0.43, 0.7)))
@@ -277,6 +289,11 @@ def test_bad_worker_counts_fail(monkeypatch, value):
     monkeypatch.setenv(model_bench.WORKERS_VARIABLE, value)
     with pytest.raises(blocks.BlockError):
         model_bench.block_workers()
+
+
+def test_swing_readings_keep_the_last_reading_of_each_code():
+    readings = ((15, 0.62, 0.55), (25, 0.61, 0.53), (25, 0.612, 0.531))
+    assert model_bench.swing_readings(readings) == [[15, 0.62, 0.55], [25, 0.612, 0.531]]
 
 
 def test_full_scale_steps_keep_the_last_reading_of_each_code():

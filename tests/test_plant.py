@@ -75,6 +75,33 @@ def test_swing_readings(params):
     assert expected["measured"] == (slice_plant.swing_measured(15), slice_plant.swing_measured(20))
 
 
+def test_swing_readings_of_the_bench_are_used_where_read(params):
+    # The bench read outn at full-scale codes 15 and 19; elsewhere the levels scale.
+    base = linear(params)
+    x = base["x_v"]
+    changed = plant.check_params(dict(base, swing_readings_v=[[15, x - 0.095, x - 0.195],
+                                                              [19, x - 0.102, x - 0.210]]))
+    slice_plant = plant.Plant(changed)
+    assert slice_plant.level(15, False, full_scale_code=19) == pytest.approx(x - 0.102)
+    assert slice_plant.level(31, False, full_scale_code=15) == pytest.approx(x - 0.195)
+    # other codes, the other side and codes not read keep the scaled levels
+    plain = plant.Plant(base)
+    assert slice_plant.level(20, False, full_scale_code=15) == plain.level(20, False, full_scale_code=15)
+    assert slice_plant.level(15, True, full_scale_code=15) == plain.level(15, True, full_scale_code=15)
+    assert slice_plant.level(15, False, full_scale_code=17) == plain.level(15, False, full_scale_code=17)
+    # a weak reference scales the reading as it scales the levels
+    weak = plant.Plant(changed, iref_factor=0.5)
+    assert weak.level(31, False, full_scale_code=15) == pytest.approx(x - 0.0975)
+    assert weak.level(31, False, period=0, full_scale_code=15) == x
+
+
+@pytest.mark.parametrize("rows", [[], [[15, 0.6]], [[15, 0.5, 0.6]], [[15, 0.6, 0.5], [15, 0.6, 0.5]],
+                                  [[32, 0.6, 0.5]], "nokit"])
+def test_bad_swing_readings_fail(params, rows):
+    with pytest.raises(ValueError, match="swing_readings_v"):
+        plant.check_params(dict(params, swing_readings_v=rows))
+
+
 def test_current_follows_measured_steps(params):
     # steps of 100 at code 15 and 110 at code 25, from levels taken at 25
     changed = plant.check_params(dict(params, full_scale_code=25,
@@ -152,7 +179,7 @@ def test_comparator_offset_and_swap(params):
 def test_swap_cancels_the_offset(params, offset):
     slice_plant = plant.Plant(linear(params, offset))
     node = plant.tap_voltage(params, 120.3)
-    counts = [slice_plant.bisect(node, swap) for swap in (False, True)]
+    counts = plant.point_counts(slice_plant.params, node)
     assert abs(counts[0] - counts[1]) == pytest.approx(2 * abs(offset) / plant.tap_step(params), abs=1)
     assert sum(counts) / 2 == pytest.approx(121, abs=0.5)
 

@@ -458,10 +458,10 @@ async def swing_unsettled_flags_third_code(dut):
 async def swing_third_reading_settles_fast(dut):
     # The bias's current rises 87% of the ideal step at fast, so the first
     # answer falls two codes short and the third reading confirms the second.
-    # tests/cases/model_fast_measured_steps.json is a copy of the model bench's
-    # fast parameters, with outn steps of 90.68 and 106.13 ladder steps at
-    # codes 15 and 25.
-    params = plant.load_params(CASES / "model_fast_measured_steps.json")
+    # tests/cases/model_fast_dc_levels.json is a copy of the model bench's
+    # fast parameters of commit d2beb7a, when the model took DC levels, with
+    # outn steps of 90.68 and 106.13 ladder steps at codes 15 and 25.
+    params = plant.load_params(CASES / "model_fast_dc_levels.json")
     expected = await swing_case(dut, params, plant.Plant(params), (24, 26, 26), EXPECTED_DONE)
     assert expected["set"] and expected["code"] == 26
 
