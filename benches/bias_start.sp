@@ -7,10 +7,13 @@ orodac bias start-up
 .param t_change = 150n
 .param t_stop   = 300n
 
-* enable held high from t = 0, for the swing step's operating points
+* enable held high from t = 0, for the swing step's readings
 .param en_held  = 0
 
-* DAC code held in quarter 0, 15 or 31, because only X16 follows it
+* first clock edge, beyond every start-up run until the swing step brings it in
+.param clock_start = 1
+
+* DAC code held by the cells, 15 or 31, because only X16 follows it
 .param code = 31
 .param b16  = {floor(code/16) - 2*floor(code/32)}
 
@@ -53,7 +56,26 @@ Rfs3     fs3_src   fs3       1k
 Rfs4     fs4_src   fs4       1k
 
 * ------------------------------------------------------------------------------
-* DAC code held in quarter 0
+* Clocks and quarter selects
+* ------------------------------------------------------------------------------
+* The clock buffer and pulse generator make p0 to p3. The clock inputs rest at
+* their DC levels, ck0 and ck270 high, so quarter 0 is held on through the
+* start-up runs. With clock_start at zero a transient runs the model's clocks
+* from 165 ps on, 160 ps a period with the first edge of cki_p at 100 ps.
+Vcki_p   cki_p_src 0         DC {vdd} PULSE({vdd} 0     {clock_start + 180p} 25p 25p 55p 160p)
+Vcki_n   cki_n_src 0         DC 0     PULSE(0     {vdd} {clock_start + 180p} 25p 25p 55p 160p)
+Vckq_p   ckq_p_src 0         DC 0     PULSE(0     {vdd} {clock_start + 140p} 25p 25p 55p 160p)
+Vckq_n   ckq_n_src 0         DC {vdd} PULSE({vdd} 0     {clock_start + 140p} 25p 25p 55p 160p)
+Rcki_p   cki_p_src cki_p     100
+Rcki_n   cki_n_src cki_n     100
+Rckq_p   ckq_p_src ckq_p     100
+Rckq_n   ckq_n_src ckq_n     100
+
+Xclock   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer
+Xpulse   ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator
+
+* ------------------------------------------------------------------------------
+* DAC code
 * ------------------------------------------------------------------------------
 Vhigh    high_src  0         {vdd}
 Rhigh    high_src  high      1k
@@ -68,12 +90,16 @@ Rd16b    d16b_src  d16b      1k
 * Transmitter, channel and far end
 * ------------------------------------------------------------------------------
 Xbias    iref en fs0 fs1 fs2 fs3 fs4 vbn supply 0 bias
-X16      d16 d16b d16 d16b d16 d16b d16 d16b high low low low vbn dacp dacn supply vssdac cml_mux w=16
-X8       high low high low high low high low high low low low vbn dacp dacn supply vssdac cml_mux w=8
-X4       high low high low high low high low high low low low vbn dacp dacn supply vssdac cml_mux w=4
-X2       high low high low high low high low high low low low vbn dacp dacn supply vssdac cml_mux w=2
-X1       high low high low high low high low high low low low vbn dacp dacn supply vssdac cml_mux w=1
+X16      d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn supply vssdac cml_mux w=16
+X8       high low high low high low high low p0 p1 p2 p3 vbn dacp dacn supply vssdac cml_mux w=8
+X4       high low high low high low high low p0 p1 p2 p3 vbn dacp dacn supply vssdac cml_mux w=4
+X2       high low high low high low high low p0 p1 p2 p3 vbn dacp dacn supply vssdac cml_mux w=2
+X1       high low high low high low high low p0 p1 p2 p3 vbn dacp dacn supply vssdac cml_mux w=1
 Xout     dacp dacn padp padn supply 0 output_stage
+
+* vbn hold of the swing step's transients, open otherwise
+Rvbn_hold vbn      vbn_hold  1e12
+Vvbn_hold vbn_hold 0         0
 
 .include $ROOT/benches/channel.sp
 Xch      padp padn farp farn channel
@@ -92,6 +118,18 @@ Cw_fs1   fs1       0         {cwire*cscale}
 Cw_fs2   fs2       0         {cwire*cscale}
 Cw_fs3   fs3       0         {cwire*cscale}
 Cw_fs4   fs4       0         {cwire*cscale}
+Cw_cki_p cki_p     0         {cwire*cscale}
+Cw_cki_n cki_n     0         {cwire*cscale}
+Cw_ckq_p ckq_p     0         {cwire*cscale}
+Cw_ckq_n ckq_n     0         {cwire*cscale}
+Cw_ck0   ck0       0         {cwire*cscale}
+Cw_ck90  ck90      0         {cwire*cscale}
+Cw_ck180 ck180     0         {cwire*cscale}
+Cw_ck270 ck270     0         {cwire*cscale}
+Cw_p0    p0        0         {cwire*cscale}
+Cw_p1    p1        0         {cwire*cscale}
+Cw_p2    p2        0         {cwire*cscale}
+Cw_p3    p3        0         {cwire*cscale}
 Cw_high  high      0         {cwire*cscale}
 Cw_low   low       0         {cwire*cscale}
 Cw_d16   d16       0         {cwire*cscale}
@@ -110,15 +148,25 @@ save v(vbn) v(en) i(vsense) v(dacn) v(supply)
 * Swing step
 * ------------------------------------------------------------------------------
 * The logic's swing step, run on this deck's own levels of dacn at DAC codes
-* 15 and 31. Every answer in range is applied and measured again, and the
-* step is set at the code before it once an answer lies within one code of
-* that code. An answer out of range ends the step flagged at the nearest end,
-* and so does a third answer that still disagrees, at its own code. Rounding
-* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+* 15 and 31 with the clocks running. Every answer in range is applied and
+* measured again, and the step is set at the code before it once an answer
+* lies within one code of that code. An answer out of range ends the step
+* flagged at the nearest end, and so does a third answer that still
+* disagrees, at its own code. Rounding is floor(x + 0.5) on a step counted in
+* hundredths of a ladder step.
+*
+* With the clocks running, adjacent pulses overlap and a cell carries 0.4 to
+* 0.9% more current than with one branch held on, so each level is read in a
+* transient of six clock periods from the code's operating point and averaged
+* over the last two. vbn is held at its operating point through the
+* transient, because the first clock edges kick it by millivolts and it takes
+* about 40 ns to settle back.
 
-* The enable is held from t = 0 for these operating points only, so each one
-* is the settled bias with a code held in quarter 0, as the logic reads it.
+* The enable is held from t = 0 and the clocks start at once for these
+* readings only, so each one is the settled bias with a code on the running
+* cells, as the logic reads it.
 alterparam en_held = 1
+alterparam clock_start = 0
 
 * same numbers as model/fullscale.py
 set step_fraction = 1.4585e-3
@@ -134,13 +182,25 @@ foreach pass 1 2 3
     alterparam code = 15
     reset
     op
-    let outn = v(dacn)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
     set outn_low = $&outn
+    alter rvbn_hold = 1e12
     alterparam code = 31
     reset
     op
-    let step     = v(supply)*$step_fraction
-    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
+    alter rvbn_hold = 1e12
+    let step     = v(supply)[0]*$step_fraction
+    let measured = floor(100*($outn_low - outn)/step + 0.5)
+    let reading  = measured/100
     * a step of zero or less asks for more current than the top code gives
     let answer   = 99
     if measured gt 0
@@ -150,9 +210,11 @@ foreach pass 1 2 3
     let clamped  = max(min(answer, 31), 0)
     let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
     if $pass eq 1
-      set answers = $&clamped
+      set readings = $&reading
+      set answers  = $&clamped
     else
-      set answers = "$answers, $&clamped"
+      set readings = "$readings, $&reading"
+      set answers  = "$answers, $&clamped"
     end
     if (in_range eq 1) & (near eq 1)
       set stepping = 0
@@ -165,8 +227,10 @@ foreach pass 1 2 3
     end
   end
 end
+echo "swing step readings $readings ladder steps"
 echo "swing step answers $answers, full-scale code $fs_code"
 alterparam en_held = 0
+alterparam clock_start = 1
 alterparam code = 31
 
 * ------------------------------------------------------------------------------

@@ -88,6 +88,8 @@ Vfs2       fs2         0           {vdd*fs_b2}
 Vfs3       fs3         0           {vdd*fs_b3}
 Vfs4       fs4         0           {vdd*fs_b4}
 Xbias      iref load_supply fs0 fs1 fs2 fs3 fs4 vbn load_supply 0 bias
+Rvbn_hold  vbn         vbn_hold    1e12
+Vvbn_hold  vbn_hold    0           0
 Vd16       d16         0           {vdd*b16}
 Vd16b      d16b        0           {vdd*(1 - b16)}
 X16        d16 d16b d16 d16b d16 d16b d16 d16b p0 p1 p2 p3 vbn dacp dacn load_supply 0 cml_mux w=16
@@ -167,16 +169,25 @@ set noaskquit
 * Swing step
 * ------------------------------------------------------------------------------
 * The logic's swing step, run on this deck's own levels of dacn at DAC codes
-* 15 and 31. Every answer in range is applied and measured again, and the
-* step is set at the code before it once an answer lies within one code of
-* that code. An answer out of range ends the step flagged at the nearest end,
-* and so does a third answer that still disagrees, at its own code. Rounding
-* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+* 15 and 31 with the clocks running. Every answer in range is applied and
+* measured again, and the step is set at the code before it once an answer
+* lies within one code of that code. An answer out of range ends the step
+* flagged at the nearest end, and so does a third answer that still
+* disagrees, at its own code. Rounding is floor(x + 0.5) on a step counted in
+* hundredths of a ladder step.
+*
+* With the clocks running, adjacent pulses overlap and a cell carries 0.4 to
+* 0.9% more current than with one branch held on, so each level is read in a
+* transient of six clock periods from the code's operating point and averaged
+* over the last two. vbn is held at its operating point through the
+* transient, because the first clock edges kick it by millivolts and it takes
+* about 40 ns to settle back.
 
 * At t = 0 the clock inputs rest at ck0 low and ck180 high, so p3 alone is
 * high and every cell steers its current through quarter 3. Each operating
-* point is therefore a code held in one quarter. A run in which that does not
-* hold ends below with exit code 1.
+* point is therefore a code held in one quarter, and each transient of the
+* step starts from it. A run in which that does not hold ends below with exit
+* code 1.
 
 * same numbers as model/fullscale.py
 set step_fraction = 1.4585e-3
@@ -192,13 +203,25 @@ foreach pass 1 2 3
     alterparam code = 15
     reset
     op
-    let outn = v(dacn)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
     set outn_low = $&outn
+    alter rvbn_hold = 1e12
     alterparam code = 31
     reset
     op
-    let step     = v(vdd)*$step_fraction
-    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
+    alter rvbn_hold = 1e12
+    let step     = v(vdd)[0]*$step_fraction
+    let measured = floor(100*($outn_low - outn)/step + 0.5)
+    let reading  = measured/100
     * a step of zero or less asks for more current than the top code gives
     let answer   = 99
     if measured gt 0
@@ -208,9 +231,11 @@ foreach pass 1 2 3
     let clamped  = max(min(answer, 31), 0)
     let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
     if $pass eq 1
-      set answers = $&clamped
+      set readings = $&reading
+      set answers  = $&clamped
     else
-      set answers = "$answers, $&clamped"
+      set readings = "$readings, $&reading"
+      set answers  = "$answers, $&clamped"
     end
     if (in_range eq 1) & (near eq 1)
       set stepping = 0
@@ -223,11 +248,12 @@ foreach pass 1 2 3
     end
   end
 end
+echo "swing step readings $readings ladder steps"
 echo "swing step answers $answers, full-scale code $fs_code"
 
-* quarter 3 alone held in the last operating point
-let others = max(max(v(p0), v(p1)), v(p2))
-let held   = (v(p3) ge 0.9*v(vdd)) & (others le 0.1*v(vdd))
+* quarter 3 alone held at the start of the last transient
+let others = max(max(v(p0)[0], v(p1)[0]), v(p2)[0])
+let held   = (v(p3)[0] ge 0.9*v(vdd)[0]) & (others le 0.1*v(vdd)[0])
 if held eq 0
   echo "error: quarter 3 is not held alone at t = 0"
   quit 1

@@ -29,13 +29,28 @@ Vfs3   fs3    0      {vdd*fs_b3}
 Vfs4   fs4    0      {vdd*fs_b4}
 
 * ------------------------------------------------------------------------------
-* Quarter selects and data
+* Clocks and quarter selects
 * ------------------------------------------------------------------------------
-Vp0    p0     0      {vdd}
-Vp1    p1     0      0
-Vp2    p2     0      0
-Vp3    p3     0      0
+* The clock buffer and pulse generator make p0 to p3. At their DC levels the
+* clock inputs hold ck0 and ck270 high, so the operating points and the AC
+* runs have branch 0 conducting. A transient starts from that state, and from
+* 165 ps on the sources run the model's clocks, 160 ps a period with the first
+* edge of cki_p at 100 ps.
+Vcki_p cki_p_src 0    DC {vdd} PULSE({vdd} 0     180p 25p 25p 55p 160p)
+Vcki_n cki_n_src 0    DC 0     PULSE(0     {vdd} 180p 25p 25p 55p 160p)
+Vckq_p ckq_p_src 0    DC 0     PULSE(0     {vdd} 140p 25p 25p 55p 160p)
+Vckq_n ckq_n_src 0    DC {vdd} PULSE({vdd} 0     140p 25p 25p 55p 160p)
+Rcki_p cki_p_src cki_p 100
+Rcki_n cki_n_src cki_n 100
+Rckq_p ckq_p_src ckq_p 100
+Rckq_n ckq_n_src ckq_n 100
 
+Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd vss clock_buffer
+Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss pulse_generator
+
+* ------------------------------------------------------------------------------
+* Data
+* ------------------------------------------------------------------------------
 .param b16 = {floor(code/16) - 2*floor(code/32)}
 .param b8  = {floor(code/8)  - 2*floor(code/16)}
 .param b4  = {floor(code/4)  - 2*floor(code/8)}
@@ -64,6 +79,10 @@ X2     d2  d2b  d2  d2b  d2  d2b  d2  d2b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml
 X1     d1  d1b  d1  d1b  d1  d1b  d1  d1b  p0 p1 p2 p3 vbn dacp dacn vdd vss cml_mux w=1
 Xout   dacp dacn padp padn vdd vss output_stage
 
+* vbn hold of the swing step's transients, open otherwise
+Rvbn_hold vbn      vbn_hold 1e12
+Vvbn_hold vbn_hold 0        0
+
 * idle trim path on the DAC nodes, the ladder behind the open input switches
 Vtoff  trim_off 0    0
 Vtref  trim_ref 0    {vdd}
@@ -78,10 +97,13 @@ Cdecb  decision_b 0  {0.5f*cscale}
 * The channel and far end of the swing bench reach the pads through 1 H bias
 * tees. The pads, the DAC node and the switches then sit at the slice's DC
 * levels, which the swing step reads, while above 0.1 GHz the probe sees the
-* transmitter alone.
+* transmitter alone. The swing step shorts the tees for its transients,
+* because at 1 H they would keep the extra current of the running clocks out
+* of the channel.
+.param tee = 1
 .include $ROOT/benches/channel.sp
-Lteep  padp   chp    1
-Lteen  padn   chn    1
+Lteep  padp   chp    {tee}
+Lteen  padn   chn    {tee}
 Xch    chp chn farp farn channel
 Vfar   vfar   0      {0.7 + 0}
 Rfarp  vfar   farp   {50*rscale}
@@ -103,6 +125,14 @@ Cw_fs1     fs1     0 {cwire*cscale}
 Cw_fs2     fs2     0 {cwire*cscale}
 Cw_fs3     fs3     0 {cwire*cscale}
 Cw_fs4     fs4     0 {cwire*cscale}
+Cw_cki_p   cki_p   0 {cwire*cscale}
+Cw_cki_n   cki_n   0 {cwire*cscale}
+Cw_ckq_p   ckq_p   0 {cwire*cscale}
+Cw_ckq_n   ckq_n   0 {cwire*cscale}
+Cw_ck0     ck0     0 {cwire*cscale}
+Cw_ck90    ck90    0 {cwire*cscale}
+Cw_ck180   ck180   0 {cwire*cscale}
+Cw_ck270   ck270   0 {cwire*cscale}
 Cw_p0      p0      0 {cwire*cscale}
 Cw_p1      p1      0 {cwire*cscale}
 Cw_p2      p2      0 {cwire*cscale}
@@ -137,11 +167,22 @@ Cw_farn    farn    0 {cwire*cscale}
 * Swing step
 * ------------------------------------------------------------------------------
 * The logic's swing step, run on this deck's own levels of dacn at DAC codes
-* 15 and 31. Every answer in range is applied and measured again, and the
-* step is set at the code before it once an answer lies within one code of
-* that code. An answer out of range ends the step flagged at the nearest end,
-* and so does a third answer that still disagrees, at its own code. Rounding
-* is floor(x + 0.5) on a step counted in hundredths of a ladder step.
+* 15 and 31 with the clocks running. Every answer in range is applied and
+* measured again, and the step is set at the code before it once an answer
+* lies within one code of that code. An answer out of range ends the step
+* flagged at the nearest end, and so does a third answer that still
+* disagrees, at its own code. Rounding is floor(x + 0.5) on a step counted in
+* hundredths of a ladder step.
+*
+* With the clocks running, adjacent pulses overlap and a cell carries 0.4 to
+* 0.9% more current than with one branch held on, so each level is read in a
+* transient of six clock periods from the code's operating point and averaged
+* over the last two. vbn is held at its operating point through the
+* transient, because the first clock edges kick it by millivolts and it takes
+* about 40 ns to settle back.
+
+* bias tees shorted for the transients
+alterparam tee = 1p
 
 * same numbers as model/fullscale.py
 set step_fraction = 1.4585e-3
@@ -157,13 +198,25 @@ foreach pass 1 2 3
     alterparam code = 15
     reset
     op
-    let outn = v(dacn)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
     set outn_low = $&outn
+    alter rvbn_hold = 1e12
     alterparam code = 31
     reset
     op
-    let step     = v(vdd)*$step_fraction
-    let measured = floor(100*($outn_low - v(dacn))/step + 0.5)
+    let vbn_point = v(vbn)
+    alter vvbn_hold dc = $&vbn_point
+    alter rvbn_hold = 1
+    tran 1p 1.06n 0 2p
+    meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
+    alter rvbn_hold = 1e12
+    let step     = v(vdd)[0]*$step_fraction
+    let measured = floor(100*($outn_low - outn)/step + 0.5)
+    let reading  = measured/100
     * a step of zero or less asks for more current than the top code gives
     let answer   = 99
     if measured gt 0
@@ -173,9 +226,11 @@ foreach pass 1 2 3
     let clamped  = max(min(answer, 31), 0)
     let near     = ($pass gt 1) & (abs(answer - $fs_code) le 1)
     if $pass eq 1
-      set answers = $&clamped
+      set readings = $&reading
+      set answers  = $&clamped
     else
-      set answers = "$answers, $&clamped"
+      set readings = "$readings, $&reading"
+      set answers  = "$answers, $&clamped"
     end
     if (in_range eq 1) & (near eq 1)
       set stepping = 0
@@ -188,7 +243,9 @@ foreach pass 1 2 3
     end
   end
 end
+echo "swing step readings $readings ladder steps"
 echo "swing step answers $answers, full-scale code $fs_code"
+alterparam tee = 1
 alterparam fs_code = $fs_code
 
 * ------------------------------------------------------------------------------

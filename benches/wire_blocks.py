@@ -30,7 +30,8 @@ class WireError(Exception):
 # ------------------------------------------------------------------------------
 # Every block is one subcircuit of circuits/*.sp, read on the shortest benches
 # that instantiate it. The ladder and the trim path are in neither swing nor
-# return_loss, and swing is a DC bench on which no capacitor acts.
+# return_loss, and swing's figures are DC operating points, on which no
+# capacitor acts.
 
 BLOCKS = {
     "clock_buffer":    ("clock_path", "clocks"),
@@ -686,8 +687,8 @@ BOUNDS = (
 SCOPE = (
     "The ladder and the trim path are in neither the swing nor the return-loss "
     "bench, so the ladder is read on ladder_settle and the trim path on "
-    "clock_path, where it is idle with comp_en low. Swing is a DC bench, on which "
-    "no capacitor acts.")
+    "clock_path, where it is idle with comp_en low. Swing's figures are DC "
+    "operating points, on which no capacitor acts.")
 
 
 def write(table, results, corners, path, generator=COMMAND, source="an unrecorded commit"):

@@ -187,7 +187,11 @@ DECK_STUB = """return loss stub
 .param fs_code = 15
 .param unit    = {unit}
 .param lsb     = {{unit*(35 + fs_code)/50}}
+.param tee     = 1
 Vdd     vdd    0  0.7
+Vvbn    vbn    0  0.3
+Rvbn_hold vbn vbn_hold 1e12
+Vvbn_hold vbn_hold 0 0
 Vdacn   dacn   0  {{0.68 - lsb*code}}
 Rp      padp   0  {{50 + fs_code}}
 Rn      padn   0  {{50 + fs_code}}

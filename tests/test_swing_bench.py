@@ -40,6 +40,9 @@ Vdacp   dacp   0  {{0.68}}
 Vdacn   dacn   0  {{0.68 - lsb*code}}
 Vsense  vsense_node 0 0
 Isense  vsense_node 0 {{8m*gain}}
+Vvbn    vbn    0  0.3
+Rvbn_hold vbn vbn_hold 1e12
+Vvbn_hold vbn_hold 0 0
 .subckt tail_stub a params: level=0.3
 Rtie    a      tail  1k
 Vtail   tail   0     {{level}}
