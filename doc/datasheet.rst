@@ -260,7 +260,8 @@ code at start-up so that the far end swings 0.40 Vppd × VDD / 0.70 V.
 
 The table gives the full-scale current of the swing bench's DAC at codes 0,
 15 and 31 and the trimmed code (DC, schematic), and the settling of the bias
-bench (bias_start, code 31 held on outn). The step is 82 to 90% of 2% a code
+bench (bias_start, code 31 held on outn, at the code of the swing step
+before its readings took clocks). The step is 82 to 90% of 2% a code
 over the codes that each corner uses, because the array's source-drain
 voltage and the reference diode's drain follow the current (design note 36).
 
@@ -275,14 +276,14 @@ voltage and the reference diode's drain follow the current (design note 36).
      - 5.81, 7.98, 10.08
      - 5.71, 7.63, 9.12
      - 6.19, 8.52, 10.85
-   * - Trimmed code, swing step answers
-     - 17 (17, 17)
+   * - Trimmed code of the swing bench, swing step answers
+     - 16 (16, 16)
      - 10 (10, 9)
-     - 25 (25, 26)
-   * - Full-scale current at the trimmed code (mA)
-     - 8.26
+     - 26 (24, 26, 26)
+   * - Full-scale current at that code (mA)
+     - 8.12
      - 7.03
-     - 10.00
+     - 10.14
    * - Settling from enable at code 31, 1% (load periods)
      -
      - 115.6
@@ -293,8 +294,9 @@ voltage and the reference diode's drain follow the current (design note 36).
      -
 
 The currents at codes 0, 15 and 31 come from DC runs of the swing bench's
-DAC with the trim swept; the other rows from ``signoff sim
-signoff/orodac.toml swing --corner X`` and ``bias_start --corner slow``. The
+DAC with the trim swept (commit d7f347e); the other rows from ``signoff sim
+signoff/orodac.toml swing --corner X`` on commit dcd9d80 and
+``bias_start --corner slow`` on commit d7f347e. The
 sequencer waits 256 load periods after enable and after every change of the
 code.
 
@@ -307,10 +309,18 @@ at the pads, codes 0, 15 and 31, lowest over 0.1 to 12.5 GHz, with the
 channel and far end on bias tees so that the pads sit at their DC levels) and
 the cml_mux_tran and clocks benches (transients with the real clock buffer,
 pulse generator, phase select and retimers), all schematic. swing and
-return_loss run the swing step on their own DC levels and take their figures
-at the code it keeps. cml_mux_tran starts with every quarter off, so it
-cannot take the step, and runs at codes 7 and 27, the ends of what the
-corners need. Its table entries are the worse of the two.
+return_loss run the swing step on their own levels, each reading a
+transient of six clock periods through the slice's clock buffer and pulse
+generator with vbn held at its operating point, and take their figures at
+the code it keeps. They count the readings in ideal ladder steps of
+1.4585e-3 × VDD, where the logic counts taps of the corner's ladder, so at
+slow they keep code 10 where the logic keeps 9 (pending list). Typical and
+fast agree with the logic at 16 and 26. cml_mux_tran starts with every
+quarter off, so it cannot take the step, and runs at codes 7 and 27, the
+ends of what the corners need. Its table entries are the worse of the two.
+The swing and return-loss rows come from ``signoff sim signoff/orodac.toml
+swing --corner X`` and ``return_loss --corner X`` on commit dcd9d80, and
+the cml_mux_tran rows from commit d7f347e.
 
 .. list-table::
    :header-rows: 1
@@ -321,39 +331,39 @@ corners need. Its table entries are the worse of the two.
      - Fast
      - Limit or target
    * - Full-scale code
-     - 17
+     - 16
      - 10
-     - 25
+     - 26
      -
    * - Full-scale swing at the far end (Vppd)
-     - 0.403
+     - 0.397
      - 0.393
-     - 0.414
+     - 0.420
      - ≥ 0.30
    * - Full-scale swing at the DAC node (Vppd)
-     - 0.431
+     - 0.423
      - 0.419
-     - 0.444
+     - 0.450
      -
    * - Differential return loss (dB)
-     - 14.02
+     - 14.01
      - 10.74
-     - 18.87
+     - 18.91
      - ≥ 7
    * - Return loss, every wire load doubled (dB)
-     - 14.04
-     - 10.75
-     - 18.92
+     - 14.02
+     - 10.74 (code 9)
+     - 18.95
      - ≥ 7 at slow and fast (stretch)
    * - Lowest pad voltage (V)
-     - 0.494
+     - 0.498
      - 0.483
-     - 0.505
+     - 0.502
      -
    * - Current-source drain, static (V)
-     - 0.294
+     - 0.297
      - 0.249
-     - 0.335
+     - 0.332
      - ≥ 0.20 at slow
    * - Conducting switch drain to source at code 31 (V)
      - 0.191
@@ -361,9 +371,9 @@ corners need. Its table entries are the worse of the two.
      - 0.161
      -
    * - Systematic INL (LSB)
-     - 0.017
+     - 0.016
      - 0.022
-     - 0.021
+     - 0.022
      - ≤ 0.1
    * - Overlap at the switch gates, codes 7 and 27 (ps)
      - 13.6 to 14.1
@@ -388,9 +398,9 @@ corners need. Its table entries are the worse of the two.
 
 At fast the trimmed current raises the conducting switch's gate drive while
 the pad falls, so the switch keeps 0.161 V. It stays in saturation, as the
-fast INL of 0.021 LSB shows, and return loss and the pad edge hold. At slow
+fast INL of 0.022 LSB shows, and return loss and the pad edge hold. At slow
 the hand-over drain falls to 0.190 V at code 27, which no slow part uses; the
-slow corner trims to code 10, between the two runs. The return-loss bench now
+slow corner trims to code 9 or 10, between the two runs. The return-loss bench now
 carries the channel and far end behind 1 H bias tees, because without them
 its pads sat at the wrong DC levels and its swing step asked for code 0.
 Rerun on the old bench at code 17, typical gave 14.96 dB against 14.02 dB
@@ -472,64 +482,77 @@ opens at 4.17 ns, because the start-up transient otherwise moves it by
 millivolts through its filter. The first decision falls in the start-up and
 is printed but not judged. The second, swapped decision is judged, and the
 table gives the time means over the load period before its clock against the
-model's static level at the trimmed code.
+model's level at the trimmed code.
+
+The table compares two sets of runs. The first took the model's DC levels
+(``signoff sim signoff/orodac.toml trim_path --corner X`` on commit
+d7f347e). The second took the levels with clocks running (section 8), on
+model parameters at codes 16, 10 and 26 made by the model bench of this
+session before its swing step counted on the ladder, which later moved slow
+to code 9 (design note 42). Both are schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (trim_path, code 31 on outn)
-     - Typical (17)
-     - Slow (10)
-     - Fast (25)
-   * - Judged decisions that agree with the model
-     - 2 of 2
-     - 2 of 2
-     - 2 of 2
-   * - DAC node less the model's static level (mV)
+     - Typical
+     - Slow
+     - Fast
+   * - Judged decisions that agree with the model, DC / clocked levels
+     - 2 of 2 / 2 of 2
+     - 2 of 2 / 2 of 2
+     - 2 of 2 / 2 of 2
+   * - DAC node less the model's DC level (mV)
      - −1.12
      - −1.98
      - −0.98
-   * - Sense node less the model's static level (mV)
-     - −1.39
-     - −1.85
-     - −1.24
-   * - Tap less the ideal tap (mV)
+   * - DAC node less the model's clocked level (mV)
+     - 0.07
+     - −0.11
+     - −0.02
+   * - Sense node less the model's clocked level (mV)
+     - −0.19
+     - 0.02 to 0.03
+     - −0.27
+   * - Tap less the ideal tap, clocked-level runs (mV)
      - 0.00
-     - 0.02
+     - 0.03
      - 0.00
-   * - vbn less its operating point at the decision (mV)
+   * - vbn less its operating point at the decision, clocked-level runs (mV)
      - −0.04
      - 0.07
      - 0.08
-   * - Run time, wall / CPU (min)
-     - 44 / 85
-     - 42 / 81
-     - 49 / 94
+   * - Wall time on a loaded machine, clocked-level runs (min)
+     - 72
+     - 68
+     - 78
 
 With the sequencer's timing the hold node no longer remembers the previous
-voltage: the two runs of a corner, 7 taps apart, agree to 0.013 mV. The DAC
-node itself lies 1.0 to 2.0 mV below the model's static level at every
-corner, and the pads show the same offset while the idle side matches to
-0.001 mV, so with clocks running the steered current is about 0.4 to 0.9%
-above the DC level with quarter 0 held on. That gap is real, its cause is not
-found, and the model still takes DC levels (pending list). Part of the
-1.8 to 6.0 mV that an earlier run reported came from the bench's own
-averaging: the DAC node carries 53 to 61 mV peak-to-peak of hand-over
-ripple, and a plain mean of the simulator's unevenly spaced samples misreads
-it by up to 1.9 mV, so the bench now takes a time average.
+voltage: the two runs of a corner, 7 taps apart, agree to 0.013 mV. Against
+the DC levels the DAC node lay 1.0 to 2.0 mV low at every corner, with the
+idle side matched, because the cells carry 0.4 to 0.9% more current with
+clocks running (design note 40). Against the clocked levels it lies within
+0.11 mV, a tenth of a ladder step. Part of the 1.8 to 6.0 mV that an earlier
+run reported came from the bench's own averaging: the DAC node carries 53 to
+61 mV peak-to-peak of hand-over ripple, and a plain mean of the simulator's
+unevenly spaced samples misreads it by up to 1.9 mV, so the bench now takes
+a time average.
 
 The dac bench draws DELVTRAND for every transistor instance of the bias, the
 five CML muxes and the output stage from a normal distribution of sigma
-10 mV/√nfin, with 16 fixed seeds. Each code of each quarter is held for 2 ns
-and read at the end of its hold, one transient a sample. INL is taken against
-the end-point line of each quarter. The ratio after trim is that of the code
-set that ``model/rlm.py`` keeps from the measured levels, which is the set
-that the logic's trim chooses from the same levels. The bench runs at the full-scale code that the swing step finds on the DC
-levels without mismatch (17, 10 and 25). It does not yet include the
-ladder's and comparator's errors. The table gives its figures (schematic,
-sign-off run of ``.ci/run`` on a clean clone of commit d7f347e). At the
-trimmed code the worst ratio at fast is 0.978, above the 0.96 stretch, where
-the fixed current gave 0.950.
+10 mV/√nfin, with 16 fixed seeds. One DC sweep a sample takes every code of
+every quarter as an operating point of the bare circuit (design note 41).
+INL is taken against the end-point line of each quarter. The ratio after
+trim is that of the code set that ``model/rlm.py`` keeps from the measured
+levels, which is the set that the logic's trim chooses from the same levels.
+The bench runs at the full-scale code that the model's swing step finds with
+clocks running and without mismatch. At typical and fast one transient
+without mismatch holds each code for three clock periods with ideal quarter
+pulses and vbn held at its operating point, and the DC levels of each
+quarter must lie within 0.05 LSB of those clocked levels after gain and
+offset are removed. The check is not run at slow. The bench does not yet
+include the ladder's and comparator's errors. The table gives its figures
+(schematic, ``signoff sim signoff/orodac.toml dac --corner X`` on commit f3ad107).
 
 .. list-table::
    :header-rows: 1
@@ -539,20 +562,25 @@ the fixed current gave 0.950.
      - Slow
      - Fast
      - Limit
+   * - Full-scale code
+     - 16
+     - 9
+     - 26
+     -
    * - Worst INL before trim (LSB)
-     - 0.113
-     - 0.087
-     - 0.129
+     - 0.090
+     - 0.076
+     - 0.102
      - ≤ 0.5
    * - INL without mismatch (LSB)
-     - 0.039
-     - 0.035
-     - 0.067
+     - 0.016
+     - 0.020
+     - 0.022
      -
    * - Worst level-mismatch ratio after trim
-     - 0.982
-     - 0.984
-     - 0.978
+     - 0.983
+     - 0.985
+     - 0.980
      - ≥ 0.93 (0.96 stretch)
    * - RMS of the drawn one-fin threshold shifts (mV)
      - 9.886
@@ -560,10 +588,23 @@ the fixed current gave 0.950.
      - 9.886
      - 9.5 to 10.5
    * - Unit current source gm/I (1/V)
-     - 9.23
-     - 7.45
-     - 10.74
+     - 9.36
+     - 7.58
+     - 10.61
      -
+   * - DC against clocked levels after gain and offset (LSB)
+     - 0.0018
+     - not run
+     - 0.0015
+     - ≤ 0.05
+   * - CPU time of the bench on a loaded machine (min)
+     - 10.7
+     - 7.5
+     - 11.6
+     -
+
+The DC sweep gives a smaller INL without mismatch than the transient it
+replaced (0.039, 0.035 and 0.067 LSB), whose 2 ns holds had not settled.
 
 7. Logic
 ========
@@ -778,14 +819,23 @@ trace in ``doc/plots/training_trace.png`` (made on the model of the typical corn
 The model (``model/``) takes at each corner, from block runs through the
 corner's netlists, the pulse response of the five cells with the bias and
 output network into the far-end load, the output impedance from an AC run at
-the pad, the static levels of all 32 codes, the comparator offset, the ladder
-span and every clock and launch delay of the clock-path run. It cascades the
-transmitter's Norton source and output impedance with the channel's ABCD
-(from an ngspice AC run of the channel ladder) and the far end's 50 Ω ∥
-150 fF a side, so reflections at both pads are included. A check at typical
-against one transient of transmitter, channel and far end together gave
-peaks of 232.9 and 233.2 mV for the full-code pulse and cursors within
-0.5 mV.
+the pad, the levels of all 32 codes as the comparator reads them, the
+comparator offset, the ladder span and every clock and launch delay of the
+clock-path run. It cascades the transmitter's Norton source and output
+impedance with the channel's ABCD (from an ngspice AC run of the channel
+ladder) and the far end's 50 Ω ∥ 150 fF a side, so reflections at both pads
+are included. A check at typical against one transient of transmitter,
+channel and far end together gave peaks of 232.9 and 233.2 mV for the
+full-code pulse and cursors within 0.5 mV.
+
+The levels come from a DC sweep with quarter 0 held on and a clocked run
+that holds codes 0 and 31 through the slice's clock buffer and pulse
+generator, with vbn held at its operating point. With clocks running the
+overlap of adjacent quarter pulses lifts each cell's tail, and the current
+source's output conductance gives the cells more current (design note 40),
+so each node's drop from its zero-current level is scaled by the ratio of
+its clocked to its DC drop. The swing step reads outn with clocks running in
+the same way.
 
 The statistical eye convolves the ISI of the FFE-weighted PAM4 pulse with
 Gaussian noise of 0.5 mV rms at the far end, random jitter of 0.3 ps rms and
@@ -794,7 +844,8 @@ dual-Dirac deterministic jitter of 2 ps. The preset is the one of the 16 in
 the lane's 127 PRBS7 symbols through the far-end pulse, with level codes 0,
 10, 20 and 30. Every rate from the model is an estimate under these noise and
 jitter figures. The table gives the model bench's figures
-(``signoff sim signoff/orodac.toml model --corner X``, schematic block runs,
+(``signoff sim signoff/orodac.toml model --corner X`` on the tree that became
+commit f3ad107, the runs kept in model/params, schematic block runs,
 model eye). ``doc/plots/bathtub_slow.png`` holds the statistical eye and
 bathtub at slow.
 
@@ -806,34 +857,44 @@ bathtub at slow.
      - Slow
      - Fast
      - Limit
+   * - Full-scale code of the swing step
+     - 16
+     - 9
+     - 26
+     -
    * - Smallest eye height, 127-symbol replay (mV)
-     - 31.45
-     - 31.82
-     - 30.27
+     - 30.98
+     - 31.29
+     - 30.65
      - ≥ 25
    * - Smallest eye width at 1e-12, estimate (UI)
      - 0.221
      - 0.197
-     - 0.231
+     - 0.230
      - ≥ 0.2 (stretch)
    * - Smallest eye height at 1e-12, estimate (mV)
-     - 16.78
-     - 14.44
-     - 16.35
+     - 16.49
+     - 14.16
+     - 16.61
      -
    * - Chosen preset (pre, main, post)
      - 3 (0, 22, −9)
      - 3 (0, 22, −9)
      - 3 (0, 22, −9)
      -
+   * - Far-end swing, levels with clocks running (Vppd)
+     - 0.399
+     - 0.390
+     - 0.422
+     -
    * - Pad edge, 20-80% (ps)
-     - 15.02
-     - 17.36
-     - 13.12
+     - 14.99
+     - 17.29
+     - 13.15
      - ≤ 20 at slow
    * - Far-end edge, 20-80% (ps)
      - 69.8
-     - 75.1
+     - 75.3
      - 66.7
      -
    * - Zero-current pad level (V)
@@ -841,10 +902,25 @@ bathtub at slow.
      - 0.682
      - 0.718
      -
-   * - CPU time of the bench (s)
-     - 906
-     - 865
-     - 784
+   * - Clocked over DC drop of the DAC node
+     - 1.0054
+     - 1.0084
+     - 1.0044
+     -
+   * - DAC node at code 31 less its DC level (mV)
+     - −1.14
+     - −1.73
+     - −1.00
+     -
+   * - Weight-16 tail at code 31, DC / clocked (V)
+     - 0.297 / 0.311
+     - 0.253 / 0.267
+     - 0.332 / 0.344
+     -
+   * - CPU time of the bench on a loaded machine (s)
+     - 1007
+     - 929
+     - 1097
      -
 
 The model bench also prints the 17 clock and launch delays that it takes
@@ -1129,11 +1205,10 @@ stands on the pending list (``signoff/pending``) with its reason. The logic's
 OpenROAD flow and its layout fault and the logic-to-launch constraint are
 not built yet. Attempts at rows still missed are recorded in ``doc/attempts/``.
 
-The mismatch run still holds each code and quarter for 2 ns in one transient
-(about 20 CPU minutes a corner on an idle core). Its DC operating points and
-the check of DC levels against clocked levels at typical and fast are not
-built yet. The model still takes its levels from DC operating points (see
-the trim_path figures of section 6 for the clocked readings).
+The swing and return-loss decks count their swing step's readings in ideal
+ladder steps, where the logic counts taps of the corner's ladder, and at
+slow they keep full-scale code 10 where the logic and the model keep 9
+(section 5.2), so their slow rows are taken one code above the trimmed code.
 
 With the divider's or the retimer's wire loads doubled, the clock-path
 bench's readback sweep loses its capture margin at slow (one readback error
@@ -1142,5 +1217,5 @@ logic trains on that readback, so this is open.
 
 One stretch row is missed. The model's eye width at 1e-12 is 0.197 UI at
 slow against 0.2, with the preset chosen for the eye height at 1e-12. The
-ratio after trim, 0.950 at fast with the fixed current, is 0.978 at the
+ratio after trim, 0.950 at fast with the fixed current, is 0.980 at the
 trimmed code.

@@ -496,7 +496,7 @@ higher tail gives more current. In an operating point of the dac bench's
 deck at typical with quarters 0 and 1 both held on (a one-off run, not a
 bench), the weight-16 cell's tail rose from 0.294 to 0.366 V and its current
 by 2.8%. Averaged over the clock, the tail sits 13 to 15 mV above its DC
-point and the cells carry 0.44 to 0.89% more current (model bench, table
+point and the cells carry 0.44 to 0.84% more current (model bench, table
 below). vbn is not the cause. In one-off 40 ns runs of the dac bench's
 clocked deck at typical (ideal quarter pulses, code 31), vbn left free was
 kicked by 2.8 mV at the start and was still returning to its operating point
@@ -511,8 +511,9 @@ node's drop from its zero-current level is scaled by the ratio of its
 clocked to its DC drop. The DC sweep keeps the shape of the 32 levels, and
 the dac bench's check finds the shape unchanged with clocks running, within
 0.002 LSB after gain and offset. The swing step's readings are clocked runs
-too, so its code moved from 17 to 16 at typical and from 25 to 26 at fast,
-where the lane's logic had already put fast.
+too, and with them counted on the ladder (note 42) its code moved from 17
+to 16 at typical, from 10 to 9 at slow and from 25 to 26 at fast, where the
+lane's logic had already put fast.
 
 .. list-table::
    :header-rows: 1
@@ -523,20 +524,24 @@ where the lane's logic had already put fast.
      - Fast
    * - Weight-16 tail, DC / clocked (V)
      - 0.297 / 0.311
-     - 0.249 / 0.264
+     - 0.253 / 0.267
      - 0.332 / 0.344
    * - Clocked over DC drop of the DAC node
      - 1.0054
-     - 1.0089
+     - 1.0084
      - 1.0044
    * - Model's DAC node less its DC level (mV)
      - −1.14
-     - −1.87
+     - −1.73
      - −1.00
    * - trim_path's DAC node less the DC level (mV)
      - −1.12
      - −1.98
      - −0.98
+
+The model bench's figures are at the trimmed codes 16, 9 and 26 (commit
+f3ad107), trim_path's at 17, 10 and 25 (commit d7f347e). Against the clocked
+levels trim_path's DAC node now lies within 0.11 mV (datasheet section 6).
 
 41. DC points of the mismatch run
 =================================
@@ -576,3 +581,16 @@ parameter files keep the readings themselves (swing_readings_v), and the
 plant returns them for outn at codes 15 and 31 at every full-scale code that
 the bench read, so the logic on the model follows the bench's readings and
 ends at its code.
+
+43. Return-loss pads at the wrong DC levels
+===========================================
+
+The return-loss bench drove its AC port at the pads with nothing behind them
+at DC, so each pad sat wherever the termination and the cells' current left
+it. With the full-scale trim its swing step read those levels, found far
+more than the target between codes 15 and 31 and asked for code 0, and the
+impedance was taken at a current and pad voltage that no corner has. The
+bench now carries the channel and the far end behind 1 H bias tees, so the
+pads sit at the DC levels of the slice while the AC port still sees only the
+transmitter. Rerun on the old bench at code 17, typical gave 14.96 dB against
+14.02 dB with the tees (return_loss, typical, commit d7f347e).
