@@ -328,10 +328,9 @@ def clocked_control(saves=()):
                       f"wrdata {CLOCKED_FILE} {vectors}"])
 
 
-def check_held_nodes(netlist_text):
-    """The held nodes must be nodes of cml_mux, or the holds would sit on nodes of their own."""
+def cml_mux_devices(netlist_text):
+    """Words of each transistor line inside the cml_mux subcircuit, lower case."""
     inside = False
-    nodes = set()
     for line in netlist_text.splitlines():
         words = line.lower().split()
         if not words:
@@ -341,7 +340,14 @@ def check_held_nodes(netlist_text):
         elif words[0] == ".ends":
             inside = False
         elif inside and words[0][0] in "nm" and len(words) > 4:
-            nodes.update(words[1:5])
+            yield words
+
+
+def check_held_nodes(netlist_text):
+    """The held nodes must be nodes of cml_mux, or the holds would sit on nodes of their own."""
+    nodes = set()
+    for words in cml_mux_devices(netlist_text):
+        nodes.update(words[1:5])
     missing = [f"{kind}{quarter}" for kind in HELD_NODES for quarter in range(QUARTERS)
                if f"{kind}{quarter}" not in nodes]
     if missing:
@@ -521,18 +527,8 @@ def figures(nominal_levels, samples, devices, gm_per_i):
 
 def unit_source(netlist_text):
     """Name of the cml_mux device whose gate is vbn (the current source)."""
-    inside = False
-    found = []
-    for line in netlist_text.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "cml_mux"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("n") and len(words) > 4 and words[2] == "vbn":
-            found.append(words[0])
+    found = [words[0] for words in cml_mux_devices(netlist_text)
+             if words[0].startswith("n") and words[2] == "vbn"]
     if len(found) != 1:
         raise spice.SimulationError(f"expected one current source on vbn in cml_mux, found {found}")
     return found[0]

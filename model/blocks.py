@@ -68,6 +68,20 @@ def _clock(name, node, delay):
                                f"{SOURCE_EDGE:.4e} {high:.4e} {CLOCK_PERIOD:.4e})")
 
 
+PULSE_NETS = ("cki_p", "cki_n", "ckq_p", "ckq_n", "ck0", "ck90", "ck180", "ck270",
+              "p0", "p1", "p2", "p3")
+
+
+def _quarter_pulses():
+    """Quadrature clocks into the clock buffer and the pulse generator, p0 to p3."""
+    lines = _clock("ckip", "cki_p", CLOCK_START)
+    lines += _clock("ckin", "cki_n", CLOCK_START + CLOCK_PERIOD / 2)
+    lines += _clock("ckqp", "ckq_p", CLOCK_START + CLOCK_PERIOD / 4)
+    lines += _clock("ckqn", "ckq_n", CLOCK_START + 3 * CLOCK_PERIOD / 4)
+    return lines + ["Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer",
+                    "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator", ""]
+
+
 def _wires(nets):
     return [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
 
@@ -137,14 +151,8 @@ def pulse_deck(includes, full_scale_code, data_edges=None):
     lines.append("")
 
     # quadrature clocks, clock buffer and pulse generator
-    lines += _clock("ckip", "cki_p", CLOCK_START)
-    lines += _clock("ckin", "cki_n", CLOCK_START + CLOCK_PERIOD / 2)
-    lines += _clock("ckqp", "ckq_p", CLOCK_START + CLOCK_PERIOD / 4)
-    lines += _clock("ckqn", "ckq_n", CLOCK_START + 3 * CLOCK_PERIOD / 4)
-    lines += ["Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer",
-              "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator", ""]
-    nets = ["cki_p", "cki_n", "ckq_p", "ckq_n", "ck0", "ck90", "ck180", "ck270",
-            "p0", "p1", "p2", "p3", *BIAS_NETS]
+    lines += _quarter_pulses()
+    nets = [*PULSE_NETS, *BIAS_NETS]
 
     # data of every cell
     data = {}
@@ -423,15 +431,9 @@ def clocked_levels_deck(includes, full_scale_code, codes=ALL_CODES):
     lines += [f"Rvbn_hold vbn vbn_hold {OPEN_OHMS:.0e}",
               "Vvbn_hold vbn_hold 0 0", ""]
 
-    # quadrature clocks, clock buffer and pulse generator, as in the pulse deck
-    lines += _clock("ckip", "cki_p", CLOCK_START)
-    lines += _clock("ckin", "cki_n", CLOCK_START + CLOCK_PERIOD / 2)
-    lines += _clock("ckqp", "ckq_p", CLOCK_START + CLOCK_PERIOD / 4)
-    lines += _clock("ckqn", "ckq_n", CLOCK_START + 3 * CLOCK_PERIOD / 4)
-    lines += ["Xclock cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 supply 0 clock_buffer",
-              "Xpulse ck0 ck90 ck180 ck270 p0 p1 p2 p3 supply 0 pulse_generator", ""]
-    nets = ["cki_p", "cki_n", "ckq_p", "ckq_n", "ck0", "ck90", "ck180", "ck270",
-            "p0", "p1", "p2", "p3", *BIAS_NETS]
+    # quadrature clocks, clock buffer and pulse generator
+    lines += _quarter_pulses()
+    nets = [*PULSE_NETS, *BIAS_NETS]
 
     # each code in every quarter; a change lies inside a hold's first period
     data = {}
