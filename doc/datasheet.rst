@@ -962,29 +962,34 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      - 0
      - 0
+   * - Full-scale code found by the logic on the model
+     - 16
+     - 9
+     - 26
+     -
    * - Smallest eye height (mV)
-     - 29.95
-     - 29.49
+     - 29.50
+     - 29.01
      - 27.14
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.475
-     - 0.462
+     - 0.476
+     - 0.463
      - 0.488
      - ≥ 0.25
    * - Model eye height, same symbols and codes (mV, model)
-     - 31.45
-     - 31.82
-     - 30.27
+     - 30.98
+     - 31.29
+     - 30.65
      - within 20%
    * - Model eye error (%)
      - 5.0
-     - 7.9
-     - 11.6
+     - 7.8
+     - 13.0
      - ≤ 20
    * - Energy from the slice supply (pJ/bit)
-     - 0.131
-     - 0.105
+     - 0.130
+     - 0.104
      - 0.173
      - ≤ 1.2 at typical
    * - Retimer phase s trained by the logic
@@ -1013,12 +1018,13 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 0
      -
 
-The lane runs at the full-scale code that the logic found on the model, 17,
-10 and 26 at typical, slow and fast (the model bench's own step kept 25 at
-fast, one code lower, because the logic reads whole half taps). The trim
-raised the fast corner's eye from 23.2 mV at the fixed current to 27.14 mV,
-and the attempts are recorded with the row. The figures come from the
-sign-off run of ``.ci/run`` on a clean clone of commit d7f347e. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
+The lane runs at the full-scale code that the logic found on the model, 16,
+9 and 26 at typical, slow and fast, which is the model bench's own code at
+every corner now that the bench counts its readings as the logic does
+(design note 42). The trim raised the fast corner's eye from 23.2 mV at the
+fixed current to 27.14 mV, and the attempts are recorded with the row. The
+figures come from the sign-off run of ``.ci/run`` on a clean clone of commit
+88ad99b. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
 into every transition at the pad. The model bench gives the pulse's edge.
 
 The energy is the mean power from the slice's own supply over the 127
@@ -1030,15 +1036,23 @@ lane carries their load on the DAC node and their leakage.
 The lane prints its own CPU time: deck_cpu_s_per_bit is the transistor
 deck's CPU time over the bits it simulates, and lane_cpu_s_per_bit the whole
 bench (clock path, model and logic included) over the 254 bits compared. In
-the sign-off run of commit d7f347e, with more runs than cores, they were 4.7
-and 10.4 s at typical, 4.4 and 9.7 s at slow, and 5.1 and 11.3 s at fast.
-The work before the deck (clock path, model's block runs, logic) took 8 minutes
-wall at fast on a lightly loaded machine and 23 to 25 minutes in that run. The
+the sign-off run of commit 88ad99b, with more runs than cores, they were 5.1
+and 11.5 s at typical, 4.7 and 10.6 s at slow, and 5.3 and 12.2 s at fast.
+The work before the deck (clock path, model's block runs, logic) took 12 to
+16 minutes wall in that run. The
 aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
 evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
 attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
 prints the CPU time of every bench at every corner, and of every planted
-fault as the CPU of its bench at the fault's corners in the same run.
+fault as the CPU of its bench at the fault's corners in the same run. It
+was not run to its end on this commit, because its lane entries run each
+corner's lane and doubled-wire lane one after the other.
+
+``.ci/run`` on a clean clone of commit 88ad99b took 76 minutes on 8 cores
+(4563 s): pytest 105 s, the specification's rows 3525 s and the three
+planted faults 865 s. The lanes set the length. Each ran 12 to 16 minutes
+before its deck and about 40 after it, with the other benches sharing the
+cores.
 
 10. Crossed corners
 ===================

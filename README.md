@@ -39,39 +39,38 @@ The datasheet is `doc/datasheet.rst`. The design review table is
 The table gives every row of the specification at the three corners. Lane
 and block figures are schematic (transistors with estimated wire loads, no
 layout). Model figures are marked. Each comes from the `signoff run` of
-`.ci/run` on a clean clone of commit d7f347e, whose circuits, benches and
-logic are those of this commit. Every bench runs at the full-scale code that
-the swing step found at its corner (17, 10 and 25 on the DC levels; the logic
-found 17, 10 and 26 on the model, and the lane runs at the logic's code).
+`.ci/run` on a clean clone of commit 88ad99b, whose circuits, benches and
+logic are those of this commit. The model and the logic trim the full-scale
+current to codes 16, 9 and 26 at typical, slow and fast, and the lane, dac
+and model benches run there. The swing and return-loss decks apply the same
+rule in ideal ladder steps and keep 16, 10 and 26, so their slow rows lie
+one code above the trimmed code (pending list).
 
 | Row (bench) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Full-scale swing at the far end, Vppd (swing) | 0.403 | 0.393 | 0.414 | ≥ 0.30 |
-| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.02 | 10.74 | 18.87 | ≥ 7 |
-| Worst INL before trim, 16 seeds, LSB (dac) | 0.113 | 0.087 | 0.129 | ≤ 0.5 |
-| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.982 | 0.984 | 0.978 | ≥ 0.93 (0.96 stretch) |
+| Full-scale swing at the far end, Vppd (swing) | 0.397 | 0.393 | 0.420 | ≥ 0.30 |
+| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.01 | 10.74 | 18.91 | ≥ 7 |
+| Worst INL before trim, 16 seeds, LSB (dac) | 0.090 | 0.076 | 0.102 | ≤ 0.5 |
+| Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.983 | 0.985 | 0.980 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.89 | 16 / 9.89 | 16 / 9.89 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 29.95 | 29.49 | 27.14 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.475 | 0.462 | 0.488 | ≥ 0.25 |
-| Energy from the slice supply, pJ/bit (lane) | 0.131 | 0.105 | 0.173 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 5.0 | 7.9 | 11.6 | ≤ 20 |
-| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 29.44 / 0.447 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
-| Doubled wire loads: return loss, dB (return_loss) | | 10.75 | 18.92 | ≥ 7 (stretch) |
-| Smallest eye height, 127-symbol replay, mV (model) | 31.45 | 31.82 | 30.27 | ≥ 25 |
-| Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.231 | ≥ 0.2 (stretch) |
+| Smallest far-end eye height, mV (lane) | 29.50 | 29.01 | 27.14 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.476 | 0.463 | 0.488 | ≥ 0.25 |
+| Energy from the slice supply, pJ/bit (lane) | 0.130 | 0.104 | 0.173 | ≤ 1.2 at typical |
+| Model eye against the transistor eye, % (lane, model) | 5.0 | 7.8 | 13.0 | ≤ 20 |
+| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 28.97 / 0.448 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
+| Doubled wire loads: return loss, dB (return_loss) | | 10.74 | 18.95 | ≥ 7 (stretch) |
+| Smallest eye height, 127-symbol replay, mV (model) | 30.98 | 31.29 | 30.65 | ≥ 25 |
+| Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.230 | ≥ 0.2 (stretch) |
 | Logic bench failures / cases / unknown outputs (logic) | 0 / 35 / 0 | | | 0 / ≥ 6 / 0 |
 | Flow setup, hold, violations, derate (flow) | not built | | | |
 
-The full-scale trim raised the fast corner's far-end swing from 0.340 to
-0.414 Vppd and its eye from 23.2 to 27.1 mV, so every binding row is met at
-every corner. The stretch row of the eye width at 1e-12 misses at slow
-(0.197 UI). The ratio after trim now keeps 0.978 at fast, above its 0.96
-stretch. With every wire load doubled, the slow lane carries the 127 symbols
-without error (29.4 mV, 0.447 UI). The far-end eyes in `doc/plots/eye_tt.png`,
-`doc/plots/eye_slow.png` and `doc/plots/eye_fast.png` are those of an earlier
-lane run at the fixed 8 mA (commit bbad9fd) and were not redrawn. The
-statistical eye and bathtub at slow are in `doc/plots/bathtub_slow.png` and
+Every binding row is met at every corner. The stretch row of the eye width
+at 1e-12 misses at slow (0.197 UI). The lane trained retimer phase 2 and
+level codes 0, 10, 20 and 30 with preset 3 at every corner (phase 3 with the
+doubled wires). The far-end eyes in `doc/plots/eye_tt.png`,
+`doc/plots/eye_slow.png` and `doc/plots/eye_fast.png` are drawn by
+`benches/plot_eye.py` from the lanes of that sign-off run. The statistical eye and bathtub at slow are in `doc/plots/bathtub_slow.png` and
 the training trace in `doc/plots/training_trace.png`, both drawn from the
 model parameters of this commit, and the channel's loss is in
 `doc/plots/channel_loss.png`.
@@ -85,7 +84,7 @@ netlist in `build/kit`):
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml` |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, about 76 minutes on 8 cores; `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make sim BENCH=swing CORNER=slow` runs one bench at one
@@ -98,8 +97,10 @@ swing and model with every wire load doubled and records them in
 and records the movements in `doc/results/wire_blocks.rst`, `make trim-path` runs the trim readings of the
 whole slice at every corner, and `make cpu-times` prints the CPU minutes of
 every bench at every corner and of every planted fault. `make cpu-times`
-runs about 300 CPU minutes of benches (three lanes among them), which takes
-about an hour on 8 cores; each run's log is in `build/cpu_times/BENCH_CORNER/`. The committed files in `model/params/` are
+runs each bench one corner at a time, and a lane's entry runs that corner's
+lane and its doubled-wire lane one after the other, about 80 CPU minutes, so
+the target takes well over an hour on 8 cores; each run's log is in
+`build/cpu_times/BENCH_CORNER/`. The committed files in `model/params/` are
 written by the model bench (`make model-params`) and serve the logic bench
 as its per-corner model of the slice.
 
@@ -123,11 +124,13 @@ numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (versions in
 The lane carries 127 PRBS7 symbols without error at every corner, at the
 full-scale code, phase, level codes and preset that the logic found on each
 corner's model, and every binding row of the specification is met on
-schematic. With every wire load doubled the lane still carries PRBS7 without
-error at slow. The mismatch run still holds each code in a transient instead
-of DC operating points, the model still takes DC levels although the
-clocked DAC node lies 1.0 to 2.0 mV below them, and CI took about 85 minutes
-on a clean clone with other runs on the machine, against an aim of 45. The
+schematic. The model now takes the DAC levels as the comparator reads them
+with clocks running, which lie 0.44 to 0.84% beyond the DC levels because
+overlapping quarter pulses lift each cell's tail (design note 40), and the
+trim path's readings agree with them within 0.11 mV. The mismatch run is one
+DC sweep a sample, checked against clocked levels at typical and fast. CI
+took 76 minutes on a clean clone, with the machine otherwise idle but for a
+few minutes of tests and plotting on one core, against an aim of 45, and `make cpu-times` has not been run to its end. The
 logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
