@@ -1051,7 +1051,7 @@ corner's lane and doubled-wire lane one after the other.
 ``.ci/run`` on a clean clone of commit 88ad99b took 76 minutes on 8 cores
 (4563 s): pytest 105 s, the specification's rows 3525 s and the three
 planted faults 865 s. The lanes set the length. Each ran 12 to 16 minutes
-before its deck and about 40 after it, with the other benches sharing the
+before its deck and 40 to 45 after it, with the other benches sharing the
 cores.
 
 10. Crossed corners
