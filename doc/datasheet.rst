@@ -1044,9 +1044,43 @@ aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
 evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
 attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
 prints the CPU time of every bench at every corner, and of every planted
-fault as the CPU of its bench at the fault's corners in the same run. It
-was not run to its end on this commit, because its lane entries run each
-corner's lane and doubled-wire lane one after the other.
+fault as the CPU of its bench at the fault's corners in the same run. Its
+lane entries run each corner's lane and doubled-wire lane one after the
+other, so it was run on commit 19cb8f5 without the lane (``python -m
+benches.cpu_times -j 8 --corner tt,slow,fast --faults`` with every other
+bench, 40.9 minutes wall on 8 jobs). The table gives its CPU minutes a bench
+and corner, summed over the corners, with the lanes' own CPU from the
+sign-off run of 88ad99b (lane_cpu_s_per_bit over the 254 compared bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (CPU min, tt / slow / fast)
+     - Figures
+   * - lane, from the sign-off run
+     - 48.6 / 44.8 / 51.5, doubled wires at slow 42.9
+   * - clock_path
+     - 22.0 / 20.9 / 23.7
+   * - model
+     - 14.8 / 14.1 / 16.4
+   * - dac
+     - 9.6 / 5.9 / 10.4
+   * - swing
+     - 9.1 / 5.3 / 12.0
+   * - return_loss, with its doubled-wire run
+     - 8.0 / 4.9 / 13.4
+   * - cml_mux_tran
+     - 9.9 / 9.7 / 9.9
+   * - bias_start, clocks
+     - 7.1 / 6.0 / 9.5, 6.4 / 4.3 / 9.5
+   * - ladder_settle, divider_tran, retimer_tran
+     - 5.7 / 5.8 / 5.5, 3.4 / 3.2 / 3.6, 2.5 / 2.4 / 2.9
+   * - comparator_tran, ladder_dc, logic (tt)
+     - 1.6 / 1.3 / 1.7, 1.4 / 1.5 / 1.7, 2.4
+   * - Every bench but the lane
+     - 309.4
+   * - Faults: logic, model at three corners, return_loss at three corners
+     - 2.4, 45.4, 26.4 (74.2 in all)
 
 ``.ci/run`` on a clean clone of commit 88ad99b took 76 minutes on 8 cores
 (4563 s): pytest 105 s, the specification's rows 3525 s and the three
