@@ -1046,7 +1046,7 @@ attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
 prints the CPU time of every bench at every corner, and of every planted
 fault as the CPU of its bench at the fault's corners in the same run. Its
 lane entries run each corner's lane and doubled-wire lane one after the
-other, so it was run on commit 19cb8f5 without the lane (``python -m
+other, so it was run on commit f21e77e without the lane (``python -m
 benches.cpu_times -j 8 --corner tt,slow,fast --faults`` with every other
 bench, 40.9 minutes wall on 8 jobs). The table gives its CPU minutes a bench
 and corner, summed over the corners, with the lanes' own CPU from the
