@@ -130,7 +130,9 @@ overlapping quarter pulses lift each cell's tail (design note 40), and the
 trim path's readings agree with them within 0.11 mV. The mismatch run is one
 DC sweep a sample, checked against clocked levels at typical and fast. CI
 took 76 minutes on a clean clone, with the machine otherwise idle but for a
-few minutes of tests and plotting on one core, against an aim of 45, and `make cpu-times` has not been run to its end. The
-logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+few minutes of tests and plotting on one core, against an aim of 45.
+`make cpu-times` was run without the lane (309 CPU minutes of benches, 41
+minutes on 8 cores), and the lanes' CPU was taken from the sign-off run
+(datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
