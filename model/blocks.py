@@ -310,14 +310,7 @@ def levels_deck(includes, full_scale_code, codes=ALL_CODES):
         data[weight] = [f"d{weight}", f"db{weight}"] * 4
         nets += [f"d{weight}", f"db{weight}"]
 
-    resistance = channel_resistance()
-    lines += _cells(data)
-    lines += ["Xout dacp dacn padp padn supply 0 output_stage",
-              f"Rchp padp farp {resistance:.6e}",
-              f"Rchn padn farn {resistance:.6e}"]
-    lines += _far_end(("farp", "farn"))
-    nets += ["dacp", "dacn", "padp", "padn", "farp", "farn", "vfar", "vbn"]
-    lines += _wires(nets)
+    lines += _cells_into_dc_channel(data, nets)
 
     sweep = " ".join(str(code) for code in _dac_codes(codes))
     # Newton from zero never converged here, so the operating points go
@@ -341,6 +334,17 @@ def levels_deck(includes, full_scale_code, codes=ALL_CODES):
 # The tail of the weight-16 cell is read with the levels, because it shows
 # why the levels move once the clocks run (see the clocked levels below).
 LEVEL_NODES = ("dacp", "dacn", "padp", "padn", "farp", "farn", "x16.tail")
+
+
+def _cells_into_dc_channel(data, nets):
+    """Cells, output stage, the channel as its DC resistance and the far end, with wire loads."""
+    resistance = channel_resistance()
+    lines = _cells(data)
+    lines += ["Xout dacp dacn padp padn supply 0 output_stage",
+              f"Rchp padp farp {resistance:.6e}",
+              f"Rchn padn farn {resistance:.6e}"]
+    lines += _far_end(("farp", "farn"))
+    return lines + _wires([*nets, "dacp", "dacn", "padp", "padn", "farp", "farn", "vfar", "vbn"])
 
 
 def _dac_codes(codes):
@@ -452,14 +456,7 @@ def clocked_levels_deck(includes, full_scale_code, codes=ALL_CODES):
         nets += [f"d{weight}", f"db{weight}"]
     lines.append("")
 
-    resistance = channel_resistance()
-    lines += _cells(data)
-    lines += ["Xout dacp dacn padp padn supply 0 output_stage",
-              f"Rchp padp farp {resistance:.6e}",
-              f"Rchn padn farn {resistance:.6e}"]
-    lines += _far_end(("farp", "farn"))
-    nets += ["dacp", "dacn", "padp", "padn", "farp", "farn", "vfar", "vbn"]
-    lines += _wires(nets)
+    lines += _cells_into_dc_channel(data, nets)
 
     vectors = " ".join(f"v({node})" for node in LEVEL_NODES)
     stop = clocked_hold_end(len(codes) - 1)
