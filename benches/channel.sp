@@ -62,6 +62,20 @@ Xboard   midp midn outp outn channel_board
 .ends channel
 
 * ------------------------------------------------------------------------------
+* Channel at DC
+* ------------------------------------------------------------------------------
+* At DC the route is its conductors' resistance and nothing else: the cells'
+* inductors and the skin pairs' inductors short, and every capacitor and
+* Debye pole is open. Decks that need the channel at DC only take this one,
+* so that a transient from an operating point does not wait for the line's
+* skin tail (740 ps) to settle.
+
+.subckt channel_dc inp inn outp outn
+Rp inp outp {channel_package_length*channel_package_rdc + channel_board_length*channel_board_rdc}
+Rn inn outn {channel_package_length*channel_package_rdc + channel_board_length*channel_board_rdc}
+.ends channel_dc
+
+* ------------------------------------------------------------------------------
 * Sections
 * ------------------------------------------------------------------------------
 

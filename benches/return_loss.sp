@@ -83,6 +83,11 @@ Xout   dacp dacn padp padn vdd vss output_stage
 Rvbn_hold vbn      vbn_hold 1e12
 Vvbn_hold vbn_hold 0        0
 
+* the corner's trim ladder, whose taps the swing step counts, on its own supply
+.include $ROOT/circuits/ladder_string.sp
+Vladder   ladder_top 0 {vdd}
+Xladder   ladder_bottom ladder_top ladder_top 0 ladder_string
+
 * idle trim path on the DAC nodes, the ladder behind the open input switches
 Vtoff  trim_off 0    0
 Vtref  trim_ref 0    {vdd}
@@ -99,12 +104,15 @@ Cdecb  decision_b 0  {0.5f*cscale}
 * levels, which the swing step reads, while above 0.1 GHz the probe sees the
 * transmitter alone. The swing step shorts the tees for its transients,
 * because at 1 H they would keep the extra current of the running clocks out
-* of the channel.
+* of the channel. Behind the tees the channel is its DC resistance, which is
+* all the probe or the swing step sees of it: through the RLGC line, the
+* step's transients read levels still settling on the line's skin tail
+* (design note 44).
 .param tee = 1
 .include $ROOT/benches/channel.sp
 Lteep  padp   chp    {tee}
 Lteen  padn   chn    {tee}
-Xch    chp chn farp farn channel
+Xch    chp chn farp farn channel_dc
 Vfar   vfar   0      {0.7 + 0}
 Rfarp  vfar   farp   {50*rscale}
 Rfarn  vfar   farn   {50*rscale}
@@ -162,6 +170,11 @@ Cw_chn     chn     0 {cwire*cscale}
 Cw_farp    farp    0 {cwire*cscale}
 Cw_farn    farn    0 {cwire*cscale}
 
+* Operating points start with source stepping: through the pulse generator,
+* gmin stepping takes about 2,000 iterations a point and source stepping
+* about 300, to the same point within 1 nV.
+.option gminsteps=0
+
 .control
 * ------------------------------------------------------------------------------
 * Swing step
@@ -171,8 +184,12 @@ Cw_farn    farn    0 {cwire*cscale}
 * measured again, and the step is set at the code before it once an answer
 * lies within one code of that code. An answer out of range ends the step
 * flagged at the nearest end, and so does a third answer that still
-* disagrees, at its own code. Rounding is floor(x + 0.5) on a step counted in
-* hundredths of a ladder step.
+* disagrees, at its own code. Each level is counted as the logic counts it:
+* the taps of this corner's ladder below it, summed over both comparator
+* polarities, so the step is in half taps. The comparator's offset (30 to
+* 50 uV, a twentieth of a tap) is left out, because the sum over the two
+* polarities cancels it; with and without it the model's readings give the
+* same counts.
 *
 * With the clocks running, adjacent pulses overlap and a cell carries 0.4 to
 * 0.9% more current than with one branch held on, so each level is read in a
@@ -184,9 +201,8 @@ Cw_farn    farn    0 {cwire*cscale}
 * bias tees shorted for the transients
 alterparam tee = 1p
 
-* same numbers as model/fullscale.py
-set step_fraction = 1.4585e-3
-set target_steps  = 108
+* same numbers as model/fullscale.py, the target in half taps
+set target_counts = 216
 set offset        = 35
 
 set fs_code       = 15
@@ -214,13 +230,18 @@ foreach pass 1 2 3
     tran 1p 1.06n 0 2p
     meas tran outn avg v(dacn) from=740p to=1.06n > /dev/null
     alter rvbn_hold = 1e12
-    let step     = v(vdd)[0]*$step_fraction
-    let measured = floor(100*($outn_low - outn)/step + 0.5)
-    let reading  = measured/100
+    let bottom     = v(ladder_bottom)[0]
+    let tap_step   = (v(ladder_top)[0] - bottom)/255
+    let x_low      = ($outn_low - bottom)/tap_step
+    let x_high     = (outn - bottom)/tap_step
+    let count_low  = min(max(ceil(x_low), 0), 256) + min(max(floor(x_low) + 1, 0), 256)
+    let count_high = min(max(ceil(x_high), 0), 256) + min(max(floor(x_high) + 1, 0), 256)
+    let measured   = count_low - count_high
+    let reading    = measured/2
     * a step of zero or less asks for more current than the top code gives
-    let answer   = 99
+    let answer     = 99
     if measured gt 0
-      let answer = floor(($offset + $fs_code)*100*$target_steps/measured + 0.5) - $offset
+      let answer = floor((2*($offset + $fs_code)*$target_counts + measured)/(2*measured)) - $offset
     end
     let in_range = (answer ge 0) & (answer le 31)
     let clamped  = max(min(answer, 31), 0)
@@ -243,7 +264,7 @@ foreach pass 1 2 3
     end
   end
 end
-echo "swing step readings $readings ladder steps"
+echo "swing step readings $readings taps"
 echo "swing step answers $answers, full-scale code $fs_code"
 alterparam tee = 1
 alterparam fs_code = $fs_code

@@ -1,5 +1,5 @@
 # ==============================================================================
-# generate_ladder.py  writes circuits/ladder.sp
+# generate_ladder.py  writes circuits/ladder.sp and circuits/ladder_string.sp
 # ==============================================================================
 
 import sys
@@ -135,6 +135,26 @@ def netlist():
     return "\n".join(lines)
 
 
+def string_netlist():
+    """The ladder's string and footer alone, for decks that count in the corner's taps."""
+    lines = [RULE,
+             "* ladder_string.sp  the trim ladder's resistor string and footer alone",
+             RULE,
+             "* Written by circuits/generate_ladder.py from the ladder's own numbers, edit",
+             "* that and run it. Plain decks that run the swing step count their readings",
+             "* in taps of the corner's ladder, as the logic does, and read tap 0 here.",
+             "* The 255 steps between tap 0 and tap 255 (VDD) are one resistor, and the",
+             "* tap switches are left out: they carry no current at DC.",
+             "",
+             ".subckt ladder_string bottom en vdd vss",
+             f"Rstring    vdd   bottom  {{{(TAPS - 1) * UNIT_OHMS}*rscale}}",
+             f"Rbottom    bottom foot   {{{BOTTOM_UNITS * UNIT_OHMS}*rscale}}",
+             device("Nfoot", "foot", "en", "vss", "vss", FOOTER_NMOS, FOOTER_FINS),
+             ".ends ladder_string", ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ladder.sp")
-    target.write_text(netlist())
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    (folder / "ladder.sp").write_text(netlist())
+    (folder / "ladder_string.sp").write_text(string_netlist())

@@ -120,3 +120,18 @@ def test_loss_plot(ladder, tmp_path):
     path = tmp_path / "loss.png"
     channel.plot_loss(ladder, path)
     assert 0 < path.stat().st_size < 100_000
+
+
+def test_channel_at_dc_is_the_routes_resistance():
+    """channel_dc, which the decks take at DC, against the route's rdc times length."""
+    text = channel.CHANNEL_DECK.read_text()
+    body = text[text.index(".subckt channel_dc "):text.index(".ends channel_dc")]
+    params = channel.read_params(channel.CHANNEL_DECK)
+    resistors = [line.split() for line in body.splitlines()[1:] if line.startswith("R")]
+    assert [words[1:3] for words in resistors] == [["inp", "outp"], ["inn", "outn"]]
+    route = channel.read_route()
+    expected = sum(section.rdc * section.length for section in route.sections)
+    for words in resistors:
+        expression = " ".join(words[3:]).strip("{}")
+        value = eval(expression, {"__builtins__": {}}, dict(params))
+        assert value == pytest.approx(expected, rel=1e-12)

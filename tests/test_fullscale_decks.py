@@ -2,6 +2,7 @@
 # test_fullscale_decks.py  swing step of the decks against model/fullscale.py
 # ==============================================================================
 
+import importlib.util
 import re
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from model import fullscale
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+CIRCUITS = ROOT / "circuits"
 
 # decks that run the swing step on their own levels, and their supply node
 DECKS = {
@@ -29,8 +31,7 @@ HELD = {
 }
 
 CONSTANTS = {
-    "step_fraction": fullscale.LADDER_STEP_FRACTION,
-    "target_steps":  fullscale.TARGET_STEPS,
+    "target_counts": 2 * fullscale.TARGET_STEPS,
     "offset":        fullscale.OFFSET,
     "fs_code":       fullscale.RESET,
 }
@@ -137,7 +138,7 @@ def test_readings_are_averages_with_vbn_held(deck):
     # the step is taken on the two averages and on nothing read at DC
     assert found[0][8] == "set outn_low = $&outn"
     text = "\n".join(step_lines(deck))
-    assert "let measured = floor(100*($outn_low - outn)/step + 0.5)" in text
+    assert "let measured   = count_low - count_high" in text
     assert text.count("v(dacn)") == 2
 
 
@@ -204,3 +205,54 @@ def test_clocks_start_from_the_held_quarter(deck):
     phases = [cki_p, ckq_p, cki_n, ckq_n]
     quarters = [bool(phases[k]) and bool(phases[k - 1]) for k in range(4)]
     assert quarters == [k == HELD[deck] for k in range(4)]
+
+
+# ------------------------------------------------------------------------------
+# The corner's ladder
+# ------------------------------------------------------------------------------
+
+def generator():
+    spec = importlib.util.spec_from_file_location("generate_ladder", CIRCUITS / "generate_ladder.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ladder_files_are_the_generators():
+    module = generator()
+    assert (CIRCUITS / "ladder.sp").read_text() == module.netlist()
+    assert (CIRCUITS / "ladder_string.sp").read_text() == module.string_netlist()
+
+
+def subckt_elements(path, name):
+    text = path.read_text()
+    body = text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+    return [line.split("$")[0].split() for line in body.splitlines()[1:]
+            if line.strip() and not line.startswith("*")]
+
+
+def test_string_is_the_ladders_string():
+    ladder = {words[0]: words for words in subckt_elements(CIRCUITS / "ladder.sp", "ladder")}
+    string = {words[0]: words for words in subckt_elements(CIRCUITS / "ladder_string.sp", "ladder_string")}
+    assert set(string) == {"Rstring", "Rbottom", "Nfoot"}
+
+    # the string's steps run from t0 to VDD in one chain
+    steps = [words for name, words in ladder.items() if re.fullmatch(r"R\d+", name)]
+    ohms = {re.fullmatch(r"\{(\d+)\*rscale\}", words[3]).group(1) for words in steps}
+    assert len(ohms) == 1
+    assert len(steps) == 255
+    assert string["Rstring"][1:] == ["vdd", "bottom", f"{{{255 * int(ohms.pop())}*rscale}}"]
+
+    assert ladder["Rbottom"][1:] == ["t0", "foot", string["Rbottom"][3]]
+    assert string["Rbottom"][1:3] == ["bottom", "foot"]
+    assert ladder["Nfoot"][1:] == string["Nfoot"][1:]
+
+
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_deck_counts_on_the_corners_ladder(deck):
+    elements = {words[0].lower(): words[1:] for words in netlist(deck)}
+    assert elements["xladder"] == ["ladder_bottom", "ladder_top", "ladder_top", "0", "ladder_string"]
+    assert elements["vladder"] == ["ladder_top", "0", "{vdd}"]
+    assert ".include $ROOT/circuits/ladder_string.sp" in (BENCHES / deck).read_text()
+    text = "\n".join(step_lines(deck))
+    assert "let tap_step   = (v(ladder_top)[0] - bottom)/255" in text

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fullscale, return_loss, spice
+from model import fullscale, plant, return_loss, spice
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "model" / "return_loss.py"
@@ -189,6 +189,8 @@ DECK_STUB = """return loss stub
 .param lsb     = {{unit*(35 + fs_code)/50}}
 .param tee     = 1
 Vdd     vdd    0  0.7
+Vltop   ladder_top    0  0.7
+Vlbot   ladder_bottom 0  0.44
 Vvbn    vbn    0  0.3
 Rvbn_hold vbn vbn_hold 1e12
 Vvbn_hold vbn_hold 0 0
@@ -211,7 +213,10 @@ def run_deck_control(folder, unit):
 @pytest.mark.parametrize("unit, code, flag", [(6.5e-3, 18, 0), (7.2e-3, 13, 0), (2.5e-3, 31, 1)])
 def test_deck_measures_at_the_trimmed_code(tmp_path, unit, code, flag):
     values = run_deck_control(tmp_path, unit)
-    expected, in_range = fullscale.code_from_levels(0.68 - 15 * unit, 0.68 - 31 * unit, 0.7)
+    # the stub's ladder, counted as the logic counts it
+    ladder = {"comparator_offset_v": 0.0, "ladder": {"bottom_v": 0.44, "top_v": 0.7}}
+    counts = [sum(plant.point_counts(ladder, 0.68 - level * unit)) for level in (15, 31)]
+    expected, in_range = fullscale.next_code(15, counts[0] - counts[1], 2 * fullscale.TARGET_STEPS)
     assert (expected, int(not in_range)) == (code, flag)
     assert values == {"full_scale_code": code, "swing_flag": flag}
 

@@ -7,14 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from model import fullscale, spice
+from model import fullscale, plant, spice
 
 ROOT  = Path(__file__).resolve().parents[1]
 DECK  = ROOT / "benches" / "swing.sp"
 NAMES = ("full_scale_code", "swing_flag", "swing_vppd", "dac_swing_vppd", "pad_min_v",
          "cs_drain_v", "switch_vds_v", "fullscale_ma", "inl_systematic_lsb")
 VDD   = 0.7
-STEP  = VDD * fullscale.LADDER_STEP_FRACTION
+LADDER_BOTTOM = 0.44      # tap 0 of the stub's ladder, a step of 1.02 mV
+LADDER = {"vdd": VDD, "comparator_offset_v": 0.0,
+          "ladder": {"bottom_v": LADDER_BOTTOM, "top_v": VDD, "taps": plant.TAPS}}
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -32,6 +34,8 @@ STUB = """* sources in place of the DAC
 .param gain    = {{pow((35 + fs_code)/50, power)}}
 .param lsb     = {{unit*gain}}
 Vdd     vdd    0  {vdd}
+Vltop   ladder_top    0  {vdd}
+Vlbot   ladder_bottom 0  {ladder_bottom}
 Vpadp   padp   0  {{0.7}}
 Vpadn   padn   0  {{0.7 - lsb*code - lsb*({bow})}}
 Vfarp   farp   0  {{0.69}}
@@ -63,7 +67,8 @@ def control_block():
 
 
 def run_stub(folder, bow="0", tail4="0.28", unit=6.5e-3, power=1, drop=None, answers=False):
-    netlist = STUB.format(bow=bow, tail4=tail4, unit=unit, power=power, vdd=VDD)
+    netlist = STUB.format(bow=bow, tail4=tail4, unit=unit, power=power, vdd=VDD,
+                          ladder_bottom=LADDER_BOTTOM)
     if drop:
         netlist = "\n".join(line for line in netlist.splitlines() if not line.startswith(drop))
     deck = "swing stub\n" + netlist + "\n" + control_block() + spice.END_CONTROL + "\n.endc\n.end\n"
@@ -87,11 +92,13 @@ def gauss(centre, height):
 
 
 def model_step(unit, power):
-    """The swing step of model/fullscale.py on the stub's levels of dacn."""
+    """The swing step of model/fullscale.py on the stub's levels of dacn,
+    counted on the stub's ladder as the logic counts them."""
     def measure(code):
         lsb = unit * ((35 + code) / 50) ** power
-        return round(100 * 16 * lsb / STEP)
-    return fullscale.swing_step(measure, target=100 * fullscale.TARGET_STEPS)
+        low, high = (0.68 - lsb * level for level in (fullscale.LOW_CODE, fullscale.HIGH_CODE))
+        return sum(plant.point_counts(LADDER, low)) - sum(plant.point_counts(LADDER, high))
+    return fullscale.swing_step(measure)
 
 
 # ------------------------------------------------------------------------------
@@ -101,23 +108,32 @@ def model_step(unit, power):
 
 def test_step_sets_the_code(tmp_path):
     values = run_stub(tmp_path)
-    assert fullscale.code_from_levels(0.68 - 15 * 6.5e-3, 0.68 - 31 * 6.5e-3, VDD) == (18, True)
+    assert model_step(6.5e-3, 1)["code"] == 18
     assert values["full_scale_code"] == 18
     assert values["swing_flag"] == 0
 
 
 # A trim that moves nothing (power 0) ended flagged at code 21 while the step
 # took two readings. It now reads code 21 as well, which asks for 24.
+#
+# The readings are counted in taps of the stub's ladder, as the logic counts
+# them, since the step stopped counting in ideal ladder steps. Two cases moved
+# with that change. At 12 mV an LSB, outn at code 31 lies below tap 0, so its
+# count is 0 and the step reads too little current and asks for the top code,
+# where in ideal steps it asked for code 0. No reading inside the ladder can
+# ask for a code below 0 (that takes 154 taps between codes 15 and 31, and
+# code 31 then lies 299 taps below code 15). The third answer above the range
+# was 30 and is 29.
 @pytest.mark.parametrize("unit, power, code, flag, answers", [
     (2.5e-3, 1,   31, 1, (31,)),          # first answer above the range
-    (12e-3,  1,   0,  1, (0,)),           # first answer below the range
+    (12e-3,  1,   31, 1, (31,)),          # outn at code 31 below the ladder
     (5.3e-3, 0,   31, 1, (30, 31)),       # second answer above the range
     (6.5e-3, 0.6, 18, 0, (18, 19)),       # second answer one code off
     (7.2e-3, 1,   13, 0, (13, 13)),
     (6.5e-3, 0.5, 20, 0, (18, 20, 21)),   # third answer one code off
     (6.5e-3, 0,   24, 1, (18, 21, 24)),   # third answer three codes off
     (6.5e-3, 0.3, 22, 1, (18, 20, 22)),   # third answer two codes off
-    (5.8e-3, 0.5, 31, 1, (24, 30, 31)),   # third answer above the range
+    (5.8e-3, 0.5, 31, 1, (24, 29, 31)),   # third answer above the range
 ])
 def test_step_ends_as_the_model_does(tmp_path, unit, power, code, flag, answers):
     values, printed = run_stub(tmp_path, unit=unit, power=power, answers=True)
@@ -179,7 +195,9 @@ def test_lowest_drain_of_any_cell(tmp_path, tail4):
 # Missing nodes
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("drop", ["X1 ", "Vdacn", "Vfarn", "Vdacp", "Vdd"])
+# The swing step read VDD for its ladder step until it counted on the corner's
+# ladder; the ladder's two ends stand where Vdd stood.
+@pytest.mark.parametrize("drop", ["X1 ", "Vdacn", "Vfarn", "Vdacp", "Vltop", "Vlbot"])
 def test_missing_node_fails(tmp_path, drop):
     with pytest.raises(spice.SimulationError):
         run_stub(tmp_path, drop=drop)
