@@ -115,25 +115,33 @@ def check_params(params, source="parameters"):
     return checked
 
 
-def check_swing_readings(rows, source="parameters"):
-    """Transistor readings [[full-scale code, outn at 15, outn at 31], ...], by code."""
+def _code_rows(rows, key, shape, source):
+    """Rows [full-scale code, number, ...] of a parameter, each code once, by code."""
     if not isinstance(rows, list) or not rows:
-        raise ValueError(f"{source}: swing_readings_v must list [code, outn15, outn31] rows")
-    readings = {}
+        raise ValueError(f"{source}: {key} must list {shape} rows")
+    checked = []
     for index, row in enumerate(rows):
-        if not isinstance(row, list) or len(row) != 3:
-            raise ValueError(f"{source}: swing_readings_v[{index}] must be [code, outn15, outn31]")
+        if not isinstance(row, list) or len(row) != len(shape.split(",")):
+            raise ValueError(f"{source}: {key}[{index}] must be {shape}")
         try:
-            code = fullscale.check_code(row[0], f"swing_readings_v[{index}] code")
+            code = fullscale.check_code(row[0], f"{key}[{index}] code")
         except ValueError as error:
             raise ValueError(f"{source}: {error}") from None
-        if code in readings:
-            raise ValueError(f"{source}: swing_readings_v names code {code} twice")
-        low, high = (_number(source, f"swing_readings_v[{index}]", value) for value in row[1:])
+        checked.append([code, *(_number(source, f"{key}[{index}]", value) for value in row[1:])])
+    codes = [row[0] for row in checked]
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"{source}: {key} names a code twice")
+    return sorted(checked)
+
+
+def check_swing_readings(rows, source="parameters"):
+    """Transistor readings [[full-scale code, outn at 15, outn at 31], ...], by code."""
+    checked = _code_rows(rows, "swing_readings_v", "[code, outn15, outn31]", source)
+    for code, low, high in checked:
         if not high < low:
-            raise ValueError(f"{source}: swing_readings_v[{index}] outn does not fall from 15 to 31")
-        readings[code] = (low, high)
-    return [[code, *readings[code]] for code in sorted(readings)]
+            raise ValueError(f"{source}: swing_readings_v at code {code}: outn does not fall "
+                             "from 15 to 31")
+    return checked
 
 
 def check_full_scale_steps(points, code, source="parameters"):
@@ -142,26 +150,13 @@ def check_full_scale_steps(points, code, source="parameters"):
     A single point, when the swing step read only the reset code, leaves the
     plant on the ideal (35 + code)/50.
     """
-    if not isinstance(points, list) or not points:
-        raise ValueError(f"{source}: full_scale_steps must list [code, step] pairs")
-    checked = []
-    for index, point in enumerate(points):
-        if not isinstance(point, list) or len(point) != 2:
-            raise ValueError(f"{source}: full_scale_steps[{index}] must be [code, step]")
-        try:
-            point_code = fullscale.check_code(point[0], f"full_scale_steps[{index}] code")
-        except ValueError as error:
-            raise ValueError(f"{source}: {error}") from None
-        step = _number(source, f"full_scale_steps[{index}] step", point[1])
+    checked = _code_rows(points, "full_scale_steps", "[code, step]", source)
+    for point_code, step in checked:
         if step <= 0:
-            raise ValueError(f"{source}: full_scale_steps[{index}] step must be positive")
-        checked.append([point_code, step])
-    codes = [point[0] for point in checked]
-    if len(set(codes)) != len(codes):
-        raise ValueError(f"{source}: full_scale_steps names a code twice")
-    if code not in codes:
+            raise ValueError(f"{source}: full_scale_steps at code {point_code}: step must be positive")
+    if code not in [point[0] for point in checked]:
         raise ValueError(f"{source}: full_scale_steps must include the levels' own code {code}")
-    return sorted(checked)
+    return checked
 
 
 def load_params(path):
