@@ -81,15 +81,15 @@ training-trace: venv
 	$(PY) -m benches.plot_training model/params/tt.json doc/plots/training_trace.png
 
 crossed-corners: venv netlists
-	$(PY) -m benches.crossed_corners -j $(shell nproc)
+	$(PY) -m sweeps.crossed_corners -j $(shell nproc)
 
 # Lane, return loss, swing and model at every corner with doubled wire loads.
 wire2x: venv netlists
-	$(PY) -m benches.wire2x -j $(shell nproc)
+	$(PY) -m sweeps.wire2x -j $(shell nproc)
 
 # One block's wire loads doubled at a time, on the shortest benches that carry it.
 wire-blocks: venv netlists
-	$(PY) -m benches.wire_blocks -j $(shell nproc) --corner slow,tt
+	$(PY) -m sweeps.wire_blocks -j $(shell nproc) --corner slow,tt
 
 # Trim readings of the whole slice against model/params, outside the sign-off
 # because each corner costs about 1.5 CPU hours (two 10.8 ns runs of the slice).
@@ -106,7 +106,7 @@ BENCHES     := swing return_loss model dac logic clocks divider_tran retimer_tra
 CPU_CORNERS ?= tt,slow,fast
 
 cpu-times: venv netlists
-	$(PY) -m benches.cpu_times -j $(shell nproc) --corner $(CPU_CORNERS) --faults $(BENCHES)
+	$(PY) -m sweeps.cpu_times -j $(shell nproc) --corner $(CPU_CORNERS) --faults $(BENCHES)
 
 clean:
 	rm -rf build

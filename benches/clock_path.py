@@ -2,7 +2,6 @@
 # clock_path.py  clock, launch and readback timing of the slice
 # ==============================================================================
 
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import runner
 from benches import slice_bench as sb
 from model import fullscale, spice
 
@@ -592,18 +592,12 @@ def report(timing, readback=None):
 
 
 def main():
-    includes = spice.signoff_includes()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/clock_path"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    timing = measure(folder, includes, vdd, fullscale.RESET)
-    readback = measure_readback(folder / "readback", includes, vdd, timing, fullscale.RESET)
-    for name, value in report(timing, readback).items():
-        print(f"{name} = {value:.4g}")
+    run = runner.environment("build/clock_path")
+    timing = measure(run.folder, run.includes, run.vdd, fullscale.RESET)
+    readback = measure_readback(run.folder / "readback", run.includes, run.vdd, timing,
+                                fullscale.RESET)
+    runner.print_figures(report(timing, readback), digits=4)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"clock path failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(runner.run("clock path", main))

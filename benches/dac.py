@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import runner
 from model import blocks, fullscale, rlm, spice
 
 WEIGHTS             = (16, 8, 4, 2, 1)
@@ -576,18 +576,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SimulationError(f"{name} is not set")
-    return value
-
-
 def main():
-    includes = spice.signoff_includes()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dac"))
-    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    corner = environment("SIGNOFF_CORNER")
+    run = runner.environment("build/dac")
+    includes, folder = run.includes, run.folder
+    corner = runner.variable("SIGNOFF_CORNER")
+    netlist = run.netlist.read_text()
     check_held_nodes(netlist)
 
     # full-scale code by the logic's swing step, as the model takes it
@@ -629,8 +622,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, CheckFailed, ValueError) as error:
-        print(f"dac bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(runner.run("dac bench", main, (spice.SimulationError, CheckFailed, ValueError)))

@@ -2,7 +2,6 @@
 # lane.py  PRBS7 through the transistor slice, pads and channel
 # ==============================================================================
 
-import os
 import resource
 import sys
 import time
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import clock_path, logic_run, model_bench
+from benches import clock_path, logic_run, model_bench, runner
 from benches import slice_bench as sb
 from model import eye, fullscale, link, pam4, plant, spice
 from model.presets import PRESETS
@@ -308,18 +307,10 @@ def remeasure(folder, vdd):
 
 
 def main():
-    includes = spice.signoff_includes()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    figures = run_lane(folder, includes, vdd, corner)
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    run = runner.environment("build/lane")
+    runner.print_figures(run_lane(run.folder, run.includes, run.vdd, run.corner))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, logic_run.LogicSimulationError, ValueError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(runner.run("lane", main, (spice.SimulationError, logic_run.LogicSimulationError,
+                                       ValueError)))

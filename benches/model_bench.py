@@ -13,6 +13,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import runner
 from model import blocks, channel, fullscale, link, pam4, spice, stateye
 from model.presets import PRESETS
 
@@ -396,11 +397,6 @@ def save_params(source):
 # Bench entry
 # ------------------------------------------------------------------------------
 
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.model_bench")
     parser.add_argument("--save", type=Path, metavar="PARAMS_JSON",
@@ -412,25 +408,18 @@ def main(argv=None):
         print(f"wrote {save_params(args.save)}")
         return 0
 
-    includes = spice.signoff_includes()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model/run"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+    run = runner.environment("build/model/run")
     try:
-        figures, params = run_model(folder, includes, vdd, corner, temp=temp, workers=args.workers)
+        figures, params = run_model(run.folder, run.includes, run.vdd, run.corner, temp=run.temp,
+                                    workers=args.workers)
     except MissingBlocks as error:
-        print_figures(error.figures)
-        write_params(error.params, folder / "params.json")
+        runner.print_figures(error.figures, digits=6)
+        write_params(error.params, run.folder / "params.json")
         raise
-    print_figures(figures)
-    write_params(params, folder / "params.json")
+    runner.print_figures(figures, digits=6)
+    write_params(params, run.folder / "params.json")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"model failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(runner.run("model", main, (spice.SimulationError, ValueError, KeyError)))

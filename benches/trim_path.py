@@ -2,7 +2,6 @@
 # trim_path.py  trim readings of the transistor slice against the model
 # ==============================================================================
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import clock_path
+from benches import clock_path, runner
 from benches import slice_bench as sb
 from model import plant, spice
 
@@ -474,19 +473,12 @@ def run_trim_path(folder, includes, vdd, params):
 
 
 def main():
-    includes = spice.signoff_includes()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim_path"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ["SIGNOFF_CORNER"]
+    run = runner.environment("build/trim_path")
+    corner = runner.variable("SIGNOFF_CORNER")
     params = plant.load_params(ROOT / "model" / "params" / f"{corner}.json")
-    figures = run_trim_path(folder, includes, vdd, params)
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    runner.print_figures(run_trim_path(run.folder, run.includes, run.vdd, params))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError, FileNotFoundError) as error:
-        print(f"trim path failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(runner.run("trim path", main, (spice.SimulationError, ValueError, KeyError,
+                                            FileNotFoundError)))

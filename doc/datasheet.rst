@@ -1047,7 +1047,7 @@ prints the CPU time of every bench at every corner, and of every planted
 fault as the CPU of its bench at the fault's corners in the same run. Its
 lane entries run each corner's lane and doubled-wire lane one after the
 other, so it was run on commit f21e77e without the lane (``python -m
-benches.cpu_times -j 8 --corner tt,slow,fast --faults`` with every other
+sweeps.cpu_times -j 8 --corner tt,slow,fast --faults`` with every other
 bench, 40.9 minutes wall on 8 jobs). The table gives its CPU minutes a bench
 and corner, summed over the corners, with the lanes' own CPU from the
 sign-off run of 88ad99b (lane_cpu_s_per_bit over the 254 compared bits).
@@ -1231,7 +1231,7 @@ symbol errors in 127 with every eye closed, on phase 0 and on phase 3 alike,
 in both cases on the stream whose rank 2 follows ckr by half a period.
 
 The blocks were also doubled one at a time on the shortest bench that
-carries each (``benches/wire_blocks.py``, results in
+carries each (``sweeps/wire_blocks.py``, results in
 ``doc/results/wire_blocks.rst``, schematic, clock-path, clocks, cml_mux,
 return-loss, swing and ladder benches at slow and typical). Ranked by the
 share of the baseline's margin taken, the five largest movements at slow

@@ -3,7 +3,7 @@ import stat
 
 import pytest
 
-from benches import cpu_times
+from sweeps import cpu_times
 
 FAKE = """#!/bin/sh
 # stands in for the sign-off command: burns CPU for the bench named burn

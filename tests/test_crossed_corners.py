@@ -4,7 +4,7 @@
 
 import pytest
 
-from benches import crossed_corners as cc
+from sweeps import crossed_corners as cc
 
 
 def test_command_crosses_every_setting():

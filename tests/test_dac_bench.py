@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import dac
+from benches import dac, runner
 from model.spice import SimulationError
 
 SHOW_OUTPUT = """
@@ -360,7 +360,7 @@ Nref vbn vbn vss vss nmos_slvt nfin=11
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
-        dac.environment("SIGNOFF_CORNER")
+        runner.variable("SIGNOFF_CORNER")
 
 
 # ------------------------------------------------------------------------------

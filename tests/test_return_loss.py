@@ -226,3 +226,29 @@ def test_deck_measures_at_the_trimmed_code(tmp_path, unit, code, flag):
     expected_db = -20 * np.log10(abs(side - 50) / (side + 50))
     for item in CODES:
         assert figures[f"rl_code{item}_db"] == pytest.approx(expected_db, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Idle trim path
+# ------------------------------------------------------------------------------
+
+def instances(lines, supplies):
+    """Subcircuit instances and capacitors as (cell or value, nodes), supplies renamed."""
+    found = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0][0].upper() not in "XC":
+            continue
+        nodes = [supplies.get(word, word) for word in words[1:-1]]
+        found.append((words[-1], tuple(nodes)))
+    return sorted(found)
+
+
+def test_idle_trim_load_is_the_models():
+    from model import blocks
+
+    text = DECK.read_text()
+    deck = [line for line in text[:text.index(".control")].splitlines()
+            if line.split() and line.split()[0].lower() in ("xsense", "xcmp", "cdec", "cdecb")]
+    model_lines, _ = blocks._trim_load()
+    assert instances(deck, {"vdd": "supply", "vss": "0"}) == instances(model_lines, {})

@@ -4,8 +4,8 @@
 
 import pytest
 
-from benches import crossed_corners as runs
-from benches import wire2x
+from sweeps import crossed_corners as runs
+from sweeps import wire2x
 
 
 def test_every_corner_doubles_the_wire_load():

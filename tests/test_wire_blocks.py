@@ -7,8 +7,8 @@ import subprocess
 
 import pytest
 
-from benches import wire_blocks as wb
-from benches.wire_blocks import Figure, Row, Run
+from sweeps import wire_blocks as wb
+from sweeps.wire_blocks import Figure, Row, Run
 
 TWO_BLOCKS = """\
 * two blocks

@@ -6,7 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from benches import crossed_corners as runs
+from benches import runner
+from sweeps import crossed_corners as runs
 
 RESULTS = Path("doc/results/wire2x.rst")
 DOUBLED = "cwire=0.30e-15"
@@ -19,22 +20,17 @@ INTRO = ("Every wire load was doubled (0.30 fF on every local net, the benches' 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("-j", "--jobs", type=runner.jobs, default=4)
     parser.add_argument("--out", default="build/wire2x")
     parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("benches", nargs="*", default=list(BENCHES))
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    unknown = [b for b in args.benches if b not in BENCHES]
-    if unknown:
-        parser.error(f"unknown bench {', '.join(unknown)}; choose from {', '.join(BENCHES)}")
+    runner.known(parser, args.benches, BENCHES, "bench")
 
     results, count, failed = runs.run_all(CASES, args.benches, Path(args.out), args.jobs)
     runs.write(results, Path(args.results), title="Doubled wire loads",
-               generator="benches/wire2x.py (make wire2x)", intro=INTRO)
-    print(f"{count - failed} finished, {failed} failed; written to {args.results}")
-    return 1 if failed else 0
+               generator="sweeps/wire2x.py (make wire2x)", intro=INTRO)
+    return runner.finish(count, failed, args.results)
 
 
 if __name__ == "__main__":

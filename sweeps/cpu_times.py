@@ -10,11 +10,12 @@ import time
 import tomllib
 from pathlib import Path
 
+from benches import runner
+
 
 def start(config, bench, corner, out):
-    words = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1"]
-    if out:
-        words += ["--out", os.path.join(out, f"{bench}_{corner}")]
+    words = runner.signoff_sim(bench, corner, os.path.join(out, f"{bench}_{corner}") if out else None,
+                               config=config)
     return subprocess.Popen(words, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
@@ -110,14 +111,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/orodac.toml")
     parser.add_argument("--corner", default="tt", help="corners, comma separated")
-    parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("-j", "--jobs", type=runner.jobs, default=1)
     parser.add_argument("--out", default="build/cpu_times")
     parser.add_argument("--faults", action="store_true",
                         help="price every [[fault]] of the configuration from the bench runs")
     parser.add_argument("benches", nargs="+")
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
     if len(set(args.benches)) != len(args.benches):
         parser.error("a bench is named twice")
     corners = [corner for corner in args.corner.split(",") if corner]

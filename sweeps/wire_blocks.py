@@ -13,10 +13,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import runner
 
-CONFIG = "signoff/orodac.toml"
+CONFIG = runner.CONFIG
 RESULTS = Path("doc/results/wire_blocks.rst")
-COMMAND = ".venv/bin/python -m benches.wire_blocks"
+COMMAND = ".venv/bin/python -m sweeps.wire_blocks"
 WIRE = "{cwire*cscale}"
 DOUBLED = "{2*cwire*cscale}"
 
@@ -365,7 +366,7 @@ class Run:
 
 
 def command(bench, corner, folder):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
+    return runner.signoff_sim(bench, corner, folder)
 
 
 def summary_line(output, bench, corner):
@@ -751,17 +752,13 @@ def write(table, results, corners, path, generator=COMMAND, source="an unrecorde
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("-j", "--jobs", type=runner.jobs, default=3)
     parser.add_argument("--corner", default="slow", help="corners, with commas between them")
     parser.add_argument("--out", default="build/wire_blocks")
     parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args(argv)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    unknown = [b for b in args.blocks if b not in BLOCKS]
-    if unknown:
-        parser.error(f"unknown block {', '.join(unknown)}; choose from {', '.join(BLOCKS)}")
+    runner.known(parser, args.blocks, list(BLOCKS), "block")
     corners = [c for c in args.corner.split(",") if c]
     if not corners or any(c not in ("tt", "slow", "fast") for c in corners):
         parser.error("--corner takes tt, slow and fast, with commas between them")
@@ -776,11 +773,9 @@ def main(argv=None):
     table = rows(results, args.blocks, corners)
     words = " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])
     write(table, results, corners, Path(args.results), generator=words, source=source)
-    failed = sum(1 for r in results if r.failure)
-    print(f"{len(results) - failed} runs finished, {failed} failed; written to {args.results}")
     for corner in corners:
         print(ranking_sentence(table, corner))
-    return 1 if failed else 0
+    return runner.finish(len(results), sum(1 for r in results if r.failure), args.results)
 
 
 if __name__ == "__main__":
