@@ -607,8 +607,9 @@ channel 1.06 ns after the clocks start: the cells' current rises 0.5% when
 the quarter pulses begin to overlap, and the line's skin tail (740 ps) was
 still carrying that step. At slow and full-scale code 15, outn at code 31 was
 0.18 mV short of its settled level and outn at code 15 0.09 mV short; read
-at 4.26 ns they were within 7 µV of the model's readings (swing deck at
-slow, three transient lengths, this session's run in /tmp).
+at 4.26 ns they were within 7 µV of the model's readings (schematic: the
+swing deck of commit 44959e3, with its RLGC channel, at slow, run by hand
+with readings of 1.06, 2.66 and 4.26 ns, not a committed bench).
 
 The decks now take the channel as its DC resistance (channel_dc in the
 channel deck, which is all the line is at DC, where their figures are
@@ -616,21 +617,28 @@ taken), and count each reading as the logic does: the taps below the level
 on both comparator polarities, summed in half taps, on the corner's ladder
 string (circuits/ladder_string.sp, written by the ladder's generator from
 the ladder's own numbers). At slow and code 15 their readings equal the
-model bench's to 1 µV.
+model bench's to 1 µV (swing deck at slow, commit 356c1a9, with the readings
+printed by hand).
 
 They still end at code 8 at slow, one below the logic. The ladder bench
 reads tap 0 and tap 255 through the tap switches with the comparator on the
 tap, 12 µV above the string's bottom and 105 µV below VDD at slow, and the
 decks' string leaves the switches out. outn at code 15 lies 0.03 taps (29 µV)
 above a tap at slow, so the string's slightly coarser step moves the first
-answer from 9 to 10, and from 10 the step goes on to 8 and stays there. The
-rule is that sensitive wherever a reading lies this near a tap; the logic
-meets it in silicon too. Typical and fast agree with the logic at 16 and 26.
+answer from 9 to 10, and from 10 the step goes on to 8 and stays there.
+With doubled wire loads the return-loss deck's reading at slow lies on the
+other side of that tap and keeps 9. The rule turns on a few tens of
+microvolts wherever a reading lies this near a tap, and the logic's own
+readings would turn on the same margin. Typical and fast agree with the
+logic at 16 and 26 (return_loss and swing at every corner, commit 356c1a9).
 
 Operating points through the pulse generator also fell back to dynamic gmin
 stepping at about 2,000 iterations each, which made these decks 3 to 9 times
 dearer than before the clocked readings. With gmin stepping off
 (`.option gminsteps=0`) ngspice goes to source stepping at about 300
-iterations, and the points agree within 1 nV (swing deck at typical, one
-operating point each way). The swing deck at typical fell from 9.1 to 1.5
-CPU minutes.
+iterations, and the points agree within 1 nV (swing deck at typical, two
+operating points each way, run by hand). The swing deck at typical fell
+from 9.1 to 1.5 CPU minutes (``signoff sim ... swing --corner tt`` on
+commit 356c1a9, on a loaded machine). The model's static levels deck was
+tried the same way: there source stepping failed at some codes and fell
+back to a transient operating point, so it keeps gmin stepping.
