@@ -71,7 +71,7 @@ MODEL_RUN := build/signoff/orodac.sim.model
 
 model-params: venv netlists
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_RUN) || exit 1; \
+	  signoff sim $(CONFIG) model -D clock_path=run --corner $$corner --out $(MODEL_RUN) || exit 1; \
 	  $(PY) -m benches.model_bench --save $(MODEL_RUN)/spec/model/$$corner/params.json || exit 1; \
 	done
 	$(PY) -m benches.plot_stateye model/params/slow.json doc/plots/bathtub_slow.png

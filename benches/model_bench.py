@@ -209,12 +209,15 @@ def run_model(folder, includes, vdd, corner, **options):
 
 
 def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timing=None,
-               rscale=None, cscale=None, temp=None, generator=None, workers=None):
+               rscale=None, cscale=None, temp=None, generator=None, workers=None,
+               clock_path=True):
     """Block runs at one corner, then the link model.
 
     timing, a ClockTiming of benches.clock_path, saves the clock-path run
-    when the caller has one. A block result that another bench does not
-    provide yet raises MissingBlocks, which carries everything else.
+    when the caller has one, and clock_path False leaves it out, with the
+    parameters' rank1 and delays_ps then empty. A block result that another
+    bench does not provide yet raises MissingBlocks, which carries
+    everything else.
     """
     folder = Path(folder)
     wall_start = time.monotonic()
@@ -226,7 +229,7 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
     with BlockRuns(workers) as runs:
         # runs that need nothing, the longest first; the swing step counts its
         # readings on the ladder with the comparator's offset, so those go next
-        if timing is None:
+        if timing is None and clock_path:
             runs.submit("clock_path", blocks.clock_timing, folder / "clock_path", includes, vdd)
         runs.submit("ladder", blocks.ladder_span, folder / "ladder", includes)
         runs.submit("comparator", blocks.comparator_offset, folder / "comparator", includes)
@@ -267,7 +270,7 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         missing = []
         results = {}
         for name in ("clock_path", "comparator", "ladder"):
-            if name == "clock_path" and timing is not None:
+            if name == "clock_path" and (timing is not None or not clock_path):
                 continue
             try:
                 results[name] = runs.result(name)
@@ -403,6 +406,10 @@ def main(argv=None):
                         help="copy a finished run's params.json to model/params/<corner>.json")
     parser.add_argument("--workers", type=int, metavar="N",
                         help=f"block runs at once (default ${WORKERS_VARIABLE} or {DEFAULT_WORKERS})")
+    parser.add_argument("--clock-path", choices=("run", "skip"), default="run",
+                        help="skip leaves out the clock-path run, whose delays no row of this "
+                             "bench reads; its parameters then lack rank1 and delays_ps and "
+                             "can't be saved")
     args = parser.parse_args(argv)
     if args.save:
         print(f"wrote {save_params(args.save)}")
@@ -411,7 +418,7 @@ def main(argv=None):
     run = runner.environment("build/model/run")
     try:
         figures, params = run_model(run.folder, run.includes, run.vdd, run.corner, temp=run.temp,
-                                    workers=args.workers)
+                                    workers=args.workers, clock_path=args.clock_path == "run")
     except MissingBlocks as error:
         runner.print_figures(error.figures, digits=6)
         write_params(error.params, run.folder / "params.json")

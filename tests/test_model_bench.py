@@ -139,6 +139,25 @@ def test_swing_step_needs_the_comparator(monkeypatch, tmp_path):
         model_bench.run_model(tmp_path, "* includes", 0.7, "tt", rscale=1.0, cscale=1.0)
 
 
+def test_clock_path_left_out(monkeypatch, tmp_path):
+    stand_ins(monkeypatch, with_clock=True)
+
+    def absent(*args):
+        raise AssertionError("the clock path ran")
+    monkeypatch.setattr(blocks, "clock_timing", absent)
+    figures, params = model_bench.run_model(tmp_path, "* includes", 0.7, "tt", rscale=1.0,
+                                            cscale=1.0, clock_path=False)
+    assert params["rank1"] is None and params["delays_ps"] is None
+    assert not any(name.startswith("delay_") for name in figures)
+    assert "wall_clock_path_s" not in figures
+    assert figures["eye_height_mv"] == pytest.approx(40.0, rel=0.03)
+
+
+def test_clock_path_option_takes_run_or_skip():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--clock-path", "nokit"])
+
+
 def test_missing_corner_scale_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
     with pytest.raises(blocks.BlockError, match="SIGNOFF_RSCALE"):
