@@ -304,7 +304,7 @@ code.
 -------------------------------
 
 The table gives the figures of the swing bench (DC, pulse p0 held on, all 32
-codes, into the 100 Ω far end through the channel), the return-loss bench (AC
+codes, into the 100 Ω far end through the channel at its DC resistance), the return-loss bench (AC
 at the pads, codes 0, 15 and 31, lowest over 0.1 to 12.5 GHz, with the
 channel and far end on bias tees so that the pads sit at their DC levels) and
 the cml_mux_tran and clocks benches (transients with the real clock buffer,
@@ -312,15 +312,21 @@ pulse generator, phase select and retimers), all schematic. swing and
 return_loss run the swing step on their own levels, each reading a
 transient of six clock periods through the slice's clock buffer and pulse
 generator with vbn held at its operating point, and take their figures at
-the code it keeps. They count the readings in ideal ladder steps of
-1.4585e-3 × VDD, where the logic counts taps of the corner's ladder, so at
-slow they keep code 10 where the logic keeps 9 (pending list). Typical and
-fast agree with the logic at 16 and 26. cml_mux_tran starts with every
-quarter off, so it cannot take the step, and runs at codes 7 and 27, the
-ends of what the corners need. Its table entries are the worse of the two.
-The swing and return-loss rows come from ``signoff sim signoff/orodac.toml
-swing --corner X`` and ``return_loss --corner X`` on commit dcd9d80, and
-the cml_mux_tran rows from commit d7f347e.
+the code it keeps. They count each reading as the logic does, in taps of
+the corner's ladder on both comparator polarities, on the ladder's string
+(``circuits/ladder_string.sp``). Typical and fast agree with the logic at 16
+and 26. At slow they keep code 8 where the logic keeps 9: their reading at
+code 15 lies 0.03 taps above a tap, and the string's step, 0.05% coarser
+than the ladder read through its switches, tips the first answer to 10,
+from which the step goes on to 8 (design note 44). The doubled-wire
+return-loss run at slow reads on the other side of that tap and keeps 9.
+cml_mux_tran starts with every quarter off, so it cannot take the step, and
+runs at codes 7 and 27, the ends of what the corners need. Its table entries
+are the worse of the two. The swing and return-loss rows come from the
+sign-off run of ``.ci/run`` on a clean clone of commit 37176b5, the
+doubled-wire return loss at typical from ``signoff sim signoff/orodac.toml
+return_loss --corner tt`` on commit 356c1a9, and the cml_mux_tran rows from
+commit d7f347e.
 
 .. list-table::
    :header-rows: 1
@@ -332,22 +338,22 @@ the cml_mux_tran rows from commit d7f347e.
      - Limit or target
    * - Full-scale code
      - 16
-     - 10
+     - 8
      - 26
      -
    * - Full-scale swing at the far end (Vppd)
      - 0.397
-     - 0.393
+     - 0.379
      - 0.420
      - ≥ 0.30
    * - Full-scale swing at the DAC node (Vppd)
      - 0.423
-     - 0.419
+     - 0.404
      - 0.450
      -
    * - Differential return loss (dB)
      - 14.01
-     - 10.74
+     - 10.72
      - 18.91
      - ≥ 7
    * - Return loss, every wire load doubled (dB)
@@ -357,12 +363,12 @@ the cml_mux_tran rows from commit d7f347e.
      - ≥ 7 at slow and fast (stretch)
    * - Lowest pad voltage (V)
      - 0.498
-     - 0.483
+     - 0.490
      - 0.502
      -
    * - Current-source drain, static (V)
      - 0.297
-     - 0.249
+     - 0.257
      - 0.332
      - ≥ 0.20 at slow
    * - Conducting switch drain to source at code 31 (V)
@@ -372,7 +378,7 @@ the cml_mux_tran rows from commit d7f347e.
      -
    * - Systematic INL (LSB)
      - 0.016
-     - 0.022
+     - 0.018
      - 0.022
      - ≤ 0.1
    * - Overlap at the switch gates, codes 7 and 27 (ps)
@@ -821,7 +827,9 @@ corner's netlists, the pulse response of the five cells with the bias and
 output network into the far-end load, the output impedance from an AC run at
 the pad, the levels of all 32 codes as the comparator reads them, the
 comparator offset, the ladder span and every clock and launch delay of the
-clock-path run. It cascades the transmitter's Norton source and output
+clock-path run. The model bench's sign-off run leaves the clock-path run out,
+because none of its rows reads a delay, and ``make model-params`` runs it
+(``-D clock_path=run``) for the parameter files. It cascades the transmitter's Norton source and output
 impedance with the channel's ABCD (from an ngspice AC run of the channel
 ladder) and the far end's 50 Ω ∥ 150 fF a side, so reflections at both pads
 are included. A check at typical against one transient of transmitter,
@@ -1036,21 +1044,28 @@ lane carries their load on the DAC node and their leakage.
 The lane prints its own CPU time: deck_cpu_s_per_bit is the transistor
 deck's CPU time over the bits it simulates, and lane_cpu_s_per_bit the whole
 bench (clock path, model and logic included) over the 254 bits compared. In
-the sign-off run of commit 88ad99b, with more runs than cores, they were 5.1
-and 11.5 s at typical, 4.7 and 10.6 s at slow, and 5.3 and 12.2 s at fast.
-The work before the deck (clock path, model's block runs, logic) took 12 to
-16 minutes wall in that run. The
-aim of 1.5 s a bit is not reached. Nine tenths of the deck's time goes into
-evaluating its 5300 BSIM-CMG instances at the kit's 1 ps step, and the
-attempts are recorded in ``doc/attempts/lane_cost.rst``. ``make cpu-times``
-prints the CPU time of every bench at every corner, and of every planted
-fault as the CPU of its bench at the fault's corners in the same run. Its
-lane entries run each corner's lane and doubled-wire lane one after the
-other, so it was run on commit f21e77e without the lane (``python -m
-sweeps.cpu_times -j 8 --corner tt,slow,fast --faults`` with every other
-bench, 40.9 minutes wall on 8 jobs). The table gives its CPU minutes a bench
-and corner, summed over the corners, with the lanes' own CPU from the
-sign-off run of 88ad99b (lane_cpu_s_per_bit over the 254 compared bits).
+the sign-off run of commit 37176b5, with more runs than cores, they were 6.0
+and 12.9 s at typical, 5.5 and 11.8 s at slow, and 6.5 and 14.1 s at fast.
+The work before the deck (clock path, model's block runs, logic) took 14 to
+19 minutes wall in that run. The aim of 1.5 s a bit is not reached. Nine
+tenths of the deck's time goes into evaluating its 5300 BSIM-CMG instances
+at the kit's 1 ps step, and the attempts are recorded in
+``doc/attempts/lane_cost.rst``.
+
+``make cpu-times`` prints the CPU time of every bench at every corner, and
+of every planted fault as the CPU of its bench at the fault's corners in the
+same run. Its lane entries run each corner's lane and doubled-wire lane one
+after the other, so the table is put together from four runs, each on a
+loaded machine, where the same bench reads higher. The lanes come from the
+sign-off run of commit 37176b5 (lane_cpu_s_per_bit over the 254 compared
+bits). The swing, return-loss, bias start-up and clock decks come from
+``python -m sweeps.cpu_times -j 3 --corner tt,slow,fast swing return_loss
+bias_start clocks`` on commit 338e1e4 (36.7 minutes wall, beside the last
+37 minutes of that sign-off run), after their operating points left gmin
+stepping (design note 44). The model's sign-off run comes from ``signoff sim
+signoff/orodac.toml model --corner tt`` on commit 28687a5, which leaves out
+the clock-path run. Every other bench comes from the run on commit f21e77e
+(``-j 8`` with every bench but the lane, 40.9 minutes wall).
 
 .. list-table::
    :header-rows: 1
@@ -1058,35 +1073,46 @@ sign-off run of 88ad99b (lane_cpu_s_per_bit over the 254 compared bits).
    * - Bench (CPU min, tt / slow / fast)
      - Figures
    * - lane, from the sign-off run
-     - 48.6 / 44.8 / 51.5, doubled wires at slow 42.9
+     - 54.4 / 50.1 / 59.8, doubled wires at slow 50.1
    * - clock_path
      - 22.0 / 20.9 / 23.7
-   * - model
-     - 14.8 / 14.1 / 16.4
+   * - model, sign-off run without its clock path
+     - 7.2 at typical (14.8 / 14.1 / 16.4 with it, commit f21e77e)
    * - dac
      - 9.6 / 5.9 / 10.4
    * - swing
-     - 9.1 / 5.3 / 12.0
+     - 2.1 / 2.2 / 2.8
    * - return_loss, with its doubled-wire run
-     - 8.0 / 4.9 / 13.4
+     - 2.9 / 3.2 / 4.5
    * - cml_mux_tran
      - 9.9 / 9.7 / 9.9
    * - bias_start, clocks
-     - 7.1 / 6.0 / 9.5, 6.4 / 4.3 / 9.5
+     - 5.8 / 6.4 / 6.5, 10.9 / 4.9 / 15.5
    * - ladder_settle, divider_tran, retimer_tran
      - 5.7 / 5.8 / 5.5, 3.4 / 3.2 / 3.6, 2.5 / 2.4 / 2.9
    * - comparator_tran, ladder_dc, logic (tt)
      - 1.6 / 1.3 / 1.7, 1.4 / 1.5 / 1.7, 2.4
-   * - Every bench but the lane
-     - 309.4
    * - Faults: logic, model at three corners, return_loss at three corners
-     - 2.4, 45.4, 26.4 (74.2 in all)
+     - 2.4, 45.4 with the clock path (about 22 without it, three times the typical run, not measured), 10.6
 
-``.ci/run`` on a clean clone of commit 88ad99b took 76 minutes on 8 cores
-(4563 s): pytest 105 s, the specification's rows 3525 s and the three
-planted faults 865 s. The lanes set the length. Each ran 12 to 16 minutes
-before its deck and 40 to 45 after it, with the other benches sharing the
-cores.
+The clock deck read 60% higher at typical and fast than in the run on
+f21e77e, although its operating points took a seventh of the iterations
+(design note 44). It ran beside a sign-off run's lanes, and a single run of
+its first transient by hand took 38 s with gmin stepping off against 60 s
+with it, so the rise is put down to the loaded machine. It carries no row.
+
+``.ci/run`` on a clean clone of commit 37176b5 took 93 minutes on 8 cores
+(5597 s): pytest 112 s, the specification's rows 4582 s and the three
+planted faults 814 s. The lanes set the length. All four ran their work
+before the deck at once, beside the dac and model benches, and took 14 to 19
+minutes before it and 41 to 53 after it. The last 37 minutes shared the
+machine with the three-job run of the decks above. The run on 88ad99b, alone
+on the machine, took 76 minutes (4563 s), with lanes of 12 to 16 minutes
+before the deck and 40 to 45 after it. Against the aim of 45 minutes, the
+lanes' decks alone are 34 to 37 CPU minutes each, and the faults run after
+the rows. The model bench's sign-off run has since left out its clock-path
+run, which takes about 10 CPU minutes at each corner and again in the
+model's fault.
 
 10. Crossed corners
 ===================
@@ -1253,10 +1279,10 @@ stands on the pending list (``signoff/pending``) with its reason. The logic's
 OpenROAD flow and its layout fault and the logic-to-launch constraint are
 not built yet. Attempts at rows still missed are recorded in ``doc/attempts/``.
 
-The swing and return-loss decks count their swing step's readings in ideal
-ladder steps, where the logic counts taps of the corner's ladder, and at
-slow they keep full-scale code 10 where the logic and the model keep 9
-(section 5.2), so their slow rows are taken one code above the trimmed code.
+The swing and return-loss decks run the swing step on their own levels and
+keep full-scale code 8 at slow, where the logic and the model keep 9
+(section 5.2). Their slow rows are taken at the decks' own code, one below
+the lane's.
 
 With the divider's or the retimer's wire loads doubled, the clock-path
 bench's readback sweep loses its capture margin at slow (one readback error

@@ -39,17 +39,19 @@ The datasheet is `doc/datasheet.rst`. The design review table is
 The table gives every row of the specification at the three corners. Lane
 and block figures are schematic (transistors with estimated wire loads, no
 layout). Model figures are marked. Each comes from the `signoff run` of
-`.ci/run` on a clean clone of commit 88ad99b, whose circuits, benches and
-logic are those of this commit. The model and the logic trim the full-scale
-current to codes 16, 9 and 26 at typical, slow and fast, and the lane, dac
-and model benches run there. The swing and return-loss decks apply the same
-rule in ideal ladder steps and keep 16, 10 and 26, so their slow rows lie
-one code above the trimmed code (pending list).
+`.ci/run` on a clean clone of commit 37176b5, whose circuits and logic are
+those of this commit. The model and the logic trim the full-scale current to
+codes 16, 9 and 26 at typical, slow and fast, and the lane, dac and model
+benches run there. The swing and return-loss decks run the same swing step
+on their own levels, counted on the corner's ladder string, and keep 16, 8
+and 26. At slow their reading at code 15 lies 0.03 taps from a tap, and the
+string's step, slightly coarser than the ladder read through its switches,
+tips it one code lower (design note 44).
 
 | Row (bench) | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Full-scale swing at the far end, Vppd (swing) | 0.397 | 0.393 | 0.420 | ≥ 0.30 |
-| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.01 | 10.74 | 18.91 | ≥ 7 |
+| Full-scale swing at the far end, Vppd (swing) | 0.397 | 0.379 | 0.420 | ≥ 0.30 |
+| Differential return loss, codes 0, 15, 31, dB (return_loss) | 14.01 | 10.72 | 18.91 | ≥ 7 |
 | Worst INL before trim, 16 seeds, LSB (dac) | 0.090 | 0.076 | 0.102 | ≤ 0.5 |
 | Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.983 | 0.985 | 0.980 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.89 | 16 / 9.89 | 16 / 9.89 | ≥ 16 / 9.5 to 10.5 |
@@ -84,7 +86,7 @@ netlist in `build/kit`):
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, about 76 minutes on 8 cores; `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, 60 to 95 minutes on 8 cores; `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make sim BENCH=swing CORNER=slow` runs one bench at one
@@ -129,10 +131,11 @@ with clocks running, which lie 0.44 to 0.84% beyond the DC levels because
 overlapping quarter pulses lift each cell's tail (design note 40), and the
 trim path's readings agree with them within 0.11 mV. The mismatch run is one
 DC sweep a sample, checked against clocked levels at typical and fast. CI
-took 76 minutes on a clean clone, with the machine otherwise idle but for a
-few minutes of tests and plotting on one core, against an aim of 45.
-`make cpu-times` was run without the lane (309 CPU minutes of benches, 41
-minutes on 8 cores), and the lanes' CPU was taken from the sign-off run
-(datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+took 93 minutes on a clean clone of commit 37176b5 (5597 s), against an aim
+of 45. Its last 37 minutes shared the machine with a three-job CPU-time run
+of the decks, and all four lanes started their work before the deck at once,
+so each took 14 to 19 minutes before its deck and 41 to 53 after it. Since
+that run the model bench's sign-off run leaves out its clock-path run, which
+no row of it reads (datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
