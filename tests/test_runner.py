@@ -76,3 +76,56 @@ def test_signoff_sim_words():
     words = runner.signoff_sim("swing", "fast", "build/x", ("temp=125",))
     assert words == ["signoff", "sim", runner.CONFIG, "swing", "--corner", "fast", "-j", "1",
                      "--out", "build/x", "--at", "temp=125"]
+
+
+# ------------------------------------------------------------------------------
+# Benches on the runner
+# ------------------------------------------------------------------------------
+# Each bench's entry is run with its simulation replaced, so that what is
+# checked is the environment, the printing and the exit code.
+
+def test_lane_entry(signoff_run, monkeypatch, capsys):
+    from benches import lane
+    seen = {}
+
+    def run_lane(folder, includes, vdd, corner):
+        seen.update(folder=folder, vdd=vdd, corner=corner)
+        return {"symbol_errors": 0, "eye_height_mv": 29.4971}
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    lane.main()
+    assert seen == {"folder": signoff_run / "run", "vdd": 0.7, "corner": "tt"}
+    assert capsys.readouterr().out == "symbol_errors = 0\neye_height_mv = 29.497\n"
+
+
+def test_clock_path_entry(signoff_run, monkeypatch, capsys):
+    from benches import clock_path
+    monkeypatch.setattr(clock_path, "measure", lambda folder, includes, vdd, code: "timing")
+    monkeypatch.setattr(clock_path, "measure_readback",
+                        lambda folder, includes, vdd, timing, code: (folder, timing))
+    monkeypatch.setattr(clock_path, "report", lambda timing, readback: {"readback_errors": 0})
+    clock_path.main()
+    assert capsys.readouterr().out == "readback_errors = 0\n"
+
+
+def test_trim_path_entry_needs_the_corner(signoff_run, monkeypatch, capsys):
+    from benches import trim_path
+    seen = {}
+    monkeypatch.setattr(trim_path.plant, "load_params", lambda path: seen.setdefault("path", path))
+    monkeypatch.setattr(trim_path, "run_trim_path", lambda folder, includes, vdd, params: {"a": 1})
+    trim_path.main()
+    assert seen["path"].name == "tt.json"
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_CORNER"):
+        trim_path.main()
+
+
+def test_dac_entry_reads_the_netlist(signoff_run, monkeypatch):
+    from benches import dac
+    seen = {}
+
+    def check(text):
+        seen["netlist"] = text
+        raise dac.CheckFailed("stop after the netlist")
+    monkeypatch.setattr(dac, "check_held_nodes", check)
+    assert runner.run("dac bench", dac.main, (dac.CheckFailed,)) == 1
+    assert seen["netlist"] == "* cells\n"
