@@ -1114,6 +1114,15 @@ the rows. The model bench's sign-off run has since left out its clock-path
 run, which takes about 10 CPU minutes at each corner and again in the
 model's fault.
 
+A second run, on a clean clone of commit ad82d8d, took 85 minutes (5109 s)
+and failed. For its first half other simulations and a flow shared the
+machine (load average near 19), and the dac bench at typical and fast ran
+past its 30-minute time-out, so its rows gave no value. Every other row gave
+the figures of the run on 37176b5, the model bench took 7.3 to 8.4 CPU
+minutes a corner without its clock-path run, and the three faults were
+caught in 344 s against 814 s. The dac and model benches' time-outs are now
+60 minutes. ``.ci/run`` was not run again after that change.
+
 10. Crossed corners
 ===================
 

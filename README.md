@@ -136,6 +136,9 @@ of 45. Its last 37 minutes shared the machine with a three-job CPU-time run
 of the decks, and all four lanes started their work before the deck at once,
 so each took 14 to 19 minutes before its deck and 41 to 53 after it. Since
 that run the model bench's sign-off run leaves out its clock-path run, which
-no row of it reads (datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+no row of it reads. A second run, on ad82d8d, failed: with other simulations
+beside it the dac bench passed its 30-minute time-out at typical and fast,
+and the time-outs are now 60 minutes, which `.ci/run` has not been run with
+(datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
 are not built yet. Everything not yet met is on the pending list with its
 reason.
