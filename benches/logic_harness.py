@@ -46,8 +46,13 @@ TRIM_TIMEOUT  = 1 << 7
 SWING_SET     = 1 << 8
 SWING_FLAG    = 1 << 9
 
+# CONTROL read bits
+BUSY          = 1 << 4
+TABLE_PENDING = 1 << 5
+
 SOURCES = {"data": 0, "prbs7": 1, "prbs15": 2}
 SEQUENCE_LIMIT = 20000
+TABLE_LIMIT    = 200
 
 
 # ------------------------------------------------------------------------------
@@ -146,6 +151,15 @@ async def read(dut, address):
 async def cycles(dut, count):
     for _ in range(count):
         await FallingEdge(dut.load_clk)
+
+
+async def table_loaded(dut, limit=TABLE_LIMIT):
+    """Wait until the FFE table is rebuilt and copied on a word edge."""
+    for _ in range(limit):
+        if not await read(dut, CONTROL) & TABLE_PENDING:
+            await cycles(dut, 2)
+            return
+    raise AssertionError(f"FFE table still pending after {limit} load periods")
 
 
 # ------------------------------------------------------------------------------
@@ -279,7 +293,7 @@ async def run_sequence(dut, limit=SEQUENCE_LIMIT):
     await write(dut, CONTROL, 1 | 1 << 3)
     for periods in range(limit):
         await FallingEdge(dut.load_clk)
-        if not (await read(dut, CONTROL)) >> 4 & 1:
+        if not await read(dut, CONTROL) & BUSY:
             return periods
     raise AssertionError(f"sequencer still busy after {limit} load periods")
 

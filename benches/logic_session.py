@@ -65,6 +65,7 @@ async def launch(dut, params, request):
     await harness.write(dut, harness.LEVEL_CODE, harness.pack_codes(request["codes"]))
     await harness.write(dut, harness.FFE_PRESET, request["preset"])
     await harness.write(dut, harness.FULL_SCALE_CODE, request["full_scale_code"])
+    await harness.table_loaded(dut)
     await harness.write(dut, harness.CONTROL, 1 | harness.SOURCES[request["source"]] << 1)
     await harness.cycles(dut, SETTLE_PERIODS)
     log = harness.Record()

@@ -4,90 +4,94 @@
 
 // With t = 2 * level_code - 31 the code of symbol n is
 //   clip(floor((pre * t[n+1] + main * t[n] + post * t[n-1] + 992) / 62), 0, 31)
-// The pre-cursor needs the first symbol of the next word, so the output
-// trails the input by two words.
+// Each tap product comes from the table as 62 q + r, so the code is
+//   clip(sum q + 16 + [sum r >= 62] + [sum r >= 124], 0, 31)
+// without a division. The pre-cursor needs the first symbol of the next word,
+// and the sums take a word cycle of their own, so the output trails the input
+// by three words.
 module tx_ffe (
   input  logic         clk,
-  input  logic         rst_n,
   input  logic [63:0]  levels,
-  input  logic [19:0]  level_codes,
-  input  logic [5:0]   pre,
-  input  logic [5:0]   main,
-  input  logic [5:0]   post,
+  input  logic [143:0] table_entries,
+  input  logic         table_complete,
   output logic [159:0] codes
 );
 
   localparam int SYMBOLS = 32;
+  localparam int PRE     = 0;
+  localparam int MAIN    = 1;
+  localparam int POST    = 2;
 
   // ----------------------------------------------------------------------------
-  // Level map
+  // Table, copied whole on a word edge
   // ----------------------------------------------------------------------------
+  // The load-clock table holds complete only while no entry changes, so every
+  // copy is one consistent table. No reset is needed: the table holds its
+  // reset contents with complete set throughout reset.
 
-  logic [6*SYMBOLS-1:0] mapped;
+  logic [143:0] products;
 
-  always_comb begin
-    for (int i = 0; i < SYMBOLS; i++) begin
-      logic [4:0] code;
-      code = level_codes[5*levels[2*i +: 2] +: 5];
-      mapped[6*i +: 6] = {code, 1'b0} - 6'd31;
-    end
+  always_ff @(posedge clk) begin
+    if (table_complete) products <= table_entries;
   end
+
+  function automatic logic [11:0] product(input logic [143:0] entries, input int term,
+                                          input logic [1:0] level);
+    product = entries[12*(4*term + int'(level)) +: 12];
+  endfunction
 
   // ----------------------------------------------------------------------------
   // Word pipeline
   // ----------------------------------------------------------------------------
 
-  logic [6*SYMBOLS-1:0] following;
-  logic [6*SYMBOLS-1:0] current;
-  logic [5:0]           preceding;
+  logic [63:0] following;
+  logic [63:0] current;
+  logic [1:0]  preceding;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      following <= '0;
-      current   <= '0;
-      preceding <= '0;
-    end else begin
-      following <= mapped;
-      current   <= following;
-      preceding <= current[6*(SYMBOLS-1) +: 6];
-    end
+  always_ff @(posedge clk) begin
+    following <= levels;
+    current   <= following;
+    preceding <= current[63:62];
   end
 
   // ----------------------------------------------------------------------------
-  // Taps, rounding and saturation
+  // Sums of the tap products
   // ----------------------------------------------------------------------------
 
-  function automatic logic [4:0] round_code(input logic signed [13:0] total);
-    logic signed [13:0] shifted;
-    shifted = total + 14'sd992;
-    // floor(x / 62) as (x * 16913) >> 20 is exact for 0 <= x < 1984
-    if (shifted < 0)
-      round_code = 5'd0;
-    else if (shifted >= 14'sd1984)
-      round_code = 5'd31;
-    else
-      round_code = 5'((25'(shifted[10:0]) * 25'd16913) >> 20);
-  endfunction
+  logic signed [7:0] quotient_sum [SYMBOLS];
+  logic [1:0]        carries      [SYMBOLS];
 
-  logic [159:0] equalised;
-
-  always_comb begin
+  always_ff @(posedge clk) begin
     for (int i = 0; i < SYMBOLS; i++) begin
-      logic signed [5:0]  earlier, here, later;
-      logic signed [13:0] total;
-      here    = current[6*i +: 6];
-      earlier = (i == 0)           ? preceding      : current[6*(i-1) +: 6];
-      later   = (i == SYMBOLS - 1) ? following[5:0] : current[6*(i+1) +: 6];
-      total   = 14'($signed(pre))  * 14'(later)
-              + 14'($signed(main)) * 14'(here)
-              + 14'($signed(post)) * 14'(earlier);
-      equalised[5*i +: 5] = round_code(total);
+      logic [1:0]  earlier, here, later;
+      logic [11:0] pre_term, main_term, post_term;
+      logic [7:0]  remainder_sum;
+      here      = current[2*i +: 2];
+      earlier   = (i == 0)           ? preceding      : current[2*(i-1) +: 2];
+      later     = (i == SYMBOLS - 1) ? following[1:0] : current[2*(i+1) +: 2];
+      pre_term  = product(products, PRE, later);
+      main_term = product(products, MAIN, here);
+      post_term = product(products, POST, earlier);
+
+      quotient_sum[i] <= 8'sd16 + 8'($signed(pre_term[11:6])) + 8'($signed(main_term[11:6]))
+                       + 8'($signed(post_term[11:6]));
+      remainder_sum    = 8'(pre_term[5:0]) + 8'(main_term[5:0]) + 8'(post_term[5:0]);
+      carries[i]      <= 2'(remainder_sum >= 8'd62) + 2'(remainder_sum >= 8'd124);
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) codes <= '0;
-    else        codes <= equalised;
+  // ----------------------------------------------------------------------------
+  // Rounding and saturation
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk) begin
+    for (int i = 0; i < SYMBOLS; i++) begin
+      logic signed [7:0] total;
+      total = quotient_sum[i] + 8'($signed({1'b0, carries[i]}));
+      if (total < 0)             codes[5*i +: 5] <= 5'd0;
+      else if (total > 8'sd31)   codes[5*i +: 5] <= 5'd31;
+      else                       codes[5*i +: 5] <= 5'(total);
+    end
   end
 
 endmodule

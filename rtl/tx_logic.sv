@@ -55,6 +55,8 @@ module tx_logic (
   logic [1:0]         override, mark, train_phase;
   logic [4:0]         hold_code;
   logic               phase_override;
+  logic [143:0]       table_entries;
+  logic               table_complete;
 
   tx_regs regs (
     .clk             (load_clk),
@@ -64,6 +66,7 @@ module tx_logic (
     .we              (reg_we),
     .rdata           (reg_rdata),
     .busy            (busy),
+    .table_pending   (!table_complete),
     .status          (status),
     .pass_mask       (pass_mask),
     .full_scale      (full_scale),
@@ -143,11 +146,27 @@ module tx_logic (
   );
 
   // ----------------------------------------------------------------------------
+  // FFE table, built on the load clock
+  // ----------------------------------------------------------------------------
+
+  tx_ffe_table ffe_table (
+    .clk         (load_clk),
+    .rst_n       (rst_n),
+    .pre         (pre),
+    .main        (main),
+    .post        (post),
+    .level_codes (level_codes),
+    .entries     (table_entries),
+    .complete    (table_complete)
+  );
+
+  // ----------------------------------------------------------------------------
   // Word clock domain
   // ----------------------------------------------------------------------------
   // Controls from the load clock domain are static while data flows, and both
   // clocks come from the one divider, so they are used here without a
-  // synchroniser.
+  // synchroniser. The data path has no reset: enable is low throughout reset,
+  // which zeroes the words and holds the launch banks at zero.
 
   logic         word_toggle;
   logic [63:0]  data_word, prbs_word, symbols;
@@ -158,18 +177,16 @@ module tx_logic (
   assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
 
   always_ff @(posedge word_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      word_toggle <= 1'b0;
-      data_word   <= '0;
-    end else begin
-      word_toggle <= !word_toggle;
-      data_word   <= enable ? word : 64'd0;
-    end
+    if (!rst_n) word_toggle <= 1'b0;
+    else        word_toggle <= !word_toggle;
+  end
+
+  always_ff @(posedge word_clk) begin
+    data_word <= enable ? word : 64'd0;
   end
 
   tx_prbs prbs (
     .clk     (word_clk),
-    .rst_n   (rst_n),
     .run     (prbs_run),
     .order15 (source == SOURCE_PRBS15),
     .word    (prbs_word)
@@ -183,14 +200,11 @@ module tx_logic (
   );
 
   tx_ffe ffe (
-    .clk         (word_clk),
-    .rst_n       (rst_n),
-    .levels      (levels),
-    .level_codes (level_codes),
-    .pre         (pre),
-    .main        (main),
-    .post        (post),
-    .codes       (word_codes)
+    .clk            (word_clk),
+    .levels         (levels),
+    .table_entries  (table_entries),
+    .table_complete (table_complete),
+    .codes          (word_codes)
   );
 
   // ----------------------------------------------------------------------------

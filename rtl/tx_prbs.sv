@@ -7,7 +7,6 @@
 // so each pair reads MSB first like a data word.
 module tx_prbs (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic        run,
   input  logic        order15,
   output logic [63:0] word
@@ -29,12 +28,9 @@ module tx_prbs (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state7  <= '1;
-      state15 <= '1;
-      word    <= '0;
-    end else if (!run) begin
+  // run is low throughout reset, so it serves as the reset
+  always_ff @(posedge clk) begin
+    if (!run) begin
       state7  <= '1;
       state15 <= '1;
       word    <= '0;

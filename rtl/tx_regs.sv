@@ -10,6 +10,7 @@ module tx_regs (
   input  logic               we,
   output logic [31:0]        rdata,
   input  logic               busy,
+  input  logic               table_pending,
   input  logic [9:0]         status,
   input  logic [3:0]         pass_mask,
   input  logic signed [12:0] full_scale,
@@ -172,7 +173,7 @@ module tx_regs (
 
   always_comb begin
     case (addr)
-      CONTROL:           rdata = {27'd0, busy, 1'b0, source, enable};
+      CONTROL:           rdata = {26'd0, table_pending, busy, 1'b0, source, enable};
       FFE:               rdata = {10'd0, post, 2'd0, main, 2'd0, pre};
       FFE_PRESET:        rdata = {28'd0, preset_index};
       LEVEL_CODE:        rdata = {3'd0, level_codes[19:15], 3'd0, level_codes[14:10],

@@ -127,6 +127,7 @@ async def stream_codes(dut, source, taps, level_codes=pam4.LEVEL_CODES, phase=2,
     await harness.write(dut, harness.RETIMER_PHASE, phase)
     await harness.write(dut, harness.FFE, harness.pack_taps(*taps))
     await harness.write(dut, harness.LEVEL_CODE, harness.pack_codes(level_codes))
+    await harness.table_loaded(dut)
     if words is not None:
         harness.spawn(drive_words(dut, words))
     await harness.write(dut, harness.CONTROL, 1 | harness.SOURCES[source] << 1)
