@@ -11,7 +11,7 @@ CORNER      ?= tt
 export TMPDIR := /tmp
 
 .PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean \
-        logic model-params training-trace crossed-corners wire2x wire-blocks trim-path
+        logic flow model-params training-trace crossed-corners wire2x wire-blocks trim-path
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -64,6 +64,10 @@ clock-path: venv netlists
 
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
+
+# The logic through the stock OpenROAD flow, in build/flow.
+flow: venv
+	$(PY) -m flow.flow
 
 # Each signoff sim empties its folder, so every corner's parameters are saved
 # before the next corner runs. Rerun after any change to the circuits.

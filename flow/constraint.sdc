@@ -1,0 +1,74 @@
+# ==============================================================================
+# constraint.sdc  clocks and port budgets of tx_logic, in ps and fF
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+# Both clocks leave the one divider, and word_clk rises with every other rise
+# of load_clk, so the two are timed as one synchronous family. load_clk comes
+# first because synthesis takes its delay target from the first clock.
+
+create_clock -name load_clk -period 640  [get_ports load_clk]
+create_clock -name word_clk -period 1280 [get_ports word_clk]
+
+# ------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+# Every input comes from a flop outside on its own clock, which takes half a
+# cycle with its wiring and at least 40 ps at fast.
+
+set load_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we rb[*] decision}]
+set word_inputs [get_ports {word[*]}]
+
+set_input_delay -clock load_clk -max 320 $load_inputs
+set_input_delay -clock load_clk -min 40  $load_inputs
+set_input_delay -clock word_clk -max 640 $word_inputs
+set_input_delay -clock word_clk -min 40  $word_inputs
+
+# ------------------------------------------------------------------------------
+# Launch outputs
+# ------------------------------------------------------------------------------
+# The kit's launch flops take a bank half a load cycle after the edge that
+# changes it. Bits 0 and 1 of each group of four leave on the rising edge and
+# are taken on ld180, bits 2 and 3 leave on the falling edge and are taken on
+# ld0. The 60 ps hold the launch flop's setup and the wire to it.
+
+set launch_rise {}
+set launch_fall {}
+for {set bit 0} {$bit < 80} {incr bit} {
+  if {$bit % 4 < 2} {
+    lappend launch_rise [get_ports "launch\[$bit\]"]
+  } else {
+    lappend launch_fall [get_ports "launch\[$bit\]"]
+  }
+}
+
+set_output_delay -clock load_clk -clock_fall -max 60 $launch_rise
+set_output_delay -clock load_clk -clock_fall -min 0  $launch_rise
+set_output_delay -clock load_clk -max 60 $launch_fall
+set_output_delay -clock load_clk -min 0  $launch_fall
+
+# ------------------------------------------------------------------------------
+# Other outputs
+# ------------------------------------------------------------------------------
+# Registers, controls and the trim's outputs are read by flops or static
+# blocks on the load clock, which keep half a cycle for wiring and setup.
+
+set control_outputs [get_ports {reg_rdata[*] s[*] lat[*] tap[*] fs[*] swap comp_en comp_clock sense_sel}]
+
+set_output_delay -clock load_clk -max 320 $control_outputs
+set_output_delay -clock load_clk -min 0   $control_outputs
+
+# ------------------------------------------------------------------------------
+# Loads
+# ------------------------------------------------------------------------------
+
+set_load 2 [all_outputs]
