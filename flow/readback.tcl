@@ -58,32 +58,37 @@ foreach corner {slow fast} {
 # ------------------------------------------------------------------------------
 # Derate in force
 # ------------------------------------------------------------------------------
-# The worst register-to-register path of each corner is timed again with the
-# derate at 1. The ratio of its delays from the launching clock pin to the
-# data pin is the derate that the timer applied.
+# The pins of each corner's worst register-to-register setup path are timed
+# again, late and early, with the derate set to 1. The ratio of the data
+# delays between them is the derate that the timer applied.
 
-proc register_path {corner delay} {
-  set ends [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack \
+proc register_pins {corner} {
+  set ends [find_timing_paths -path_delay max -scenes $corner -sort_by_slack \
               -from [all_registers -clock_pins] -to [all_registers -data_pins]]
   if {[llength $ends] == 0} {
-    puts "readback error: no register $delay path at $corner"
+    puts "readback error: no register path at $corner"
     exit 1
   }
   set path_end [lindex $ends 0]
   return [list [get_property $path_end startpoint] [get_property $path_end endpoint]]
 }
 
-proc path_delay {corner delay from to} {
+proc data_delay {corner delay from to} {
   set ends [find_timing_paths -path_delay $delay -scenes $corner -from $from -to $to]
   set points [get_property [lindex $ends 0] points]
-  return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+  set delay [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+  if {$delay * [sta::unit_scale time] < 1e-12} {
+    puts "readback error: the data delay from [get_full_name $from] at $corner is under 1 ps"
+    exit 1
+  }
+  return $delay
 }
 
 set derated {}
 foreach corner {slow fast} {
+  lassign [register_pins $corner] from to
   foreach delay {max min} {
-    lassign [register_path $corner $delay] from to
-    dict set derated $corner $delay [list $from $to [path_delay $corner $delay $from $to]]
+    dict set derated $corner $delay [list $from $to [data_delay $corner $delay $from $to]]
   }
 }
 
@@ -93,8 +98,7 @@ set_timing_derate -late  1.0
 foreach corner {slow fast} {
   foreach {delay side} {max late min early} {
     lassign [dict get $derated $corner $delay] from to with
-    set without [path_delay $corner $delay $from $to]
-    puts "derate $corner $side = [expr {$with / $without}]"
+    puts "derate $corner $side = [expr {$with / [data_delay $corner $delay $from $to]}]"
   }
 }
 
