@@ -28,9 +28,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # ------------------------------------------------------------------------------
 # Synthesis
 # ------------------------------------------------------------------------------
-# The kit's adder map turns every adder into a ripple chain of full-adder
-# cells. Without it yosys builds the carries as Kogge-Stone trees, which are
-# shorter on the FFE's and the sequencer's sums.
+# The kit's adder map builds every sum as a ripple chain of full-adder cells.
+# Without it yosys builds Kogge-Stone carry trees. On the rebuilt logic the
+# trees cost 21% more cells (28,885 against 23,796) and leave the FFE 178 ps
+# of slack at slow before placement against 65 ps, so the map is cleared.
 
 export ADDER_MAP_FILE =
 

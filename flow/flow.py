@@ -19,6 +19,7 @@ CORNERS = ("slow", "fast")
 STEPS = {"synth": "1", "floorplan": "2", "place": "3", "cts": "4", "route": "5", "finish": "6"}
 ROUTE_LOG = "5_2_route.log"
 ROUTE_REPORT = "5_route_drc.rpt"
+NUMBER = r"[0-9.]+(?:[Ee][+-]?\d+)?"
 
 
 class FlowError(RuntimeError):
@@ -31,18 +32,18 @@ class FlowError(RuntimeError):
 
 def synthesis(text, design):
     """cells, area_um2 and flops of the synthesised netlist from yosys's stat report."""
-    area = re.findall(rf"^\s*Chip area for module '\\{design}': ([0-9.]+)\s*$", text, re.MULTILINE)
+    area = re.findall(rf"^\s*Chip area for module '\\{design}': ({NUMBER})\s*$", text, re.MULTILINE)
     if len(area) != 1:
         raise FlowError(f"synthesis report gives the area of {design} {len(area)} times")
     section = text.split(f"=== {design} ===", 1)
     if len(section) != 2:
         raise FlowError(f"synthesis report has no section for {design}")
     body = section[1].split("Chip area for module", 1)[0]
-    cells = re.findall(r"^\s*(\d+)\s+[0-9.]+\s+cells\s*$", body, re.MULTILINE)
+    cells = re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", body, re.MULTILINE)
     if len(cells) != 1:
         raise FlowError(f"synthesis report gives the cell count {len(cells)} times")
     flops = sum(int(count) for count, name in
-                re.findall(r"^\s*(\d+)\s+[0-9.]+\s+(\S+)\s*$", body, re.MULTILINE)
+                re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+(\S+)\s*$", body, re.MULTILINE)
                 if re.match(r"(ASYNC_)?DFF", name))
     return {"cells": int(cells[0]), "area_um2": float(area[0]), "flops": flops}
 

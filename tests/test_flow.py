@@ -30,7 +30,8 @@ def test_synthesis_figures():
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("Chip area", "Area"), "area of tx_logic 0 times"),
-    (lambda text: text.replace("5.250 cells", "5.250 gates"), "cell count 0 times"),
+    (lambda text: text.replace("4.16E+00 cells", "4.16E+00 gates"), "cell count 0 times"),
+    (lambda text: text.replace("12 4.16E+00 cells", "twelve 4.16E+00 cells"), "cell count 0 times"),
     (lambda text: text.replace("=== tx_logic ===", "=== tx_prbs ==="), "no section"),
     (lambda text: text.replace("4.155000", "four"), "area of tx_logic 0 times"),
     (lambda text: "", "area of tx_logic 0 times"),
