@@ -29,6 +29,13 @@ set_propagated_clock [all_clocks]
 
 puts "time_unit = [sta::unit_scale time]"
 
+# A port without a budget or an endpoint without a clock would leave its
+# paths out of the worst slack.
+if {![check_setup -verbose -unconstrained_endpoints -no_input_delay -no_output_delay -no_clock]} {
+  puts "readback error: the constraints leave ports or endpoints untimed"
+  exit 1
+}
+
 # ------------------------------------------------------------------------------
 # Worst paths
 # ------------------------------------------------------------------------------
