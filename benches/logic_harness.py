@@ -52,7 +52,7 @@ TABLE_PENDING = 1 << 5
 
 SOURCES = {"data": 0, "prbs7": 1, "prbs15": 2}
 SEQUENCE_LIMIT = 20000
-TABLE_LIMIT    = 200
+TABLE_LIMIT    = 400
 
 
 # ------------------------------------------------------------------------------

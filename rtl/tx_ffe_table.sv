@@ -15,7 +15,8 @@ module tx_ffe_table (
   input  logic [5:0]   post,
   input  logic [19:0]  level_codes,
   output logic [143:0] entries,
-  output logic         complete
+  output logic         complete,
+  output logic         pending
 );
 
   localparam int ENTRIES = 12;
@@ -54,51 +55,82 @@ module tx_ffe_table (
   logic [17:0] weights;
   logic [19:0] codes;
   logic        changed;
+  logic        stale;
 
   assign changed = {post, main, pre} != weights || level_codes != codes;
+  assign pending = changed || stale || !complete;
 
-  // ----------------------------------------------------------------------------
-  // Build, four load cycles an entry
-  // ----------------------------------------------------------------------------
-  // product, offset by 992 into 0..1984, floor(x / 62) as (x * 16913) >> 20
-  // (exact over that range), then q and r. Each step has a cycle of its own,
-  // so no path holds more than one small multiply or add.
-
-  logic [3:0]         entry;
-  logic [1:0]         step;
-  logic signed [10:0] product;
-  logic [10:0]        offset;
-  logic [5:0]         quotient;
-  logic signed [5:0]  weight;
-  logic signed [5:0]  twice_level;
-
-  always_comb begin
-    logic [4:0] code;
-    weight      = $signed(weights[6*(entry / 4) +: 6]);
-    code        = codes[5*(entry % 4) +: 5];
-    twice_level = $signed({code, 1'b0}) - 6'sd31;
-  end
-
-  always_ff @(posedge clk) begin
+  // The compare is registered, so a build starts one load cycle after the
+  // write, and stale clears as the snapshot is taken. The snapshot and stale
+  // reach the register read at once, so unlike the entries they take the
+  // asynchronous reset.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       weights <= {RESET_POST, RESET_MAIN, RESET_PRE};
       codes   <= RESET_CODES;
+      stale   <= 1'b0;
+    end else begin
+      stale <= !stale && changed;
+      if (stale) begin
+        weights <= {post, main, pre};
+        codes   <= level_codes;
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Build, ten load cycles an entry
+  // ----------------------------------------------------------------------------
+  // x = 992 + weight * (2 code - 31) is accumulated as 992 - 31 weight plus
+  // the weight shifted by one more place for each bit of the code, then
+  // q + 16 = floor(x / 62) = (x * 16913) >> 20 (exact for x in 0..1984) in two
+  // adds, and r = x - 62 (q + 16) = x + 2 (q + 16) modulo 64. Every step is one
+  // small add from registers, because a 6 x 6 product alone takes 0.8 ns at
+  // the slow corner.
+
+  localparam int STEPS = 10;
+
+  logic [3:0]        entry;
+  logic [3:0]        step;
+  logic signed [5:0] weight;
+  logic [4:0]        code;
+  logic [10:0]       addend;
+  logic [10:0]       total;
+  logic [15:0]       times_33;
+  logic [15:0]       times_17;
+  logic [5:0]        quotient;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
       entries <= RESET_TABLE;
       entry   <= '0;
       step    <= '0;
-    end else if (changed) begin
-      weights <= {post, main, pre};
-      codes   <= level_codes;
+    end else if (stale) begin
       entry   <= '0;
       step    <= '0;
     end else if (!complete) begin
-      step <= step + 2'd1;
+      step <= (step == 4'(STEPS - 1)) ? 4'd0 : step + 4'd1;
       case (step)
-        2'd0: product  <= 11'(weight) * 11'(twice_level);
-        2'd1: offset   <= 11'(product + 11'sd992);
-        2'd2: quotient <= 6'((26'(offset) * 26'd16913) >> 20);
+        4'd0: begin
+          weight <= $signed(weights[6*(entry / 4) +: 6]);
+          code   <= codes[5*(entry % 4) +: 5];
+        end
+        4'd1: begin
+          total  <= {6'd31 - weight, 5'd0} + 11'(weight);
+          addend <= 11'(weight) << 1;
+        end
+        4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
+          if (code[0]) total <= total + addend;
+          addend <= addend << 1;
+          code   <= code >> 1;
+        end
+        4'd7: begin
+          times_33 <= 16'(total) + {total, 5'd0};
+          times_17 <= 16'(total) + {total, 4'd0};
+        end
+        4'd8: quotient <= 6'(({times_33, 9'd0} + 26'(times_17)) >> 20);
         default: begin
-          entries[12*entry +: 12] <= {6'(quotient - 6'd16), 6'(offset - 11'(62 * quotient))};
+          entries[12*entry +: 12] <= {quotient - 6'd16, total[5:0] + {quotient[4:0], 1'b0}};
           entry                   <= entry + 4'd1;
         end
       endcase
@@ -106,9 +138,9 @@ module tx_ffe_table (
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                   complete <= 1'b1;
-    else if (changed)                             complete <= 1'b0;
-    else if (step == 2'd3 && entry == 4'(ENTRIES - 1)) complete <= 1'b1;
+    if (!rst_n)                                                complete <= 1'b1;
+    else if (stale)                                            complete <= 1'b0;
+    else if (step == 4'(STEPS - 1) && entry == 4'(ENTRIES - 1)) complete <= 1'b1;
   end
 
 endmodule

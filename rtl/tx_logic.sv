@@ -57,6 +57,7 @@ module tx_logic (
   logic               phase_override;
   logic [143:0]       table_entries;
   logic               table_complete;
+  logic               table_pending;
 
   tx_regs regs (
     .clk             (load_clk),
@@ -66,7 +67,7 @@ module tx_logic (
     .we              (reg_we),
     .rdata           (reg_rdata),
     .busy            (busy),
-    .table_pending   (!table_complete),
+    .table_pending   (table_pending),
     .status          (status),
     .pass_mask       (pass_mask),
     .full_scale      (full_scale),
@@ -157,7 +158,8 @@ module tx_logic (
     .post        (post),
     .level_codes (level_codes),
     .entries     (table_entries),
-    .complete    (table_complete)
+    .complete    (table_complete),
+    .pending     (table_pending)
   );
 
   // ----------------------------------------------------------------------------

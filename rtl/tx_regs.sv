@@ -173,7 +173,7 @@ module tx_regs (
 
   always_comb begin
     case (addr)
-      CONTROL:           rdata = {26'd0, table_pending, busy, 1'b0, source, enable};
+      CONTROL:           rdata = {26'd0, table_pending, busy || codes_load, 1'b0, source, enable};
       FFE:               rdata = {10'd0, post, 2'd0, main, 2'd0, pre};
       FFE_PRESET:        rdata = {28'd0, preset_index};
       LEVEL_CODE:        rdata = {3'd0, level_codes[19:15], 3'd0, level_codes[14:10],

@@ -31,6 +31,19 @@ def test_reset_test_runs(tmp_path):
     assert logic.reset_test(tmp_path) == {"unknown_outputs": 0, "reset_errors": 0}
 
 
+def test_table_figures():
+    text = "weight -32 code 0: q 15 r 62, expected 16 0\nbuilds = 513\ntable_errors = 3\ntable_test_done\n"
+    assert logic.parse_table(text) == {"builds": 513, "table_errors": 3}
+    with pytest.raises(logic_run.LogicSimulationError, match="did not finish"):
+        logic.parse_table("builds = 513\ntable_errors = 0\n")
+    with pytest.raises(logic_run.LogicSimulationError, match="builds 0 times"):
+        logic.parse_table("table_errors = 0\ntable_test_done\n")
+
+
+def test_table_test_runs(tmp_path):
+    assert logic.table_test(tmp_path) == {"builds": 513, "table_errors": 0}
+
+
 def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(logic_run.LogicSimulationError, match="not on PATH"):

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, ReadOnly
 
 from benches import clock_path
 from benches import logic_harness as harness
@@ -197,6 +197,100 @@ async def data_words_gray_and_ffe(dut):
     starts = [s for s in range(1, len(reference) - len(codes))
               if np.array_equal(reference[s:s + len(codes)], codes)]
     assert len(starts) == 1, f"emitted codes match the data at {len(starts)} offsets"
+
+
+# ------------------------------------------------------------------------------
+# Table changes while data flows
+# ------------------------------------------------------------------------------
+
+async def record_with_enable(dut, log, enables, stop):
+    """Launch vectors, s and comp_en of every load period until stop is set."""
+    while not stop:
+        await FallingEdge(dut.load_clk)
+        await ReadOnly()
+        log.vectors.append(harness.value(dut.launch))
+        log.phases.append(harness.value(dut.s))
+        enables.append(harness.value(dut.comp_en))
+
+
+def one_switch(codes, old, new):
+    """Offset into the periodic references at which codes run from old to new.
+
+    Every code must equal the old map's or the new one's at one offset, with
+    no old code after the first new one, and both maps must be seen.
+    """
+    length = len(old)
+    found = []
+    fewest = len(codes)
+    for start in range(length):
+        index = (start + np.arange(len(codes))) % length
+        is_old = codes == old[index]
+        is_new = codes == new[index]
+        neither = int((~is_old & ~is_new).sum())
+        fewest = min(fewest, neither)
+        if neither:
+            continue
+        only_old = np.flatnonzero(is_old & ~is_new)
+        only_new = np.flatnonzero(is_new & ~is_old)
+        if only_old.size and only_new.size and only_old[-1] < only_new[0]:
+            found.append((start, int(only_old[-1]), int(only_new[0])))
+    assert len(found) == 1, (f"codes run from the old map to the new at {len(found)} offsets, "
+                             f"{fewest} of {len(codes)} codes from neither at the best")
+    return found[0]
+
+
+@cocotb.test()
+async def trim_and_preset_while_data_flows(dut):
+    # The trim loads its level codes and the host a preset while PRBS7 drives
+    # the pads, and each output code must come whole from one table.
+    params = case_params("tt")
+    symbols = pam4.prbs7_symbols(127)
+    first_taps, second_taps = presets.preset(5), presets.preset(10)
+    start_codes = (1, 11, 21, 31)
+
+    slice_plant = plant.Plant(params)
+    trace = harness.Trace()
+    await harness.start(dut)
+    harness.spawn(harness.drive_plant(dut, slice_plant, trace))
+    await harness.configure(dut, params)
+    await harness.write(dut, harness.LEVEL_CODE, harness.pack_codes(start_codes))
+    await harness.write(dut, harness.FFE_PRESET, 5)
+    await harness.table_loaded(dut)
+
+    log, enables, stop = harness.Record(), [], []
+    recorder = harness.spawn(record_with_enable(dut, log, enables, stop))
+    await harness.write(dut, harness.CONTROL, 1 | harness.SOURCES["prbs7"] << 1 | 1 << 3)
+    for _ in range(harness.SEQUENCE_LIMIT):
+        await FallingEdge(dut.load_clk)
+        if not await harness.read(dut, harness.CONTROL) & harness.BUSY:
+            break
+    await harness.table_loaded(dut)
+    await harness.cycles(dut, 16)
+    stop.append(True)
+    await recorder
+    assert not trace.errors, trace.errors[:3]
+
+    found = await harness.results(dut)
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
+    trimmed = found["codes"]
+    assert trimmed != start_codes
+
+    # the search follows the last comparison, and the FFE drives the pads from then on
+    falls = [i for i in range(1, len(enables)) if enables[i - 1] and not enables[i]]
+    search = harness.Record(log.vectors[falls[-1] + 4:], log.phases[falls[-1] + 4:])
+    codes = np.array(harness.emitted_codes(search))
+    one_switch(codes, pam4.ffe_codes(symbols, start_codes, *first_taps, wrap=True),
+               pam4.ffe_codes(symbols, trimmed, *first_taps, wrap=True))
+
+    # a preset written while the trimmed map flows
+    log = harness.Record()
+    recording = harness.spawn(harness.record(dut, log, 200))
+    await harness.cycles(dut, 40)
+    await harness.write(dut, harness.FFE_PRESET, 10)
+    await recording
+    codes = np.array(harness.emitted_codes(log))
+    one_switch(codes, pam4.ffe_codes(symbols, trimmed, *first_taps, wrap=True),
+               pam4.ffe_codes(symbols, trimmed, *second_taps, wrap=True))
 
 
 # ------------------------------------------------------------------------------
