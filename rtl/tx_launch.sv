@@ -56,14 +56,10 @@ module tx_launch (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      period_codes <= '0;
-      last_group   <= '0;
-    end else begin
-      period_codes <= source;
-      last_group   <= period_codes[60 +: 20];
-    end
+  // No reset: enable is low throughout reset, so source is zero
+  always_ff @(posedge clk) begin
+    period_codes <= source;
+    last_group   <= period_codes[60 +: 20];
   end
 
   // ----------------------------------------------------------------------------
