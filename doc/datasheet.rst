@@ -636,8 +636,28 @@ LSB and is sent i-th. The FFE output of symbol n is
 ``clip(floor((pre*t[n+1] + main*t[n] + post*t[n-1] + 992) / 62), 0, 31)``
 
 with ``t = 2*level_code - 31``, which equals ``model.pam4.ffe_codes`` bit for
-bit. The division is exact as ``(x * 16913) >> 20`` over the range that is
-not clipped.
+bit. No output divides. A table of the twelve tap products (each of pre,
+main and post with the four level codes) holds each product p as 62q + r,
+with q from -16 to 16 and r from 0 to 61, so the code is
+
+``clip(sum(q) + 16 + [sum(r) >= 62] + [sum(r) >= 124], 0, 31)``
+
+The sums take one word cycle and the rounding and saturation a second, so a
+symbol reaches the launch stage three words after it enters. The table is
+built on the load clock in a shadow copy, ten load cycles an entry with one
+small add a cycle (about 125 load periods in all), from a snapshot taken one
+load cycle after any write of the taps, the preset or the level codes. The
+word-clock copy takes the shadow whole on a word edge only while no entry
+is being built, so an output is never computed from a half-written table,
+whether the write comes from the host or from the level trim's finish while
+the FFE drives the pads. Bit 5 of the control register reads 1 from the
+write until the shadow is complete, and the new table reaches the FFE on
+the next word edge.
+
+The data path has no reset. enable is low throughout reset, which holds the
+data word at zero, stops the PRBS generators at their seed and drives zero
+into the launch stage, whose banks and the control state keep an
+asynchronous reset.
 
 Stream k carries the symbol group of the window before when k > s, because
 its rank 2 then waits one clock period less. Inputs 0 and 1 of the launch
@@ -684,7 +704,8 @@ Address Register          Fields                                   Reset
 ======= ================= ======================================== ==============
 0       control           [0] enable, [2:1] source (0 data,        0
                           1 PRBS7, 2 PRBS15), [3] start (write 1
-                          with enable), [4] busy (read only)
+                          with enable), [4] busy, [5] FFE table
+                          pending (read only)
 1       ffe               [5:0] pre, [13:8] main, [21:16] post,    0, 31, 0
                           signed
 2       ffe_preset        [3:0] index, a write loads the taps      0

@@ -642,3 +642,33 @@ from 9.1 to 1.5 CPU minutes (``signoff sim ... swing --corner tt`` on
 commit 356c1a9, on a loaded machine). The model's static levels deck was
 tried the same way: there source stepping failed at some codes and fell
 back to a transient operating point, so it keeps gmin stepping.
+
+45. FFE table for the flow
+==========================
+
+The FFE's 96 signed products and 32 divisions by 62 took 2.34 ns of a
+1.28 ns word cycle at the kit's slow corner in a trial of the stock flow
+(35,207 cells for the whole logic). The products now come from a table of
+the twelve tap products, each kept as 62q + r, so that an output needs two
+small sums and a compare and no division. The sums and the rounding take a
+word cycle each.
+
+The first table builder formed one 6 × 6 product a load cycle and took
+0.82 ns at slow against 0.64 ns (synthesis of the builder alone with the slow
+Liberty and a 5% derate, before placement). A second cut with one add a cycle
+still missed by 12 ps, because the 38-bit compare of the registers against
+the snapshot drove the enables of every builder register. The builder now
+takes ten load cycles an entry, each one add from registers, with the compare
+registered, and met the same check with 130 ps to spare. An Icarus bench of
+the logic bench builds 513 tables over every weight and level code and
+checks every entry against integer division.
+
+The logic-bench case of a trim finishing while PRBS7 flows failed on its
+first run. The trim's codes reach the level register one load cycle after
+the sequencer goes idle, and the builder's registered compare one cycle
+later, so a read of the control register in between saw neither busy nor a
+pending table, and the bench recorded the old map. The pending bit now
+includes the live compare, and busy includes the cycle in which the trimmed
+codes are loaded. With the word-clock copy taking the table on every word
+edge, complete or not, the same case reads 83 of 27,816 codes that belong to
+neither map (run of the case alone on that planted change, not committed).
