@@ -124,7 +124,10 @@ async def start(dut):
     dut.word.value = 0
     dut.rb.value = 0
     dut.decision.value = 0
+    # the bank clocks are ld0 and ld180 as the divider gives them
     spawn(Clock(dut.load_clk, LOAD_PERIOD_PS, unit="ps").start())
+    spawn(Clock(dut.bank_ck0, LOAD_PERIOD_PS, unit="ps").start())
+    spawn(Clock(dut.bank_ck180, LOAD_PERIOD_PS, unit="ps").start(start_high=False))
     spawn(Clock(dut.word_clk, WORD_PERIOD_PS, unit="ps").start())
     for _ in range(4):
         await FallingEdge(dut.load_clk)

@@ -661,8 +661,10 @@ asynchronous reset.
 
 Stream k carries the symbol group of the window before when k > s, because
 its rank 2 then waits one clock period less. Inputs 0 and 1 of the launch
-bits change on the rising load edge and are captured by the launch flops on
-ld180. Inputs 2 and 3 change on the falling edge and are captured on ld0.
+bits change on bank_ck0 and are captured by the launch flops on ld180.
+Inputs 2 and 3 change on bank_ck180 and are captured on ld0. Each bank has
+a clock of its own, so every flop of the logic is clocked on a rising edge
+of a clock that the layout's clock tree balances.
 The retimer latch enables are asserted for streams (s - 1) mod 4 and s.
 
 7.2 Ports
@@ -674,7 +676,9 @@ The table lists the ports of ``tx_logic``.
 Port           Bits  Direction Function
 ============== ===== ========= ==================================================
 word_clk       1     in        word clock, rises with every other load edge
-load_clk       1     in        load clock ld0
+load_clk       1     in        load clock, a buffered copy of ld0
+bank_ck0       1     in        clock of the bank taken on ld180, a copy of ld0
+bank_ck180     1     in        clock of the bank taken on ld0, a copy of ld180
 rst_n          1     in        asynchronous reset, active low
 reg_addr       5     in        register address
 reg_wdata      32    in        write data

@@ -4,6 +4,8 @@
 
 module tx_launch (
   input  logic         clk,
+  input  logic         bank_ck0,
+  input  logic         bank_ck180,
   input  logic         rst_n,
   input  logic         word_toggle,
   input  logic [159:0] word_codes,
@@ -89,18 +91,19 @@ module tx_launch (
   // Launch banks
   // ----------------------------------------------------------------------------
   // Inputs 0 and 1 are captured by the launch flops on ld180 and change here
-  // on the load edge. Inputs 2 and 3 are captured on ld0, so they are held
-  // one more half period and change on the falling edge.
+  // on bank_ck0, a copy of ld0. Inputs 2 and 3 are captured on ld0, so they
+  // are held one more half period and change on bank_ck180. The banks keep
+  // their asynchronous reset because they drive the launch outputs.
 
   logic [79:0] bank_rise;
   logic [79:0] bank_fall;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge bank_ck0 or negedge rst_n) begin
     if (!rst_n) bank_rise <= '0;
     else        bank_rise <= bits;
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge bank_ck180 or negedge rst_n) begin
     if (!rst_n) bank_fall <= '0;
     else        bank_fall <= bank_rise;
   end

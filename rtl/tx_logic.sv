@@ -5,6 +5,8 @@
 module tx_logic (
   input  logic        word_clk,
   input  logic        load_clk,
+  input  logic        bank_ck0,
+  input  logic        bank_ck180,
   input  logic        rst_n,
   input  logic [4:0]  reg_addr,
   input  logic [31:0] reg_wdata,
@@ -226,6 +228,8 @@ module tx_logic (
 
   tx_launch launcher (
     .clk         (load_clk),
+    .bank_ck0    (bank_ck0),
+    .bank_ck180  (bank_ck180),
     .rst_n       (rst_n),
     .word_toggle (word_toggle),
     .word_codes  (word_codes),

@@ -8,6 +8,7 @@ module tb_reset;
 
   logic        word_clk = 1'b1;
   logic        load_clk = 1'b1;
+  logic        bank_ck0, bank_ck180;
   logic        rst_n    = 1'b1;
   logic [4:0]  reg_addr = 5'd0;
   logic [31:0] reg_wdata = 32'd0;
@@ -27,6 +28,9 @@ module tb_reset;
   tx_logic dut (.*);
 
   always #320 load_clk = !load_clk;
+
+  assign bank_ck0   = load_clk;
+  assign bank_ck180 = !load_clk;
   always #640 word_clk = !word_clk;
 
   // ----------------------------------------------------------------------------
