@@ -57,8 +57,11 @@ module tx_ffe (
   // ----------------------------------------------------------------------------
   // Sums of the tap products
   // ----------------------------------------------------------------------------
+  // The remainders sum to at most 183, so the two carries are read from the
+  // bits directly: >= 62 is bit 7, bit 6 or bits 5 to 1 all set, and >= 124
+  // is bit 7 or bits 6 to 2 all set.
 
-  logic signed [7:0] quotient_sum [SYMBOLS];
+  logic signed [6:0] quotient_sum [SYMBOLS];
   logic [1:0]        carries      [SYMBOLS];
 
   always_ff @(posedge clk) begin
@@ -73,24 +76,27 @@ module tx_ffe (
       main_term = product(products, MAIN, here);
       post_term = product(products, POST, earlier);
 
-      quotient_sum[i] <= 8'sd16 + 8'($signed(pre_term[11:6])) + 8'($signed(main_term[11:6]))
-                       + 8'($signed(post_term[11:6]));
+      quotient_sum[i] <= 7'($signed(pre_term[11:6])) + 7'($signed(main_term[11:6]))
+                       + 7'($signed(post_term[11:6]));
       remainder_sum    = 8'(pre_term[5:0]) + 8'(main_term[5:0]) + 8'(post_term[5:0]);
-      carries[i]      <= 2'(remainder_sum >= 8'd62) + 2'(remainder_sum >= 8'd124);
+      carries[i]      <= 2'(remainder_sum[7] || remainder_sum[6] || &remainder_sum[5:1])
+                       + 2'(remainder_sum[7] || &remainder_sum[6:2]);
     end
   end
 
   // ----------------------------------------------------------------------------
   // Rounding and saturation
   // ----------------------------------------------------------------------------
+  // With v = sum q + carries the code is clip(v + 16, 0, 31). v + 16 is v with
+  // bit 4 inverted wherever v lies in -16..15, which is where bits 7 to 4 agree.
 
   always_ff @(posedge clk) begin
     for (int i = 0; i < SYMBOLS; i++) begin
       logic signed [7:0] total;
-      total = quotient_sum[i] + 8'($signed({1'b0, carries[i]}));
-      if (total < 0)             codes[5*i +: 5] <= 5'd0;
-      else if (total > 8'sd31)   codes[5*i +: 5] <= 5'd31;
-      else                       codes[5*i +: 5] <= 5'(total);
+      total = 8'(quotient_sum[i]) + 8'($signed({1'b0, carries[i]}));
+      if (total[7:4] == 4'b0000 || total[7:4] == 4'b1111) codes[5*i +: 5] <= {!total[4], total[3:0]};
+      else if (total[7])                                   codes[5*i +: 5] <= 5'd0;
+      else                                                 codes[5*i +: 5] <= 5'd31;
     end
   end
 
