@@ -5,6 +5,8 @@
 module tx_logic (
   input  logic        word_clk,
   input  logic        load_clk,
+  input  logic        bank_ck0,
+  input  logic        bank_ck180,
   input  logic        rst_n,
   input  logic [4:0]  reg_addr,
   input  logic [31:0] reg_wdata,
@@ -57,6 +59,7 @@ module tx_logic (
   logic               phase_override;
   logic [143:0]       table_entries;
   logic               table_complete;
+  logic               table_pending;
 
   tx_regs regs (
     .clk             (load_clk),
@@ -66,7 +69,7 @@ module tx_logic (
     .we              (reg_we),
     .rdata           (reg_rdata),
     .busy            (busy),
-    .table_pending   (!table_complete),
+    .table_pending   (table_pending),
     .status          (status),
     .pass_mask       (pass_mask),
     .full_scale      (full_scale),
@@ -157,7 +160,8 @@ module tx_logic (
     .post        (post),
     .level_codes (level_codes),
     .entries     (table_entries),
-    .complete    (table_complete)
+    .complete    (table_complete),
+    .pending     (table_pending)
   );
 
   // ----------------------------------------------------------------------------
@@ -224,6 +228,8 @@ module tx_logic (
 
   tx_launch launcher (
     .clk         (load_clk),
+    .bank_ck0    (bank_ck0),
+    .bank_ck180  (bank_ck180),
     .rst_n       (rst_n),
     .word_toggle (word_toggle),
     .word_codes  (word_codes),
