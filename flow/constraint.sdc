@@ -5,12 +5,18 @@
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-# Both clocks leave the one divider, and word_clk rises with every other rise
-# of load_clk, so the two are timed as one synchronous family. load_clk comes
-# first because synthesis takes its delay target from the first clock.
+# Every clock leaves the one divider. word_clk rises with every other rise of
+# load_clk, bank_ck0 is a copy of ld0 and bank_ck180 of ld180, so all are
+# timed as one synchronous family. load_clk comes first because synthesis
+# takes its delay target from the first clock. ld0 and ld180 are the launch
+# flops' own clocks outside the logic.
 
-create_clock -name load_clk -period 640  [get_ports load_clk]
-create_clock -name word_clk -period 1280 [get_ports word_clk]
+create_clock -name load_clk   -period 640  [get_ports load_clk]
+create_clock -name word_clk   -period 1280 [get_ports word_clk]
+create_clock -name bank_ck0   -period 640  [get_ports bank_ck0]
+create_clock -name bank_ck180 -period 640 -waveform {320 640} [get_ports bank_ck180]
+create_clock -name ld0        -period 640
+create_clock -name ld180      -period 640 -waveform {320 640}
 
 # ------------------------------------------------------------------------------
 # Derate
@@ -36,25 +42,25 @@ set_input_delay -clock word_clk -min 40  $word_inputs
 # ------------------------------------------------------------------------------
 # Launch outputs
 # ------------------------------------------------------------------------------
-# The kit's launch flops take a bank half a load cycle after the edge that
-# changes it. Bits 0 and 1 of each group of four leave on the rising edge and
-# are taken on ld180, bits 2 and 3 leave on the falling edge and are taken on
-# ld0. The 60 ps hold the launch flop's setup and the wire to it.
+# The launch flops take a bank half a load cycle after the bank clock edge
+# that changes it. Bits 0 and 1 of each group of four leave on bank_ck0 and
+# are taken on ld180, bits 2 and 3 leave on bank_ck180 and are taken on ld0.
+# The 60 ps cover the launch flop's setup and the wire to it.
 
-set launch_rise {}
-set launch_fall {}
+set launch_ld180 {}
+set launch_ld0   {}
 for {set bit 0} {$bit < 80} {incr bit} {
   if {$bit % 4 < 2} {
-    lappend launch_rise [get_ports "launch\[$bit\]"]
+    lappend launch_ld180 [get_ports "launch\[$bit\]"]
   } else {
-    lappend launch_fall [get_ports "launch\[$bit\]"]
+    lappend launch_ld0 [get_ports "launch\[$bit\]"]
   }
 }
 
-set_output_delay -clock load_clk -clock_fall -max 60 $launch_rise
-set_output_delay -clock load_clk -clock_fall -min 0  $launch_rise
-set_output_delay -clock load_clk -max 60 $launch_fall
-set_output_delay -clock load_clk -min 0  $launch_fall
+set_output_delay -clock ld180 -max 60 $launch_ld180
+set_output_delay -clock ld180 -min 0  $launch_ld180
+set_output_delay -clock ld0   -max 60 $launch_ld0
+set_output_delay -clock ld0   -min 0  $launch_ld0
 
 # ------------------------------------------------------------------------------
 # Other outputs

@@ -250,7 +250,11 @@ def sdc_commands():
 
 def test_clocks_load_clock_first():
     clocks = [line.split() for line in sdc_commands() if line.startswith("create_clock")]
-    assert [(words[2], words[4]) for words in clocks] == [("load_clk", "640"), ("word_clk", "1280")]
+    assert [(words[2], words[4]) for words in clocks] == [
+        ("load_clk", "640"), ("word_clk", "1280"), ("bank_ck0", "640"), ("bank_ck180", "640"),
+        ("ld0", "640"), ("ld180", "640")]
+    waveforms = {words[2]: " ".join(words[5:8]) for words in clocks if "-waveform" in words}
+    assert waveforms == {"bank_ck180": "-waveform {320 640}", "ld180": "-waveform {320 640}"}
 
 
 def test_derate_in_constraints():
