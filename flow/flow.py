@@ -194,6 +194,8 @@ def main(argv=None):
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         make(folder, env, config, "finish", log=folder / "make.log")
+    elif not folder.is_dir():
+        raise FlowError(f"{folder} holds no run to read")
 
     # Read-back
     readback_text = make(folder, env, config, "run", f"RUN_SCRIPT={READBACK}",
