@@ -90,9 +90,14 @@ module tx_sequencer #(
   localparam int READINGS      = 3;
   localparam int DIVIDEND_BITS = 18;
 
-  // Half a tap on an inner level moves a ratio by 0.015 at 60 taps a level, and two sets by 0.03
-  localparam int TOLERANCE_NUM = 3;
-  localparam int TOLERANCE_DEN = 100;
+  // Search: a candidate set every CANDIDATE_CYCLES, its ratio compare on the
+  // next set's cycles
+  localparam int         CANDIDATE_CYCLES = 7;
+  localparam logic [2:0] DIGITS_LAST      = 3'd3;
+  localparam logic [2:0] COMBINE          = 3'd4;
+  localparam logic [2:0] SIGN             = 3'd5;
+  localparam logic [2:0] CHOOSE           = 3'(CANDIDATE_CYCLES - 1);
+  localparam int         WIDE             = 31;
 
   // Codes below 16 are read on outp, which then carries most of the current,
   // because outn can sit above the ladder's top there. Code 15 is read on both
@@ -173,7 +178,7 @@ module tx_sequencer #(
   logic [9:0]  swing_low_sum;
   logic signed [10:0] swing_measured;
   logic [4:0]  swing_code;
-  logic [DIVIDEND_BITS-1:0] dividend, quotient;
+  logic [DIVIDEND_BITS-1:0] swing_product, dividend, quotient;
   logic [10:0] remainder;
   logic [4:0]  divide_step;
 
@@ -191,15 +196,45 @@ module tx_sequencer #(
   logic [1:0]  pick0;
   logic [2:0]  pick1, pick2;
   logic [1:0]  pick3;
-  logic        search_second;
+  logic [2:0]  search_step;
   logic        search_final;
-  logic signed [17:0] candidate_num;
-  logic signed [13:0] candidate_den;
+  logic        search_hold;
+  logic        search_done;
   logic        best_valid;
-  logic signed [17:0] best_num;
-  logic signed [13:0] best_den;
+  logic        best_above;
   logic        chosen_valid;
-  logic [4:0]  chosen0, chosen1, chosen2, chosen3;
+  logic [19:0] chosen_codes;
+
+  // Candidate in the compare
+  logic               candidate_valid, candidate_final, candidate_last, candidate_positive;
+  logic [19:0]        candidate_codes;
+  logic signed [13:0] candidate_num;
+  logic signed [11:0] candidate_den;
+  logic [2:0]         num_digits [8];
+  logic [2:0]         den_digits [8];
+  logic               candidate_above, candidate_wider;
+  logic               negative;
+
+  // Search data, halved levels and ratios (see the ratio section)
+  logic [10:0]          reference;
+  logic signed [11:0]   full_reach;
+  logic signed [12:0]   full_span;
+  logic                 span_high, span_low;
+  logic [9:0]           selected0, selected1, selected2, selected3;
+  logic signed [11:0]   upper;
+  logic signed [10:0]   rise1, rise2, rise1_next, rise2_next;
+  logic [9:0]           selected3_next;
+  logic signed [11:0]   half_span [3:6];
+  logic signed [12:0]   inner1, inner2, outer1, outer2;
+  logic signed [13:0]   term1, term2, term3, term4;
+  logic signed [13:0]   held1, held2, held3, held4;
+  logic [5:0]           order;
+  logic [WIDE-1:0]      num_sum, num_carry, den_sum, den_carry, total_sum, total_carry;
+  logic signed [14:0]   above_diff, above_seven;
+  logic [WIDE-1:0]      above_sum, above_carry;
+  logic signed [17:0]   scale_den;
+  logic signed [19:0]   scale_num;
+  logic signed [17:0]   scale_den24, scale_num24, scale_den3, scale_den25, scale_num25;
 
   // ----------------------------------------------------------------------------
   // Decision timing
@@ -216,7 +251,7 @@ module tx_sequencer #(
   assign above    = swap ? !decision : decision;
 
   // ----------------------------------------------------------------------------
-  // Bisection and measured levels
+  // Bisection
   // ----------------------------------------------------------------------------
   // low counts the taps below the node in one polarity, so the sum of both
   // polarities is twice the node in taps with the comparator's offset gone.
@@ -226,115 +261,176 @@ module tx_sequencer #(
   assign middle0 = (low0 + high0) >> 1;
   assign middle1 = (low1 + high1) >> 1;
 
-  logic [10:0] reference;
-
-  assign reference = sums[REF_P] + sums[REF_N];
-
-  function automatic logic signed [12:0] level(input logic [10:0] twice_mid, input logic [9:0] sum,
-                                               input logic outp);
-    level = outp ? $signed({2'b00, sum, 1'b0}) - $signed({2'b00, twice_mid})
-                 : $signed({2'b00, twice_mid}) - $signed({2'b00, sum, 1'b0});
-  endfunction
-
-  logic signed [12:0] level0, level1, level2, level3;
-  logic [4:0]         point0, point1, point2, point3;
-
-  assign point0 = 5'(pick0);
-  assign point1 = 5'd4 + 5'(pick1);
-  assign point2 = 5'd9 + 5'(pick2);
-  assign point3 = 5'd14 + 5'(pick3);
-  assign level0 = level(reference, sums[point0], 1'b1);
-  assign level1 = level(reference, sums[point1], 1'b1);
-  assign level2 = level(reference, sums[point2], 1'b0);
-  assign level3 = level(reference, sums[point3], 1'b0);
-
   // ----------------------------------------------------------------------------
   // Ratio of one candidate set
   // ----------------------------------------------------------------------------
-  // With a = V3 - V0 the ratio is min(3 ES1, 2 - 3 ES1, 3 ES2, 2 - 3 ES2),
-  // and every term is an integer over a.
-
-  logic signed [17:0] term1, term2, term3, term4, smallest;
-  logic signed [13:0] span;
-
-  always_comb begin
-    span     = 14'(level3) - 14'(level0);
-    term1    = 18'sd3 * (18'(level0) + 18'(level3) - 18'sd2 * 18'(level1));
-    term2    = 18'sd2 * 18'(span) - term1;
-    term3    = 18'sd3 * (18'sd2 * 18'(level2) - 18'(level0) - 18'(level3));
-    term4    = 18'sd2 * 18'(span) - term3;
-    smallest = term1;
-    if (term2 < smallest) smallest = term2;
-    if (term3 < smallest) smallest = term3;
-    if (term4 < smallest) smallest = term4;
-  end
+  // A level is 2 sum - R on outp and R - 2 sum on outn, with R the sum of the
+  // two reference points. With a = V3 - V0 the ratio is
+  // min(3 ES1, 2 - 3 ES1, 3 ES2, 2 - 3 ES2), every term an integer over a.
+  // a and every term are even, so the search works on halves:
+  //
+  //   a / 2             = R - s0 - s3
+  //   3 ES1 a / 2       = 3 (a / 2 + 2 (s0 - s1))
+  //   (2 - 3 ES1) a / 2 = (a / 2 - 2 (s0 - s1)) - 2 (a / 2 + 2 (s0 - s1))
+  //   3 ES2 a / 2       = 3 (a / 2 + 2 (s3 - s2))
+  //   (2 - 3 ES2) a / 2 = (a / 2 - 2 (s3 - s2)) - 2 (a / 2 + 2 (s3 - s2))
+  //
+  // Halving num and den alike changes no compare. A sum is at most 512, two
+  // counts of at most 256, and R at most 1024, so a / 2 lies within +-1024,
+  // the inner terms within +-1536 and the four terms within +-4608 (the
+  // outer two are 6 s1 - 5 s0 + s3 - R and its mirror), which 14 bits hold.
+  //
+  // A set runs through six register stages of one 2-input add or compare
+  // each, and the CHOOSE cycle takes the smallest term into the candidate
+  // registers.
 
   logic [4:0] code0, code1, code2, code3;
+  logic [9:0] sum0, sum1, sum2, sum3;
 
-  assign code0 = 5'(point(point0));
-  assign code1 = 5'(point(point1));
-  assign code2 = 5'(point(point2));
-  assign code3 = 5'(point(point3));
+  assign code0 = 5'(point(5'(pick0)));
+  assign code1 = 5'(point(5'd4 + 5'(pick1)));
+  assign code2 = 5'(point(5'd9 + 5'(pick2)));
+  assign code3 = 5'(point(5'd14 + 5'(pick3)));
 
-  // ----------------------------------------------------------------------------
-  // Trim verdict
-  // ----------------------------------------------------------------------------
+  always_comb begin
+    sum0 = sums[0];
+    sum1 = sums[4];
+    sum2 = sums[9];
+    sum3 = sums[14];
+    for (int i = 1; i < 4; i++) if (pick0 == 2'(i)) sum0 = sums[i];
+    for (int i = 1; i < 5; i++) if (pick1 == 3'(i)) sum1 = sums[4 + i];
+    for (int i = 1; i < 5; i++) if (pick2 == 3'(i)) sum2 = sums[9 + i];
+    for (int i = 1; i < 4; i++) if (pick3 == 2'(i)) sum3 = sums[14 + i];
+  end
 
-  logic signed [12:0] measured_span;
-  logic               span_ok;
-  logic               ratio_ok;
+  // order holds t1 <= t2, t1 <= t3, t1 <= t4, t2 <= t3, t2 <= t4, t3 <= t4
+  logic signed [13:0] smallest;
 
-  assign measured_span = level(reference, sums[TOP], 1'b0) - level(reference, sums[LOWEST], 1'b1);
-  assign span_ok       = !range_error
-                      && measured_span >= $signed({2'b00, full_scale_min})
-                      && measured_span <= $signed({2'b00, full_scale_max});
-  assign ratio_ok      = best_valid && 32'sd100 * 32'(best_num) >= 32'sd93 * 32'(best_den);
-
-  // ----------------------------------------------------------------------------
-  // Set choice
-  // ----------------------------------------------------------------------------
-  // The first scan keeps the best ratio. The second keeps the widest set
-  // whose ratio lies within the tolerance of the best, and not below 0.93
-  // unless the best is, so that swing is not given away for a ratio gain the
-  // trim can't resolve.
-
-  logic signed [31:0] candidate_cross, best_cross;
-  logic signed [27:0] span_product;
-  logic               better, near, above_minimum, wider, taken;
-
-  assign candidate_cross = 32'(candidate_num) * 32'(best_den);
-  assign best_cross      = 32'(best_num) * 32'(candidate_den);
-  assign span_product    = 28'(candidate_den) * 28'(best_den);
-  assign better          = !best_valid || candidate_cross > best_cross;
-  assign near            = 40'(TOLERANCE_DEN) * 40'(candidate_cross)
-                         + 40'(TOLERANCE_NUM) * 40'(span_product)
-                        >= 40'(TOLERANCE_DEN) * 40'(best_cross);
-  assign above_minimum   = 32'sd100 * 32'(candidate_num) >= 32'sd93 * 32'(candidate_den);
-  assign wider           = !chosen_valid || candidate_den > ratio_den;
-  assign taken           = candidate_den > 0 && near && (above_minimum || !ratio_ok) && wider;
+  always_comb begin
+    if (order[0] && order[1] && order[2])        smallest = held1;
+    else if (!order[0] && order[3] && order[4])  smallest = held2;
+    else if (!order[1] && !order[3] && order[5]) smallest = held3;
+    else                                         smallest = held4;
+  end
 
   logic last_candidate;
 
   assign last_candidate = pick0 == 2'd3 && pick1 == 3'd4 && pick2 == 3'd4 && pick3 == 2'd3;
 
   // ----------------------------------------------------------------------------
+  // Ratio compare
+  // ----------------------------------------------------------------------------
+  // The first scan keeps the best ratio. The second keeps the widest set
+  // whose ratio lies within the tolerance of the best, and not below 0.93
+  // unless the best is, so that swing is not given away for a ratio gain the
+  // trim can't resolve.
+  //
+  // Each scan tests the sign of one difference of products, with bn and bd
+  // the best set's num and den:
+  //
+  //   first scan   den bn - num bd                      better when < 0
+  //   second scan  num (100 bd) - den (100 bn - 3 bd)   near when >= 0
+  //
+  // The second is 100 num bd + 3 den bd - 100 bn den, the compare with the
+  // tolerance of 0.03 in integers. Half a tap on an inner level moves a ratio
+  // by 0.015 at 60 taps a level, and two sets by 0.03. A set only counts with den > 0, so den is at most 1024,
+  // 100 bn - 3 bd lies within +-463872 and the difference within +-9.5e8,
+  // which WIDE bits hold. num and den are taken two radix-4 digits a cycle
+  // into a carry-save sum of their own, the two sums are joined, and the
+  // sign comes from a carry tree, so that no cycle holds a long carry chain.
+
+  // Radix-4 digit of {b[2i+1], b[2i], b[2i-1]} as {negative, two, one}, negated by flip
+  function automatic logic [2:0] booth(input logic [2:0] bits, input logic flip);
+    booth[0] = bits[1] ^ bits[0];
+    booth[1] = (bits[2] && !bits[1] && !bits[0]) || (!bits[2] && bits[1] && bits[0]);
+    booth[2] = bits[2] ^ flip;
+  endfunction
+
+  // Digit times the multiplicand, less one when negative
+  function automatic logic [WIDE-1:0] row(input logic [2:0] digit, input logic [WIDE-1:0] value);
+    row = ((digit[0] ? value : '0) | (digit[1] ? value << 1 : '0)) ^ {WIDE{digit[2]}};
+  endfunction
+
+  // Three rows to two, {carry, sum}
+  function automatic logic [2*WIDE-1:0] compress(input logic [WIDE-1:0] a, b, c);
+    compress = {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+  endfunction
+
+  function automatic logic [2*WIDE-1:0] compress4(input logic [WIDE-1:0] a, b, c, d);
+    logic [2*WIDE-1:0] first;
+    first     = compress(a, b, c);
+    compress4 = compress(first[WIDE-1:0], first[2*WIDE-1:WIDE], d);
+  endfunction
+
+  // sum x 16 + two digits times the multiplicand, with the negative digits' ones
+  // in the low bits that the shift leaves free
+  function automatic logic [2*WIDE-1:0] accumulate(input logic [WIDE-1:0] sum, carry,
+                                                   input logic [2:0] high, low,
+                                                   input logic [WIDE-1:0] value);
+    logic [WIDE-1:0]   shifted;
+    logic [2*WIDE-1:0] first;
+    shifted    = sum << 4;
+    shifted[2] = high[2];
+    shifted[0] = low[2];
+    first      = compress(row(high, value) << 2, row(low, value), shifted);
+    accumulate = compress(first[WIDE-1:0], first[2*WIDE-1:WIDE], carry << 4);
+  endfunction
+
+  // Sign of a + b, its carry from a Kogge-Stone tree
+  function automatic logic sign_of(input logic [WIDE-1:0] a, b);
+    logic [WIDE-2:0] generate_, propagate;
+    generate_ = a[WIDE-2:0] & b[WIDE-2:0];
+    propagate = a[WIDE-2:0] ^ b[WIDE-2:0];
+    for (int span = 1; span < WIDE - 1; span *= 2)
+      for (int i = WIDE - 2; i >= span; i--) begin
+        generate_[i] = generate_[i] || (propagate[i] && generate_[i - span]);
+        propagate[i] = propagate[i] && propagate[i - span];
+      end
+    sign_of = a[WIDE-1] ^ b[WIDE-1] ^ generate_[WIDE-2];
+  endfunction
+
+  logic [16:0] num_bits, den_bits;
+
+  assign num_bits = {16'(smallest), 1'b0};
+  assign den_bits = {16'(half_span[6]), 1'b0};
+
+  logic choosing, ratio_ok, keep_best, keep_chosen, load_scale;
+
+  assign choosing    = state == TRIM_SEARCH && search_step == CHOOSE;
+  assign ratio_ok    = best_valid && best_above;
+  assign keep_best   = choosing && candidate_valid && !candidate_final && candidate_positive
+                    && (!best_valid || negative);
+  assign keep_chosen = choosing && candidate_valid && candidate_final && candidate_positive
+                    && !negative && (candidate_above || !ratio_ok) && candidate_wider;
+  assign load_scale  = choosing && !candidate_valid && candidate_final;
+
+  // ----------------------------------------------------------------------------
+  // Trim verdict
+  // ----------------------------------------------------------------------------
+
+  logic span_ok;
+
+  assign span_ok = !range_error && span_low && span_high;
+
+  // ----------------------------------------------------------------------------
   // Swing arithmetic
   // ----------------------------------------------------------------------------
   // code' = round((OFFSET + code) x target / measured) - OFFSET, in integers
-  // as floor((2 (OFFSET + code) target + measured) / (2 measured)), with one
-  // quotient bit a cycle.
+  // as floor((2 (OFFSET + code) target + measured) / (2 measured)), with the
+  // product in one cycle, the dividend in the next, then one quotient bit a
+  // cycle.
 
   logic [11:0] divisor, partial;
-  logic [DIVIDEND_BITS-1:0] dividend_start;
   logic        measured_positive;
   logic [4:0]  answer;
   logic        answer_in_range;
   logic        answer_near;
 
+  logic [7:0] swing_scale;
+
+  assign swing_scale       = 8'(2 * (OFFSET + int'(swing_code)));
   assign measured_positive = swing_measured > 0;
   assign divisor           = {swing_measured[10:0], 1'b0};
-  assign dividend_start    = DIVIDEND_BITS'(2 * (OFFSET + int'(swing_code)) * int'(swing_target)
-                                            + int'(swing_measured));
   assign partial           = {remainder, dividend[DIVIDEND_BITS-1]};
 
   always_comb begin
@@ -439,14 +535,9 @@ module tx_sequencer #(
       bias_low       <= 1'b0;
       code_wait      <= '0;
       swing_pass     <= '0;
-      swing_low_sum  <= '0;
-      swing_measured <= '0;
       swing_code     <= 5'd15;
       swing_first    <= '0;
       swing_last     <= '0;
-      dividend       <= '0;
-      quotient       <= '0;
-      remainder      <= '0;
       divide_step    <= '0;
       fs_load        <= 1'b0;
       train_mark     <= '0;
@@ -461,23 +552,19 @@ module tx_sequencer #(
       low1           <= '0;
       high1          <= 9'd256;
       range_error    <= 1'b0;
-      for (int i = 0; i < POINTS; i++) sums[i] <= '0;
       pick0          <= '0;
       pick1          <= '0;
       pick2          <= '0;
       pick3          <= '0;
-      search_second  <= 1'b0;
+      search_step    <= '0;
       search_final   <= 1'b0;
-      candidate_num  <= '0;
-      candidate_den  <= '0;
+      search_hold    <= 1'b0;
+      search_done    <= 1'b0;
+      candidate_valid <= 1'b0;
+      candidate_final <= 1'b0;
+      candidate_last <= 1'b0;
       best_valid     <= 1'b0;
-      best_num       <= '0;
-      best_den       <= '0;
       chosen_valid   <= 1'b0;
-      chosen0        <= '0;
-      chosen1        <= '0;
-      chosen2        <= '0;
-      chosen3        <= '0;
       ratio_num      <= '0;
       ratio_den      <= '0;
       full_scale     <= '0;
@@ -589,35 +676,17 @@ module tx_sequencer #(
             low1         <= '0;
             high1        <= 9'd256;
             if (index[0]) begin
-              state          <= SWING_DIVIDE;
-              bisecting      <= 1'b0;
-              swing_measured <= $signed({1'b0, swing_low_sum})
-                              - $signed({1'b0, 10'(low0) + 10'(low1)});
-              divide_step    <= '0;
-            end else begin
-              swing_low_sum  <= 10'(low0) + 10'(low1);
+              state       <= SWING_DIVIDE;
+              bisecting   <= 1'b0;
+              divide_step <= '0;
             end
           end
         end
 
-        // swing: a load cycle, then one quotient bit a cycle
+        // swing: the product, the dividend, then one quotient bit a cycle
         SWING_DIVIDE: begin
           divide_step <= divide_step + 5'd1;
-          if (divide_step == 5'd0) begin
-            dividend  <= dividend_start;
-            remainder <= '0;
-            quotient  <= '0;
-          end else begin
-            dividend <= dividend << 1;
-            if (partial >= divisor) begin
-              remainder <= 11'(partial - divisor);
-              quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b1};
-            end else begin
-              remainder <= partial[10:0];
-              quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b0};
-            end
-            if (divide_step == 5'(DIVIDEND_BITS)) state <= SWING_DECIDE;
-          end
+          if (divide_step == 5'(DIVIDEND_BITS + 1)) state <= SWING_DECIDE;
         end
 
         // swing: an answer in range is applied and read again, and the step
@@ -706,7 +775,6 @@ module tx_sequencer #(
         // trim: two interleaved bisections a point (above), then store the sum
         TRIM_MEASURE: begin
           if (!bisecting) begin
-            sums[index] <= 10'(low0) + 10'(low1);
             if (low0 == 9'd0 || low0 == 9'd256 || low1 == 9'd0 || low1 == 9'd256)
               range_error <= 1'b1;
             index        <= index + 5'd1;
@@ -724,8 +792,13 @@ module tx_sequencer #(
               pick1         <= '0;
               pick2         <= '0;
               pick3         <= '0;
-              search_second <= 1'b0;
+              search_step   <= '0;
               search_final  <= 1'b0;
+              search_hold   <= 1'b0;
+              search_done   <= 1'b0;
+              candidate_valid <= 1'b0;
+              candidate_final <= 1'b0;
+              candidate_last  <= 1'b0;
               best_valid    <= 1'b0;
               chosen_valid  <= 1'b0;
               ratio_num     <= '0;
@@ -739,31 +812,29 @@ module tx_sequencer #(
           end
         end
 
-        // search: one candidate every two cycles, last level innermost, two scans
+        // search: last level innermost, two scans with a held cycle between,
+        // so that the scaled best is ready for the second
         TRIM_SEARCH: begin
-          search_second <= !search_second;
-          if (!search_second) begin
-            candidate_num <= smallest;
-            candidate_den <= span;
-          end else begin
-            if (!search_final && candidate_den > 0 && better) begin
-              best_valid <= 1'b1;
-              best_num   <= candidate_num;
-              best_den   <= candidate_den;
-            end
-            if (search_final && taken) begin
+          search_step <= (search_step == CHOOSE) ? '0 : search_step + 3'd1;
+          if (search_step == CHOOSE) begin
+            if (keep_best) best_valid <= 1'b1;
+            if (keep_chosen) begin
               chosen_valid <= 1'b1;
-              ratio_num    <= candidate_num;
-              ratio_den    <= candidate_den;
-              chosen0      <= code0;
-              chosen1      <= code1;
-              chosen2      <= code2;
-              chosen3      <= code3;
+              ratio_num    <= {{3{candidate_num[13]}}, candidate_num, 1'b0};
+              ratio_den    <= {candidate_den[11], candidate_den, 1'b0};
             end
-            if (last_candidate && search_final) begin
-              state <= TRIM_FINISH;
+            if (candidate_valid && candidate_last) state <= TRIM_FINISH;
+
+            candidate_valid <= !search_hold && !search_done;
+            candidate_final <= search_final;
+            candidate_last  <= search_final && last_candidate;
+            if (search_hold) begin
+              search_hold <= 1'b0;
+            end else if (last_candidate && search_final) begin
+              search_done <= 1'b1;
             end else if (last_candidate) begin
               search_final <= 1'b1;
+              search_hold  <= 1'b1;
               pick0        <= '0;
               pick1        <= '0;
               pick2        <= '0;
@@ -794,13 +865,13 @@ module tx_sequencer #(
         // flags, or the new level codes
         TRIM_FINISH: begin
           state              <= IDLE;
-          full_scale         <= measured_span;
+          full_scale         <= full_span;
           status[TRIM_RANGE] <= !span_ok;
           status[TRIM_LOW]   <= !ratio_ok;
           if (span_ok && ratio_ok) begin
             status[TRIM_DONE] <= 1'b1;
             codes_load        <= 1'b1;
-            codes_found       <= {chosen3, chosen2, chosen1, chosen0};
+            codes_found       <= chosen_codes;
           end
         end
 
@@ -816,6 +887,141 @@ module tx_sequencer #(
         status[SWING_SET]  <= 1'b0;
         status[SWING_FLAG] <= 1'b1;
       end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Data registers
+  // ----------------------------------------------------------------------------
+  // Each of these is written before it is read, so none takes a reset. The
+  // search stages load on every cycle and settle one after another, because
+  // the picks hold for the six cycles of a candidate.
+
+  always_ff @(posedge clk) begin
+    if (state == SWING_MEASURE && !bisecting) begin
+      if (index[0])
+        swing_measured <= $signed({1'b0, swing_low_sum}) - $signed({1'b0, 10'(low0) + 10'(low1)});
+      else
+        swing_low_sum  <= 10'(low0) + 10'(low1);
+    end
+
+    if (state == SWING_DIVIDE) begin
+      if (divide_step == 5'd0) begin
+        swing_product <= DIVIDEND_BITS'(swing_scale) * DIVIDEND_BITS'(swing_target);
+      end else if (divide_step == 5'd1) begin
+        dividend  <= DIVIDEND_BITS'(int'(swing_product) + int'(swing_measured));
+        remainder <= '0;
+        quotient  <= '0;
+      end else begin
+        dividend <= dividend << 1;
+        if (partial >= divisor) begin
+          remainder <= 11'(partial - divisor);
+          quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b1};
+        end else begin
+          remainder <= partial[10:0];
+          quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b0};
+        end
+      end
+    end
+
+    if (state == TRIM_MEASURE && !bisecting) sums[index] <= 10'(low0) + 10'(low1);
+
+    // full scale, from code 0 on outp to code 31 on outn
+    reference  <= 11'(sums[REF_P]) + 11'(sums[REF_N]);
+    full_reach <= $signed({1'b0, reference}) - $signed({2'b00, sums[TOP]});
+    full_span  <= 13'sd2 * (13'(full_reach) - $signed({3'b000, sums[LOWEST]}));
+    span_low   <= full_span >= $signed({2'b00, full_scale_min});
+    span_high  <= full_span <= $signed({2'b00, full_scale_max});
+
+    // search, held outside it
+    if (state == TRIM_SEARCH) begin
+      // candidate stages
+      selected0        <= sum0;
+      selected1        <= sum1;
+      selected2        <= sum2;
+      selected3        <= sum3;
+      upper            <= $signed({1'b0, reference}) - $signed({2'b00, selected0});
+      rise1            <= $signed({1'b0, selected0}) - $signed({1'b0, selected1});
+      rise2            <= $signed({1'b0, selected3}) - $signed({1'b0, selected2});
+      selected3_next   <= selected3;
+      half_span[3]     <= upper - $signed({2'b00, selected3_next});
+      rise1_next       <= rise1;
+      rise2_next       <= rise2;
+      inner1           <= 13'(half_span[3]) + 13'(2 * 13'(rise1_next));
+      outer1           <= 13'(half_span[3]) - 13'(2 * 13'(rise1_next));
+      inner2           <= 13'(half_span[3]) + 13'(2 * 13'(rise2_next));
+      outer2           <= 13'(half_span[3]) - 13'(2 * 13'(rise2_next));
+      half_span[4]     <= half_span[3];
+      term1            <= 14'(inner1) + 14'(2 * 14'(inner1));
+      term2            <= 14'(outer1) - 14'(2 * 14'(inner1));
+      term3            <= 14'(inner2) + 14'(2 * 14'(inner2));
+      term4            <= 14'(outer2) - 14'(2 * 14'(inner2));
+      half_span[5]     <= half_span[4];
+      order            <= {term3 <= term4, term2 <= term4, term2 <= term3,
+                           term1 <= term4, term1 <= term3, term1 <= term2};
+      held1            <= term1;
+      held2            <= term2;
+      held3            <= term3;
+      held4            <= term4;
+      half_span[6]     <= half_span[5];
+
+      // candidate in the compare
+      if (choosing) begin
+        candidate_codes    <= {code3, code2, code1, code0};
+        candidate_num      <= smallest;
+        candidate_den      <= half_span[6];
+        candidate_positive <= half_span[6] > 0;
+        for (int i = 0; i < 8; i++) begin
+          num_digits[i] <= booth(num_bits[2*i +: 3], !search_final);
+          den_digits[i] <= booth(den_bits[2*i +: 3], search_final);
+        end
+      end else if (search_step <= DIGITS_LAST) begin
+        for (int i = 2; i < 8; i++) begin
+          num_digits[i] <= num_digits[i-2];
+          den_digits[i] <= den_digits[i-2];
+        end
+      end
+      candidate_wider <= !chosen_valid || 14'($signed({candidate_den, 1'b0})) > ratio_den;
+
+      // 100 num - 93 den as 100 (num - den) + 7 den
+      above_diff                <= 15'(candidate_num) - 15'(candidate_den);
+      above_seven               <= 15'(8 * 15'(candidate_den)) - 15'(candidate_den);
+      {above_carry, above_sum}  <= compress4(WIDE'(above_diff) <<< 6, WIDE'(above_diff) <<< 5,
+                                             WIDE'(above_diff) <<< 2, WIDE'(above_seven));
+      if (search_step == SIGN) candidate_above <= !sign_of(above_sum, above_carry);
+
+      // products, see the ratio compare
+      if (choosing) begin
+        num_sum   <= '0;
+        num_carry <= '0;
+        den_sum   <= '0;
+        den_carry <= '0;
+      end else if (search_step <= DIGITS_LAST) begin
+        {num_carry, num_sum} <= accumulate(num_sum, num_carry, num_digits[7], num_digits[6],
+                                           WIDE'(scale_den));
+        {den_carry, den_sum} <= accumulate(den_sum, den_carry, den_digits[7], den_digits[6],
+                                           WIDE'(scale_num));
+      end
+      if (search_step == COMBINE)
+        {total_carry, total_sum} <= compress4(num_sum, num_carry, den_sum, den_carry);
+      if (search_step == SIGN)
+        negative <= sign_of(total_sum, total_carry);
+
+      // best set, or its num and den scaled for the second scan
+      scale_den24 <= 18'(16 * 18'(scale_den)) + 18'(8 * 18'(scale_den));
+      scale_num24 <= 18'(16 * 18'(scale_num)) + 18'(8 * 18'(scale_num));
+      scale_den3  <= 18'(2 * 18'(scale_den)) + 18'(scale_den);
+      scale_den25 <= scale_den24 + 18'(scale_den);
+      scale_num25 <= scale_num24 + 18'(scale_num);
+      if (keep_best) begin
+        best_above <= candidate_above;
+        scale_den  <= 18'(candidate_den);
+        scale_num  <= 20'(candidate_num);
+      end else if (load_scale) begin
+        scale_den  <= 18'(4 * 18'(scale_den25));
+        scale_num  <= 20'(4 * 20'(scale_num25)) - 20'(scale_den3);
+      end
+      if (keep_chosen) chosen_codes <= candidate_codes;
     end
   end
 
