@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import copy
+import itertools
 import random
 from fractions import Fraction
 
@@ -661,3 +662,32 @@ async def near_set_below_minimum_not_taken(dut):
     wider = rlm.rlm([levels[c] for c in (0, 10, 20, 31)])
     assert Fraction(number, span) - rlm.RATIO_TOLERANCE <= wider < rlm.RATIO_MIN
     assert levels[31] - levels[0] > span
+
+
+@cocotb.test()
+async def equal_ratios_and_widths_keep_the_first(dut):
+    # Mirror-symmetric levels give 1/10/19/28 and 3/12/21/30 the same best
+    # ratio and the same span, the widest within the tolerance. Both scans
+    # replace a set only on a strictly better ratio or a strictly wider span,
+    # so the earlier set in the scan is kept.
+    shifts = {("padp", 11): 0.1 * UNIT_V, ("padn", 20): 0.1 * UNIT_V,
+              ("padp", 1): -0.2 * UNIT_V, ("padn", 30): -0.2 * UNIT_V}
+    first, second = (1, 10, 19, 28), (3, 12, 21, 30)
+    params = linear_params(shifts)
+    slice_plant, _, found = await sequence(dut, params, writes=hold_code_15(params))
+    assert found["status"] == EXPECTED_DONE, f"status {found['status']:010b}"
+    assert found["full_scale_code"] == 15
+
+    levels = measured_levels(slice_plant)
+    ratios = {codes: rlm.rlm([levels[c] for c in codes])
+              for codes in itertools.product(*rlm.CANDIDATES) if levels[codes[3]] > levels[codes[0]]}
+    best = max(ratios.values())
+    assert [codes for codes, ratio in ratios.items() if ratio == best] == [first, second]
+    span = levels[first[3]] - levels[first[0]]
+    assert levels[second[3]] - levels[second[0]] == span
+    assert all(levels[codes[3]] - levels[codes[0]] <= span
+               for codes, ratio in ratios.items() if ratio >= best - rlm.RATIO_TOLERANCE)
+
+    assert slice_plant.expected_trim(full_scale_code=15)["codes"] == first
+    assert found["codes"] == first, f"codes {found['codes']}"
+    check_trim(slice_plant, found)
