@@ -292,3 +292,61 @@ table gives each finding and its cover.
      - A weak IREF ends with the swing flag set and the levels trimmed, a
        halved IREF with both flags set.
      - cocotb cases at 0.6 and 0.5 IREF
+
+5. Review of the logic for the flow
+===================================
+
+A trial of the kit's stock OpenROAD flow on the logic as it stood after the
+swing trim showed that it could neither close timing nor fit the flow's
+budget. The plan then rebuilt the logic for the flow, and one reviewer who
+had no part in the change worked it through with the requirements, the whole
+plan and the trial's reports. The table gives the trial's finding, the
+review's findings and their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T8
+     - The stock flow on the first RTL gave 35,207 cells and 1,603 flops,
+       and -2.5 ns of setup slack at the slow corner. The FFE's 96 signed
+       products and 32 divisions by 62 took 2.34 ns of a 1.28 ns word
+       cycle, and the trim's ratio search 3.1 ns of a 0.64 ns load cycle.
+       The trial took 2.1 CPU hours without finishing. The 40 flops on the
+       falling load edge each got an inverter outside the clock tree.
+     - Serious
+     - The FFE takes its products from a table kept as 62q + r and spans two
+       word cycles. The ratio search runs as a pipeline of short stages,
+       a candidate every seven load cycles. Data-path flops have no reset.
+       The launch banks run on rising edges of their own bank clocks.
+     - flow bench (four rows), cell count and CPU time in the datasheet,
+       logic bench with every case it had
+   * - V2
+     - The trim's finish loads the level codes, and the host writes presets,
+       while the FFE drives the pads, so a table rebuilt in place would be
+       read half-written for several words.
+     - Serious
+     - The table is built in a shadow copy on the load clock and copied whole
+       on a word edge only while no entry is being built.
+     - logic case trim_and_preset_while_data_flows (every code from the old
+       or the new map, one switch each), Icarus test of every table entry
+   * - V3
+     - The ratio search already took one candidate every two load cycles, so
+       splitting a candidate over five or six cycles without a new time-out
+       ends every nominal trim in the time-out.
+     - Serious
+     - A candidate every seven load cycles with the same exact compares and
+       tie rules, and the trim time-out reset to 13,312 load periods from
+       4,980 of measurement and 5,622 of search.
+     - nominal logic cases at every corner, logic case
+       equal_ratios_and_widths_keep_the_first
+   * - V4
+     - 15 CPU minutes and 10,000 cells were both low for the flow.
+     - Serious
+     - The flow's budget is set from a measurement on the rebuilt logic.
+     - datasheet section 7.7 (cells, area, step times, peak memory)
