@@ -322,7 +322,8 @@ review's findings and their cover.
      - Serious
      - The FFE takes its products from a table kept as 62q + r and spans two
        word cycles. The ratio search runs as a pipeline of short stages,
-       a candidate every seven load cycles. Data-path flops have no reset.
+       a candidate every seven load cycles. Data-path flops take a
+       synchronous reset or none.
        The launch banks run on rising edges of their own bank clocks.
      - flow bench (four rows), cell count and CPU time in the datasheet,
        logic bench with every case it had
