@@ -215,15 +215,28 @@ module tx_logic (
   // Load clock domain
   // ----------------------------------------------------------------------------
 
-  assign s  = phase_override ? train_phase : retimer_phase;
-  assign fs = fs_override ? fs_code : full_scale_code;
+  // s and lat leave the logic from flops, one load cycle after the
+  // sequencer's state, because the transposition's window shift hangs on s.
+  // The launch stage takes the same registered s, so its shift follows the
+  // phase select exactly.
 
-  // Streams whose rank 2 follows ckr by a quarter or half period go through
-  // the latch. The phase select's own delay leaves the half-period transfer
-  // without setup at slow.
-  always_comb begin
-    for (int k = 0; k < 4; k++)
-      lat[k] = (2'(k + 1) == s) || (2'(k) == s);
+  logic [1:0] phase_next;
+
+  assign phase_next = phase_override ? train_phase : retimer_phase;
+  assign fs         = fs_override ? fs_code : full_scale_code;
+
+  always_ff @(posedge load_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      s   <= 2'd2;
+      lat <= 4'b0110;
+    end else begin
+      s <= phase_next;
+      // Streams whose rank 2 follows ckr by a quarter or half period go
+      // through the latch. The phase select's own delay leaves the
+      // half-period transfer without setup at slow.
+      for (int k = 0; k < 4; k++)
+        lat[k] <= (2'(k + 1) == phase_next) || (2'(k) == phase_next);
+    end
   end
 
   tx_launch launcher (
