@@ -145,9 +145,10 @@ async def write(dut, address, data):
 
 
 async def read(dut, address):
+    """Read data is registered, so it is taken one load edge after the address."""
     await FallingEdge(dut.load_clk)
     dut.reg_addr.value = address
-    await Timer(10, unit="ps")
+    await FallingEdge(dut.load_clk)
     return value(dut.reg_rdata)
 
 

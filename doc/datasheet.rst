@@ -683,11 +683,11 @@ rst_n          1     in        asynchronous reset, active low
 reg_addr       5     in        register address
 reg_wdata      32    in        write data
 reg_we         1     in        write enable, sampled on the load edge
-reg_rdata      32    out       read data of reg_addr, combinational
+reg_rdata      32    out       read data of reg_addr, registered on the load edge
 word           64    in        Gray-coded symbols, sampled on the word edge
 launch         80    out       bit cell*16 + stream*4 + input, cell 0 = weight 16
-s              2     out       retimer phase
-lat            4     out       retimer latch enables
+s              2     out       retimer phase, registered
+lat            4     out       retimer latch enables, registered
 tap            8     out       ladder tap select
 swap           1     out       comparator input swap
 comp_en        1     out       comparator and sense switch enable

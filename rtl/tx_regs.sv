@@ -171,30 +171,40 @@ module tx_regs (
   // Reads
   // ----------------------------------------------------------------------------
 
+  // The read data leaves from flops, a load cycle after the address, so the
+  // host's read path does not run through the register file in one cycle.
+
+  logic [31:0] read_value;
+
   always_comb begin
     case (addr)
-      CONTROL:           rdata = {26'd0, table_pending, busy || codes_load, 1'b0, source, enable};
-      FFE:               rdata = {10'd0, post, 2'd0, main, 2'd0, pre};
-      FFE_PRESET:        rdata = {28'd0, preset_index};
-      LEVEL_CODE:        rdata = {3'd0, level_codes[19:15], 3'd0, level_codes[14:10],
-                                  3'd0, level_codes[9:5],   3'd0, level_codes[4:0]};
-      RETIMER_PHASE:     rdata = {30'd0, retimer_phase};
-      STATUS:            rdata = {22'd0, status};
-      PHASE_MARGIN:      rdata = phase_margin;
-      READBACK_WINDOW:   rdata = {24'd0, readback_window};
-      BIAS_TAP:          rdata = {24'd0, bias_tap};
-      FULL_SCALE_WINDOW: rdata = {5'd0, full_scale_max, 5'd0, full_scale_min};
-      TIMEOUT:           rdata = {train_timeout, bias_timeout};
-      TRIM_TIMEOUT:      rdata = {16'd0, trim_timeout};
-      TRAIN_RESULT:      rdata = {28'd0, pass_mask};
-      FULL_SCALE:        rdata = 32'(full_scale);
-      RATIO:             rdata = {ratio_den, ratio_num};
-      FULL_SCALE_CODE:   rdata = {27'd0, full_scale_code};
-      SWING_TARGET:      rdata = {22'd0, swing_target};
-      SWING_TIMEOUT:     rdata = {16'd0, swing_timeout};
-      SWING_STEP:        rdata = {5'd0, swing_last, 5'd0, swing_first};
-      default:           rdata = '0;
+      CONTROL:           read_value = {26'd0, table_pending, busy || codes_load, 1'b0, source, enable};
+      FFE:               read_value = {10'd0, post, 2'd0, main, 2'd0, pre};
+      FFE_PRESET:        read_value = {28'd0, preset_index};
+      LEVEL_CODE:        read_value = {3'd0, level_codes[19:15], 3'd0, level_codes[14:10],
+                                       3'd0, level_codes[9:5],   3'd0, level_codes[4:0]};
+      RETIMER_PHASE:     read_value = {30'd0, retimer_phase};
+      STATUS:            read_value = {22'd0, status};
+      PHASE_MARGIN:      read_value = phase_margin;
+      READBACK_WINDOW:   read_value = {24'd0, readback_window};
+      BIAS_TAP:          read_value = {24'd0, bias_tap};
+      FULL_SCALE_WINDOW: read_value = {5'd0, full_scale_max, 5'd0, full_scale_min};
+      TIMEOUT:           read_value = {train_timeout, bias_timeout};
+      TRIM_TIMEOUT:      read_value = {16'd0, trim_timeout};
+      TRAIN_RESULT:      read_value = {28'd0, pass_mask};
+      FULL_SCALE:        read_value = 32'(full_scale);
+      RATIO:             read_value = {ratio_den, ratio_num};
+      FULL_SCALE_CODE:   read_value = {27'd0, full_scale_code};
+      SWING_TARGET:      read_value = {22'd0, swing_target};
+      SWING_TIMEOUT:     read_value = {16'd0, swing_timeout};
+      SWING_STEP:        read_value = {5'd0, swing_last, 5'd0, swing_first};
+      default:           read_value = '0;
     endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rdata <= '0;
+    else        rdata <= read_value;
   end
 
 endmodule

@@ -71,7 +71,8 @@ module tb_reset;
   task automatic read_register(input logic [4:0] address, output logic [31:0] data);
     @(negedge load_clk);
     reg_addr = address;
-    #10 data = reg_rdata;
+    @(negedge load_clk);
+    data = reg_rdata;
   endtask
 
   // ----------------------------------------------------------------------------
