@@ -58,7 +58,7 @@ module tx_sequencer #(
 
   typedef enum logic [3:0] {
     IDLE, BIAS, SWING_SETTLE, SWING_MEASURE, SWING_DIVIDE, SWING_DECIDE, SWING_FINISH,
-    TRAIN, TRAIN_PICK, TRIM_MEASURE, TRIM_SEARCH, TRIM_FINISH
+    TRAIN, TRAIN_PAIR, TRAIN_PICK, TRIM_MEASURE, TRIM_SEARCH, TRIM_FINISH
   } state_t;
 
   localparam int BIAS_SETTLED  = 0;
@@ -132,35 +132,29 @@ module tx_sequencer #(
   // ----------------------------------------------------------------------------
   // Three passing phases keep the middle one. Of two neighbours, or of the
   // middle two of four, the one with the larger model margin is kept, the
-  // later one on a tie. Returns {found, phase}.
+  // later one on a tie. The passing set is paired in TRAIN_PAIR and the
+  // margins compared in TRAIN_PICK. Returns {found, pair, second, first},
+  // with a lone choice in first.
 
-  function automatic logic [2:0] choose(input logic [3:0] pass, input logic [31:0] margin);
-    logic [1:0] first, second;
-    logic       pair;
-    pair   = 1'b1;
-    first  = 2'd0;
-    second = 2'd0;
-    choose = 3'b000;
+  function automatic logic [5:0] pairing(input logic [3:0] pass);
     case (pass)
-      4'b0001: begin choose = 3'b100; pair = 1'b0; end
-      4'b0010: begin choose = 3'b101; pair = 1'b0; end
-      4'b0100: begin choose = 3'b110; pair = 1'b0; end
-      4'b1000: begin choose = 3'b111; pair = 1'b0; end
-      4'b0011: begin first = 2'd0; second = 2'd1; end
-      4'b0110: begin first = 2'd1; second = 2'd2; end
-      4'b1100: begin first = 2'd2; second = 2'd3; end
-      4'b1001: begin first = 2'd3; second = 2'd0; end
-      4'b0101: begin first = 2'd0; second = 2'd2; end
-      4'b1010: begin first = 2'd1; second = 2'd3; end
-      4'b1111: begin first = 2'd1; second = 2'd2; end
-      4'b0111: begin choose = 3'b101; pair = 1'b0; end
-      4'b1110: begin choose = 3'b110; pair = 1'b0; end
-      4'b1101: begin choose = 3'b111; pair = 1'b0; end
-      4'b1011: begin choose = 3'b100; pair = 1'b0; end
-      default: pair = 1'b0;
+      4'b0001: pairing = {2'b10, 2'd0, 2'd0};
+      4'b0010: pairing = {2'b10, 2'd0, 2'd1};
+      4'b0100: pairing = {2'b10, 2'd0, 2'd2};
+      4'b1000: pairing = {2'b10, 2'd0, 2'd3};
+      4'b0011: pairing = {2'b11, 2'd1, 2'd0};
+      4'b0110: pairing = {2'b11, 2'd2, 2'd1};
+      4'b1100: pairing = {2'b11, 2'd3, 2'd2};
+      4'b1001: pairing = {2'b11, 2'd0, 2'd3};
+      4'b0101: pairing = {2'b11, 2'd2, 2'd0};
+      4'b1010: pairing = {2'b11, 2'd3, 2'd1};
+      4'b1111: pairing = {2'b11, 2'd2, 2'd1};
+      4'b0111: pairing = {2'b10, 2'd0, 2'd1};
+      4'b1110: pairing = {2'b10, 2'd0, 2'd2};
+      4'b1101: pairing = {2'b10, 2'd0, 2'd3};
+      4'b1011: pairing = {2'b10, 2'd0, 2'd0};
+      default: pairing = '0;
     endcase
-    if (pair)
-      choose = (margin[8*second +: 8] >= margin[8*first +: 8]) ? {1'b1, second} : {1'b1, first};
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -168,7 +162,8 @@ module tx_sequencer #(
   // ----------------------------------------------------------------------------
 
   state_t      state;
-  logic [15:0] step_cycles;
+  logic [15:0] step_cycles, step_next;
+  logic        step_carry;
   logic [5:0]  settle_count;
   logic [3:0]  decision_count;
   logic        bias_low;
@@ -178,13 +173,16 @@ module tx_sequencer #(
   logic [9:0]  swing_low_sum;
   logic signed [10:0] swing_measured;
   logic [4:0]  swing_code;
-  logic [DIVIDEND_BITS-1:0] swing_product, dividend, quotient;
+  logic [DIVIDEND_BITS:0]   dividend;
+  logic [DIVIDEND_BITS-1:0] quotient;
   logic [10:0] remainder;
   logic [4:0]  divide_step;
 
   logic [1:0]  train_mark;
   logic [3:0]  mark_period;
   logic [3:0]  failed;
+  logic        choice_found, choice_pair;
+  logic [1:0]  choice_second, choice_first;
 
   logic [4:0]  index;
   logic        bisecting;
@@ -235,6 +233,7 @@ module tx_sequencer #(
   logic signed [17:0]   scale_den;
   logic signed [19:0]   scale_num;
   logic signed [17:0]   scale_den24, scale_num24, scale_den3, scale_den25, scale_num25;
+  logic signed [19:0]   scale_near;
 
   // ----------------------------------------------------------------------------
   // Decision timing
@@ -250,16 +249,27 @@ module tx_sequencer #(
   assign decided  = deciding && decision_count == 4'(DECISION_CYCLES - 1);
   assign above    = swap ? !decision : decision;
 
+  // step counter, cleared as a step starts and held at its top
+  logic bias_passed, step_clear;
+
+  assign bias_passed = decided && swap && bias_low && decision;
+  assign step_clear  = (state == IDLE && start) || (state == BIAS && bias_passed)
+                    || state == SWING_FINISH || (state == TRAIN_PICK && choice_found);
+  assign {step_carry, step_next} = 17'(step_cycles) + 17'd1;
+
   // ----------------------------------------------------------------------------
   // Bisection
   // ----------------------------------------------------------------------------
   // low counts the taps below the node in one polarity, so the sum of both
   // polarities is twice the node in taps with the comparator's offset gone.
+  //
+  // The midpoints are registers that follow low and high a cycle late. A
+  // search's bounds change only on its own decision, after which the other
+  // polarity's tap is shown for a whole decision. Outside a search the
+  // bounds and midpoints are held at their start, so a search that begins
+  // the cycle after bisecting is set starts from them.
 
   logic [8:0] middle0, middle1;
-
-  assign middle0 = (low0 + high0) >> 1;
-  assign middle1 = (low1 + high1) >> 1;
 
   // ----------------------------------------------------------------------------
   // Ratio of one candidate set
@@ -416,38 +426,47 @@ module tx_sequencer #(
   // Swing arithmetic
   // ----------------------------------------------------------------------------
   // code' = round((OFFSET + code) x target / measured) - OFFSET, in integers
-  // as floor((2 (OFFSET + code) target + measured) / (2 measured)), with the
-  // product in one cycle, the dividend in the next, then one quotient bit a
-  // cycle.
+  // as floor((2 (OFFSET + code) target + measured) / (2 measured)).
+  //
+  // measured, the code-15 sum less the code-31 sum, is formed in the first
+  // cycle from the code-31 sum left in its register. The dividend is then
+  // built by shift and add, one bit of OFFSET + code a cycle from the low
+  // end. Its register starts at measured x 2^7, so that after the seven
+  // shifts it holds the product plus measured. Then comes one quotient bit
+  // a cycle, and the answer and its distance from the code take a register
+  // stage each.
+
+  localparam int         SCALE_BITS   = 7;
+  localparam logic [4:0] PRODUCT_LAST = 5'(SCALE_BITS + 1);
+  localparam logic [4:0] DIVIDE_LAST  = PRODUCT_LAST + 5'(DIVIDEND_BITS);
+  localparam logic [4:0] ANSWER_READY = DIVIDE_LAST + 5'd2;
 
   logic [11:0] divisor, partial;
+  logic [12:0] difference;
+  logic signed [12:0] product_sum;
   logic        measured_positive;
-  logic [4:0]  answer;
-  logic        answer_in_range;
+  logic [4:0]  quotient_code, answer;
+  logic        quotient_in_range, answer_in_range;
   logic        answer_near;
 
-  logic [7:0] swing_scale;
-
-  assign swing_scale       = 8'(2 * (OFFSET + int'(swing_code)));
   assign measured_positive = swing_measured > 0;
   assign divisor           = {swing_measured[10:0], 1'b0};
   assign partial           = {remainder, dividend[DIVIDEND_BITS-1]};
+  assign difference        = {1'b0, partial} - {1'b0, divisor};
+  assign product_sum       = $signed(dividend[DIVIDEND_BITS:SCALE_BITS])
+                           + $signed({2'b00, quotient[0] ? swing_target : 10'd0, 1'b0});
 
   always_comb begin
-    answer_in_range = 1'b0;
+    quotient_in_range = 1'b0;
     if (!measured_positive || quotient > DIVIDEND_BITS'(OFFSET + 31))
-      answer = 5'd31;
+      quotient_code = 5'd31;
     else if (quotient < DIVIDEND_BITS'(OFFSET))
-      answer = 5'd0;
+      quotient_code = 5'd0;
     else begin
-      answer          = 5'(quotient - DIVIDEND_BITS'(OFFSET));
-      answer_in_range = 1'b1;
+      quotient_code     = 5'(quotient - DIVIDEND_BITS'(OFFSET));
+      quotient_in_range = 1'b1;
     end
   end
-
-  // swing_code holds the previous answer from the second reading on
-  assign answer_near = (answer >= swing_code) ? answer - swing_code <= 5'd1
-                                              : swing_code - answer <= 5'd1;
 
   // ----------------------------------------------------------------------------
   // Outputs
@@ -487,7 +506,7 @@ module tx_sequencer #(
         tap       = swap ? (middle1[8] ? 8'd255 : middle1[7:0])
                          : (middle0[8] ? 8'd255 : middle0[7:0]);
       end
-      TRAIN, TRAIN_PICK: begin
+      TRAIN, TRAIN_PAIR, TRAIN_PICK: begin
         override       = OVERRIDE_MARK;
         phase_override = 1'b1;
         train_phase    = 2'(index);
@@ -519,9 +538,10 @@ module tx_sequencer #(
     end
   end
 
-  logic [2:0] choice;
+  logic [1:0] choice;
 
-  assign choice = choose(~failed, phase_margin);
+  assign choice = choice_pair && phase_margin[8*choice_second +: 8] >= phase_margin[8*choice_first +: 8]
+                ? choice_second : choice_first;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -551,6 +571,8 @@ module tx_sequencer #(
       high0          <= 9'd256;
       low1           <= '0;
       high1          <= 9'd256;
+      middle0        <= 9'd128;
+      middle1        <= 9'd128;
       range_error    <= 1'b0;
       pick0          <= '0;
       pick1          <= '0;
@@ -579,7 +601,8 @@ module tx_sequencer #(
       // The ladder and the comparator's hold node settle for 9 periods after
       // a tap change, 8.8 ns to a tenth of a step at slow.
       comp_clock  <= deciding && decision_count == 4'(DECISION_CYCLES - 4);
-      step_cycles <= (step_cycles == 16'hffff) ? step_cycles : step_cycles + 16'd1;
+      if (step_clear)       step_cycles <= '0;
+      else if (!step_carry) step_cycles <= step_next;
 
       if (deciding) begin
         decision_count <= decided ? 4'd0 : decision_count + 4'd1;
@@ -588,10 +611,23 @@ module tx_sequencer #(
         settle_count <= settle_count + 6'd1;
       end
 
+      // bounds and midpoints
+      if (!bisecting) begin
+        low0    <= '0;
+        high0   <= 9'd256;
+        low1    <= '0;
+        high1   <= 9'd256;
+        middle0 <= 9'd128;
+        middle1 <= 9'd128;
+      end else begin
+        middle0 <= (low0 + high0) >> 1;
+        middle1 <= (low1 + high1) >> 1;
+      end
+
       // One bisection step for the swing readings and the trim points alike:
       // each decision narrows the search of its swap polarity, and a pair of
       // decisions ends an iteration. The states below start and end the
-      // searches; they come later, so their assignments take precedence.
+      // searches.
       if ((state == SWING_MEASURE || state == TRIM_MEASURE) && decided) begin
         if (!swap && low0 < high0) begin
           if (above) low0  <= middle0 + 9'd1;
@@ -614,9 +650,9 @@ module tx_sequencer #(
           if (start) begin
             state        <= BIAS;
             status       <= '0;
-            step_cycles  <= '0;
             settle_count <= '0;
             swap         <= 1'b0;
+            bisecting    <= 1'b0;
             pass_mask    <= '0;
           end
         end
@@ -625,10 +661,9 @@ module tx_sequencer #(
         BIAS: begin
           if (decided && !swap) begin
             bias_low <= !decision;
-          end else if (decided && swap && bias_low && decision) begin
+          end else if (bias_passed) begin
             state                <= SWING_SETTLE;
             status[BIAS_SETTLED] <= 1'b1;
-            step_cycles          <= '0;
             code_wait            <= '0;
             swing_pass           <= '0;
             swing_code           <= full_scale_code;
@@ -637,13 +672,9 @@ module tx_sequencer #(
             index                <= '0;
             bisecting            <= 1'b1;
             iteration            <= '0;
-            low0                 <= '0;
-            high0                <= 9'd256;
-            low1                 <= '0;
-            high1                <= 9'd256;
           end
           // the clock asserted for this period would reach an isolated comparator
-          if (step_cycles == bias_timeout && !(decided && swap && bias_low && decision)) begin
+          if (step_cycles == bias_timeout && !bias_passed) begin
             state                <= IDLE;
             comp_clock           <= 1'b0;
             status[BIAS_TIMEOUT] <= 1'b1;
@@ -671,10 +702,6 @@ module tx_sequencer #(
             settle_count <= '0;
             bisecting    <= 1'b1;
             iteration    <= '0;
-            low0         <= '0;
-            high0        <= 9'd256;
-            low1         <= '0;
-            high1        <= 9'd256;
             if (index[0]) begin
               state       <= SWING_DIVIDE;
               bisecting   <= 1'b0;
@@ -683,10 +710,11 @@ module tx_sequencer #(
           end
         end
 
-        // swing: the product, the dividend, then one quotient bit a cycle
+        // swing: the dividend over seven cycles, one quotient bit a cycle,
+        // then the answer
         SWING_DIVIDE: begin
           divide_step <= divide_step + 5'd1;
-          if (divide_step == 5'(DIVIDEND_BITS + 1)) state <= SWING_DECIDE;
+          if (divide_step == ANSWER_READY) state <= SWING_DECIDE;
         end
 
         // swing: an answer in range is applied and read again, and the step
@@ -703,10 +731,6 @@ module tx_sequencer #(
             index      <= '0;
             bisecting  <= 1'b1;
             iteration  <= '0;
-            low0       <= '0;
-            high0      <= 9'd256;
-            low1       <= '0;
-            high1      <= 9'd256;
           end else begin
             state   <= SWING_FINISH;
             fs_load <= 1'b1;
@@ -722,7 +746,6 @@ module tx_sequencer #(
         // the register takes the code at the end of this period, so fs holds
         SWING_FINISH: begin
           state       <= TRAIN;
-          step_cycles <= '0;
           index       <= '0;
           train_mark  <= '0;
           mark_period <= '0;
@@ -738,7 +761,7 @@ module tx_sequencer #(
             train_mark <= train_mark + 2'd1;
             if (train_mark == 2'd3) begin
               index <= index + 5'd1;
-              if (index == 5'd3) state <= TRAIN_PICK;
+              if (index == 5'd3) state <= TRAIN_PAIR;
             end
           end
           if (step_cycles == train_timeout) begin
@@ -747,24 +770,21 @@ module tx_sequencer #(
           end
         end
 
+        TRAIN_PAIR: state <= TRAIN_PICK;
+
         TRAIN_PICK: begin
           pass_mask <= ~failed;
-          if (choice[2]) begin
+          if (choice_found) begin
             state                 <= TRIM_MEASURE;
             status[PHASE_TRAINED] <= 1'b1;
             phase_load            <= 1'b1;
-            phase_found           <= choice[1:0];
-            step_cycles           <= '0;
+            phase_found           <= choice;
             index                 <= '0;
             settle_count          <= '0;
             bisecting             <= 1'b1;
             iteration             <= '0;
             swap                  <= 1'b0;
             decision_count        <= '0;
-            low0                  <= '0;
-            high0                 <= 9'd256;
-            low1                  <= '0;
-            high1                 <= 9'd256;
             range_error           <= 1'b0;
           end else begin
             state                <= IDLE;
@@ -781,10 +801,6 @@ module tx_sequencer #(
             settle_count <= '0;
             bisecting    <= 1'b1;
             iteration    <= '0;
-            low0         <= '0;
-            high0        <= 9'd256;
-            low1         <= '0;
-            high1        <= 9'd256;
             if (index == 5'(POINTS - 1)) begin
               state         <= TRIM_SEARCH;
               bisecting     <= 1'b0;
@@ -900,22 +916,27 @@ module tx_sequencer #(
   always_ff @(posedge clk) begin
     if (state == SWING_MEASURE && !bisecting) begin
       if (index[0])
-        swing_measured <= $signed({1'b0, swing_low_sum}) - $signed({1'b0, 10'(low0) + 10'(low1)});
+        swing_measured <= $signed({1'b0, 10'(low0) + 10'(low1)});
       else
         swing_low_sum  <= 10'(low0) + 10'(low1);
     end
 
     if (state == SWING_DIVIDE) begin
+      // quotient holds OFFSET + code while the product is built, and the
+      // seven shifts leave it clear for the division
       if (divide_step == 5'd0) begin
-        swing_product <= DIVIDEND_BITS'(swing_scale) * DIVIDEND_BITS'(swing_target);
+        swing_measured <= $signed({1'b0, swing_low_sum}) - swing_measured;
       end else if (divide_step == 5'd1) begin
-        dividend  <= DIVIDEND_BITS'(int'(swing_product) + int'(swing_measured));
+        dividend  <= {swing_measured[10], swing_measured, SCALE_BITS'(0)};
+        quotient  <= DIVIDEND_BITS'(OFFSET + int'(swing_code));
         remainder <= '0;
-        quotient  <= '0;
-      end else begin
+      end else if (divide_step <= PRODUCT_LAST) begin
+        dividend <= {product_sum, dividend[SCALE_BITS-1:1]};
+        quotient <= quotient >> 1;
+      end else if (divide_step <= DIVIDE_LAST) begin
         dividend <= dividend << 1;
-        if (partial >= divisor) begin
-          remainder <= 11'(partial - divisor);
+        if (!difference[12]) begin
+          remainder <= difference[10:0];
           quotient  <= {quotient[DIVIDEND_BITS-2:0], 1'b1};
         end else begin
           remainder <= partial[10:0];
@@ -923,6 +944,14 @@ module tx_sequencer #(
         end
       end
     end
+
+    answer          <= quotient_code;
+    answer_in_range <= quotient_in_range;
+    // swing_code holds the previous answer from the second reading on
+    answer_near     <= (answer >= swing_code) ? answer - swing_code <= 5'd1
+                                              : swing_code - answer <= 5'd1;
+
+    {choice_found, choice_pair, choice_second, choice_first} <= pairing(~failed);
 
     if (state == TRIM_MEASURE && !bisecting) sums[index] <= 10'(low0) + 10'(low1);
 
@@ -1013,13 +1042,14 @@ module tx_sequencer #(
       scale_den3  <= 18'(2 * 18'(scale_den)) + 18'(scale_den);
       scale_den25 <= scale_den24 + 18'(scale_den);
       scale_num25 <= scale_num24 + 18'(scale_num);
+      scale_near  <= 20'(4 * 20'(scale_num25)) - 20'(scale_den3);
       if (keep_best) begin
         best_above <= candidate_above;
         scale_den  <= 18'(candidate_den);
         scale_num  <= 20'(candidate_num);
       end else if (load_scale) begin
         scale_den  <= 18'(4 * 18'(scale_den25));
-        scale_num  <= 20'(4 * 20'(scale_num25)) - 20'(scale_den3);
+        scale_num  <= scale_near;
       end
       if (keep_chosen) chosen_codes <= candidate_codes;
     end
