@@ -721,7 +721,7 @@ Address Register          Fields                                   Reset
 8       bias_tap          [7:0] tap nearest 0.85 VDD               154
 9       full_scale_window [10:0] minimum, [26:16] maximum          575, 1054
 10      timeout           [15:0] bias, [31:16] training, periods   4096, 1024
-11      trim_timeout      [15:0] trim, load periods                8192
+11      trim_timeout      [15:0] trim, load periods                13312
 12      train_result      [3:0] passing phases (read only)         0
 13      full_scale        measured full scale, signed (read only)  0
 14      ratio             [17:0] numerator, [31:18] denominator    0
@@ -798,9 +798,10 @@ than one code away ends the step at that answer with bit 9. An answer
 outside 0 to 31 ends the step at the nearest end with bit 9. The third
 reading is there because the bias's current rises only 82 to 90% of 2% a
 code (section 5), so a first answer ten codes from 15 can fall two short
-(design note 38). One pass takes about 742 load periods, a step confirmed
-by its second reading about 1490 (0.95 µs) and one of three readings 2227,
-inside the swing time-out of 4096.
+(design note 38). One pass takes about 751 load periods, a step confirmed
+by its second reading about 1508 (0.97 µs) and one of three readings about
+2254, inside the swing time-out of 4096. Each reading's answer is found by
+shift-and-add and a one-bit-a-cycle divider, 29 load periods in all.
 
 Training sends code 1 in one symbol group of every load period and code 0
 elsewhere, after the FFE. The marked group steps through the four windows, 16
@@ -819,7 +820,13 @@ on both, which joins the two sides. With C the sum of the two readings of
 code 15, a code read on outp has the level 2m - C and one read on outn the
 level C - 2m, both in units of half a tap of the differential level. The
 full scale is the level of code 31 less that of code 0. The search scans the
-400 candidate sets twice, with the last level innermost. The first scan finds
+400 candidate sets twice, with the last level innermost, and takes a new set
+every seven load periods: the next set's levels, terms and their minimum are
+formed in short register stages while the previous set's cross products are
+built two radix-4 digits a cycle and compared. With an idle slot between the
+scans the search takes 803 × 7 = 5621 load periods, and the trim time-out of
+13,312 load periods covers it and the 4,980 of measurement with 26% to
+spare. The first scan finds
 the best ratio. The second keeps the widest set, the largest level of the top
 code less that of the bottom code, among the sets whose ratio lies within 0.03
 of the best and not below 0.93 (a set below 0.93 is kept only when the best is

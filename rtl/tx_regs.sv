@@ -123,7 +123,7 @@ module tx_regs (
       bias_tap        <= 8'd154;
       full_scale_code <= 5'd15;
       swing_target    <= SWING_TARGET_RESET;
-      swing_timeout   <= 16'd4096;   // three readings take 2227 periods
+      swing_timeout   <= 16'd4096;   // three readings take about 2254 periods
       full_scale_min  <= 11'd575;
       full_scale_max  <= 11'd1054;
       bias_timeout    <= 16'd4096;
