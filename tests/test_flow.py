@@ -261,3 +261,58 @@ def test_derate_in_constraints():
     commands = [" ".join(line.split()) for line in sdc_commands()]
     assert "set_timing_derate -early 0.95" in commands
     assert "set_timing_derate -late 1.05" in commands
+
+
+# ------------------------------------------------------------------------------
+# Bench entry
+# ------------------------------------------------------------------------------
+# The flow itself is replaced by a run that writes the test inputs, so that
+# what is checked is the folder, the order of the steps and the printing.
+
+def fake_run(monkeypatch, violations):
+    runs = []
+
+    def make(folder, env, config, *targets, log):
+        runs.append((folder, targets[0]))
+        if targets[0] == "finish":
+            logs = folder / "logs" / "asap7" / "tx_logic" / "base"
+            reports = folder / "reports" / "asap7" / "tx_logic" / "base"
+            logs.mkdir(parents=True)
+            reports.mkdir(parents=True)
+            for name, text in step_logs().items():
+                (logs / name).write_text(text)
+            (reports / "synth_stat.txt").write_text(case("synth_stat.txt"))
+            (reports / "5_route_drc.rpt").write_text(violations)
+            return ""
+        return case("readback.txt")
+    monkeypatch.setattr(flow, "make", make)
+    return runs
+
+
+def test_entry_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    runs = fake_run(monkeypatch, case("route_drc.txt"))
+    flow.main([])
+    assert runs == [(tmp_path / "orfs", "finish"), (tmp_path / "orfs", "run")]
+    out = capsys.readouterr().out
+    for line in ("setup_slack_ns = -0.0125", "hold_slack_ns = 0.00875", "derate_pct = 5",
+                 "route_violations = 2", "cells = 12", "flops = 6", "route_peak_mb = 4096"):
+        assert f"\n{line}\n" in out
+    assert "setup at slow: -0.0125 ns from sequencer/ratio_reg[3]$_DFF_P_/CLK" in out
+
+
+def test_entry_with_a_report_that_disagrees_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    fake_run(monkeypatch, "")
+    with pytest.raises(flow.FlowError, match="leaves 2 violations and its report lists 0"):
+        flow.main([])
+
+
+def test_failed_make_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("finish:\n\t@echo routing failed; exit 3\n")
+    with pytest.raises(flow.FlowError, match="make finish exited with 2:\nrouting failed"):
+        flow.main([])
