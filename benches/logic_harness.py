@@ -132,7 +132,9 @@ async def start(dut):
     for _ in range(4):
         await FallingEdge(dut.load_clk)
     dut.rst_n.value = 1
-    await FallingEdge(dut.load_clk)
+    # the logic leaves reset two load edges after rst_n
+    for _ in range(3):
+        await FallingEdge(dut.load_clk)
 
 
 async def write(dut, address, data):

@@ -30,6 +30,23 @@ module tx_logic (
   localparam logic [1:0] SOURCE_PRBS15 = 2'd2;
 
   // ----------------------------------------------------------------------------
+  // Reset synchroniser
+  // ----------------------------------------------------------------------------
+  // rst_n asserts every flop at once and is released two load edges later
+  // from a flop, so the reset tree has a whole load cycle and rst_n itself
+  // needs no timing.
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge load_clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // ----------------------------------------------------------------------------
   // Registers and sequencer
   // ----------------------------------------------------------------------------
 
@@ -63,7 +80,7 @@ module tx_logic (
 
   tx_regs regs (
     .clk             (load_clk),
-    .rst_n           (rst_n),
+    .rst_n           (reset_n),
     .addr            (reg_addr),
     .wdata           (reg_wdata),
     .we              (reg_we),
@@ -106,7 +123,7 @@ module tx_logic (
 
   tx_sequencer sequencer (
     .clk             (load_clk),
-    .rst_n           (rst_n),
+    .rst_n           (reset_n),
     .start           (start),
     .rb              (rb),
     .decision        (decision),
@@ -154,7 +171,7 @@ module tx_logic (
 
   tx_ffe_table ffe_table (
     .clk         (load_clk),
-    .rst_n       (rst_n),
+    .rst_n       (reset_n),
     .pre         (pre),
     .main        (main),
     .post        (post),
@@ -180,8 +197,8 @@ module tx_logic (
 
   assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
 
-  always_ff @(posedge word_clk or negedge rst_n) begin
-    if (!rst_n) word_toggle <= 1'b0;
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) word_toggle <= 1'b0;
     else        word_toggle <= !word_toggle;
   end
 
@@ -225,8 +242,8 @@ module tx_logic (
   assign phase_next = phase_override ? train_phase : retimer_phase;
   assign fs         = fs_override ? fs_code : full_scale_code;
 
-  always_ff @(posedge load_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge load_clk or negedge reset_n) begin
+    if (!reset_n) begin
       s   <= 2'd2;
       lat <= 4'b0110;
     end else begin
@@ -243,7 +260,7 @@ module tx_logic (
     .clk         (load_clk),
     .bank_ck0    (bank_ck0),
     .bank_ck180  (bank_ck180),
-    .rst_n       (rst_n),
+    .rst_n       (reset_n),
     .word_toggle (word_toggle),
     .word_codes  (word_codes),
     .enable      (enable),
