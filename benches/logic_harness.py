@@ -138,18 +138,21 @@ async def start(dut):
 
 
 async def write(dut, address, data):
+    """The bus is taken into flops, so the register holds the data one edge later."""
     await FallingEdge(dut.load_clk)
     dut.reg_addr.value = address
     dut.reg_wdata.value = data & 0xFFFFFFFF
     dut.reg_we.value = 1
     await FallingEdge(dut.load_clk)
     dut.reg_we.value = 0
+    await FallingEdge(dut.load_clk)
 
 
 async def read(dut, address):
-    """Read data is registered, so it is taken one load edge after the address."""
+    """Read data returns two load edges after the address."""
     await FallingEdge(dut.load_clk)
     dut.reg_addr.value = address
+    await FallingEdge(dut.load_clk)
     await FallingEdge(dut.load_clk)
     return value(dut.reg_rdata)
 

@@ -35,6 +35,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 export ADDER_MAP_FILE =
 
+# ABC maps each kept module against its own worst path, so the word clock's
+# FFE does not set the depth of the load clock's sequencer.
+
+export SYNTH_HIERARCHICAL = 1
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
@@ -42,10 +47,17 @@ export ADDER_MAP_FILE =
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.50
 
 # ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
 
 export HOLD_SLACK_MARGIN = 20
+
+# Repair and routing stop after a fixed number of passes, so a run that
+# cannot close ends with its figures instead of running on.
+
+export TNS_END_PERCENT             = 10
+export MAX_REPAIR_TIMING_ITER      = 200
+export DETAILED_ROUTE_END_ITERATION = 6

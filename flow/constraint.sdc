@@ -68,10 +68,28 @@ set_output_delay -clock ld0   -min 0  $launch_ld0
 # Registers, controls and the trim's outputs are read by flops or static
 # blocks on the load clock, which keep half a cycle for wiring and setup.
 
-set control_outputs [get_ports {reg_rdata[*] s[*] lat[*] tap[*] fs[*] swap comp_en comp_clock sense_sel}]
+set control_outputs [get_ports {reg_rdata[*] comp_clock}]
 
 set_output_delay -clock load_clk -max 320 $control_outputs
 set_output_delay -clock load_clk -min 0   $control_outputs
+
+# The phase select, the retimer latches, the bias trim, the ladder tap and the
+# comparator's swap, enable and sense switch are static inputs of the analog
+# blocks. Each is held for at least nine load periods before a decision or a
+# data window uses it, so they are given the whole cycle.
+
+set static_outputs [get_ports {s[*] lat[*] tap[*] fs[*] swap comp_en sense_sel}]
+
+set_output_delay -clock load_clk -max 0 $static_outputs
+set_output_delay -clock load_clk -min 0 $static_outputs
+
+# ------------------------------------------------------------------------------
+# Reset
+# ------------------------------------------------------------------------------
+# rst_n only clears the two flops of the reset synchroniser, which release
+# the logic from a flop of their own.
+
+set_false_path -from [get_ports rst_n]
 
 # ------------------------------------------------------------------------------
 # Loads

@@ -31,14 +31,25 @@ class FlowError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def synthesis(text, design):
-    """cells, area_um2 and flops of the synthesised netlist from yosys's stat report."""
-    area = re.findall(rf"^\s*Chip area for module '\\{design}': ({NUMBER})\s*$", text, re.MULTILINE)
+    """cells, area_um2 and flops of the synthesised netlist from yosys's stat report.
+
+    A hierarchical netlist is read from its design hierarchy section, which
+    counts every module's cells once.
+    """
+    modules = re.findall(r"^=== (.+) ===$", text, re.MULTILINE)
+    if "design hierarchy" in modules:
+        kind, heading = "top module", "=== design hierarchy ==="
+    elif len(modules) > 1:
+        raise FlowError(f"synthesis report holds {len(modules)} modules and no design hierarchy")
+    else:
+        kind, heading = "module", f"=== {design} ==="
+    area = re.findall(rf"^\s*Chip area for {kind} '\\{design}': ({NUMBER})\s*$", text, re.MULTILINE)
     if len(area) != 1:
         raise FlowError(f"synthesis report gives the area of {design} {len(area)} times")
-    section = text.split(f"=== {design} ===", 1)
+    section = text.split(heading, 1)
     if len(section) != 2:
         raise FlowError(f"synthesis report has no section for {design}")
-    body = section[1].split("Chip area for module", 1)[0]
+    body = section[1].split("Chip area for", 1)[0]
     cells = re.findall(rf"^\s*(\d+)\s+{NUMBER}\s+cells\s*$", body, re.MULTILINE)
     if len(cells) != 1:
         raise FlowError(f"synthesis report gives the cell count {len(cells)} times")

@@ -81,9 +81,9 @@ module tx_logic (
   tx_regs regs (
     .clk             (load_clk),
     .rst_n           (reset_n),
-    .addr            (reg_addr),
-    .wdata           (reg_wdata),
-    .we              (reg_we),
+    .bus_addr        (reg_addr),
+    .bus_wdata       (reg_wdata),
+    .bus_we          (reg_we),
     .rdata           (reg_rdata),
     .busy            (busy),
     .table_pending   (table_pending),

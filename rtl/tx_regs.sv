@@ -5,9 +5,9 @@
 module tx_regs (
   input  logic               clk,
   input  logic               rst_n,
-  input  logic [4:0]         addr,
-  input  logic [31:0]        wdata,
-  input  logic               we,
+  input  logic [4:0]         bus_addr,
+  input  logic [31:0]        bus_wdata,
+  input  logic               bus_we,
   output logic [31:0]        rdata,
   input  logic               busy,
   input  logic               table_pending,
@@ -71,6 +71,27 @@ module tx_regs (
 
   // 2 x 108 ladder steps, the far end's 0.40 Vppd x VDD / 0.70 V over 16 of 62 units
   localparam logic [9:0] SWING_TARGET_RESET = 10'd216;
+
+  // ----------------------------------------------------------------------------
+  // Host bus
+  // ----------------------------------------------------------------------------
+  // The host's address, data and write enable are taken into flops first, so
+  // a write lands one load edge later and a read returns two edges after its
+  // address, and no path runs from the host's flops through the decode.
+
+  logic [4:0]  addr;
+  logic [31:0] wdata;
+  logic        we;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) we <= 1'b0;
+    else        we <= bus_we;
+  end
+
+  always_ff @(posedge clk) begin
+    addr  <= bus_addr;
+    wdata <= bus_wdata;
+  end
 
   // ----------------------------------------------------------------------------
   // FFE presets
@@ -170,9 +191,6 @@ module tx_regs (
   // ----------------------------------------------------------------------------
   // Reads
   // ----------------------------------------------------------------------------
-
-  // The read data leaves from flops, a load cycle after the address, so the
-  // host's read path does not run through the register file in one cycle.
 
   logic [31:0] read_value;
 

@@ -41,6 +41,14 @@ def test_garbled_synthesis_report_fails(edit, message):
         flow.synthesis(edit(case("synth_stat.txt")), "tx_logic")
 
 
+def test_hierarchical_synthesis_counts_every_module_once():
+    assert flow.synthesis(case("synth_stat_hierarchy.txt"), "tx_logic") == {
+        "cells": 10, "area_um2": 4.5, "flops": 7}
+    cut = case("synth_stat_hierarchy.txt").split("=== design hierarchy ===")[0]
+    with pytest.raises(flow.FlowError, match="2 modules and no design hierarchy"):
+        flow.synthesis(cut, "tx_logic")
+
+
 def test_synthesis_of_another_design_fails():
     with pytest.raises(flow.FlowError, match="area of tx_prbs 0 times"):
         flow.synthesis(case("synth_stat.txt"), "tx_prbs")

@@ -71,7 +71,7 @@ module tb_reset;
   task automatic read_register(input logic [4:0] address, output logic [31:0] data);
     @(negedge load_clk);
     reg_addr = address;
-    @(negedge load_clk);
+    repeat (2) @(negedge load_clk);
     data = reg_rdata;
   endtask
 

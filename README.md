@@ -89,8 +89,11 @@ netlist in `build/kit`):
 | `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, 60 to 95 minutes on 8 cores; `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
-Other targets: `make sim BENCH=swing CORNER=slow` runs one bench at one
-corner, `make clock-path` runs the clock-path bench at every corner, `make
+Other targets: `make flow` takes the logic through the kit's stock OpenROAD
+flow (`flow/`, about 25 to 40 minutes on 3 cores; the flow's step logs are
+in `build/flow/orfs/logs/asap7/tx_logic/base/` while it runs) and prints its
+slack, route violations, cell count and step times, `make sim BENCH=swing
+CORNER=slow` runs one bench at one corner, `make clock-path` runs the clock-path bench at every corner, `make
 logic` runs the logic bench, `make crossed-corners` runs each block's
 shortest bench at the crossed corners and records the result in
 `doc/results/crossed_corners.rst`, `make wire2x` runs the lane, return loss,
@@ -117,9 +120,10 @@ and must not be edited.
 
 ## Tools and packages
 
-ngspice 45 with the kit's BSIM-CMG models through OSDI, Python 3.11 with
-numpy, scipy, scikit-rf, matplotlib, pytest and cocotb (versions in
-`requirements.txt`). scipy 1.18 needs Python 3.12, so 1.17.1 is pinned.
+ngspice 45 with the kit's BSIM-CMG models through OSDI, Icarus Verilog 13,
+Yosys with its built-in SystemVerilog reader, OpenROAD with the
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11 with numpy, scipy,
+scikit-rf, matplotlib, pytest and cocotb (versions in `requirements.txt`). scipy 1.18 needs Python 3.12, so 1.17.1 is pinned.
 
 ## Status
 
