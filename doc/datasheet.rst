@@ -679,11 +679,11 @@ word_clk       1     in        word clock, rises with every other load edge
 load_clk       1     in        load clock, a buffered copy of ld0
 bank_ck0       1     in        clock of the bank taken on ld180, a copy of ld0
 bank_ck180     1     in        clock of the bank taken on ld0, a copy of ld180
-rst_n          1     in        asynchronous reset, active low
+rst_n          1     in        reset, active low, asserted at once, released two load edges later
 reg_addr       5     in        register address
 reg_wdata      32    in        write data
-reg_we         1     in        write enable, sampled on the load edge
-reg_rdata      32    out       read data of reg_addr, registered on the load edge
+reg_we         1     in        write enable, taken into a flop with the address and data
+reg_rdata      32    out       read data, two load edges after reg_addr
 word           64    in        Gray-coded symbols, sampled on the word edge
 launch         80    out       bit cell*16 + stream*4 + input, cell 0 = weight 16
 s              2     out       retimer phase, registered
@@ -850,6 +850,54 @@ that is x or z. The model reference of the trim is ``model/rlm.py``, whose
 the model, and ``launch_words(params, result, periods)`` the launch vectors
 that the RTL then sends. ``benches/plot_training.py`` draws the training
 trace in ``doc/plots/training_trace.png`` (made on the model of the typical corner).
+
+7.7 Layout
+----------
+
+The logic is laid out by the kit's stock OpenROAD flow, driven by
+``flow/flow.py`` with ``flow/config.mk`` and ``flow/constraint.sdc`` (the
+flow bench, ``make flow``). Synthesis keeps the hierarchy of the larger
+modules, so that ABC maps the sequencer's control apart from the search's
+adds and the word-clock FFE. Every later step times and repairs the kit's
+slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty at once, with
+a 5% derate (late 1.05, early 0.95) set in the constraints and read back from
+the timer. Timing repair stops after 200 passes on the worst tenth of the
+failing endpoints, and detailed routing after one pass, so that a run that
+cannot close ends with its figures.
+
+The table gives the constraints of the ports.
+
+============================== ============================================================
+Ports                          Budget
+============================== ============================================================
+load_clk, bank_ck0             640 ps, bank_ck0 a copy of ld0
+bank_ck180                     640 ps, rising 320 ps after load_clk
+word_clk                       1280 ps, rising with every other load_clk rise
+reg_*, rb, decision            input delay 320 ps (40 ps at hold) on load_clk
+word                           input delay 640 ps (40 ps at hold) on word_clk
+launch (inputs 0, 1)           output delay 60 ps against ld180, virtual
+launch (inputs 2, 3)           output delay 60 ps against ld0, virtual
+reg_rdata, comp_clock          output delay 100 ps on load_clk
+s, lat, tap, fs, swap,         output delay 0 on load_clk, held nine load periods
+comp_en, sense_sel             before use
+rst_n                          false path into the reset synchroniser
+============================== ============================================================
+
+The table gives the synthesis and the steps of one run on 3 threads of
+commit FLOW_COMMIT (layout figures, the flow run named).
+
+FLOW_TABLE
+
+The cell count is about twice the 10,000 to 14,000 that section 5 of the
+plan expected. The FFE alone takes 13,559 cells: its 32 outputs each select
+three table entries of 12 bits by level and add them, 36 four-way
+selections a symbol, and ABC maps each selection into about four cells. The
+kit's ripple adder map would save about 18% of the cells (23,796 against
+28,885 on an earlier netlist) and leave the sequencer further from the load
+cycle, and ABC's area script gave more cells, not fewer (15,534 against
+13,972 for the FFE alone, synthesis only). The sequencer's search keeps
+1,054 flops in its pipeline. The run's CPU time lies FLOW_BUDGET section 9's
+40 CPU minutes, and detailed routing needs about 9 GB against 4 GB.
 
 8. Model
 ========

@@ -672,3 +672,42 @@ includes the live compare, and busy includes the cycle in which the trimmed
 codes are loaded. With the word-clock copy taking the table on every word
 edge, complete or not, the same case reads 83 of 27,816 codes that belong to
 neither map (run of the case alone on that planted change, not committed).
+
+46. Logic through the stock flow
+================================
+
+The first full runs of the rebuilt logic through the stock flow met five
+failures on the way to a routed layout.
+
+The flow's setup repair made no progress while a path stayed far from
+closing. At the clock tree, 966 endpoints failed, and the worst stayed at
+-1,648 ps over about 1,376 passes in 12 minutes (commit e51f1aa, 3 threads,
+stopped by hand). Repair and detailed routing now stop after a fixed number
+of passes (flow/config.mk), so a run that cannot close ends with its
+figures.
+
+With the whole logic synthesised flat, the sequencer's control registers
+missed by as much as its search's adds. The flow's ABC script carries no
+delay target, so ABC maps against the module's worst path and relaxes every
+shorter path up to it. Synthesis now keeps the larger modules apart, the
+search's datapath is a module of its own (tx_trim_search), and synthesis fell
+from 14 minutes to under 2.
+
+Three port paths failed at placement that no module alone shows. The host
+bus ran from an input with half a cycle of budget through the address decode
+into the write enables of every register (-182 ps at slow, commit b8a676e),
+so the address, data and write enable are now taken into flops first. rst_n
+reached about 2,900 flops from an input in half a cycle, so a synchroniser
+now releases the reset from a flop, with a whole cycle for the reset tree.
+The decode of s ran into the transposition ahead of the launch banks
+(-289 ps), so s and the latch enables now leave from flops. After the clock
+tree the registered read data still missed (-146 ps), because the tree
+delays its launching edge while its output budget took no account of the
+tree on the receiving side, so that budget now covers only setup and wire.
+
+Detailed routing did not converge in the budget. The first pass on 3 threads
+took 16 minutes at 8.7 GB and left 6,300 violations, and the second about 18
+minutes at 9.4 GB and left 696 (commit 0d8ca8a, with repair turned off,
+stopped by hand). Global routing found no overflow at 13.9% usage, so the
+violations lie at the pins of a dense placement of about 27,000 cells. The
+flow now routes one pass, and the row stays open.

@@ -10,6 +10,11 @@ PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME        = tx_logic
 export PLATFORM           = asap7
+
+# Three threads leave the sign-off's simulations their cores, and a fixed
+# count gives the same placement and routing on every machine.
+
+export NUM_CORES          = 3
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
@@ -56,8 +61,11 @@ export PLACE_DENSITY     = 0.50
 export HOLD_SLACK_MARGIN = 20
 
 # Repair and routing stop after a fixed number of passes, so a run that
-# cannot close ends with its figures instead of running on.
+# cannot close ends with its figures instead of running on. One pass of
+# detailed routing takes 16 minutes on 3 cores here, and the antenna repair
+# after it would route again, so it is left out while routing stops short.
 
-export TNS_END_PERCENT             = 10
-export MAX_REPAIR_TIMING_ITER      = 200
-export DETAILED_ROUTE_END_ITERATION = 6
+export TNS_END_PERCENT              = 10
+export MAX_REPAIR_TIMING_ITER       = 200
+export DETAILED_ROUTE_END_ITERATION = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1

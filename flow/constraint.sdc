@@ -65,12 +65,14 @@ set_output_delay -clock ld0   -min 0  $launch_ld0
 # ------------------------------------------------------------------------------
 # Other outputs
 # ------------------------------------------------------------------------------
-# Registers, controls and the trim's outputs are read by flops or static
-# blocks on the load clock, which keep half a cycle for wiring and setup.
+# The read data and the comparator's clock enable leave from flops and are
+# taken by flops on the load clock outside, whose clock comes from the same
+# divider through a tree of like depth. The 100 ps cover their setup and the
+# wire, because the logic's own tree already delays the launching edge.
 
 set control_outputs [get_ports {reg_rdata[*] comp_clock}]
 
-set_output_delay -clock load_clk -max 320 $control_outputs
+set_output_delay -clock load_clk -max 100 $control_outputs
 set_output_delay -clock load_clk -min 0   $control_outputs
 
 # The phase select, the retimer latches, the bias trim, the ladder tap and the
