@@ -862,8 +862,8 @@ adds and the word-clock FFE. Every later step times and repairs the kit's
 slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty at once, with
 a 5% derate (late 1.05, early 0.95) set in the constraints and read back from
 the timer. Timing repair stops after 200 passes on the worst tenth of the
-failing endpoints, and detailed routing after one pass, so that a run that
-cannot close ends with its figures.
+failing endpoints, and detailed routing after its first optimisation pass,
+so that a run that cannot close ends with its figures.
 
 The table gives the constraints of the ports.
 
@@ -884,9 +884,37 @@ rst_n                          false path into the reset synchroniser
 ============================== ============================================================
 
 The table gives the synthesis and the steps of one run on 3 threads of
-commit FLOW_COMMIT (layout figures, the flow run named).
+commit d4c8133, the flow bench of its sign-off run in ``.ci/run`` (layout
+figures).
 
-FLOW_TABLE
+========================== ============ =========== ===============
+Step                       Wall, min    CPU, min    Peak memory
+========================== ============ =========== ===============
+Synthesis                  2.4          2.0
+Floorplan                  2.3          2.4
+Placement                  7.2          10.2
+Clock tree                 2.9          5.0
+Global and detailed route  55.2         155.2       8.8 GB
+Finish                     3.5          4.1
+Total                      73.5         179.0
+========================== ============ =========== ===============
+
+The same run gave the following figures.
+
+========================================== ======================================
+Figure                                     Value
+========================================== ======================================
+Cells, area and flops after synthesis      27,128, 3,533.6 µm², 2,961
+Worst setup slack, slow / fast             -0.044 ns / +0.118 ns
+Worst hold slack, slow / fast              +0.050 ns / +0.022 ns
+Derate read back from the timer            late 1.050, early 0.950 (5%)
+Detailed-route violations                  723
+========================================== ======================================
+
+The worst setup path at slow is the reset's release from the synchroniser
+into the bank_ck180 flops, which has half a load cycle. Global routing took
+about 11 minutes of the route step, and detailed routing its first pass and
+one optimisation pass.
 
 The cell count is about twice the 10,000 to 14,000 that section 5 of the
 plan expected. The FFE alone takes 13,559 cells: its 32 outputs each select
@@ -896,8 +924,8 @@ kit's ripple adder map would save about 18% of the cells (23,796 against
 28,885 on an earlier netlist) and leave the sequencer further from the load
 cycle, and ABC's area script gave more cells, not fewer (15,534 against
 13,972 for the FFE alone, synthesis only). The sequencer's search keeps
-1,054 flops in its pipeline. The run's CPU time lies FLOW_BUDGET section 9's
-40 CPU minutes, and detailed routing needs about 9 GB against 4 GB.
+1,054 flops in its pipeline. The run took 179 CPU minutes against the 40 of
+section 9, about 4.5 times, and detailed routing 8.8 GB against 4 GB.
 
 8. Model
 ========

@@ -710,4 +710,5 @@ took 16 minutes at 8.7 GB and left 6,300 violations, and the second about 18
 minutes at 9.4 GB and left 696 (commit 0d8ca8a, with repair turned off,
 stopped by hand). Global routing found no overflow at 13.9% usage, so the
 violations lie at the pins of a dense placement of about 27,000 cells. The
-flow now routes one pass, and the row stays open.
+router now stops after its first optimisation pass, which left 723
+violations in the sign-off run of commit d4c8133, and the row stays open.

@@ -61,9 +61,9 @@ export PLACE_DENSITY     = 0.50
 export HOLD_SLACK_MARGIN = 20
 
 # Repair and routing stop after a fixed number of passes, so a run that
-# cannot close ends with its figures instead of running on. One pass of
-# detailed routing takes 16 minutes on 3 cores here, and the antenna repair
-# after it would route again, so it is left out while routing stops short.
+# cannot close ends with its figures instead of running on. Detailed routing
+# stops after its first optimisation pass, and the antenna repair after it
+# would route again, so it is left out while routing stops short.
 
 export TNS_END_PERCENT              = 10
 export MAX_REPAIR_TIMING_ITER       = 200

@@ -54,6 +54,7 @@ stock flow with the project's configuration, as named.
        a reset synchroniser, a whole cycle for the static analog controls.
      - Control alone +30 ps, search alone -113 ps (a sum of two counts
        taken straight from the control's registers). Whole logic:
-       FLOW_FIGURE
+       -0.044 ns at slow and +0.118 ns at fast, from the
+       reset synchroniser into the bank_ck180 flops, with 27,128 cells
      - standalone synthesis of commit 6780656; flow bench on commit
-       FLOW_COMMIT
+       d4c8133 in its sign-off run

@@ -65,7 +65,7 @@ tips it one code lower (design note 44).
 | Smallest eye height, 127-symbol replay, mV (model) | 30.98 | 31.29 | 30.65 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.230 | ≥ 0.2 (stretch) |
 | Logic bench failures / cases / unknown outputs (logic) | 0 / 35 / 0 | | | 0 / ≥ 6 / 0 |
-| Flow setup, hold, violations, derate (flow) | not built | | | |
+| Flow setup / hold slack, ns, route violations, derate, % (flow, layout of the sign-off run of d4c8133) | -0.044 / +0.022 / 723 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
 
 Every binding row is met at every corner. The stretch row of the eye width
 at 1e-12 misses at slow (0.197 UI). The lane trained retimer phase 2 and
@@ -90,7 +90,7 @@ netlist in `build/kit`):
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make flow` takes the logic through the kit's stock OpenROAD
-flow (`flow/`, about 25 to 40 minutes on 3 cores; the flow's step logs are
+flow (`flow/`, about 75 minutes on 3 cores, 55 of them in routing; the flow's step logs are
 in `build/flow/orfs/logs/asap7/tx_logic/base/` while it runs) and prints its
 slack, route violations, cell count and step times, `make sim BENCH=swing
 CORNER=slow` runs one bench at one corner, `make clock-path` runs the clock-path bench at every corner, `make
@@ -130,19 +130,18 @@ scikit-rf, matplotlib, pytest and cocotb (versions in `requirements.txt`). scipy
 The lane carries 127 PRBS7 symbols without error at every corner, at the
 full-scale code, phase, level codes and preset that the logic found on each
 corner's model, and every binding row of the specification is met on
-schematic. The model now takes the DAC levels as the comparator reads them
-with clocks running, which lie 0.44 to 0.84% beyond the DC levels because
-overlapping quarter pulses lift each cell's tail (design note 40), and the
-trim path's readings agree with them within 0.11 mV. The mismatch run is one
-DC sweep a sample, checked against clocked levels at typical and fast. CI
-took 93 minutes on a clean clone of commit 37176b5 (5597 s), against an aim
-of 45. Its last 37 minutes shared the machine with a three-job CPU-time run
-of the decks, and all four lanes started their work before the deck at once,
-so each took 14 to 19 minutes before its deck and 41 to 53 after it. Since
-that run the model bench's sign-off run leaves out its clock-path run, which
-no row of it reads. A second run, on ad82d8d, failed: with other simulations
-beside it the dac bench passed its 30-minute time-out at typical and fast,
-and the time-outs are now 60 minutes, which `.ci/run` has not been run with
-(datasheet section 9). The logic's OpenROAD flow, its planted fault and the logic-to-launch constraint
+schematic. The logic has been rebuilt for the stock OpenROAD flow: the FFE
+takes its products from a shadow-built table kept as 62q + r over two word
+cycles, the trim search runs as a pipeline of short stages in a module of
+its own, and the host bus, s, the latch enables and the reset leave or enter
+through flops (datasheet sections 7.1 and 7.7, design notes 45 and 46). The
+flow bench routes it, and its hold and derate rows are met. Setup misses by
+0.044 ns at slow and detailed routing stops with 723 violations, both on the
+pending list with their attempts (`doc/attempts/flow_setup.rst`), and the
+logic has 27,128 cells where about 14,000 were planned. The `.ci/run` on a
+clean clone of commit d4c8133 with nothing else running took 97 minutes
+(5825 s), against the 60 to 70 of the plan, ending SIGNOFF OPEN: the flow
+bench alone took 74 minutes, 55 of them in routing. The planted layout
+fault, the logic-to-launch constraint and the readback with doubled wires
 are not built yet. Everything not yet met is on the pending list with its
 reason.
