@@ -721,7 +721,7 @@ Address Register          Fields                                   Reset
 8       bias_tap          [7:0] tap nearest 0.85 VDD               154
 9       full_scale_window [10:0] minimum, [26:16] maximum          575, 1054
 10      timeout           [15:0] bias, [31:16] training, periods   4096, 1024
-11      trim_timeout      [15:0] trim, load periods                13312
+11      trim_timeout      [15:0] trim, load periods                56320
 12      train_result      [3:0] passing phases (read only)         0
 13      full_scale        measured full scale, signed (read only)  0
 14      ratio             [17:0] numerator, [31:18] denominator    0
@@ -820,13 +820,13 @@ on both, which joins the two sides. With C the sum of the two readings of
 code 15, a code read on outp has the level 2m - C and one read on outn the
 level C - 2m, both in units of half a tap of the differential level. The
 full scale is the level of code 31 less that of code 0. The search scans the
-400 candidate sets twice, with the last level innermost, and takes a new set
-every seven load periods: the next set's levels, terms and their minimum are
-formed in short register stages while the previous set's cross products are
-built two radix-4 digits a cycle and compared. With an idle slot between the
-scans the search takes 803 × 7 = 5621 load periods, and the trim time-out of
-13,312 load periods covers it and the 4,980 of measurement with 26% to
-spare. The first scan finds
+400 candidate sets twice, with the last level innermost, on one shared
+21-bit adder that takes one add a load period. A set takes 49 load periods:
+its levels and ratio terms take 23, and the cross product of its compare is
+built one bit a step from the low end in 24. Between the scans 64 load
+periods form the bounds of the second scan, so the search takes
+800 × 49 + 64 = 39,264 load periods. The trim time-out of 56,320 load periods
+covers it and the 4,980 of measurement with 27% to spare. The first scan finds
 the best ratio. The second keeps the widest set, the largest level of the top
 code less that of the bottom code, among the sets whose ratio lies within 0.03
 of the best and not below 0.93 (a set below 0.93 is kept only when the best is

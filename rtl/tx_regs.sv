@@ -149,7 +149,7 @@ module tx_regs (
       full_scale_max  <= 11'd1054;
       bias_timeout    <= 16'd4096;
       train_timeout   <= 16'd1024;
-      trim_timeout    <= 16'd13312;  // 20 points 4980, search 5622, 26% margin
+      trim_timeout    <= 16'd56320;  // 20 points 4980, search 39265, 27% margin
     end else begin
       if (we) begin
         case (addr)

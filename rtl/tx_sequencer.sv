@@ -672,9 +672,7 @@ module tx_sequencer #(
   // ----------------------------------------------------------------------------
   // Data registers
   // ----------------------------------------------------------------------------
-  // Each of these is written before it is read, so none takes a reset. The
-  // search stages load on every cycle and settle one after another, because
-  // the picks hold for the six cycles of a candidate.
+  // Each of these is written before it is read, so none takes a reset.
 
   always_ff @(posedge clk) begin
     if (state == SWING_MEASURE && !bisecting) begin

@@ -24,327 +24,362 @@ module tx_trim_search (
 );
 
   // ----------------------------------------------------------------------------
-  // Trim points and search steps
+  // Ratio of one candidate set
   // ----------------------------------------------------------------------------
+  // A level is 2 sum - R on outp and R - 2 sum on outn, with R the sum of the
+  // two reference points. With a = V3 - V0 the ratio is
+  // min(3 ES1, 2 - 3 ES1, 3 ES2, 2 - 3 ES2). Each pair of terms lies
+  // symmetric about 1, so on halves of the levels
+  //
+  //   h      = a / 2 = R - s0 - s3
+  //   w1     = h + 3 (s0 - s1)
+  //   w2     = h + 3 (s3 - s2)
+  //   p      = max(|w1|, |w2|)
+  //   ratio  = (h - 2 p) / h
+  //
+  // A set only counts with h > 0. A sum is at most 512, so h lies within
+  // +-1024 and p is at most 2048.
+  //
+  // The first scan keeps the best ratio, a smaller p / h. With bh and bp the
+  // best set's h and p, a set is better when p bh - h bp < 0. The second scan
+  // keeps the widest set with a ratio of at least best - 0.03 and, when the
+  // best reaches 0.93, of at least 0.93. The larger of the two bounds is
+  // chosen once between the scans, and a set passes when
+  //
+  //   best - 0.03   h (200 bp + 3 bh) - p (200 bh) >= 0
+  //   0.93          h (7 bh) - p (200 bh)          >= 0
+  //
+  // Both compares are the sign of p wp - h wh, with wp = bh and wh = bp in the
+  // first scan and the negated weights of the bound in the second. Neither
+  // scan replaces its set on a tie, so the first of equal sets is kept. The
+  // product is built from the low bits of p and h upwards, one add a cycle,
+  // and halved after each bit, so that the accumulator needs only the
+  // weights' width. The final sign is the sign of the whole difference.
 
-  localparam int POINTS = 20;
-  localparam int REF_P  = 18;
-  localparam int REF_N  = 19;
-  localparam int LOWEST = 0;
-  localparam int TOP    = 17;
-
-  // Search: a candidate set every CANDIDATE_CYCLES, its ratio compare on the
-  // next set's cycles
-  localparam int         CANDIDATE_CYCLES = 7;
-  localparam logic [2:0] DIGITS_LAST      = 3'd3;
-  localparam logic [2:0] COMBINE          = 3'd4;
-  localparam logic [2:0] SIGN             = 3'd5;
-  localparam logic [2:0] CHOOSE           = 3'(CANDIDATE_CYCLES - 1);
-  localparam int         WIDE             = 31;
-
-  // Level code of trim points 0 to 17, as in the sequencer's point table
-  function automatic logic [4:0] code(input logic [4:0] index);
-    case (index)
-      5'd0:  code = 5'd0;
-      5'd1:  code = 5'd1;
-      5'd2:  code = 5'd2;
-      5'd3:  code = 5'd3;
-      5'd4:  code = 5'd8;
-      5'd5:  code = 5'd9;
-      5'd6:  code = 5'd10;
-      5'd7:  code = 5'd11;
-      5'd8:  code = 5'd12;
-      5'd9:  code = 5'd18;
-      5'd10: code = 5'd19;
-      5'd11: code = 5'd20;
-      5'd12: code = 5'd21;
-      5'd13: code = 5'd22;
-      5'd14: code = 5'd28;
-      5'd15: code = 5'd29;
-      5'd16: code = 5'd30;
-      5'd17: code = 5'd31;
-      default: code = 5'd15;
-    endcase
-  endfunction
+  localparam int WIDTH      = 21;
+  localparam int BITS       = 12;
+  localparam int LAST_STEP  = 48;
+  localparam int HORNER_END = 63;
 
   // ----------------------------------------------------------------------------
   // Registers
   // ----------------------------------------------------------------------------
 
-  logic [9:0]  sums [POINTS];
+  logic [1:0]              pick0, pick3;
+  logic [2:0]              pick1, pick2;
+  logic [5:0]              step;
+  logic                    second_scan, between, search_done;
+  logic                    best_valid, best_above, best_high, chosen_valid;
+  logic                    wider, keep, larger, sign;
 
-  logic [1:0]  pick0;
-  logic [2:0]  pick1, pick2;
-  logic [1:0]  pick3;
-  logic [2:0]  search_step;
-  logic        search_final;
-  logic        search_hold;
-  logic        search_done;
-  logic        best_valid;
-  logic        best_above;
-  logic        chosen_valid;
+  logic signed [WIDTH-1:0] accumulator;
+  logic [BITS-1:0]         half_span, peak;
+  logic signed [19:0]      weight_half;
+  logic signed [18:0]      weight_peak;
 
-  // Candidate in the compare
-  logic               candidate_valid, candidate_final, candidate_last, candidate_positive;
-  logic [19:0]        candidate_codes;
-  logic signed [13:0] candidate_num;
-  logic signed [11:0] candidate_den;
-  logic [2:0]         num_digits [8];
-  logic [2:0]         den_digits [8];
-  logic               candidate_above, candidate_wider;
-  logic               negative;
-
-  // Search data, halved levels and ratios (see the ratio section)
-  logic [10:0]          reference;
-  logic signed [11:0]   full_reach;
-  logic [9:0]           selected0, selected1, selected2, selected3;
-  logic signed [11:0]   upper;
-  logic signed [10:0]   rise1, rise2, rise1_next, rise2_next;
-  logic [9:0]           selected3_next;
-  logic signed [11:0]   half_span [3:6];
-  logic signed [12:0]   inner1, inner2, outer1, outer2;
-  logic signed [13:0]   term1, term2, term3, term4;
-  logic signed [13:0]   held1, held2, held3, held4;
-  logic [5:0]           order;
-  logic [WIDE-1:0]      num_sum, num_carry, den_sum, den_carry, total_sum, total_carry;
-  logic signed [14:0]   above_diff, above_seven;
-  logic [WIDE-1:0]      above_sum, above_carry;
-  logic signed [17:0]   scale_den;
-  logic signed [19:0]   scale_num;
-  logic signed [17:0]   scale_den24, scale_num24, scale_den3, scale_den25, scale_num25;
-  logic signed [19:0]   scale_near;
+  logic [1:0]              kept_pick0, kept_pick3;
+  logic [2:0]              kept_pick1, kept_pick2;
+  logic signed [13:0]      kept_ratio;
+  logic signed [11:0]      kept_half;
 
   // ----------------------------------------------------------------------------
-  // Ratio of one candidate set
+  // Outputs
   // ----------------------------------------------------------------------------
-  // A level is 2 sum - R on outp and R - 2 sum on outn, with R the sum of the
-  // two reference points. With a = V3 - V0 the ratio is
-  // min(3 ES1, 2 - 3 ES1, 3 ES2, 2 - 3 ES2), every term an integer over a.
-  // a and every term are even, so the search works on halves:
-  //
-  //   a / 2             = R - s0 - s3
-  //   3 ES1 a / 2       = 3 (a / 2 + 2 (s0 - s1))
-  //   (2 - 3 ES1) a / 2 = (a / 2 - 2 (s0 - s1)) - 2 (a / 2 + 2 (s0 - s1))
-  //   3 ES2 a / 2       = 3 (a / 2 + 2 (s3 - s2))
-  //   (2 - 3 ES2) a / 2 = (a / 2 - 2 (s3 - s2)) - 2 (a / 2 + 2 (s3 - s2))
-  //
-  // Halving num and den alike changes no compare. A sum is at most 512, two
-  // counts of at most 256, and R at most 1024, so a / 2 lies within +-1024,
-  // the inner terms within +-1536 and the four terms within +-4608 (the
-  // outer two are 6 s1 - 5 s0 + s3 - R and its mirror), which 14 bits hold.
-  //
-  // A set runs through six register stages of one 2-input add or compare
-  // each, and the CHOOSE cycle takes the smallest term into the candidate
+
+  assign ratio_ok     = best_valid && best_above;
+  assign ratio_num    = {{3{kept_ratio[13]}}, kept_ratio, 1'b0};
+  assign ratio_den    = {kept_half[11], kept_half, 1'b0};
+  assign chosen_codes = {5'd28 + 5'(kept_pick3), 5'd18 + 5'(kept_pick2),
+                         5'd8 + 5'(kept_pick1), 3'd0, kept_pick0};
+
+  // ----------------------------------------------------------------------------
+  // Sums
+  // ----------------------------------------------------------------------------
+  // The candidates of each level are a ring that turns on every clock, so that
+  // no place needs a hold. A ring of n places shows slot k at its head when
+  // its count modulo n is k, and it takes a slot at its tail at the same
+  // count. A stored sum waits in pending for its slot, at most five cycles,
+  // and stores come a whole bisection apart. The two reference sums are plain
   // registers.
 
-  logic [4:0] code0, code1, code2, code3;
-  logic [9:0] sum0, sum1, sum2, sum3;
+  logic [9:0] ring0 [4];
+  logic [9:0] ring1 [5];
+  logic [9:0] ring2 [5];
+  logic [9:0] ring3 [4];
+  logic [9:0] reference_p, reference_n, pending, stored;
+  logic [1:0] count4, pending_group;
+  logic [2:0] count5, pending_slot;
+  logic       pending_valid;
+  logic       write0, write1, write2, write3;
+  logic [9:0] picked0, picked1, picked2, picked3;
 
-  assign code0 = code(5'(pick0));
-  assign code1 = code(5'd4 + 5'(pick1));
-  assign code2 = code(5'd9 + 5'(pick2));
-  assign code3 = code(5'd14 + 5'(pick3));
+  assign stored = 10'(low0) + 10'(low1);
+  assign write0 = pending_valid && pending_group == 2'd0 && pending_slot == 3'(count4);
+  assign write1 = pending_valid && pending_group == 2'd1 && pending_slot == count5;
+  assign write2 = pending_valid && pending_group == 2'd2 && pending_slot == count5;
+  assign write3 = pending_valid && pending_group == 2'd3 && pending_slot == 3'(count4);
 
-  always_comb begin
-    sum0 = sums[0];
-    sum1 = sums[4];
-    sum2 = sums[9];
-    sum3 = sums[14];
-    for (int i = 1; i < 4; i++) if (pick0 == 2'(i)) sum0 = sums[i];
-    for (int i = 1; i < 5; i++) if (pick1 == 3'(i)) sum1 = sums[4 + i];
-    for (int i = 1; i < 5; i++) if (pick2 == 3'(i)) sum2 = sums[9 + i];
-    for (int i = 1; i < 4; i++) if (pick3 == 2'(i)) sum3 = sums[14 + i];
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count4        <= '0;
+      count5        <= '0;
+      pending_valid <= 1'b0;
+    end else begin
+      count4 <= count4 + 2'd1;
+      count5 <= (count5 == 3'd4) ? 3'd0 : count5 + 3'd1;
+      if (store && index < 5'd18)                      pending_valid <= 1'b1;
+      else if (write0 || write1 || write2 || write3)   pending_valid <= 1'b0;
+    end
   end
 
-  // order holds t1 <= t2, t1 <= t3, t1 <= t4, t2 <= t3, t2 <= t4, t3 <= t4
-  logic signed [13:0] smallest;
+  always_ff @(posedge clk) begin
+    if (store) begin
+      pending <= stored;
+      if (index < 5'd4) begin
+        pending_group <= 2'd0;
+        pending_slot  <= 3'(index);
+      end else if (index < 5'd9) begin
+        pending_group <= 2'd1;
+        pending_slot  <= 3'(index - 5'd4);
+      end else if (index < 5'd14) begin
+        pending_group <= 2'd2;
+        pending_slot  <= 3'(index - 5'd9);
+      end else begin
+        pending_group <= 2'd3;
+        pending_slot  <= 3'(index - 5'd14);
+      end
+      if (index == 5'd18) reference_p <= stored;
+      if (index == 5'd19) reference_n <= stored;
+    end
 
-  always_comb begin
-    if (order[0] && order[1] && order[2])        smallest = held1;
-    else if (!order[0] && order[3] && order[4])  smallest = held2;
-    else if (!order[1] && !order[3] && order[5]) smallest = held3;
-    else                                         smallest = held4;
+    for (int i = 0; i < 3; i++) ring0[i] <= ring0[i + 1];
+    for (int i = 0; i < 4; i++) ring1[i] <= ring1[i + 1];
+    for (int i = 0; i < 4; i++) ring2[i] <= ring2[i + 1];
+    for (int i = 0; i < 3; i++) ring3[i] <= ring3[i + 1];
+    ring0[3] <= write0 ? pending : ring0[0];
+    ring1[4] <= write1 ? pending : ring1[0];
+    ring2[4] <= write2 ? pending : ring2[0];
+    ring3[3] <= write3 ? pending : ring3[0];
+
+    // picked sums, caught as they pass the heads
+    if (count4 == pick0)       picked0 <= ring0[0];
+    if (count5 == pick1)       picked1 <= ring1[0];
+    if (count5 == pick2)       picked2 <= ring2[0];
+    if (count4 == pick3)       picked3 <= ring3[0];
   end
 
-  logic last_candidate;
+  // ----------------------------------------------------------------------------
+  // Steps of a candidate
+  // ----------------------------------------------------------------------------
+  // Each step is decoded a cycle ahead into registered selects and a
+  // registered second operand, already inverted for a subtraction, so that the
+  // adder's cycle holds only the choice of the first operand.
+  //
+  //   0, 1      R, while the picked sums are caught
+  //   5, 6      h
+  //   7         span against the kept set
+  //   8 to 22   w1, w2 and p
+  //   23 to 46  product, two steps a bit of p and h
+  //   47, 48    decision, h - 2 p and the next set
+  //
+  // The compare of |w2| with p leaves its sign in a register, and p takes
+  // |w2| a step later, so that no sign from the adder drives an enable.
 
+  // Horner steps between the scans: four sums of bh and bp times 8-bit
+  // constants, two steps a bit, the first of each pair on bh
+  logic [1:0] horner;
+  logic [2:0] horner_bit;
+  logic [7:0] times_half, times_peak;
+  logic       near_form;
+
+  assign horner     = step[5:4];
+  assign horner_bit = 3'd7 - step[3:1];
+  assign near_form  = !best_above || best_high;
+
+  always_comb begin
+    case (horner)
+      2'd0:    {times_half, times_peak} = {8'd7, 8'd200};
+      2'd1:    {times_half, times_peak} = {8'd1, 8'd50};
+      2'd2:    {times_half, times_peak} = near_form ? {8'd3, 8'd200} : {8'd7, 8'd0};
+      default: {times_half, times_peak} = {8'd200, 8'd0};
+    endcase
+  end
+
+  // p and h as they stand after the step in the adder, which may turn or
+  // replace them
+  logic                    shifting, copying;
+  logic [BITS-1:0]         peak_next, half_next;
+  logic                    multiplying, last_candidate;
+
+  assign peak_next      = shifting ? {peak[0], peak[BITS-1:1]}
+                        : copying  ? accumulator[BITS-1:0]
+                        :            peak;
+  assign half_next      = shifting ? {half_span[0], half_span[BITS-1:1]} : half_span;
+  assign multiplying    = !between && step >= 6'd23 && step <= 6'd46;
   assign last_candidate = pick0 == 2'd3 && pick1 == 3'd4 && pick2 == 3'd4 && pick3 == 2'd3;
 
-  // ----------------------------------------------------------------------------
-  // Ratio compare
-  // ----------------------------------------------------------------------------
-  // The first scan keeps the best ratio. The second keeps the widest set
-  // whose ratio lies within the tolerance of the best, and not below 0.93
-  // unless the best is, so that swing is not given away for a ratio gain the
-  // trim can't resolve.
-  //
-  // Each scan tests the sign of one difference of products, with bn and bd
-  // the best set's num and den:
-  //
-  //   first scan   den bn - num bd                      better when < 0
-  //   second scan  num (100 bd) - den (100 bn - 3 bd)   near when >= 0
-  //
-  // The second is 100 num bd + 3 den bd - 100 bn den, the compare with the
-  // tolerance of 0.03 in integers. Half a tap on an inner level moves a ratio
-  // by 0.015 at 60 taps a level, and two sets by 0.03. A set only counts with den > 0, so den is at most 1024,
-  // 100 bn - 3 bd lies within +-463872 and the difference within +-9.5e8,
-  // which WIDE bits hold. num and den are taken two radix-4 digits a cycle
-  // into a carry-save sum of their own, the two sums are joined, and the
-  // sign comes from a carry tree, so that no cycle holds a long carry chain.
+  logic                    zero_next, double_next, absolute_next, subtract, strict, shift_next;
+  logic signed [WIDTH-1:0] operand;
 
-  // Radix-4 digit of {b[2i+1], b[2i], b[2i-1]} as {negative, two, one}, negated by flip
-  function automatic logic [2:0] booth(input logic [2:0] bits, input logic flip);
-    booth[0] = bits[1] ^ bits[0];
-    booth[1] = (bits[2] && !bits[1] && !bits[0]) || (!bits[2] && bits[1] && bits[0]);
-    booth[2] = bits[2] ^ flip;
-  endfunction
-
-  // Digit times the multiplicand, less one when negative
-  function automatic logic [WIDE-1:0] row(input logic [2:0] digit, input logic [WIDE-1:0] value);
-    row = ((digit[0] ? value : '0) | (digit[1] ? value << 1 : '0)) ^ {WIDE{digit[2]}};
-  endfunction
-
-  // Three rows to two, {carry, sum}
-  function automatic logic [2*WIDE-1:0] compress(input logic [WIDE-1:0] a, b, c);
-    compress = {(a & b | a & c | b & c) << 1, a ^ b ^ c};
-  endfunction
-
-  function automatic logic [2*WIDE-1:0] compress4(input logic [WIDE-1:0] a, b, c, d);
-    logic [2*WIDE-1:0] first;
-    first     = compress(a, b, c);
-    compress4 = compress(first[WIDE-1:0], first[2*WIDE-1:WIDE], d);
-  endfunction
-
-  // sum x 16 + two digits times the multiplicand, with the negative digits' ones
-  // in the low bits that the shift leaves free
-  function automatic logic [2*WIDE-1:0] accumulate(input logic [WIDE-1:0] sum, carry,
-                                                   input logic [2:0] high, low,
-                                                   input logic [WIDE-1:0] value);
-    logic [WIDE-1:0]   shifted;
-    logic [2*WIDE-1:0] first;
-    shifted    = sum << 4;
-    shifted[2] = high[2];
-    shifted[0] = low[2];
-    first      = compress(row(high, value) << 2, row(low, value), shifted);
-    accumulate = compress(first[WIDE-1:0], first[2*WIDE-1:WIDE], carry << 4);
-  endfunction
-
-  // Sign of a + b, its carry from a Kogge-Stone tree
-  function automatic logic sign_of(input logic [WIDE-1:0] a, b);
-    logic [WIDE-2:0] generate_, propagate;
-    generate_ = a[WIDE-2:0] & b[WIDE-2:0];
-    propagate = a[WIDE-2:0] ^ b[WIDE-2:0];
-    for (int span = 1; span < WIDE - 1; span *= 2)
-      for (int i = WIDE - 2; i >= span; i--) begin
-        generate_[i] = generate_[i] || (propagate[i] && generate_[i - span]);
-        propagate[i] = propagate[i] && propagate[i - span];
+  always_comb begin
+    zero_next     = 1'b0;
+    double_next   = 1'b0;
+    absolute_next = 1'b0;
+    subtract      = 1'b0;
+    strict        = 1'b0;
+    shift_next    = 1'b0;
+    operand       = '0;
+    if (between) begin
+      if (!step[0]) begin
+        zero_next   = step[3:1] == 3'd0;
+        double_next = step[3:1] != 3'd0;
+        subtract    = horner[1];
+        if (times_half[horner_bit]) operand = WIDTH'(weight_peak);
+      end else begin
+        subtract = 1'b1;
+        if (times_peak[horner_bit]) operand = WIDTH'(weight_half);
       end
-    sign_of = a[WIDE-1] ^ b[WIDE-1] ^ generate_[WIDE-2];
-  endfunction
+    end else if (multiplying) begin
+      if (step[0]) begin
+        zero_next = step == 6'd23;
+        if (peak_next[0]) operand = WIDTH'(weight_peak);
+      end else begin
+        subtract   = 1'b1;
+        shift_next = 1'b1;
+        if (half_next[0]) operand = WIDTH'(weight_half);
+      end
+    end else begin
+      case (step)
+        6'd0:  begin zero_next = 1'b1;     operand = WIDTH'(reference_p);                 end
+        6'd1:  begin                       operand = WIDTH'(reference_n);                 end
+        6'd5:  begin subtract = 1'b1;      operand = WIDTH'(picked0);                     end
+        6'd6:  begin subtract = 1'b1;      operand = WIDTH'(picked3);                     end
+        6'd7:  begin subtract = 1'b1;      operand = WIDTH'(kept_half);  strict = 1'b1;   end
+        6'd8:  begin zero_next = 1'b1;     operand = WIDTH'($signed(half_span));          end
+        6'd9:  begin                       operand = WIDTH'(picked0);                     end
+        6'd10: begin                       operand = WIDTH'({picked0, 1'b0});             end
+        6'd11: begin subtract = 1'b1;      operand = WIDTH'(picked1);                     end
+        6'd12: begin subtract = 1'b1;      operand = WIDTH'({picked1, 1'b0});             end
+        6'd14: begin zero_next = 1'b1;     operand = WIDTH'($signed(half_span));          end
+        6'd15: begin                       operand = WIDTH'(picked3);                     end
+        6'd16: begin                       operand = WIDTH'({picked3, 1'b0});             end
+        6'd17: begin subtract = 1'b1;      operand = WIDTH'(picked2);                     end
+        6'd18: begin subtract = 1'b1;      operand = WIDTH'({picked2, 1'b0});             end
+        6'd13, 6'd19: absolute_next = 1'b1;
+        6'd20: begin subtract = 1'b1;      operand = WIDTH'(peak);                        end
+        6'd21: begin                       operand = WIDTH'(peak);                        end
+        6'd47: begin zero_next = 1'b1;     subtract = 1'b1; operand = WIDTH'(peak_next);  end
+        6'd48: begin double_next = 1'b1;   operand = WIDTH'($signed(half_span));          end
+        default: ;
+      endcase
+    end
+  end
 
-  logic [16:0] num_bits, den_bits;
+  // ----------------------------------------------------------------------------
+  // Shared adder
+  // ----------------------------------------------------------------------------
+  // The absolute value takes the inverted total and a carry when the total is
+  // negative. The span compare on step 7 takes no carry, so that its sign
+  // tests for a strictly wider set. Signs that only set a flag are taken from
+  // a register a step later.
 
-  assign num_bits = {16'(smallest), 1'b0};
-  assign den_bits = {16'(half_span[6]), 1'b0};
+  logic                    running, use_zero, use_double, negate, carry;
+  logic [5:0]              executing;
+  logic                    executing_between;
+  logic signed [WIDTH-1:0] operand_b, operand_a, result;
 
-  logic choosing, keep_best, keep_chosen, load_scale;
+  assign operand_a = use_zero   ? '0
+                   : use_double ? accumulator <<< 1
+                   : negate     ? ~accumulator
+                   :              accumulator;
+  assign result    = operand_a + operand_b + WIDTH'(carry || negate);
 
-  assign choosing    = searching && search_step == CHOOSE;
-  assign ratio_ok    = best_valid && best_above;
-  assign keep_best   = choosing && candidate_valid && !candidate_final && candidate_positive
-                    && (!best_valid || negative);
-  assign keep_chosen = choosing && candidate_valid && candidate_final && candidate_positive
-                    && !negative && (candidate_above || !ratio_ok) && candidate_wider;
-  assign load_scale  = choosing && !candidate_valid && candidate_final;
-
-
-  // finished is set a cycle ahead, on the step before CHOOSE, because the
-  // candidate flags change only on CHOOSE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) finished <= 1'b0;
-    else        finished <= searching && search_step == CHOOSE - 3'd1 && candidate_valid
-                            && candidate_last;
+  always_ff @(posedge clk) begin
+    running           <= searching && !search_done && !start;
+    executing         <= step;
+    executing_between <= between;
+    use_zero          <= zero_next;
+    use_double        <= double_next;
+    negate            <= absolute_next && result[WIDTH-1];
+    shifting          <= shift_next;
+    carry             <= subtract && !strict;
+    operand_b         <= operand ^ {WIDTH{subtract}};
+    accumulator       <= shifting ? result >>> 1 : result;
+    sign              <= result[WIDTH-1];
   end
 
   // ----------------------------------------------------------------------------
   // Search steps
   // ----------------------------------------------------------------------------
-  // Last level innermost, two scans with a held cycle between, so that the
-  // scaled best is ready for the second.
+  // The outputs take the reset, and a start clears the rest of the search
+  // state with them.
+
+  logic advance, turn1, turn2, turn3, positive, keep_now, last_step;
+
+  assign advance   = searching && !search_done && !between && step == 6'(LAST_STEP);
+  assign turn3     = advance && pick3 == 2'd3;
+  assign turn2     = turn3 && pick2 == 3'd4;
+  assign turn1     = turn2 && pick1 == 3'd4;
+  assign positive  = !half_span[BITS-1] && half_span != '0;
+  assign keep_now  = positive && (second_scan ? !accumulator[WIDTH-1] && wider
+                                              : !best_valid || accumulator[WIDTH-1]);
+  assign last_step = running && !executing_between && executing == 6'(LAST_STEP);
+  assign copying   = running && !executing_between && executing == 6'd22 && larger;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pick0           <= '0;
-      pick1           <= '0;
-      pick2           <= '0;
-      pick3           <= '0;
-      search_step     <= '0;
-      search_final    <= 1'b0;
-      search_hold     <= 1'b0;
-      search_done     <= 1'b0;
-      candidate_valid <= 1'b0;
-      candidate_final <= 1'b0;
-      candidate_last  <= 1'b0;
-      best_valid      <= 1'b0;
-      chosen_valid    <= 1'b0;
-      ratio_num       <= '0;
-      ratio_den       <= '0;
-    end else if (start) begin
-      pick0           <= '0;
-      pick1           <= '0;
-      pick2           <= '0;
-      pick3           <= '0;
-      search_step     <= '0;
-      search_final    <= 1'b0;
-      search_hold     <= 1'b0;
-      search_done     <= 1'b0;
-      candidate_valid <= 1'b0;
-      candidate_final <= 1'b0;
-      candidate_last  <= 1'b0;
-      best_valid      <= 1'b0;
-      chosen_valid    <= 1'b0;
-      ratio_num       <= '0;
-      ratio_den       <= '0;
-    end else if (searching) begin
-      search_step <= (search_step == CHOOSE) ? '0 : search_step + 3'd1;
-      if (search_step == CHOOSE) begin
-        if (keep_best) best_valid <= 1'b1;
-        if (keep_chosen) begin
-          chosen_valid <= 1'b1;
-          ratio_num    <= {{3{candidate_num[13]}}, candidate_num, 1'b0};
-          ratio_den    <= {candidate_den[11], candidate_den, 1'b0};
-        end
-
-        candidate_valid <= !search_hold && !search_done;
-        candidate_final <= search_final;
-        candidate_last  <= search_final && last_candidate;
-        if (search_hold) begin
-          search_hold <= 1'b0;
-        end else if (last_candidate && search_final) begin
-          search_done <= 1'b1;
-        end else if (last_candidate) begin
-          search_final <= 1'b1;
-          search_hold  <= 1'b1;
-          pick0        <= '0;
-          pick1        <= '0;
-          pick2        <= '0;
-          pick3        <= '0;
-        end else if (pick3 != 2'd3) begin
-          pick3 <= pick3 + 2'd1;
+      finished     <= 1'b0;
+      best_valid   <= 1'b0;
+      chosen_valid <= 1'b0;
+      kept_ratio   <= '0;
+      kept_half    <= '0;
+    end else begin
+      finished <= last_step && search_done;
+      if (start) begin
+        best_valid   <= 1'b0;
+        chosen_valid <= 1'b0;
+        kept_ratio   <= '0;
+        kept_half    <= '0;
+      end else if (last_step && keep) begin
+        if (!second_scan) begin
+          best_valid <= 1'b1;
         end else begin
-          pick3 <= '0;
-          if (pick2 != 3'd4) begin
-            pick2 <= pick2 + 3'd1;
-          end else begin
-            pick2 <= '0;
-            if (pick1 != 3'd4) begin
-              pick1 <= pick1 + 3'd1;
-            end else begin
-              pick1 <= '0;
-              pick0 <= pick0 + 2'd1;
-            end
-          end
+          chosen_valid <= 1'b1;
+          kept_ratio   <= result[13:0];
+          kept_half    <= $signed(half_span);
         end
+      end
+    end
+  end
+
+  always_ff @(posedge clk) begin
+    if (start) begin
+      pick0       <= '0;
+      pick1       <= '0;
+      pick2       <= '0;
+      pick3       <= '0;
+      step        <= '0;
+      second_scan <= 1'b0;
+      between     <= 1'b0;
+      search_done <= 1'b0;
+    end else if (searching && !search_done) begin
+      step <= step + 6'd1;
+
+      if (between && step == 6'(HORNER_END)) begin
+        between     <= 1'b0;
+        second_scan <= 1'b1;
+      end
+
+      if (advance) begin
+        step <= '0;
+        if (last_candidate && second_scan) search_done <= 1'b1;
+        if (last_candidate && !second_scan) between <= 1'b1;
+
+        // last level innermost, every pick back at 0 after the last set
+        pick3 <= turn3 ? 2'd0 : pick3 + 2'd1;
+        if (turn3) pick2 <= turn2 ? 3'd0 : pick2 + 3'd1;
+        if (turn2) pick1 <= turn1 ? 3'd0 : pick1 + 3'd1;
+        if (turn1) pick0 <= pick0 + 2'd1;
       end
     end
   end
@@ -352,112 +387,53 @@ module tx_trim_search (
   // ----------------------------------------------------------------------------
   // Data registers
   // ----------------------------------------------------------------------------
-  // Each of these is written before it is read, so none takes a reset. The
-  // search stages load on every cycle and settle one after another, because
-  // the picks hold for the six cycles of a candidate.
+  // None of these takes a reset, because each is written before it is read.
 
   always_ff @(posedge clk) begin
-    if (store) sums[index] <= 10'(low0) + 10'(low1);
+    // full scale, code 31 on outn less code 0 on outp, from any set of both
+    if (running && !executing_between && executing == 6'd7 && pick0 == 2'd0 && pick3 == 2'd3)
+      full_span <= {$signed(half_span), 1'b0};
+    span_low  <= full_span >= $signed({2'b00, full_scale_min});
+    span_high <= full_span <= $signed({2'b00, full_scale_max});
 
-    // full scale, from code 0 on outp to code 31 on outn
-    reference  <= 11'(sums[REF_P]) + 11'(sums[REF_N]);
-    full_reach <= $signed({1'b0, reference}) - $signed({2'b00, sums[TOP]});
-    full_span  <= 13'sd2 * (13'(full_reach) - $signed({3'b000, sums[LOWEST]}));
-    span_low   <= full_span >= $signed({2'b00, full_scale_min});
-    span_high  <= full_span <= $signed({2'b00, full_scale_max});
-
-    // search, held outside it
-    if (searching) begin
-      // candidate stages
-      selected0        <= sum0;
-      selected1        <= sum1;
-      selected2        <= sum2;
-      selected3        <= sum3;
-      upper            <= $signed({1'b0, reference}) - $signed({2'b00, selected0});
-      rise1            <= $signed({1'b0, selected0}) - $signed({1'b0, selected1});
-      rise2            <= $signed({1'b0, selected3}) - $signed({1'b0, selected2});
-      selected3_next   <= selected3;
-      half_span[3]     <= upper - $signed({2'b00, selected3_next});
-      rise1_next       <= rise1;
-      rise2_next       <= rise2;
-      inner1           <= 13'(half_span[3]) + 13'(2 * 13'(rise1_next));
-      outer1           <= 13'(half_span[3]) - 13'(2 * 13'(rise1_next));
-      inner2           <= 13'(half_span[3]) + 13'(2 * 13'(rise2_next));
-      outer2           <= 13'(half_span[3]) - 13'(2 * 13'(rise2_next));
-      half_span[4]     <= half_span[3];
-      term1            <= 14'(inner1) + 14'(2 * 14'(inner1));
-      term2            <= 14'(outer1) - 14'(2 * 14'(inner1));
-      term3            <= 14'(inner2) + 14'(2 * 14'(inner2));
-      term4            <= 14'(outer2) - 14'(2 * 14'(inner2));
-      half_span[5]     <= half_span[4];
-      order            <= {term3 <= term4, term2 <= term4, term2 <= term3,
-                           term1 <= term4, term1 <= term3, term1 <= term2};
-      held1            <= term1;
-      held2            <= term2;
-      held3            <= term3;
-      held4            <= term4;
-      half_span[6]     <= half_span[5];
-
-      // candidate in the compare
-      if (choosing) begin
-        candidate_codes    <= {code3, code2, code1, code0};
-        candidate_num      <= smallest;
-        candidate_den      <= half_span[6];
-        candidate_positive <= half_span[6] > 0;
-        for (int i = 0; i < 8; i++) begin
-          num_digits[i] <= booth(num_bits[2*i +: 3], !search_final);
-          den_digits[i] <= booth(den_bits[2*i +: 3], search_final);
+    if (running && !executing_between) begin
+      case (executing)
+        6'd6:  half_span <= result[BITS-1:0];
+        6'd8:  wider     <= !chosen_valid || !sign;
+        6'd14: peak      <= accumulator[BITS-1:0];
+        6'd21: larger    <= !accumulator[WIDTH-1];
+        6'd47: begin
+          keep <= keep_now;
+          if (keep_now && second_scan)
+            {kept_pick0, kept_pick1, kept_pick2, kept_pick3} <= {pick0, pick1, pick2, pick3};
         end
-      end else if (search_step <= DIGITS_LAST) begin
-        for (int i = 2; i < 8; i++) begin
-          num_digits[i] <= num_digits[i-2];
-          den_digits[i] <= den_digits[i-2];
-        end
-      end
-      candidate_wider <= !chosen_valid || 14'($signed({candidate_den, 1'b0})) > ratio_den;
+        default: ;
+      endcase
 
-      // 100 num - 93 den as 100 (num - den) + 7 den
-      above_diff                <= 15'(candidate_num) - 15'(candidate_den);
-      above_seven               <= 15'(8 * 15'(candidate_den)) - 15'(candidate_den);
-      {above_carry, above_sum}  <= compress4(WIDE'(above_diff) <<< 6, WIDE'(above_diff) <<< 5,
-                                             WIDE'(above_diff) <<< 2, WIDE'(above_seven));
-      if (search_step == SIGN) candidate_above <= !sign_of(above_sum, above_carry);
+      if (copying) peak <= accumulator[BITS-1:0];
 
-      // products, see the ratio compare
-      if (choosing) begin
-        num_sum   <= '0;
-        num_carry <= '0;
-        den_sum   <= '0;
-        den_carry <= '0;
-      end else if (search_step <= DIGITS_LAST) begin
-        {num_carry, num_sum} <= accumulate(num_sum, num_carry, num_digits[7], num_digits[6],
-                                           WIDE'(scale_den));
-        {den_carry, den_sum} <= accumulate(den_sum, den_carry, den_digits[7], den_digits[6],
-                                           WIDE'(scale_num));
+      // p and h turn through the product and are whole again after it
+      if (shifting) begin
+        peak      <= {peak[0], peak[BITS-1:1]};
+        half_span <= {half_span[0], half_span[BITS-1:1]};
       end
-      if (search_step == COMBINE)
-        {total_carry, total_sum} <= compress4(num_sum, num_carry, den_sum, den_carry);
-      if (search_step == SIGN)
-        negative <= sign_of(total_sum, total_carry);
 
-      // best set, or its num and den scaled for the second scan
-      scale_den24 <= 18'(16 * 18'(scale_den)) + 18'(8 * 18'(scale_den));
-      scale_num24 <= 18'(16 * 18'(scale_num)) + 18'(8 * 18'(scale_num));
-      scale_den3  <= 18'(2 * 18'(scale_den)) + 18'(scale_den);
-      scale_den25 <= scale_den24 + 18'(scale_den);
-      scale_num25 <= scale_num24 + 18'(scale_num);
-      scale_near  <= 20'(4 * 20'(scale_num25)) - 20'(scale_den3);
-      if (keep_best) begin
-        best_above <= candidate_above;
-        scale_den  <= 18'(candidate_den);
-        scale_num  <= 20'(candidate_num);
-      end else if (load_scale) begin
-        scale_den  <= 18'(4 * 18'(scale_den25));
-        scale_num  <= scale_near;
+      if (last_step && keep && !second_scan) begin
+        weight_peak <= 19'($signed(half_span));
+        weight_half <= 20'(peak);
       end
-      if (keep_chosen) chosen_codes <= candidate_codes;
+    end
+
+    // bounds of the second scan
+    if (running && executing_between) begin
+      case (executing)
+        6'd16: best_above  <= !sign;
+        6'd31: best_high   <= !result[WIDTH-1];
+        6'd47: weight_half <= result[19:0];
+        6'd63: weight_peak <= result[18:0];
+        default: ;
+      endcase
     end
   end
-
 
 endmodule
