@@ -821,16 +821,17 @@ code 15, a code read on outp has the level 2m - C and one read on outn the
 level C - 2m, both in units of half a tap of the differential level. The
 full scale is the level of code 31 less that of code 0. The search scans the
 400 candidate sets twice, with the last level innermost, on one shared
-21-bit adder that takes one add a load period. A set takes 49 load periods:
-its levels and ratio terms take 23, and the cross product of its compare is
-built one bit a step from the low end in 24. Between the scans 64 load
-periods form the bounds of the second scan, so the search takes
-800 × 49 + 64 = 39,264 load periods. The trim time-out of 56,320 load periods
-covers it and the 4,980 of measurement with 27% to spare. The first scan finds
-the best ratio. The second keeps the widest set, the largest level of the top
-code less that of the bottom code, among the sets whose ratio lies within 0.03
-of the best and not below 0.93 (a set below 0.93 is kept only when the best is
-below it too, which flags the trim). On equal span the earlier set is kept.
+21-bit adder that takes one add a load period. A set takes 49 load periods,
+23 for its levels and ratio terms, 24 for the cross product of its compare,
+built from the low bits up in two steps a bit, and 2 for the decision.
+Between the scans 64 load periods form the bound of the second scan, so the
+search takes 800 × 49 + 64 = 39,264 load periods. The trim time-out of
+56,320 load periods covers it and the 4,980 of measurement with 27% to
+spare. The first scan finds the best ratio. The second keeps the widest set,
+the largest level of the top code less that of the bottom code, among the
+sets whose ratio lies within 0.03 of the best and not below 0.93 (a set
+below 0.93 is kept only when the best is below it too, which flags the
+trim). On equal span the earlier set is kept.
 Levels are read in half taps, so a half tap on an inner level moves the ratio
 by about 0.015, and two sets 0.03 apart may differ by rounding alone. The
 level codes are written only when the trim ends without a flag.
