@@ -88,8 +88,9 @@ set_output_delay -clock load_clk -min 0 $static_outputs
 # ------------------------------------------------------------------------------
 # Reset
 # ------------------------------------------------------------------------------
-# rst_n only clears the two flops of the reset synchroniser, which release
-# the logic from a flop of their own.
+# rst_n only clears the flops of the reset synchronisers (the logic's on the
+# load clock and one on each bank clock), which release their flops from a
+# flop of their own.
 
 set_false_path -from [get_ports rst_n]
 

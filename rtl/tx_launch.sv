@@ -7,8 +7,7 @@ module tx_launch (
   input  logic         bank_ck0,
   input  logic         bank_ck180,
   input  logic         rst_n,
-  input  logic         word_toggle,
-  input  logic [159:0] word_codes,
+  input  logic [79:0]  codes,
   input  logic         enable,
   input  logic [1:0]   override,
   input  logic [4:0]   hold_code,
@@ -19,24 +18,6 @@ module tx_launch (
 
   localparam logic [1:0] OVERRIDE_HOLD = 2'd1;
   localparam logic [1:0] OVERRIDE_MARK = 2'd2;
-
-  // ----------------------------------------------------------------------------
-  // Half of the word for this load period
-  // ----------------------------------------------------------------------------
-  // word_clk rises with every other load edge. The toggle seen at the last
-  // load edge differs from the live one only in the first load period of a
-  // word, so the half that the next edge takes is known without sampling the
-  // word clock itself.
-
-  logic toggle_seen;
-  logic first_half;
-
-  assign first_half = word_toggle ^ toggle_seen;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) toggle_seen <= 1'b0;
-    else        toggle_seen <= word_toggle;
-  end
 
   // ----------------------------------------------------------------------------
   // Codes of the period, training pattern after the FFE
@@ -51,9 +32,7 @@ module tx_launch (
       case (override)
         OVERRIDE_HOLD: source[5*i +: 5] = hold_code;
         OVERRIDE_MARK: source[5*i +: 5] = (i / 4 == int'(mark)) ? 5'd1 : 5'd0;
-        default:       source[5*i +: 5] = !enable    ? 5'd0
-                                        : first_half ? word_codes[5*i +: 5]
-                                        :              word_codes[80 + 5*i +: 5];
+        default:       source[5*i +: 5] = enable ? codes[5*i +: 5] : 5'd0;
       endcase
     end
   end
@@ -93,19 +72,32 @@ module tx_launch (
   // Inputs 0 and 1 are captured by the launch flops on ld180 and change here
   // on bank_ck0, a copy of ld0. Inputs 2 and 3 are captured on ld0, so they
   // are held one more half period and change on bank_ck180. The banks keep
-  // their asynchronous reset because they drive the launch outputs.
+  // their asynchronous reset because they drive the launch outputs. Each
+  // bank releases it from a synchroniser on its own clock, because a release
+  // from the load clock would reach the bank_ck180 flops in half a period.
 
+  logic [1:0]  rise_reset, fall_reset;
   logic [79:0] bank_rise;
   logic [79:0] bank_fall;
 
   always_ff @(posedge bank_ck0 or negedge rst_n) begin
-    if (!rst_n) bank_rise <= '0;
-    else        bank_rise <= bits;
+    if (!rst_n) rise_reset <= 2'b00;
+    else        rise_reset <= {rise_reset[0], 1'b1};
   end
 
   always_ff @(posedge bank_ck180 or negedge rst_n) begin
-    if (!rst_n) bank_fall <= '0;
-    else        bank_fall <= bank_rise;
+    if (!rst_n) fall_reset <= 2'b00;
+    else        fall_reset <= {fall_reset[0], 1'b1};
+  end
+
+  always_ff @(posedge bank_ck0 or negedge rise_reset[1]) begin
+    if (!rise_reset[1]) bank_rise <= '0;
+    else                bank_rise <= bits;
+  end
+
+  always_ff @(posedge bank_ck180 or negedge fall_reset[1]) begin
+    if (!fall_reset[1]) bank_fall <= '0;
+    else                bank_fall <= bank_rise;
   end
 
   always_comb begin

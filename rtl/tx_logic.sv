@@ -34,7 +34,7 @@ module tx_logic (
   // ----------------------------------------------------------------------------
   // rst_n asserts every flop at once and is released two load edges later
   // from a flop, so the reset tree has a whole load cycle and rst_n itself
-  // needs no timing.
+  // needs no timing. The launch banks have synchronisers of their own.
 
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -192,14 +192,13 @@ module tx_logic (
   logic         word_toggle;
   logic [63:0]  data_word, prbs_word, symbols;
   logic [63:0]  levels;
-  logic [159:0] word_codes;
   logic         prbs_run;
 
   assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
 
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) word_toggle <= 1'b0;
-    else        word_toggle <= !word_toggle;
+    else          word_toggle <= !word_toggle;
   end
 
   always_ff @(posedge word_clk) begin
@@ -220,17 +219,34 @@ module tx_logic (
     .levels (levels)
   );
 
-  tx_ffe ffe (
-    .clk            (word_clk),
-    .levels         (levels),
-    .table_entries  (table_entries),
-    .table_complete (table_complete),
-    .codes          (word_codes)
-  );
-
   // ----------------------------------------------------------------------------
   // Load clock domain
   // ----------------------------------------------------------------------------
+  // word_clk rises with every other load edge. The toggle seen at the last
+  // load edge differs from the live one only in the first load period of a
+  // word, so the half that the next load edge takes is known without
+  // sampling the word clock itself.
+
+  logic         toggle_seen;
+  logic         first_half;
+  logic [79:0]  half_codes;
+
+  assign first_half = word_toggle ^ toggle_seen;
+
+  always_ff @(posedge load_clk or negedge reset_n) begin
+    if (!reset_n) toggle_seen <= 1'b0;
+    else          toggle_seen <= word_toggle;
+  end
+
+  tx_ffe ffe (
+    .word_clk       (word_clk),
+    .clk            (load_clk),
+    .first_half     (first_half),
+    .levels         (levels),
+    .table_entries  (table_entries),
+    .table_complete (table_complete),
+    .codes          (half_codes)
+  );
 
   // s and lat leave the logic from flops, one load cycle after the
   // sequencer's state, because the transposition's window shift hangs on s.
@@ -260,9 +276,8 @@ module tx_logic (
     .clk         (load_clk),
     .bank_ck0    (bank_ck0),
     .bank_ck180  (bank_ck180),
-    .rst_n       (reset_n),
-    .word_toggle (word_toggle),
-    .word_codes  (word_codes),
+    .rst_n       (rst_n),
+    .codes       (half_codes),
     .enable      (enable),
     .override    (override),
     .hold_code   (hold_code),
