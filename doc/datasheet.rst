@@ -621,14 +621,14 @@ replaced (0.039, 0.035 and 0.067 LSB), whose 2 ns holds had not settled.
 The logic (``rtl/``, top ``tx_logic``) turns 64-bit words of 32 Gray-coded
 symbols into launch bits for the five DAC cells, and runs the sequencer that
 checks the bias, trims the full-scale current, trains the retimer phase and
-trims the level map. The data
-path runs on the word clock (781.25 MHz). It selects the data word or one of
-the PRBS7 and PRBS15 sources, decodes the Gray pairs, maps each level to its
-5-bit code and applies the three-tap FFE across word boundaries. The load
-clock (1.5625 GHz, ld0) runs the 32:16 stage, the transposition with its
-window shift, the two launch banks, the registers and the sequencer. Both
-clocks come from the divider, so the controls cross between them without a
-synchroniser.
+trims the level map. The word
+clock (781.25 MHz) takes the data word or one of the PRBS7 and PRBS15
+sources and decodes the Gray pairs. The load clock (1.5625 GHz, ld0) runs
+the FFE, which maps each level to its 5-bit code and applies the three taps
+across word boundaries on sixteen lanes that take the two halves of a word
+in turn, then the transposition with its window shift, the two launch
+banks, the registers and the sequencer. Both clocks come from the divider,
+so the controls cross between them without a synchroniser.
 
 Symbol i of a word takes ``word[2i+1]`` as its MSB and ``word[2i]`` as its
 LSB and is sent i-th. The FFE output of symbol n is
@@ -642,22 +642,27 @@ with q from -16 to 16 and r from 0 to 61, so the code is
 
 ``clip(sum(q) + 16 + [sum(r) >= 62] + [sum(r) >= 124], 0, 31)``
 
-The sums take one word cycle and the rounding and saturation a second, so a
-symbol reaches the launch stage three words after it enters. The table is
+The lanes take the first half of a word at the load edge in the middle of
+the word and the second half at the next word edge. Each half then passes
+four load stages (the sums, the carries, the rounding with saturation, and
+one register that keeps the latency of a word-wide FFE), so a symbol reaches
+the launch stage three words after it enters. The table is
 built on the load clock in a shadow copy, ten load cycles an entry with one
 small add a cycle (about 125 load periods in all), from a snapshot taken one
 load cycle after any write of the taps, the preset or the level codes. The
-word-clock copy takes the shadow whole on a word edge only while no entry
+FFE's copy takes the shadow whole on a word edge only while no entry
 is being built, so an output is never computed from a half-written table,
 whether the write comes from the host or from the level trim's finish while
 the FFE drives the pads. Bit 5 of the control register reads 1 from the
 write until the shadow is complete, and the new table reaches the FFE on
-the next word edge.
+the next word edge. Both halves of a word take the same table.
 
 The data path has no reset. enable is low throughout reset, which holds the
 data word at zero, stops the PRBS generators at their seed and drives zero
 into the launch stage, whose banks and the control state keep an
-asynchronous reset.
+asynchronous reset. The control state is released two load edges after
+rst_n rises, and each launch bank two edges of its own clock after it, from
+a synchroniser on that clock.
 
 Stream k carries the symbol group of the window before when k > s, because
 its rank 2 then waits one clock period less. Inputs 0 and 1 of the launch

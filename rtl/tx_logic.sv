@@ -184,31 +184,42 @@ module tx_logic (
   // ----------------------------------------------------------------------------
   // Word clock domain
   // ----------------------------------------------------------------------------
-  // Controls from the load clock domain are static while data flows, and both
-  // clocks come from the one divider, so they are used here without a
-  // synchroniser. The data path has no reset: enable is low throughout reset,
-  // which zeroes the words and holds the launch banks at zero.
+  // Both clocks come from the one divider, so enable and source are taken
+  // into word-clock flops without a synchroniser. They come from flops of
+  // their own because the load clock's tree is deeper than the word clock's
+  // and leaves a load-to-word transfer less than its 640 ps. The data path
+  // has no reset: enable is low throughout reset, which zeroes the words and
+  // holds the launch banks at zero.
 
   logic         word_toggle;
+  logic         word_enable;
+  logic [1:0]   word_source;
   logic [63:0]  data_word, prbs_word, symbols;
   logic [63:0]  levels;
   logic         prbs_run;
 
-  assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
+  assign prbs_run = word_enable && (word_source == SOURCE_PRBS7 || word_source == SOURCE_PRBS15);
 
   always_ff @(posedge word_clk or negedge reset_n) begin
-    if (!reset_n) word_toggle <= 1'b0;
-    else          word_toggle <= !word_toggle;
+    if (!reset_n) begin
+      word_toggle <= 1'b0;
+      word_enable <= 1'b0;
+      word_source <= 2'd0;
+    end else begin
+      word_toggle <= !word_toggle;
+      word_enable <= enable;
+      word_source <= source;
+    end
   end
 
   always_ff @(posedge word_clk) begin
-    data_word <= enable ? word : 64'd0;
+    data_word <= word_enable ? word : 64'd0;
   end
 
   tx_prbs prbs (
     .clk     (word_clk),
     .run     (prbs_run),
-    .order15 (source == SOURCE_PRBS15),
+    .order15 (word_source == SOURCE_PRBS15),
     .word    (prbs_word)
   );
 
@@ -248,22 +259,24 @@ module tx_logic (
     .codes          (half_codes)
   );
 
-  // s and lat leave the logic from flops, one load cycle after the
-  // sequencer's state, because the transposition's window shift hangs on s.
-  // The launch stage takes the same registered s, so its shift follows the
-  // phase select exactly.
+  // s, lat and fs leave the logic from flops, one load cycle after the
+  // sequencer's state. The transposition's window shift hangs on s, and the
+  // launch stage takes the same registered s, so its shift follows the phase
+  // select exactly. The swing step lets the bias settle 256 load periods at
+  // each code, so the extra cycle of fs costs it nothing.
 
   logic [1:0] phase_next;
 
   assign phase_next = phase_override ? train_phase : retimer_phase;
-  assign fs         = fs_override ? fs_code : full_scale_code;
 
   always_ff @(posedge load_clk or negedge reset_n) begin
     if (!reset_n) begin
       s   <= 2'd2;
       lat <= 4'b0110;
+      fs  <= 5'd15;
     end else begin
-      s <= phase_next;
+      s  <= phase_next;
+      fs <= fs_override ? fs_code : full_scale_code;
       // Streams whose rank 2 follows ckr by a quarter or half period go
       // through the latch. The phase select's own delay leaves the
       // half-period transfer without setup at slow.

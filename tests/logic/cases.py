@@ -114,6 +114,7 @@ async def reset_values_and_presets(dut):
     assert harness.value(dut.fs) == fullscale.RESET
     assert await harness.read(dut, harness.SWING_TARGET) == plant.SWING_TARGET
     await harness.write(dut, harness.FULL_SCALE_CODE, 27)
+    await harness.cycles(dut, 1)  # fs leaves from a flop, one edge after the register
     assert harness.value(dut.fs) == 27
     await harness.write(dut, harness.FULL_SCALE_CODE, fullscale.RESET)
     for index, taps in enumerate(presets.PRESETS):
