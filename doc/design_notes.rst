@@ -712,3 +712,38 @@ stopped by hand). Global routing found no overflow at 13.9% usage, so the
 violations lie at the pins of a dense placement of about 27,000 cells. The
 router now stops after its first optimisation pass, which left 723
 violations in the sign-off run of commit d4c8133, and the row stays open.
+
+47. FFE selections and the load clock's tree
+============================================
+
+The word-wide FFE took 13,559 of the logic's 27,128 cells. Its 32 outputs
+select three table entries of 12 bits each by level, 1,152 four-way
+selections a word, and ABC maps each into about five cells (a synthesis of
+the selections alone gave 11,185 cells, flops included), whatever form the
+selection takes in the RTL (a case, an indexed part select or a one-hot
+AND-OR gave the same netlist). ABC's area script gave more cells. The FFE
+now runs on sixteen lanes of the load clock, which take the first half of
+a word at its word edge and the second half in the middle of the word, so
+each selection serves two symbols. The whole logic fell to 20,633 cells
+after synthesis, the FFE to 7,124 (commit 0605577, synthesis only).
+
+The first cut took the half-word select from word_toggle and the load
+clock's toggle straight into the selections, and its sums missed by 326 ps
+at slow after placement, 280 ps of it in the select's buffer tree. The
+half word is now taken into flops, and the lanes compress the three products
+to carry-save form before the adds of the next cycle. The extra stage costs
+no latency: a half leaves the FFE in the period in which the word-wide FFE
+gave it to the launch, both halves of a word take one table, and no case of
+the logic bench changed for it.
+
+Two transfers then missed after the clock tree. The load clock's tree is
+about 240 ps deep at slow and the word clock's about 95 ps, so the
+load-to-word transfer from the source register into the word flops had 490
+of its 640 ps (-9 ps), and enable and source now reach the word domain
+through flops of their own. The full-scale code left through the sequencer's
+override select with no flop (-49 ps after global route), and fs now leaves
+from a flop like s and lat. The logic-bench case that writes the code reads
+fs one load edge later. The launch banks take their reset release from a
+synchroniser on their own clocks, because the release from the load clock
+reached the bank_ck180 flops in half a period (-44 ps in the sign-off run
+of commit d4c8133).
