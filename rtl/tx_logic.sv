@@ -34,7 +34,7 @@ module tx_logic (
   // ----------------------------------------------------------------------------
   // rst_n asserts every flop at once and is released two load edges later
   // from a flop, so the reset tree has a whole load cycle and rst_n itself
-  // needs no timing.
+  // needs no timing. The launch banks have synchronisers of their own.
 
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -184,32 +184,42 @@ module tx_logic (
   // ----------------------------------------------------------------------------
   // Word clock domain
   // ----------------------------------------------------------------------------
-  // Controls from the load clock domain are static while data flows, and both
-  // clocks come from the one divider, so they are used here without a
-  // synchroniser. The data path has no reset: enable is low throughout reset,
-  // which zeroes the words and holds the launch banks at zero.
+  // Both clocks come from the one divider, so enable and source are taken
+  // into word-clock flops without a synchroniser. They come from flops of
+  // their own because the load clock's tree is deeper than the word clock's
+  // and leaves a load-to-word transfer less than its 640 ps. The data path
+  // has no reset: enable is low throughout reset, which zeroes the words and
+  // holds the launch banks at zero.
 
   logic         word_toggle;
+  logic         word_enable;
+  logic [1:0]   word_source;
   logic [63:0]  data_word, prbs_word, symbols;
   logic [63:0]  levels;
-  logic [159:0] word_codes;
   logic         prbs_run;
 
-  assign prbs_run = enable && (source == SOURCE_PRBS7 || source == SOURCE_PRBS15);
+  assign prbs_run = word_enable && (word_source == SOURCE_PRBS7 || word_source == SOURCE_PRBS15);
 
   always_ff @(posedge word_clk or negedge reset_n) begin
-    if (!reset_n) word_toggle <= 1'b0;
-    else        word_toggle <= !word_toggle;
+    if (!reset_n) begin
+      word_toggle <= 1'b0;
+      word_enable <= 1'b0;
+      word_source <= 2'd0;
+    end else begin
+      word_toggle <= !word_toggle;
+      word_enable <= enable;
+      word_source <= source;
+    end
   end
 
   always_ff @(posedge word_clk) begin
-    data_word <= enable ? word : 64'd0;
+    data_word <= word_enable ? word : 64'd0;
   end
 
   tx_prbs prbs (
     .clk     (word_clk),
     .run     (prbs_run),
-    .order15 (source == SOURCE_PRBS15),
+    .order15 (word_source == SOURCE_PRBS15),
     .word    (prbs_word)
   );
 
@@ -220,34 +230,53 @@ module tx_logic (
     .levels (levels)
   );
 
-  tx_ffe ffe (
-    .clk            (word_clk),
-    .levels         (levels),
-    .table_entries  (table_entries),
-    .table_complete (table_complete),
-    .codes          (word_codes)
-  );
-
   // ----------------------------------------------------------------------------
   // Load clock domain
   // ----------------------------------------------------------------------------
+  // word_clk rises with every other load edge. The toggle seen at the last
+  // load edge differs from the live one only in the first load period of a
+  // word, so the half that the next load edge takes is known without
+  // sampling the word clock itself.
 
-  // s and lat leave the logic from flops, one load cycle after the
-  // sequencer's state, because the transposition's window shift hangs on s.
-  // The launch stage takes the same registered s, so its shift follows the
-  // phase select exactly.
+  logic         toggle_seen;
+  logic         first_half;
+  logic [79:0]  half_codes;
+
+  assign first_half = word_toggle ^ toggle_seen;
+
+  always_ff @(posedge load_clk or negedge reset_n) begin
+    if (!reset_n) toggle_seen <= 1'b0;
+    else          toggle_seen <= word_toggle;
+  end
+
+  tx_ffe ffe (
+    .word_clk       (word_clk),
+    .clk            (load_clk),
+    .first_half     (first_half),
+    .levels         (levels),
+    .table_entries  (table_entries),
+    .table_complete (table_complete),
+    .codes          (half_codes)
+  );
+
+  // s, lat and fs leave the logic from flops, one load cycle after the
+  // sequencer's state. The transposition's window shift hangs on s, and the
+  // launch stage takes the same registered s, so its shift follows the phase
+  // select exactly. The swing step lets the bias settle 256 load periods at
+  // each code, so the extra cycle of fs costs it nothing.
 
   logic [1:0] phase_next;
 
   assign phase_next = phase_override ? train_phase : retimer_phase;
-  assign fs         = fs_override ? fs_code : full_scale_code;
 
   always_ff @(posedge load_clk or negedge reset_n) begin
     if (!reset_n) begin
       s   <= 2'd2;
       lat <= 4'b0110;
+      fs  <= 5'd15;
     end else begin
-      s <= phase_next;
+      s  <= phase_next;
+      fs <= fs_override ? fs_code : full_scale_code;
       // Streams whose rank 2 follows ckr by a quarter or half period go
       // through the latch. The phase select's own delay leaves the
       // half-period transfer without setup at slow.
@@ -260,9 +289,8 @@ module tx_logic (
     .clk         (load_clk),
     .bank_ck0    (bank_ck0),
     .bank_ck180  (bank_ck180),
-    .rst_n       (reset_n),
-    .word_toggle (word_toggle),
-    .word_codes  (word_codes),
+    .rst_n       (rst_n),
+    .codes       (half_codes),
     .enable      (enable),
     .override    (override),
     .hold_code   (hold_code),
