@@ -747,3 +747,26 @@ fs one load edge later. The launch banks take their reset release from a
 synchroniser on their own clocks, because the release from the load clock
 reached the bank_ck180 flops in half a period (-44 ps in the sign-off run
 of commit d4c8133).
+
+48. Ratio search on one adder
+=============================
+
+The ratio search took 6,783 cells and 980 µm², a quarter of the logic,
+because every stage of its seven-cycle pipeline held its own adds and the
+cross products were built in 31-bit carry-save rows, each with its own carry
+tree. The search now runs on one shared 21-bit adder, one add a load period.
+The two ratio terms of a set are symmetric about 1, so the ratio is
+(h - 2p)/h, with p the larger of |h + 3(s0 - s1)| and |h + 3(s3 - s2)|, and
+both scans test the sign of p·wp - h·wh. That product is built from the low
+bits of p and h upwards, two steps a bit, halved after each bit, so the
+accumulator needs only the width of the weights. The second scan's bound,
+the larger of best - 0.03 and 0.93, is formed once between the scans in 64
+shift-and-add steps. The candidate sums circulate in four rings that turn on
+every clock, so they need no hold logic, and each picked sum is caught as it
+passes a ring's head. A set takes 49 load periods, the search 39,264 and the
+trim time-out is 56,320. The module fell to 2,007 cells and 320 µm² and the
+whole logic to 15,716 cells (commit 6f76901, synthesis). The logic bench
+passed with no case changed, and the old and new modules gave the same
+outputs on 70 random sets of sums in an Icarus comparison that is not
+committed. The logic bench now takes about 25 minutes instead of 7.5,
+because every trim case runs the longer search.

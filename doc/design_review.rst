@@ -320,9 +320,11 @@ review's findings and their cover.
        The trial took 2.1 CPU hours without finishing. The 40 flops on the
        falling load edge each got an inverter outside the clock tree.
      - Serious
-     - The FFE takes its products from a table kept as 62q + r and spans two
-       word cycles. The ratio search runs as a pipeline of short stages,
-       a candidate every seven load cycles. Data-path flops take a
+     - The FFE takes its products from a table kept as 62q + r. Its sixteen
+       lanes on the load clock take the two halves of a word in turn, over
+       five load stages and with the latency of a word-wide FFE over two
+       word cycles. The ratio search runs on one shared adder, one add a
+       load cycle and a candidate every 49. Data-path flops take a
        synchronous reset or none.
        The launch banks run on rising edges of their own bank clocks.
      - flow bench (four rows), cell count and CPU time in the datasheet,
@@ -341,9 +343,9 @@ review's findings and their cover.
        splitting a candidate over five or six cycles without a new time-out
        ends every nominal trim in the time-out.
      - Serious
-     - A candidate every seven load cycles with the same exact compares and
-       tie rules, and the trim time-out reset to 13,312 load periods from
-       4,980 of measurement and 5,622 of search.
+     - A candidate every 49 load cycles on one shared adder, with the same
+       exact compares and tie rules, and the trim time-out reset to 56,320
+       load periods from 4,980 of measurement and 39,265 of search.
      - nominal logic cases at every corner, logic case
        equal_ratios_and_widths_keep_the_first
    * - V4
