@@ -863,13 +863,13 @@ trace in ``doc/plots/training_trace.png`` (made on the model of the typical corn
 The logic is laid out by the kit's stock OpenROAD flow, driven by
 ``flow/flow.py`` with ``flow/config.mk`` and ``flow/constraint.sdc`` (the
 flow bench, ``make flow``). Synthesis keeps the hierarchy of the larger
-modules, so that ABC maps the sequencer's control apart from the search's
-adds and the word-clock FFE. Every later step times and repairs the kit's
+modules, so that ABC maps the sequencer's control apart from the search and
+the FFE. Every later step times and repairs the kit's
 slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty at once, with
 a 5% derate (late 1.05, early 0.95) set in the constraints and read back from
 the timer. Timing repair stops after 200 passes on the worst tenth of the
-failing endpoints, and detailed routing after its first optimisation pass,
-so that a run that cannot close ends with its figures.
+failing endpoints, and detailed routing after at most eight optimisation
+passes, so that a run that cannot close ends with its figures.
 
 The table gives the constraints of the ports.
 
@@ -889,20 +889,20 @@ comp_en, sense_sel             before use
 rst_n                          false path into the reset synchroniser
 ============================== ============================================================
 
-The table gives the synthesis and the steps of one run on 3 threads of
-commit d4c8133, the flow bench of its sign-off run in ``.ci/run`` (layout
-figures).
+The table gives the synthesis and the steps of one run of the flow bench on
+3 threads of an otherwise idle machine, on the logic of commit 6f76901
+(layout figures).
 
 ========================== ============ =========== ===============
 Step                       Wall, min    CPU, min    Peak memory
 ========================== ============ =========== ===============
-Synthesis                  2.4          2.0
-Floorplan                  2.3          2.4
-Placement                  7.2          10.2
-Clock tree                 2.9          5.0
-Global and detailed route  55.2         155.2       8.8 GB
-Finish                     3.5          4.1
-Total                      73.5         179.0
+Synthesis                  0.8          0.8
+Floorplan                  0.9          1.0
+Placement                  2.7          3.9
+Clock tree                 1.3          2.2
+Global and detailed route  36.9         105.0       6.1 GB
+Finish                     1.7          2.1
+Total                      44.3         115.0
 ========================== ============ =========== ===============
 
 The same run gave the following figures.
@@ -910,28 +910,38 @@ The same run gave the following figures.
 ========================================== ======================================
 Figure                                     Value
 ========================================== ======================================
-Cells, area and flops after synthesis      27,128, 3,533.6 µm², 2,961
-Worst setup slack, slow / fast             -0.044 ns / +0.118 ns
-Worst hold slack, slow / fast              +0.050 ns / +0.022 ns
+Cells, area and flops after synthesis      15,716, 2,212.4 µm², 2,604
+Worst setup slack, slow / fast             -0.088 ns / +0.153 ns
+Worst hold slack, slow / fast              +0.033 ns / +0.021 ns
 Derate read back from the timer            late 1.050, early 0.950 (5%)
-Detailed-route violations                  723
+Detailed-route violations                  0
 ========================================== ======================================
 
-The worst setup path at slow is the reset's release from the synchroniser
-into the bank_ck180 flops, which has half a load cycle. Global routing took
-about 11 minutes of the route step, and detailed routing its first pass and
-one optimisation pass.
+Detailed routing converged in its fifth pass (3,395, 360, 175, 7 and 0
+violations). Setup misses at slow inside the ratio search, from its negate
+flop into the shared 21-bit accumulator, and all 137 failing endpoints lie
+in the sequencer and its search. Every path of the FFE, the table, the
+launch stage and the ports meets at both corners.
 
-The cell count is about twice the 10,000 to 14,000 that section 5 of the
-plan expected. The FFE alone takes 13,559 cells: its 32 outputs each select
-three table entries of 12 bits by level and add them, 36 four-way
-selections a symbol, and ABC maps each selection into about four cells. The
-kit's ripple adder map would save about 18% of the cells (23,796 against
-28,885 on an earlier netlist) and leave the sequencer further from the load
-cycle, and ABC's area script gave more cells, not fewer (15,534 against
-13,972 for the FFE alone, synthesis only). The sequencer's search keeps
-1,054 flops in its pipeline. The run took 179 CPU minutes against the 40 of
-section 9, about 4.5 times, and detailed routing 8.8 GB against 4 GB.
+The table gives the cells of each module after synthesis in the same run.
+
+=============================== ========= ============
+Module                          Cells     Area, µm²
+=============================== ========= ============
+tx_ffe (sixteen lanes)          7,124     941.6
+tx_trim_search                  2,012     320.4
+tx_sequencer, without search    2,194     292.8
+tx_ffe_table                    1,473     210.9
+tx_launch                       632       112.5
+tx_logic (registers, PRBS)      2,281     334.3
+=============================== ========= ============
+
+The cell count lies about 12% above the 10,000 to 14,000 that section 5 of
+the plan expected. The word-wide FFE took 13,559 cells, because ABC maps
+each of its 1,152 four-way selections a word into about five cells, and
+the FFE's lanes on the load clock halve the selections. The run took 115
+CPU minutes against about 40 in section 9, about three times, and
+detailed routing 6.1 GB against 4 GB. Routing alone took 105 CPU minutes.
 
 8. Model
 ========

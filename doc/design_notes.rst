@@ -764,9 +764,17 @@ the larger of best - 0.03 and 0.93, is formed once between the scans in 64
 shift-and-add steps. The candidate sums circulate in four rings that turn on
 every clock, so they need no hold logic, and each picked sum is caught as it
 passes a ring's head. A set takes 49 load periods, the search 39,264 and the
-trim time-out is 56,320. The module fell to 2,007 cells and 320 µm² and the
-whole logic to 15,716 cells (commit 6f76901, synthesis). The logic bench
+trim time-out is 56,320. The module fell to 2,012 cells and 320 µm² and the
+whole logic to 15,716 cells (synthesis in a run of the flow bench on commit
+6f76901). The logic bench
 passed with no case changed, and the old and new modules gave the same
 outputs on 70 random sets of sums in an Icarus comparison that is not
 committed. The logic bench now takes about 25 minutes instead of 7.5,
 because every trim case runs the longer search.
+
+With 15,716 cells detailed routing converged in its fifth pass (3,395, 360,
+175, 7 and 0 violations) in 37 minutes on 3 threads at 6.1 GB, and the
+router now runs up to eight passes. The same run still missed setup at slow
+by 88 ps, from the search's negate flop into its shared 21-bit add, and all
+137 failing endpoints lie in the sequencer and its search (run of the flow
+bench on commit 6f76901, scratch folder, idle machine).

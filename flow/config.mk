@@ -62,8 +62,10 @@ export HOLD_SLACK_MARGIN = 20
 
 # Repair and routing stop after a fixed number of passes, so a run that
 # cannot close ends with its figures instead of running on. Detailed routing
-# stops after its first optimisation pass, and the antenna repair after it
-# would route again, so it is left out while routing stops short.
+# stops after at most eight optimisation passes (the logic of 6f76901 needed
+# five). The antenna repair after it would route again, so it is left out.
+# The antenna check after routing still runs into the route log and found
+# no violation on 6f76901.
 
 export TNS_END_PERCENT              = 10
 export MAX_REPAIR_TIMING_ITER       = 200

@@ -58,3 +58,18 @@ stock flow with the project's configuration, as named.
        reset synchroniser into the bank_ck180 flops, with 27,128 cells
      - standalone synthesis of commit 6780656; flow bench on commit
        d4c8133 in its sign-off run
+   * - 4
+     - FFE on sixteen load-clock lanes that take the two halves of a word in
+       turn, with the half word in flops and the products compressed before
+       the adds. Ratio search on one shared 21-bit adder, one add a load
+       cycle. Launch banks released by synchronisers on their own clocks,
+       enable and source into word-clock flops, fs from a flop. Detailed
+       routing up to eight passes.
+     - -0.088 ns at slow (+0.153 ns at fast), from the search's negate flop
+       into its 21-bit accumulator, with 15,716 cells. All 137 failing
+       endpoints lie in the sequencer and its search. The same logic with
+       the old search (20,503 cells) missed by 55 ps after global route,
+       also inside the search.
+     - flow bench on the logic of commit 6f76901 (a scratch run, 3 threads,
+       idle machine), endpoints read from its final database; stock flow on
+       commit bb32e66 to global route, stopped in detailed routing

@@ -64,8 +64,8 @@ tips it one code lower (design note 44).
 | Doubled wire loads: return loss, dB (return_loss) | | 10.74 | 18.95 | ≥ 7 (stretch) |
 | Smallest eye height, 127-symbol replay, mV (model) | 30.98 | 31.29 | 30.65 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.230 | ≥ 0.2 (stretch) |
-| Logic bench failures / cases / unknown outputs (logic) | 0 / 35 / 0 | | | 0 / ≥ 6 / 0 |
-| Flow setup / hold slack, ns, route violations, derate, % (flow, layout of the sign-off run of d4c8133) | -0.044 / +0.022 / 723 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
+| Logic bench failures / cases / unknown outputs (logic, commit 6f76901) | 0 / 38 / 0 | | | 0 / ≥ 6 / 0 |
+| Flow setup / hold slack, ns, route violations, derate, % (flow, layout, run of the flow bench on 6f76901) | -0.088 / +0.021 / 0 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
 
 Every binding row is met at every corner. The stretch row of the eye width
 at 1e-12 misses at slow (0.197 UI). The lane trained retimer phase 2 and
@@ -90,7 +90,7 @@ netlist in `build/kit`):
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make flow` takes the logic through the kit's stock OpenROAD
-flow (`flow/`, about 75 minutes on 3 cores, 55 of them in routing; the flow's step logs are
+flow (`flow/`, about 45 minutes on 3 cores of an idle machine, 37 of them in routing; the flow's step logs are
 in `build/flow/orfs/logs/asap7/tx_logic/base/` while it runs) and prints its
 slack, route violations, cell count and step times, `make sim BENCH=swing
 CORNER=slow` runs one bench at one corner, `make clock-path` runs the clock-path bench at every corner, `make
@@ -131,17 +131,19 @@ The lane carries 127 PRBS7 symbols without error at every corner, at the
 full-scale code, phase, level codes and preset that the logic found on each
 corner's model, and every binding row of the specification is met on
 schematic. The logic has been rebuilt for the stock OpenROAD flow: the FFE
-takes its products from a shadow-built table kept as 62q + r over two word
-cycles, the trim search runs as a pipeline of short stages in a module of
-its own, and the host bus, s, the latch enables and the reset leave or enter
-through flops (datasheet sections 7.1 and 7.7, design notes 45 and 46). The
-flow bench routes it, and its hold and derate rows are met. Setup misses by
-0.044 ns at slow and detailed routing stops with 723 violations, both on the
-pending list with their attempts (`doc/attempts/flow_setup.rst`), and the
-logic has 27,128 cells where about 14,000 were planned. The `.ci/run` on a
-clean clone of commit d4c8133 with nothing else running took 97 minutes
-(5825 s), against the 60 to 70 of the plan, ending SIGNOFF OPEN: the flow
-bench alone took 74 minutes, 55 of them in routing. The planted layout
-fault, the logic-to-launch constraint and the readback with doubled wires
+takes its products from a shadow-built table kept as 62q + r on sixteen
+load-clock lanes that take the two halves of a word in turn, the trim's
+ratio search runs on one shared adder in a module of its own, and the host
+bus, s, the latch enables, fs and the reset leave or enter through flops
+(datasheet sections 7.1 and 7.7, design notes 45 to 48). The logic has
+15,716 cells where 10,000 to 14,000 were planned. A run of the flow bench on
+commit 6f76901 routed it with no violation in 44 minutes on 3 cores of an
+idle machine (115 CPU minutes), and its hold and derate rows are met. Setup
+misses by 0.088 ns at slow inside the ratio search, on the pending list
+with its attempts (`doc/attempts/flow_setup.rst`). The `.ci/run` on a clean
+clone of commit d4c8133 with nothing else running took 97 minutes (5825 s),
+against the 60 to 70 of the plan, when the flow bench alone took 74 minutes.
+The planted layout fault, the logic-to-launch constraint and the readback
+with doubled wires
 are not built yet. Everything not yet met is on the pending list with its
 reason.
