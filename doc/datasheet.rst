@@ -1219,6 +1219,16 @@ the clock-path run. Every other bench comes from the run on commit f21e77e
    * - Faults: logic, model at three corners, return_loss at three corners
      - 2.4, 45.4 with the clock path (about 22 without it, three times the typical run, not measured), 10.6
 
+On commit 6f76901 the logic bench took about 25 minutes on one core, against
+2.4 CPU minutes before, because every trim case now runs the ratio search's
+39,264 load periods (design note 48), and the flow bench took 115 CPU
+minutes on 3 threads (section 7.7). ``.ci/run`` on a clean clone of commit
+8112b50 with nothing else running took 92 minutes (5545 s): pytest 118 s,
+the specification's rows 3973 s and the three planted faults 1411 s. The
+flow bench set the rows' length. It started 17 minutes into the run, when a
+slot freed, and took 51 minutes beside the lanes. The logic bench's fault
+set the faults' length at 23.5 minutes.
+
 The clock deck read 60% higher at typical and fast than in the run on
 f21e77e, although its operating points took a seventh of the iterations
 (design note 44). It ran beside a sign-off run's lanes, and a single run of

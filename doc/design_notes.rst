@@ -748,6 +748,16 @@ synchroniser on their own clocks, because the release from the load clock
 reached the bank_ck180 flops in half a period (-44 ps in the sign-off run
 of commit d4c8133).
 
+With enable one word later in the word domain, the lane's PRBS7 starts one
+word later against the fixed 24 load periods after which the lane records
+its launch vectors, so the transistor lane now sends the sequence rotated by
+32 symbols. Its smallest eye, worst of the three corners, moved from
+28.41 mV (sign-off run of commit d4c8133) to 26.34 mV, both at fast (28.23
+and 28.65 mV at typical and slow), and the model's eye error, worst of the
+three, from 7.9% to 16.4%, with every row still met and the same trained
+settings (sign-off run of commit 8112b50).
+
+
 48. Ratio search on one adder
 =============================
 

@@ -39,7 +39,7 @@ The datasheet is `doc/datasheet.rst`. The design review table is
 The table gives every row of the specification at the three corners. Lane
 and block figures are schematic (transistors with estimated wire loads, no
 layout). Model figures are marked. Each comes from the `signoff run` of
-`.ci/run` on a clean clone of commit 37176b5, whose circuits and logic are
+`.ci/run` on a clean clone of commit 8112b50, whose circuits and logic are
 those of this commit. The model and the logic trim the full-scale current to
 codes 16, 9 and 26 at typical, slow and fast, and the lane, dac and model
 benches run there. The swing and return-loss decks run the same swing step
@@ -56,16 +56,16 @@ tips it one code lower (design note 44).
 | Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.983 | 0.985 | 0.980 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.89 | 16 / 9.89 | 16 / 9.89 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 29.50 | 29.01 | 27.14 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.476 | 0.463 | 0.488 | ≥ 0.25 |
+| Smallest far-end eye height, mV (lane) | 28.23 | 28.65 | 26.34 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.478 | 0.464 | 0.493 | ≥ 0.25 |
 | Energy from the slice supply, pJ/bit (lane) | 0.130 | 0.104 | 0.173 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 5.0 | 7.8 | 13.0 | ≤ 20 |
-| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 28.97 / 0.448 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
+| Model eye against the transistor eye, % (lane, model) | 9.8 | 9.2 | 16.4 | ≤ 20 |
+| Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 28.89 / 0.453 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
 | Doubled wire loads: return loss, dB (return_loss) | | 10.74 | 18.95 | ≥ 7 (stretch) |
 | Smallest eye height, 127-symbol replay, mV (model) | 30.98 | 31.29 | 30.65 | ≥ 25 |
 | Smallest eye width at 1e-12, UI (model estimate) | 0.221 | 0.197 | 0.230 | ≥ 0.2 (stretch) |
-| Logic bench failures / cases / unknown outputs (logic, commit 6f76901) | 0 / 38 / 0 | | | 0 / ≥ 6 / 0 |
-| Flow setup / hold slack, ns, route violations, derate, % (flow, layout, run of the flow bench on 6f76901) | -0.088 / +0.021 / 0 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
+| Logic bench failures / cases / unknown outputs (logic) | 0 / 38 / 0 | | | 0 / ≥ 6 / 0 |
+| Flow setup / hold slack, ns, route violations, derate, % (flow, layout) | -0.088 / +0.021 / 0 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
 
 Every binding row is met at every corner. The stretch row of the eye width
 at 1e-12 misses at slow (0.197 UI). The lane trained retimer phase 2 and
@@ -140,9 +140,13 @@ bus, s, the latch enables, fs and the reset leave or enter through flops
 commit 6f76901 routed it with no violation in 44 minutes on 3 cores of an
 idle machine (115 CPU minutes), and its hold and derate rows are met. Setup
 misses by 0.088 ns at slow inside the ratio search, on the pending list
-with its attempts (`doc/attempts/flow_setup.rst`). The `.ci/run` on a clean
-clone of commit d4c8133 with nothing else running took 97 minutes (5825 s),
-against the 60 to 70 of the plan, when the flow bench alone took 74 minutes.
+with its attempts (`doc/attempts/flow_setup.rst`). The `.ci/run` on a
+clean clone of commit 8112b50 with nothing else running took 92 minutes
+(5545 s), against the 60 to 70 of the plan: pytest 118 s, the
+specification's rows 3973 s, set by the flow bench, which started 17
+minutes in and ran 51 minutes beside the lanes, and the three planted
+faults 1411 s side by side, set by the logic bench's fault (23.5 minutes),
+which reruns every case.
 The planted layout fault, the logic-to-launch constraint and the readback
 with doubled wires
 are not built yet. Everything not yet met is on the pending list with its
