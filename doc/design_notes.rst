@@ -724,22 +724,26 @@ selection takes in the RTL (a case, an indexed part select or a one-hot
 AND-OR gave the same netlist). ABC's area script gave more cells. The FFE
 now runs on sixteen lanes of the load clock, which take the first half of
 a word at its word edge and the second half in the middle of the word, so
-each selection serves two symbols. The whole logic fell to 20,633 cells
-after synthesis, the FFE to 7,124 (commit 0605577, synthesis only).
+each selection serves two symbols. The FFE fell to 7,124 cells and, with
+the old ratio search, the whole logic to 20,503 (synthesis in runs of the
+stock flow on commits 6f76901 and bb32e66).
 
 The first cut took the half-word select from word_toggle and the load
 clock's toggle straight into the selections, and its sums missed by 326 ps
-at slow after placement, 280 ps of it in the select's buffer tree. The
+at slow after placement, 280 ps of it in the select's buffer tree (scratch
+run of the stock flow on commit 5eee7bd, stopped at the clock tree). The
 half word is now taken into flops, and the lanes compress the three products
 to carry-save form before the adds of the next cycle. The extra stage costs
 no latency: a half leaves the FFE in the period in which the word-wide FFE
 gave it to the launch, both halves of a word take one table, and no case of
 the logic bench changed for it.
 
-Two transfers then missed after the clock tree. The load clock's tree is
+Two transfers then missed in a scratch run of the stock flow on the
+registered half word before the flops below were added (the RTL of commit
+0605577 without them, not committed as such). The load clock's tree is
 about 240 ps deep at slow and the word clock's about 95 ps, so the
 load-to-word transfer from the source register into the word flops had 490
-of its 640 ps (-9 ps), and enable and source now reach the word domain
+of its 640 ps (-9 ps after the clock tree), and enable and source now reach the word domain
 through flops of their own. The full-scale code left through the sequencer's
 override select with no flop (-49 ps after global route), and fs now leaves
 from a flop like s and lat. The logic-bench case that writes the code reads
