@@ -11,7 +11,7 @@ CORNER      ?= tt
 export TMPDIR := /tmp
 
 .PHONY: venv netlists test pytest signoff lane clock-path sim cpu-times clean \
-        logic flow model-params training-trace crossed-corners wire2x wire-blocks trim-path
+        logic flow layout-plot model-params training-trace crossed-corners wire2x wire-blocks trim-path
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -69,8 +69,13 @@ logic: venv
 flow: venv
 	$(PY) -m flow.flow
 
+# The routed logic of build/flow, drawn with the klayout module of PYTHON_EXE.
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py
+
 # Each signoff sim empties its folder, so every corner's parameters are saved
-# before the next corner runs. Rerun after any change to the circuits.
+# before the next corner runs. Rerun after any change to the circuits. The
+# SDC's latency block is written again from the new clock-path figures.
 MODEL_RUN := build/signoff/orodac.sim.model
 
 model-params: venv netlists
@@ -78,6 +83,7 @@ model-params: venv netlists
 	  signoff sim $(CONFIG) model -D clock_path=run --corner $$corner --out $(MODEL_RUN) || exit 1; \
 	  $(PY) -m benches.model_bench --save $(MODEL_RUN)/spec/model/$$corner/params.json || exit 1; \
 	done
+	$(PY) -m flow.latency
 	$(PY) -m benches.plot_stateye model/params/slow.json doc/plots/bathtub_slow.png
 	$(MAKE) training-trace
 

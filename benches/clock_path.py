@@ -195,7 +195,7 @@ def probes():
     nets = ["ck0", "ck90", "ck180", "ck270", "ld0", "ld180", "ld270", "ckr", "ckb",
             "p0", "p1", "p2", "p3", "sel0", "sel1", "sel2", "sel3",
             "xrb.late", "held0"]
-    vectors = ["v(cki_p)"] + [f"v(xs.{n})" for n in nets]
+    vectors = ["v(cki_p)"] + [f"v(xs.{n})" for n in nets] + [f"v({n})" for n in sb.LOGIC_CLOCKS]
     for weight in PATH_CELLS:
         for stream in range(4):
             vectors.append(f"v(xs.xw{weight}.y{stream})")
@@ -349,6 +349,7 @@ def analyse(waves, vdd, phase):
         "clock_buffer": mean_delay("clock buffer", ck0, cki),
         "divider_ld0": mean_delay("ld0", ld0, ck0),
         "divider_ld180": mean_delay("ld180", rises("ld180")[rises("ld180") > settled], ck0),
+        "divider_ld270": mean_delay("ld270", rises("ld270")[rises("ld270") > settled], ck0),
         "divider_sel": mean_delay("select", selects[selects > settled], ck0),
         "phase_select_ckr": ckr_delay,
         "phase_select_ckb": ckb_delay,
@@ -356,6 +357,9 @@ def analyse(waves, vdd, phase):
         "readback_enable": mean_delay("readback enable", edges_of("xrb.late"), clocks[2]),
         "readback_capture": mean_delay("readback capture", edges_of("held0"), ckb),
     }
+    for clock in sb.LOGIC_CLOCKS:
+        edges = sb.crossings(time, waves[f"v({clock})"], mid, True)
+        delays[f"divider_{clock}"] = mean_delay(clock, edges[edges > settled], ck0)
     for port, bank in zip(TOGGLED_PORTS, ("ld180", "ld0")):
         edges = edges_of(f"xw{TOGGLED_CELL}.m{TOGGLED_STREAM}{port}")
         delays[f"launch_{bank}"] = mean_delay(f"launch flop on {bank}", edges[edges > ld0[0]],

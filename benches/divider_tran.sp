@@ -35,7 +35,8 @@ Rrst    rsts    rst_n   100
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-Xdiv    ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd 0 divider
+Xdiv    ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk lclk bank_ck0 bank_ck180
++       vdd 0 divider
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -93,8 +94,11 @@ Cr_sel1 sel1    0       {15f*cscale}
 Cr_sel2 sel2    0       {15f*cscale}
 Cr_sel3 sel3    0       {15f*cscale}
 
-* clock tree of the logic
+* clock trees of the logic
 Cr_word word_clk 0      {10f*cscale}
+Cr_lclk lclk    0       {10f*cscale}
+Cr_b0   bank_ck0 0      {10f*cscale}
+Cr_b180 bank_ck180 0    {10f*cscale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -114,6 +118,9 @@ Cw_sel1     sel1     0  {cwire*cscale}
 Cw_sel2     sel2     0  {cwire*cscale}
 Cw_sel3     sel3     0  {cwire*cscale}
 Cw_word     word_clk 0  {cwire*cscale}
+Cw_lclk     lclk     0  {cwire*cscale}
+Cw_b0       bank_ck0 0  {cwire*cscale}
+Cw_b180     bank_ck180 0 {cwire*cscale}
 Cw_rq90a    rq90a    0  {cwire*cscale}
 Cw_rq90b    rq90b    0  {cwire*cscale}
 Cw_rq270a   rq270a   0  {cwire*cscale}
@@ -166,6 +173,11 @@ meas tran t_sel3     when v(sel3)=$&vmid rise=1 td=$&t_ck3 > /dev/null
 * word clock, which must rise with this ld0 edge
 meas tran t_word     when v(word_clk)=$&vmid rise=1 td=$&t_ck0 > /dev/null
 
+* copies of ld0 and ld180 for the logic
+meas tran t_lclk     when v(lclk)=$&vmid rise=1 td=$&t_ck0 > /dev/null
+meas tran t_bank0    when v(bank_ck0)=$&vmid rise=1 td=$&t_ck0 > /dev/null
+meas tran t_bank180  when v(bank_ck180)=$&vmid rise=1 td=$&t_ck2 > /dev/null
+
 * ld0 period before and after it
 meas tran t_ld0_prev when v(ld0)=$&vmid rise=2 td=$&t_release > /dev/null
 meas tran t_ld0_next when v(ld0)=$&vmid rise=4 td=$&t_release > /dev/null
@@ -182,6 +194,9 @@ let sel2_delay_ps     = (t_sel2 - t_ck2)*1e12
 let sel3_delay_ps     = (t_sel3 - t_ck3)*1e12
 let sel_width_ps      = (t_sel0_end - t_sel0)*1e12
 let word_clk_delay_ps = (t_word - t_ck0)*1e12
+let lclk_delay_ps     = (t_lclk - t_ck0)*1e12
+let bank_ck0_delay_ps = (t_bank0 - t_ck0)*1e12
+let bank_ck180_delay_ps = (t_bank180 - t_ck2)*1e12
 let divider_mw        = -i_div*vsup*1e3
 
 * skew as the largest less the smallest select delay
@@ -210,6 +225,9 @@ print sel3_delay_ps
 print sel_skew_ps
 print sel_width_ps
 print word_clk_delay_ps
+print lclk_delay_ps
+print bank_ck0_delay_ps
+print bank_ck180_delay_ps
 print divider_mw
 print lock_ok
 .endc

@@ -28,6 +28,7 @@ IREF_SOURCE_OHMS = 1e6
 TAP_BITS = 8
 TRIM_CONTROLS = ("comp_en", "sense_sel", "swap", "comp_clock")
 FULL_SCALE_PINS = tuple(f"fs{bit}" for bit in range(5))
+LOGIC_CLOCKS = ("word_clk", "lclk", "bank_ck0", "bank_ck180")
 
 
 # ------------------------------------------------------------------------------
@@ -58,7 +59,7 @@ def slice_ports():
     ports = ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref", "en", *FULL_SCALE_PINS,
              "rst_n", "s0", "s1", "lat0", "lat1", "lat2", "lat3"]
     ports += [launch_pin(w, k, j) for w in WEIGHTS for k in range(4) for j in range(4)]
-    ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", "word_clk"]
+    ports += ["padp", "padn", "rb0", "rb1", "rb2", "rb3", *LOGIC_CLOCKS]
     ports += [f"tap{bit}" for bit in range(TAP_BITS)] + list(TRIM_CONTROLS) + ["decision"]
     ports += ["supply", "0"]
     return ports
@@ -182,9 +183,9 @@ def deck(settings, includes, title="orodac slice bench"):
               "Cfarp farp 0 {150f*cscale}",
               "Cfarn farn 0 {150f*cscale}",
               "Vfar vfar 0 {0.7 + 0}",
-              "Cword word_clk 0 {10f*cscale}",
               "Cdecision decision 0 {0.5f*cscale}"]
-    bench_nets += ["padp", "padn", "farp", "farn", "word_clk", "rb0", "rb1", "rb2", "rb3",
+    lines += [f"Croot_{clock} {clock} 0 {{10f*cscale}}" for clock in LOGIC_CLOCKS]
+    bench_nets += ["padp", "padn", "farp", "farn", *LOGIC_CLOCKS, "rb0", "rb1", "rb2", "rb3",
                    "decision"]
     lines.append("")
 

@@ -2,7 +2,8 @@
 * divider.sp  TSPC load-clock divider and select pulses
 * ==============================================================================
 
-.subckt divider ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd vss
+.subckt divider ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk lclk bank_ck0
++ bank_ck180 vdd vss
 
 * ------------------------------------------------------------------------------
 * Johnson counter on ck0
@@ -211,6 +212,52 @@ Nwop     word_clk wqb      vdd      vdd  pmos_slvt l=20n nfin=8  asej=2.32e-15 a
 Nwon     word_clk wqb      vss      vss  nmos_slvt l=20n nfin=8  asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
 
 * ------------------------------------------------------------------------------
+* Logic clocks
+* ------------------------------------------------------------------------------
+* lclk and bank_ck0 are copies of ld0 and bank_ck180 of ld180, each three
+* inverters from the same flop output as its ld, so the logic's clock trees
+* never load the launch-bank drivers. Every flop output takes one small
+* inverter input or its dummy, so the selects keep their overlap.
+
+* ld0 copies, first stage shared
+Nc0pa    c0a      q180     vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+Nc0na    c0a      q180     vss      vss  nmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+
+* lclk
+* last stage for the root of the logic's main tree and 10 fF of route
+Nclpb    clb      c0a      vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nclnb    clb      c0a      vss      vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nclpc    lclk     clb      vdd      vdd  pmos_slvt l=20n nfin=10 asej=2.9e-15 adej=2.9e-15 psej=1e-06 pdej=1e-06
+Nclnc    lclk     clb      vss      vss  nmos_slvt l=20n nfin=8  asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+
+* bank_ck0
+* same sizes as lclk, for the root of a 40-flop bank tree
+Nb0pb    b0b      c0a      vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nb0nb    b0b      c0a      vss      vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nb0pc    bank_ck0 b0b      vdd      vdd  pmos_slvt l=20n nfin=10 asej=2.9e-15 adej=2.9e-15 psej=1e-06 pdej=1e-06
+Nb0nc    bank_ck0 b0b      vss      vss  nmos_slvt l=20n nfin=8  asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+
+* ld180 copy
+Nc180pa  c180a    q0       vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+Nc180na  c180a    q0       vss      vss  nmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+
+* bank_ck180
+Nb180pb  b180b    c180a    vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nb180nb  b180b    c180a    vss      vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nb180pc  bank_ck180 b180b  vdd      vdd  pmos_slvt l=20n nfin=10 asej=2.9e-15 adej=2.9e-15 psej=1e-06 pdej=1e-06
+Nb180nc  bank_ck180 b180b  vss      vss  nmos_slvt l=20n nfin=8  asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+
+* dummy inputs on q90 and q270, matching the copies' first stages
+Nqdpa    vdd      q90      vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+Nqdna    vss      q90      vss      vss  nmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+Nqdpb    vdd      q270     vdd      vdd  pmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+Nqdnb    vss      q270     vss      vss  nmos_slvt l=20n nfin=2  asej=5.8e-16 adej=5.8e-16 psej=2e-07 pdej=2e-07
+
+* dummy input on c180a, matching the lclk stage on c0a
+Ncdp     vdd      c180a    vdd      vdd  pmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Ncdn     vss      c180a    vss      vss  nmos_slvt l=20n nfin=4  asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 Cw_next180 next180 vss {cwire*cscale}
@@ -280,4 +327,9 @@ Cw_fwc     fwc     vss {cwire*cscale}
 Cw_fwe     fwe     vss {cwire*cscale}
 Cw_wq      wq      vss {cwire*cscale}
 Cw_wqb     wqb     vss {cwire*cscale}
+Cw_c0a     c0a     vss {cwire*cscale}
+Cw_clb     clb     vss {cwire*cscale}
+Cw_b0b     b0b     vss {cwire*cscale}
+Cw_c180a   c180a   vss {cwire*cscale}
+Cw_b180b   b180b   vss {cwire*cscale}
 .ends divider

@@ -112,14 +112,15 @@ Cw_decision_b  decision_b  vss  {cwire*cscale}
 + a4_00 a4_01 a4_02 a4_03 a4_10 a4_11 a4_12 a4_13 a4_20 a4_21 a4_22 a4_23 a4_30 a4_31 a4_32 a4_33
 + a2_00 a2_01 a2_02 a2_03 a2_10 a2_11 a2_12 a2_13 a2_20 a2_21 a2_22 a2_23 a2_30 a2_31 a2_32 a2_33
 + a1_00 a1_01 a1_02 a1_03 a1_10 a1_11 a1_12 a1_13 a1_20 a1_21 a1_22 a1_23 a1_30 a1_31 a1_32 a1_33
-+ padp padn rb0 rb1 rb2 rb3 word_clk
++ padp padn rb0 rb1 rb2 rb3 word_clk lclk bank_ck0 bank_ck180
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 comp_en sense_sel swap comp_clock decision
 + vdd vss
 
 * shared clocking and bias
 Xck   cki_p cki_n ckq_p ckq_n ck0 ck90 ck180 ck270 vdd vss clock_buffer
 Xpg   ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss pulse_generator
-Xdiv  ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk vdd vss divider
+Xdiv  ck0 rst_n ld0 ld90 ld180 ld270 sel0 sel1 sel2 sel3 word_clk lclk bank_ck0 bank_ck180
++ vdd vss divider
 Xps   ck0 ck90 ck180 ck270 s0 s1 ckr ckb vdd vss phase_select
 Xbias iref en fs0 fs1 fs2 fs3 fs4 vbn vdd vss bias
 

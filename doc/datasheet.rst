@@ -117,6 +117,12 @@ input through a source impedance with real edges.
    * - word_clk
      - out
      - 781.25 MHz word clock for the logic
+   * - lclk
+     - out
+     - 1.5625 GHz load clock for the logic's main clock tree, a copy of ld0
+   * - bank_ck0, bank_ck180
+     - out
+     - clocks of the logic's two launch banks, copies of ld0 and ld180
    * - tap0 to tap7
      - in
      - ladder tap, binary, tap0 the least significant bit
@@ -220,6 +226,44 @@ configuration that included the project's and the same circuits.
      - 0
      - 0
      - 0
+
+The divider gives the logic its clocks from inverter chains of their own,
+so the logic's clock trees never load the drivers of ld0 and ld180. lclk and
+bank_ck0 share a first stage on the flop output that also drives ld0, and
+bank_ck180 has its own on the flop that drives ld180. Every deck loads each
+of them and word_clk with 10 fF for the root of its tree and the route. The
+table gives their delays from the ck0 edge that moves them (schematic, the
+clock-path runs of ``make model-params`` on the circuits of this revision).
+The flow's constraints take these delays less that of ld0 as the clocks'
+latencies (section 7.7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay from ck0, ps (clock path, schematic)
+     - Typical
+     - Slow
+     - Fast
+   * - ld0, ld180 (launch flops)
+     - 31.2, 31.1
+     - 41.3, 41.2
+     - 25.0, 24.9
+   * - ld270 (readback flops)
+     - 26.2
+     - 35.2
+     - 20.5
+   * - lclk, bank_ck0, bank_ck180
+     - 38.8, 38.8, 38.8
+     - 54.9, 54.9, 54.8
+     - 29.0, 29.0, 29.0
+   * - word_clk
+     - 75.5
+     - 105.7
+     - 56.5
+   * - Launch flop clock-to-output
+     - 48.0
+     - 68.0
+     - 34.4
 
 rb equals rank 1 of the weight-1 cell at every s and every corner. At slow
 with s = 1, rank 1 of stream 2 samples the wrong window, because its sample

@@ -792,3 +792,19 @@ router now runs up to eight passes. The same run still missed setup at slow
 by 88 ps, from the search's negate flop into its shared 21-bit add, and all
 137 failing endpoints lie in the sequencer and its search (run of the flow
 bench on commit 6f76901, scratch folder, idle machine).
+
+
+49. Readback into the logic against ld270
+=========================================
+
+rb went straight from its port into the sequencer's training compare, and
+the constraints gave it 320 ps on the load clock. Timed against the
+readback flops' own clock, ld270, rb changes 480 ps after ld0 plus up to
+96 ps of the kit flop's clock-to-output at slow, which leaves about 64 ps
+before the next load edge. The compare and the state decode behind it do
+not fit there, and the routed logic of commit 6f76901 missed by 208 ps at
+slow on the readback inputs when it was timed with the new constraints
+(read-back of that run's database, layout figures). rb now enters four flops on the
+load clock first, so training compares each reading one load period later.
+A mark holds for 16 load periods and the first eight are discarded, so the
+compare still reads only the steady part of each mark.

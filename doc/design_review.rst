@@ -329,6 +329,18 @@ review's findings and their cover.
        The launch banks run on rising edges of their own bank clocks.
      - flow bench (four rows), cell count and CPU time in the datasheet,
        logic bench with every case it had
+   * - V1
+     - The trial's tree on the load clock is three levels of buffers, 212 to
+       256 ps deep at slow, and the logic flop's clock-to-output is 100 to
+       113 ps, so a bank launched from the main tree needs 332 to 378 ps of
+       a 320 ps budget before wire, setup and derate.
+     - Serious
+     - The bank flops run on bank_ck0 and bank_ck180, copies of ld0 and
+       ld180 from the divider on short trees of their own, so each budget
+       pays one buffer level and the flop. The main tree's depth falls on
+       the hand-over into the banks, which has a whole load cycle.
+     - flow bench's read-back of the launch banks at slow and fast
+       (datasheet 7.7)
    * - V2
      - The trim's finish loads the level codes, and the host writes presets,
        while the FFE drives the pads, so a table rebuilt in place would be
@@ -353,3 +365,117 @@ review's findings and their cover.
      - Serious
      - The flow's budget is set from a measurement on the rebuilt logic.
      - datasheet section 7.7 (cells, area, step times, peak memory)
+
+6. Review of the landed trim and the clock path
+===============================================
+
+With every binding row met on schematic, two reviewers who had no part in
+the design read the landed circuits, logic, model and benches, one the swing
+step at its limits and one the clock path, the readback and the hand-over
+into the launch flops. The changes they asked for went to a third reviewer
+(U1 to U3). The table gives the findings and their cover. A cover marked
+*open* has not been built yet and stands on the pending list or in the work
+that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - At slow the rank-1 samples of s = 0 to 3 lie +54.6, -65.7, -25.6 and
+       +14.3 ps from their window centres with a 74.3 ps half window, so the
+       transistor readback reads windows 0, 1, 1, 1. Training expects window
+       0 at every phase, so only s = 0 would pass on transistors and the
+       logic would lock on 19.7 ps of margin where s = 3 has 60 ps.
+     - Serious
+     - The windows that training expects come from the transistors at every
+       corner, and the model takes each phase's window from the clock-path
+       run of its corner.
+     - Open: readback rows, cocotb training on each corner's measured windows
+   * - T2
+     - The capture margin pools rank 1 over every phase. At s = 1 at slow
+       stream 2 reaches rank 1 8.4 ps before ckr, inside its setup, and one
+       late resolution there turns 46.9 ps into -40.1 ps with the retimer's
+       wires doubled.
+     - Serious
+     - Rank-1 delays per phase, runts filtered on ckr, the capture setup
+       subtracted, errors counted at legal phases only, and a setup
+       allowance in the model's legal test.
+     - Open: one-block doubled-wire runs at slow for the divider and the
+       retimer (readback_capture_wire2x is pending)
+   * - T3
+     - The enable margin is measured against zero, but a leaf run at slow
+       takes a ckb edge with en falling 25.3 ps before it, so the real slack
+       at s = 0 is under 14 ps, and 0 to 5.5 ps with the readback's wires
+       doubled.
+     - Serious
+     - The margin is measured against the capture's requirement at each
+       corner, and the enable of s = 0 is retimed where it falls short.
+     - Open: readback sweep at slow with the readback's wires doubled
+   * - T4
+     - The logic's load clock had no source of its own, a tree hung on ld0
+       would load the launch-bank driver, and a constraint on the load clock
+       alone would time the ld180 bank over 640 ps where it has 320. The
+       word clock's delay after ld0 was not measured.
+     - Serious
+     - The divider drives lclk, bank_ck0 and bank_ck180 from inverter chains
+       of their own, loaded with 10 fF each in every deck. The clock-path
+       bench measures them, word_clk and ld270 against ck0 at every corner,
+       and the SDC carries those delays as latencies against ld0, with the
+       launch banks timed against virtual clocks at ld0 and ld180 and rb
+       against ld270.
+     - flow bench's read-back of the launch banks, the readback inputs and
+       the word-to-load paths at slow and fast (datasheet 7.7),
+       tests/test_latency.py (the SDC's latencies equal the clock-path
+       figures)
+   * - T5
+     - A second start without reset runs the swing step from the register's
+       code. After a weak-reference start ends at code 31, outn lies below
+       the ladder's lowest tap at slow, both polarities count 0, and the step
+       ends flagged at code 8 on a healthy bias.
+     - Serious
+     - The swing step starts from one defined code on every start, or a
+       reading outside the ladder ends it as out of range, and every
+       decision and settle counter is cleared on a start.
+     - Open: cocotb case of two starts without reset at slow, plant test of
+       the start code
+   * - T6
+     - With the reset floor of 575 a halved reference at slow reads 588 and
+       ends done at about 0.27 Vppd at the far end, with no flag.
+     - Serious
+     - One floor for 0.30 Vppd at the lowest VDD, as the reset value.
+     - Open: cocotb cases of a weak and a halved reference at every corner
+   * - T7
+     - Above code 15 the slow corner gets 61% of the trim's step, so the
+       crossed corner of slow with low passives needs more than code 31.
+     - Moderate
+     - The device that leaves saturation is found in a DC sweep and the
+       reach restored.
+     - Open: DC sweep of the trim at slow, crossed corners at the trimmed
+       codes
+   * - U1
+     - Every load phase leaves the divider on a ck0 edge, so an enable
+       retimed on another load phase falls about 20 ps later, 19 ps before
+       ckb against the 25.3 ps that the capture needs.
+     - Serious
+     - The enable is retimed on a quadrature clock (ck270 or ck0).
+     - Open: readback sweep at slow with the readback's wires doubled
+   * - U2
+     - One floor for 0.30 Vppd at 0.665 V is 0.333 Vppd at 0.735 V, so the
+       weak-reference outcome depends on the corner.
+     - Moderate
+     - The rule and its false flag at high VDD are stated, and each case
+       takes its corner's expectation from the rule.
+     - Open: cocotb weak-reference cases at every corner
+   * - U3
+     - The CPU table mixed an idle run with loaded ones, and the flow's
+       fault adds its whole length after the rows.
+     - Moderate
+     - The CPU budget names its run and the load on the machine.
+     - CI wall time of a clean clone with nothing else running, in the
+       README

@@ -137,6 +137,58 @@ def readback(text, corners=CORNERS):
     return corner_figures
 
 
+BUDGETS = ("launch ld180", "launch ld0", "readback", "word to load")
+
+
+def budgets(text, corners=CORNERS):
+    """Worst slack in ns of the launch banks, the readback inputs and the word-to-load paths."""
+    unit = None
+    found = re.findall(r"^time_unit = (\S+)$", text, re.MULTILINE)
+    if len(found) == 1:
+        try:
+            unit = float(found[0])
+        except ValueError:
+            pass
+    if not unit or unit <= 0:
+        raise FlowError("the read-back gives no time unit")
+    result = {}
+    for name in BUDGETS:
+        for check in ("setup", "hold"):
+            for corner in corners:
+                key = f"{name} {check} {corner} slack"
+                values = re.findall(rf"^{re.escape(key)} = (\S+)$", text, re.MULTILINE)
+                if len(values) != 1:
+                    raise FlowError(f"the read-back gives {key} {len(values)} times")
+                try:
+                    value = float(values[0]) * unit / 1e-9
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise FlowError(f"the read-back's {key} is not a number")
+                result[(name, check, corner)] = value
+    return result
+
+
+def power(text, corners=CORNERS):
+    """Total power in mW of each corner from the finish report's power section."""
+    sections = text.split("report_power\n")
+    if len(sections) != 2:
+        raise FlowError(f"the finish report has {len(sections) - 1} power sections")
+    tables = {}
+    for block in re.split(r"^Corner: ", sections[1], flags=re.MULTILINE)[1:]:
+        corner = block.split(None, 1)[0]
+        if not re.match(r"\S+\nGroup\s+Internal\s+Switching\s+Leakage\s+Total", block):
+            break
+        total = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s", block, re.MULTILINE)
+        if len(total) != 1 or corner in tables:
+            raise FlowError(f"the finish report's power table for {corner} is garbled")
+        tables[corner] = float(total[0]) * 1e3
+    missing = [corner for corner in corners if corner not in tables]
+    if missing:
+        raise FlowError(f"the finish report has no power table for {', '.join(missing)}")
+    return {corner: tables[corner] for corner in corners}
+
+
 def worst(corner_figures):
     """Row figures: the worse slack of the corners and the smallest derate in force."""
     setup = min(figures["setup_slack_ns"] for figures in corner_figures.values())
@@ -220,6 +272,8 @@ def main(argv=None):
     route_log = read_file(logs_dir / ROUTE_LOG)
     violations = route_violations(route_log, read_file(reports_dir / ROUTE_REPORT))
     *_, route_peak = usage(route_log, ROUTE_LOG)
+    slacks = budgets(readback_text)
+    powers = power(read_file(reports_dir / "6_finish.rpt"))
 
     # Paths
     for corner, figures in timed.items():
@@ -227,6 +281,11 @@ def main(argv=None):
             start, end = figures[f"{check}_path"]
             print(f"{check} at {corner}: {figures[f'{check}_slack_ns']:.4f} ns from {start} to {end}")
         print(f"derate at {corner}: late {figures['late']:.4f}, early {figures['early']:.4f}")
+
+    for (name, check, corner), slack in slacks.items():
+        print(f"{name} {check} at {corner}: {slack:.4f} ns")
+    for corner, milliwatts in powers.items():
+        print(f"power at {corner}: {milliwatts:.2f} mW (default activity of the finish report)")
 
     # Figures
     figures = worst(timed)

@@ -63,6 +63,35 @@ foreach corner {slow fast} {
 }
 
 # ------------------------------------------------------------------------------
+# Launch banks, readback and word-to-load hold
+# ------------------------------------------------------------------------------
+
+proc worst_slack {corner delay args} {
+  set ends [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack -group_path_count 1 {*}$args]
+  if {[llength $ends] == 0} {
+    puts "readback error: no $delay path at $corner for $args"
+    exit 1
+  }
+  return [get_property [lindex $ends 0] slack]
+}
+
+set banks [dict create ld180 {} ld0 {}]
+foreach port [get_ports launch*] {
+  set bit [regsub {.*\[(\d+)\]$} [get_full_name $port] {\1}]
+  dict lappend banks [expr {$bit % 4 < 2 ? "ld180" : "ld0"}] $port
+}
+
+foreach corner {slow fast} {
+  foreach {check delay} {setup max hold min} {
+    foreach bank {ld180 ld0} {
+      puts "launch $bank $check $corner slack = [worst_slack $corner $delay -to [dict get $banks $bank]]"
+    }
+    puts "readback $check $corner slack = [worst_slack $corner $delay -from [get_ports rb*]]"
+    puts "word to load $check $corner slack = [worst_slack $corner $delay -from [get_clocks word_clk] -to [get_clocks load_clk]]"
+  }
+}
+
+# ------------------------------------------------------------------------------
 # Derate in force
 # ------------------------------------------------------------------------------
 # The pins of each corner's worst register-to-register setup path are timed

@@ -121,11 +121,17 @@ module tx_logic (
     .trim_timeout    (trim_timeout)
   );
 
+  // The readback flops change rb 160 ps before the next load edge, less
+  // their clock-to-output, so rb goes straight into flops.
+  logic [3:0] rb_held;
+
+  always_ff @(posedge load_clk) rb_held <= rb;
+
   tx_sequencer sequencer (
     .clk             (load_clk),
     .rst_n           (reset_n),
     .start           (start),
-    .rb              (rb),
+    .rb              (rb_held),
     .decision        (decision),
     .bias_tap        (bias_tap),
     .full_scale_code (full_scale_code),

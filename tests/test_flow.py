@@ -260,15 +260,68 @@ def test_clocks_load_clock_first():
     clocks = [line.split() for line in sdc_commands() if line.startswith("create_clock")]
     assert [(words[2], words[4]) for words in clocks] == [
         ("load_clk", "640"), ("word_clk", "1280"), ("bank_ck0", "640"), ("bank_ck180", "640"),
-        ("ld0", "640"), ("ld180", "640")]
+        ("ld0", "640"), ("ld180", "640"), ("ld270", "640")]
     waveforms = {words[2]: " ".join(words[5:8]) for words in clocks if "-waveform" in words}
-    assert waveforms == {"bank_ck180": "-waveform {320 640}", "ld180": "-waveform {320 640}"}
+    assert waveforms == {"bank_ck180": "-waveform {320 640}", "ld180": "-waveform {320 640}",
+                         "ld270": "-waveform {480 800}"}
+
+
+def test_launch_banks_against_their_load_clocks():
+    commands = [" ".join(line.split()) for line in sdc_commands()]
+    for bank in ("ld180", "ld0"):
+        assert f"set_output_delay -clock {bank} -max $launch_setup $launch_{bank}" in commands
+        assert f"set_output_delay -clock {bank} -min [expr {{-$launch_hold}}] $launch_{bank}" in commands
+    assert "set_input_delay -clock ld270 -max $read_late [get_ports rb[*]]" in commands
+    assert "set_input_delay -clock ld270 -min $read_early [get_ports rb[*]]" in commands
 
 
 def test_derate_in_constraints():
     commands = [" ".join(line.split()) for line in sdc_commands()]
     assert "set_timing_derate -early 0.95" in commands
     assert "set_timing_derate -late 1.05" in commands
+
+
+# ------------------------------------------------------------------------------
+# Launch budgets and power
+# ------------------------------------------------------------------------------
+
+def test_budgets_per_corner():
+    slacks = flow.budgets(case("readback.txt"))
+    assert len(slacks) == 16
+    assert slacks[("launch ld180", "setup", "slow")] == pytest.approx(0.0434)
+    assert slacks[("launch ld0", "setup", "slow")] == pytest.approx(0.06225)
+    assert slacks[("readback", "setup", "slow")] == pytest.approx(-0.0205)
+    assert slacks[("word to load", "hold", "fast")] == pytest.approx(0.00675)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("launch ld0 setup slow slack = 62.25\n", ""), "launch ld0 setup slow slack 0 times"),
+    (lambda text: text.replace("= 62.25", "= nan"), "not a number"),
+    (lambda text: text.replace("= 62.25", "= fast"), "not a number"),
+    (lambda text: text.replace("time_unit", "unit"), "no time unit"),
+    (lambda text: text + "readback setup slow slack = -20.5\n", "readback setup slow slack 2 times"),
+])
+def test_garbled_budgets_fail(edit, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.budgets(edit(case("readback.txt")))
+
+
+def test_power_of_both_corners():
+    assert flow.power(case("finish_power.txt")) == {"slow": pytest.approx(15.5), "fast": pytest.approx(18.6)}
+    swapped = case("finish_power.txt").replace("Corner: slow", "Corner: other")
+    swapped = swapped.replace("Corner: fast", "Corner: slow").replace("Corner: other", "Corner: fast")
+    assert flow.power(swapped) == {"slow": pytest.approx(18.6), "fast": pytest.approx(15.5)}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("finish report_power", "finish report"), "0 power sections"),
+    (lambda text: text.split("Corner: fast")[0], "no power table for fast"),
+    (lambda text: text.replace("1.86e-02 100.0%", "lots 100.0%"), "table for fast is garbled"),
+    (lambda text: text.replace("Corner: fast", "Corner: slow"), "table for slow is garbled"),
+])
+def test_garbled_power_fails(edit, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.power(edit(case("finish_power.txt")))
 
 
 # ------------------------------------------------------------------------------
@@ -291,6 +344,7 @@ def fake_run(monkeypatch, violations):
                 (logs / name).write_text(text)
             (reports / "synth_stat.txt").write_text(case("synth_stat.txt"))
             (reports / "5_route_drc.rpt").write_text(violations)
+            (reports / "6_finish.rpt").write_text(case("finish_power.txt"))
             return ""
         return case("readback.txt")
     monkeypatch.setattr(flow, "make", make)
@@ -308,6 +362,8 @@ def test_entry_prints_figures(tmp_path, monkeypatch, capsys):
                  "route_violations = 2", "cells = 12", "flops = 6", "route_peak_mb = 4096"):
         assert f"\n{line}\n" in out
     assert "setup at slow: -0.0125 ns from sequencer/ratio_reg[3]$_DFF_P_/CLK" in out
+    assert "launch ld180 setup at slow: 0.0434 ns" in out
+    assert "power at fast: 18.60 mW" in out
 
 
 def test_entry_with_a_report_that_disagrees_fails(tmp_path, monkeypatch):
@@ -324,3 +380,17 @@ def test_failed_make_fails(tmp_path, monkeypatch):
     (tmp_path / "Makefile").write_text("finish:\n\t@echo routing failed; exit 3\n")
     with pytest.raises(flow.FlowError, match="make finish exited with 2:\nrouting failed"):
         flow.main([])
+
+
+# ------------------------------------------------------------------------------
+# Layout plot
+# ------------------------------------------------------------------------------
+
+def test_layout_plot_without_a_run_fails(tmp_path):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name the Python that holds the klayout module"
+    ran = subprocess.run([python, str(flow.ROOT / "flow" / "plot_layout.py"), "--run", str(tmp_path),
+                          "--out", str(tmp_path / "layout.png")], capture_output=True, text=True)
+    assert ran.returncode != 0
+    assert "6_final.gds is missing" in ran.stderr
+    assert not (tmp_path / "layout.png").exists()
