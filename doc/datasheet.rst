@@ -182,10 +182,9 @@ enough at slow with doubled wire loads (design note 35).
 The clock-path bench (``benches/clock_path.py``) runs the whole slice with a
 toggling pattern, then a walking one on the weight-1 cell while s steps from
 0 to 3, read back through the capture flops and the kit flops. The table
-gives its figures (schematic). The figures of s = 0, 1, 2 and 3 are given in
-that order. The typical run is ``signoff sim signoff/orodac.toml clock_path
---corner tt``. The slow and fast runs used the same bench from a
-configuration that included the project's and the same circuits.
+gives its figures (schematic) from ``signoff sim signoff/orodac.toml
+clock_path --corner tt`` (and ``slow``, ``fast``) on the circuits of commit
+f80b498. The figures of s = 0, 1, 2 and 3 are given in that order.
 
 .. list-table::
    :header-rows: 1
@@ -195,37 +194,48 @@ configuration that included the project's and the same circuits.
      - Slow
      - Fast
    * - Phase chosen by the clock path, s
-     - 2
+     - 3
      - 3
      - 2
    * - Sampling margin to the nearer window edge (ps)
-     - 57.6
-     - 60.3
-     - 63.0
+     - 56.7
+     - 62.3
+     - 61.9
    * - Rank-1 offset from the window centre, s = 0 to 3 (ps)
-     - 61.4, −58.8, −18.7, 21.2
-     - 54.3, −65.9, −25.8, 14.1
-     - 65.6, −54.6, −14.6, 25.4
+     - 60.0, −60.2, −20.2, 19.8
+     - 52.5, −67.8, −27.7, 12.2
+     - 64.2, −56.0, −15.9, 24.1
    * - Half window (ps)
-     - 76.2
-     - 74.3
-     - 77.6
+     - 76.5
+     - 74.5
+     - 77.8
    * - Closest data-pair edge to its own pulse (ps)
      - 22.6
-     - 20.3
+     - 20.6
      - 23.6
+   * - Window read back, s = 0 to 3
+     - 0, 1, 1, 1
+     - 0, 1, 1, 1
+     - 0, 1, 1, 1
    * - Readback enable margin to ckb, s = 0 to 3 (ps)
-     - 49.9, 61.2, 61.0, 46.5
-     - 39.3, 67.6, 53.0, 61.4
-     - 56.5, 57.3, 68.9, 44.3
-   * - r1 change to the ckb capture (ps)
-     - 64.1 to 64.7
-     - 46.9 to 51.4
-     - 67.2 to 67.5
+     - 49.0, 62.4, 61.0, 46.4
+     - 38.0, 69.1, 51.9, 66.2
+     - 55.7, 58.4, 69.9, 44.3
+   * - r1 change to the ckb capture, s = 0 to 3 (ps)
+     - 63.6, 63.4, 64.0, 63.9
+     - 58.4, 53.5, 58.6, 58.7
+     - 66.7, 66.8, 67.0, 66.8
    * - Readback errors, walking one at every s
      - 0
      - 0
      - 0
+
+At typical, s = 2 and s = 3 lie 0.4 ps apart (56.3 and 56.7 ps), and the
+choice moved from 2 to 3 when the logic clocks were added to the divider.
+The window read back at s = 1 to 3 is window 1, where training expects
+window 0 at every phase: the rank-1 samples of those phases lie in the next
+window. This is finding T1 of the review (design review, section 6), and
+its cover is open.
 
 The divider gives the logic its clocks from inverter chains of their own,
 so the logic's clock trees never load the drivers of ld0 and ld180. lclk and
@@ -233,7 +243,7 @@ bank_ck0 share a first stage on the flop output that also drives ld0, and
 bank_ck180 has its own on the flop that drives ld180. Every deck loads each
 of them and word_clk with 10 fF for the root of its tree and the route. The
 table gives their delays from the ck0 edge that moves them (schematic, the
-clock-path runs of ``make model-params`` on the circuits of this revision).
+clock-path runs of ``make model-params`` on the circuits of commit f80b498, which give the same figures as the runs above).
 The flow's constraints take these delays less that of ld0 as the clocks'
 latencies (section 7.7).
 
@@ -267,7 +277,7 @@ latencies (section 7.7).
 
 rb equals rank 1 of the weight-1 cell at every s and every corner. At slow
 with s = 1, rank 1 of stream 2 samples the wrong window, because its sample
-lies only 8.4 ps after the window edge. That phase is one that training must
+lies only 6.8 ps inside the window edge (74.5 less 67.8 ps). That phase is one that training must
 reject, and the legal test of the model (offset within the half window)
 leaves no allowance for the rank-1 setup time. Changing s while the clocks
 run leaves runt pulses on ckr and ckb, so the logic drops the readback of the
@@ -725,7 +735,7 @@ The table lists the ports of ``tx_logic``.
 Port           Bits  Direction Function
 ============== ===== ========= ==================================================
 word_clk       1     in        word clock, rises with every other load edge
-load_clk       1     in        load clock, a buffered copy of ld0
+load_clk       1     in        load clock, lclk of the divider, a copy of ld0
 bank_ck0       1     in        clock of the bank taken on ld180, a copy of ld0
 bank_ck180     1     in        clock of the bank taken on ld0, a copy of ld180
 rst_n          1     in        reset, active low, asserted at once, released two load edges later
@@ -915,38 +925,60 @@ the timer. Timing repair stops after 200 passes on the worst tenth of the
 failing endpoints, and detailed routing after at most eight optimisation
 passes, so that a run that cannot close ends with its figures.
 
-The table gives the constraints of the ports.
+The table gives the constraints of the ports. Every clock carries as its
+latency its delay from the divider's ck0 edge less that of ld0, the early
+latency from the fast clock-path run and the late one from the slow run
+(section 4). ``flow/latency.py`` writes them and the launch and readback
+budgets into the constraints from ``model/params`` and the kit's Liberty,
+and ``make model-params`` reruns it.
 
 ============================== ============================================================
 Ports                          Budget
 ============================== ============================================================
-load_clk, bank_ck0             640 ps, bank_ck0 a copy of ld0
-bank_ck180                     640 ps, rising 320 ps after load_clk
-word_clk                       1280 ps, rising with every other load_clk rise
-reg_*, rb, decision            input delay 320 ps (40 ps at hold) on load_clk
+load_clk, bank_ck0             640 ps, latency 4.1 to 13.6 ps
+bank_ck180                     640 ps, rising 320 ps after load_clk, latency 4.1 to 13.5 ps
+word_clk                       1280 ps, rising with every other load_clk rise, latency
+                               31.5 to 64.4 ps
+reg_*, decision                input delay 320 ps (40 ps at hold) on load_clk
+rb                             input delay 95.8 ps (32.2 ps at hold) on ld270, virtual,
+                               latency -6.1 to -4.4 ps: the ld270 flop's clock-to-output
+                               at slow and fast
 word                           input delay 640 ps (40 ps at hold) on word_clk
-launch (inputs 0, 1)           output delay 60 ps against ld180, virtual
-launch (inputs 2, 3)           output delay 60 ps against ld0, virtual
+launch (inputs 0, 1)           output delay 34.2 ps (-21.2 ps at hold) against ld180,
+                               virtual: the launch flop's setup and hold
+launch (inputs 2, 3)           the same against ld0, virtual, latency 0
 reg_rdata, comp_clock          output delay 100 ps on load_clk
 s, lat, tap, fs, swap,         output delay 0 on load_clk, held nine load periods
 comp_en, sense_sel             before use
 rst_n                          false path into the reset synchroniser
 ============================== ============================================================
 
-The table gives the synthesis and the steps of one run of the flow bench on
-3 threads of an otherwise idle machine, on the logic of commit 6f76901
-(layout figures).
+The launch flop is the kit's DFFHQNx1. Its setup (34.2 ps) and hold
+(21.2 ps) are the largest of its SS and FF Liberty tables over both data
+edges, data slews of 5 to 80 ps and clock slews of 5 to 20 ps. The
+readback's 95.8 and 32.2 ps are the same flop's largest and smallest
+clock-to-output of those tables into 0.72 to 2.88 fF. Each launch bank thus has the 320 ps from the bank clock's edge to
+the launch flop's edge, less the bank clock's latency over ld0's (13.6 ps
+at most), the bank flop's clock-to-output and the launch flop's setup. On
+paths between edges of one clock the timer removes the pessimism of the
+early and late latency by its reconvergence credit, so word_clk into
+load_clk is held at fast against the skew of the two runs' delays.
+
+The flow routes on six threads. The table gives the steps of one run of
+the flow bench (``flow/flow.py``, a scratch copy of the project) on the
+logic and constraints of commit f80b498 with six threads, with one
+single-threaded simulation beside it on the 8 cores (layout figures).
 
 ========================== ============ =========== ===============
 Step                       Wall, min    CPU, min    Peak memory
 ========================== ============ =========== ===============
-Synthesis                  0.8          0.8
-Floorplan                  0.9          1.0
-Placement                  2.7          3.9
-Clock tree                 1.3          2.2
-Global and detailed route  36.9         105.0       6.1 GB
-Finish                     1.7          2.1
-Total                      44.3         115.0
+Synthesis                  0.5          0.5
+Floorplan                  0.6          0.6
+Placement                  1.9          3.4
+Clock tree                 0.8          1.6
+Global and detailed route  10.6         53.3        6.5 GB
+Finish                     1.1          1.3
+Total                      15.5         60.8
 ========================== ============ =========== ===============
 
 The same run gave the following figures.
@@ -954,38 +986,68 @@ The same run gave the following figures.
 ========================================== ======================================
 Figure                                     Value
 ========================================== ======================================
-Cells, area and flops after synthesis      15,716, 2,212.4 µm², 2,604
-Worst setup slack, slow / fast             -0.088 ns / +0.153 ns
-Worst hold slack, slow / fast              +0.033 ns / +0.021 ns
+Cells, area and flops after synthesis      15,883, 2,226.9 µm², 2,608
+Core area                                  5,533 µm² (40% utilisation)
+Worst setup slack, slow / fast             -0.102 ns / +0.144 ns
+Worst hold slack, slow / fast              +0.047 ns / +0.021 ns
 Derate read back from the timer            late 1.050, early 0.950 (5%)
 Detailed-route violations                  0
+Antenna violations after routing           0 nets, 0 pins
+Power, slow / fast                         15.6 mW / 25.4 mW
 ========================================== ======================================
 
-Detailed routing converged in its fifth pass (3,395, 360, 175, 7 and 0
+Detailed routing converged in its fourth pass (3,418, 282, 140 and 0
 violations). Setup misses at slow inside the ratio search, from its negate
-flop into the shared 21-bit accumulator, and all 137 failing endpoints lie
-in the sequencer and its search. Every path of the FFE, the table, the
-launch stage and the ports meets at both corners.
+flop into the shared 21-bit accumulator (best_high). Of the 69 failing
+endpoints at slow, 62 lie in the sequencer and its search, and 7 in the
+register file: six preset-tap flops decoded from reg_wdata after its 320 ps
+input delay (-26.6 ps at worst) and bit 5 of the read data (-18.0 ps),
+none of which failed in the run on 6f76901. Every path of the FFE, the table, the
+launch stage and the launch and readback ports meets at both corners. The power is
+that of the finish report at the clocks' own frequencies (1.5625 GHz for
+the load and bank clocks, 781.25 MHz for the word clock) with the timer's
+default activity on every net, not a simulated workload.
+
+The table gives the worst slack of each port budget in the same run, read
+back from the final database by ``flow/readback.tcl`` at the kit's slow and
+fast Liberty with the derate.
+
+=================================== ============ ============ ============ ============
+Paths                               Setup, slow  Setup, fast  Hold, slow   Hold, fast
+=================================== ============ ============ ============ ============
+launch inputs 0, 1 into ld180       +44.8 ps     +165.8 ps    +480.4 ps    +390.4 ps
+launch inputs 2, 3 into ld0         +68.1 ps     +174.0 ps    +466.9 ps    +384.3 ps
+rb from the ld270 flops             +189.4 ps    +143.6 ps    +311.4 ps    +388.5 ps
+word_clk into load_clk flops        +64.3 ps     +336.2 ps    +118.0 ps    +53.2 ps
+=================================== ============ ============ ============ ============
+
+.. image:: plots/logic_layout.png
+   :width: 60%
+
+``doc/plots/logic_layout.png`` shows metals M2 to M7 of the routed logic in
+the same run, a die of about 78 µm on a side around a 5,533 µm² core, drawn from the flow's final GDS by
+``flow/plot_layout.py`` with the klayout module (``make layout-plot``).
 
 The table gives the cells of each module after synthesis in the same run.
 
 =============================== ========= ============
 Module                          Cells     Area, µm²
 =============================== ========= ============
-tx_ffe (sixteen lanes)          7,124     941.6
-tx_trim_search                  2,012     320.4
-tx_sequencer, without search    2,194     292.8
+tx_ffe (sixteen lanes)          7,207     947.6
+tx_trim_search                  1,997     319.8
+tx_sequencer, without search    2,289     300.5
 tx_ffe_table                    1,473     210.9
 tx_launch                       632       112.5
-tx_logic (registers, PRBS)      2,281     334.3
+tx_logic (registers, PRBS)      2,285     335.7
 =============================== ========= ============
 
-The cell count lies about 12% above the 10,000 to 14,000 that section 5 of
-the plan expected. The word-wide FFE took 13,559 cells, because ABC maps
-each of its 1,152 four-way selections a word into about five cells, and
-the FFE's lanes on the load clock halve the selections. The run took 115
-CPU minutes against about 40 in section 9, about three times, and
-detailed routing 6.1 GB against 4 GB. Routing alone took 105 CPU minutes.
+The cell count lies about 13% above the 10,000 to 14,000 that section 5 of
+the plan expected, because ABC maps each of the FFE's four-way selections
+into about five cells. The run took 61 CPU minutes against about 40 in
+section 9, and detailed routing 6.5 GB against 4 GB. Routing alone took 53
+CPU minutes. An earlier run of the logic of commit 6f76901 on three threads
+took 44 wall and 115 CPU minutes, 105 of them in routing, which converged
+there in five passes (3,395, 360, 175, 7 and 0 violations).
 
 8. Model
 ========
@@ -1266,7 +1328,8 @@ the clock-path run. Every other bench comes from the run on commit f21e77e
 On commit 6f76901 the logic bench took about 25 minutes on one core, against
 2.4 CPU minutes before, because every trim case now runs the ratio search's
 39,264 load periods (design note 48), and the flow bench took 115 CPU
-minutes on 3 threads (section 7.7). ``.ci/run`` on a clean clone of commit
+minutes on 3 threads (section 7.7), and on commit f80b498 61 CPU minutes
+on six threads. ``.ci/run`` on a clean clone of commit
 8112b50 with nothing else running took 92 minutes (5545 s): pytest 118 s,
 the specification's rows 3973 s and the three planted faults 1411 s. The
 flow bench set the rows' length. It started 17 minutes into the run, when a

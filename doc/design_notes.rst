@@ -808,3 +808,26 @@ slow on the readback inputs when it was timed with the new constraints
 load clock first, so training compares each reading one load period later.
 A mark holds for 16 load periods and the first eight are discarded, so the
 compare still reads only the steady part of each mark.
+
+With the register the readback inputs met at both corners, +189 ps of setup
+at slow and +144 ps at fast (scratch run of the flow bench on commit
+f80b498, layout figures).
+
+
+50. Register-file paths at slow after the clock change
+======================================================
+
+The run of the flow bench on commit f80b498, with the divider's logic
+clocks, the new latencies and the readback register, failed setup at slow
+on 69 endpoints, 62 in the sequencer and its search and 7 in the register
+file, where the run on 6f76901 had failed only in the sequencer. Six
+preset-tap flops take their value decoded from reg_wdata, which the
+constraints give 320 ps of input delay on the load clock, and the decode
+with its route no longer fits the other 320 ps less the clock's latency
+(-26.6 ps at worst). Bit 5 of the read data misses by 18.0 ps from the pre
+tap's flop through the read multiplexer. The load clock now carries 4.1 to
+13.6 ps of latency. An input path launches with the late latency and is
+taken with the early one, and no common clock path gives back the 9.6 ps
+between them, so the inputs lost that much, and the placement moved. Not yet mended: a flop on reg_wdata before the preset decode
+would give it a whole load cycle, and it belongs with the search's split
+add to the next attempt at the flow's setup row, which stays pending.

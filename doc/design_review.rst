@@ -478,4 +478,6 @@ that follows.
      - Moderate
      - The CPU budget names its run and the load on the machine.
      - CI wall time of a clean clone with nothing else running, in the
-       README
+       README. The flow routes on six threads, so that the planted layout
+       fault's flow run after the rows takes about 16 minutes where three
+       threads took about 45

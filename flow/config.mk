@@ -11,10 +11,13 @@ PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 export DESIGN_NAME        = tx_logic
 export PLATFORM           = asap7
 
-# Three threads leave the sign-off's simulations their cores, and a fixed
-# count gives the same placement and routing on every machine.
+# Routing takes most of the run and scales with threads. Six threads route
+# the planted fault's copy in about half the time of three while the other
+# faults' simulations hold two cores. Beside the sign-off's simulations the
+# machine is busy either way, so the flow's CPU time is what counts there. A
+# fixed count gives the same placement and routing on every machine.
 
-export NUM_CORES          = 3
+export NUM_CORES          = 6
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -90,7 +90,7 @@ netlist in `build/kit`):
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make flow` takes the logic through the kit's stock OpenROAD
-flow (`flow/`, about 45 minutes on 3 cores of an idle machine, 37 of them in routing; the flow's step logs are
+flow (`flow/`, about 16 minutes on 6 threads of a machine with one other simulation running, 11 of them in routing; the flow's step logs are
 in `build/flow/orfs/logs/asap7/tx_logic/base/` while it runs) and prints its
 slack, route violations, cell count and step times, `make sim BENCH=swing
 CORNER=slow` runs one bench at one corner, `make clock-path` runs the clock-path bench at every corner, `make
@@ -136,18 +136,19 @@ load-clock lanes that take the two halves of a word in turn, the trim's
 ratio search runs on one shared adder in a module of its own, and the host
 bus, s, the latch enables, fs and the reset leave or enter through flops
 (datasheet sections 7.1 and 7.7, design notes 45 to 48). The logic has
-15,716 cells where 10,000 to 14,000 were planned. A run of the flow bench on
-commit 6f76901 routed it with no violation in 44 minutes on 3 cores of an
-idle machine (115 CPU minutes), and its hold and derate rows are met. Setup
-misses by 0.088 ns at slow inside the ratio search, on the pending list
-with its attempts (`doc/attempts/flow_setup.rst`). The `.ci/run` on a
-clean clone of commit 8112b50 with nothing else running took 92 minutes
-(5545 s), against the 60 to 70 of the plan: pytest 118 s, the
-specification's rows 3973 s, set by the flow bench, which started 17
-minutes in and ran 51 minutes beside the lanes, and the three planted
-faults 1411 s side by side, set by the logic bench's fault (23.5 minutes),
-which reruns every case.
-The planted layout fault, the logic-to-launch constraint and the readback
-with doubled wires
-are not built yet. Everything not yet met is on the pending list with its
+15,883 cells where 10,000 to 14,000 were planned. The divider gives the
+logic its own clocks (lclk, bank_ck0, bank_ck180), and the flow times the
+80 launch outputs against ld0 and ld180 and the readback against ld270 with
+the latencies that the clock-path bench measured at slow and fast
+(datasheet sections 4 and 7.7). A scratch run of the flow bench on the
+logic of commit f80b498, on six threads, routed it with no violation in 15.5
+minutes (61 CPU minutes), with every launch, readback and word-to-load
+budget met at both corners (launch setup +44.8 ps at slow). Setup misses by
+0.102 ns at slow inside the ratio search, on the pending list with its
+attempts (`doc/attempts/flow_setup.rst`). The routed logic is drawn in
+`doc/plots/logic_layout.png`. The `.ci/run` on a clean clone of commit
+8112b50 with nothing else running took 92 minutes (5545 s), against the 60
+to 70 of the plan, before the planted layout fault added a second flow run
+after the rows. The readback with doubled wires is not mended yet.
+Everything not yet met is on the pending list with its
 reason.
