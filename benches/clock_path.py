@@ -543,6 +543,21 @@ def analyse_readback(waves, vdd, timing):
     return phases
 
 
+def readback_table(readback):
+    """Window read back at each phase, and the phases whose readback is right.
+
+    A phase passes when every stream's rank 1 holds the mark of the window
+    that the capture read and rb gives what rank 1 held, as training asks.
+    """
+    if sorted(readback) != list(range(4)):
+        raise spice.SimulationError(f"the readback sweep read phases {sorted(readback)}, not 0 to 3")
+    mask = 0
+    for s, result in readback.items():
+        if result.expected == result.sampled == result.read:
+            mask |= 1 << s
+    return {"window": [readback[s].window for s in range(4)], "pass_mask": mask}
+
+
 # ------------------------------------------------------------------------------
 # Bench entry
 # ------------------------------------------------------------------------------
@@ -592,6 +607,7 @@ def report(timing, readback=None):
             figures[f"readback_kit_hold_s{s}_ps"] = result.kit_hold * 1e12
             figures[f"readback_runts_s{s}"] = result.runts
         figures["readback_errors"] = errors
+        figures["readback_pass_mask"] = readback_table(readback)["pass_mask"]
     return figures
 
 

@@ -240,6 +240,11 @@ def run_lane(folder, includes, vdd, corner, workers=None):
     figures["model_pass_mask"] = plant.pass_mask(params)
     figures["transistor_pass_mask"] = transistor_mask(timing)
     figures["logic_pass_mask"] = training.pass_mask
+    # the walking one read back on transistors in this lane's clock-path run,
+    # whose windows the model took and the logic keeps from reset
+    figures["readback_pass_mask"] = params["readback_pass_mask"]
+    for s, window in enumerate(params["readback_window"]):
+        figures[f"readback_window_s{s}"] = window
     figures["ffe_preset"] = training.preset
     for index, code in enumerate(training.level_codes):
         figures[f"level_code{index}"] = code

@@ -288,11 +288,14 @@ async def drive_plant(dut, slice_plant, trace):
 # ------------------------------------------------------------------------------
 
 async def configure(dut, params, margins=None, window_vppd=None):
-    """Registers that the model gives the logic for one corner."""
+    """Registers that the model gives the logic for one corner.
+
+    readback_window keeps its reset value, the windows that the clock-path
+    runs read at every corner, because the logic cannot know its corner.
+    """
     margins = plant_model.phase_margins(params) if margins is None else margins
     window = plant_model.full_scale_window(params, *(window_vppd or ()))
     await write(dut, PHASE_MARGIN, pack_bytes(margins))
-    await write(dut, READBACK_WINDOW, pack_windows(params["readback_window"]))
     await write(dut, BIAS_TAP, plant_model.bias_tap(params))
     await write(dut, FULL_SCALE_WINDOW, window[0] | window[1] << 16)
 

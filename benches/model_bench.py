@@ -26,7 +26,7 @@ LADDER_TAPS  = 256
 PARAM_KEYS   = ("generator", "corner", "vdd", "temp", "iref_nominal_a", "full_scale_code",
                 "full_scale_steps", "swing_readings_v", "x_v",
                 "levels_v", "pad_levels_v", "ladder", "comparator_offset_v", "rank1", "delays_ps",
-                "pulse", "ffe_preset")
+                "readback_window", "readback_pass_mask", "pulse", "ffe_preset")
 
 
 class MissingBlocks(blocks.BlockError):
@@ -215,7 +215,10 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
 
     timing, a ClockTiming of benches.clock_path, saves the clock-path run
     when the caller has one, and clock_path False leaves it out, with the
-    parameters' rank1 and delays_ps then empty. A block result that another
+    parameters' rank1 and delays_ps then empty. With the clock path the
+    walking one is read back at every phase on its timing, which gives the
+    window that training expects at each phase and the transistor
+    readback's pass mask. A block result that another
     bench does not provide yet raises MissingBlocks, which carries
     everything else.
     """
@@ -244,6 +247,18 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         runs.submit("pulse", blocks.pulse_response, folder / "pulse", includes, vdd, code)
         runs.submit("zout", blocks.output_impedance, folder / "zout", includes, code)
         runs.submit("levels", blocks.levels_running, folder / "levels", includes, code)
+
+        # the walking one read back at every phase, on the clock path's timing
+        read_back = False
+        if clock_path:
+            try:
+                clocks = timing if timing is not None else runs.result("clock_path")
+            except blocks.MissingFunction:
+                clocks = None
+            if clocks is not None:
+                runs.submit("readback", blocks.clock_readback, folder / "readback", includes,
+                            vdd, clocks)
+                read_back = True
         pad = runs.result("pulse")
         f_out, z_out = runs.result("zout")
         running = runs.result("levels")
@@ -269,8 +284,10 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         # blocks of other benches
         missing = []
         results = {}
-        for name in ("clock_path", "comparator", "ladder"):
+        for name in ("clock_path", "readback", "comparator", "ladder"):
             if name == "clock_path" and (timing is not None or not clock_path):
+                continue
+            if name == "readback" and not read_back:
                 continue
             try:
                 results[name] = runs.result(name)
@@ -333,6 +350,8 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         "comparator_offset_v": None,
         "rank1": None,
         "delays_ps": None,
+        "readback_window": None,
+        "readback_pass_mask": None,
         "pulse": {"dt_s": pulses.step, "code_units": 1,
                   "far_v": [float(f"{value:.6e}") for value in pulses.far]},
         "ffe_preset": preset,
@@ -346,6 +365,12 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
                 figures[f"delay_{name}_ps"] = value
         except blocks.MissingFunction as error:
             missing.append(str(error))
+    if "readback" in results:
+        params["readback_window"] = results["readback"]["window"]
+        params["readback_pass_mask"] = results["readback"]["pass_mask"]
+        for s, window in enumerate(params["readback_window"]):
+            figures[f"readback_window_s{s}"] = window
+        figures["readback_pass_mask"] = params["readback_pass_mask"]
     if "comparator" in results:
         params["comparator_offset_v"] = results["comparator"]
         figures["comparator_offset_mv"] = results["comparator"] * 1e3

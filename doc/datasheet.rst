@@ -232,10 +232,12 @@ f80b498. The figures of s = 0, 1, 2 and 3 are given in that order.
 
 At typical, s = 2 and s = 3 lie 0.4 ps apart (56.3 and 56.7 ps), and the
 choice moved from 2 to 3 when the logic clocks were added to the divider.
-The window read back at s = 1 to 3 is window 1, where training expects
-window 0 at every phase: the rank-1 samples of those phases lie in the next
-window. This is finding T1 of the review (design review, section 6), and
-its cover is open.
+The window read back at s = 1 to 3 is window 1, because the rank-1
+samples of those phases lie in the next window. Training expected window 0
+at every phase until the windows of these runs became the reset value of
+readback_window (finding T1 of the review, design review section 6). The
+model takes each phase's window and the transistor readback's pass set
+from the readback of the clock-path run at the same corner (section 8).
 
 The divider gives the logic its clocks from inverter chains of their own,
 so the logic's clock trees never load the drivers of ld0 and ld180. lclk and
@@ -776,7 +778,7 @@ Address Register          Fields                                   Reset
 4       retimer_phase     [1:0] s                                  2
 5       status            [9:0], see section 7.4                    0
 6       phase_margin      [8s+7:8s] model margin of phase s, ps    0
-7       readback_window   [2s+1:2s] window read back at phase s    0
+7       readback_window   [2s+1:2s] window read back at phase s    0, 1, 1, 1
 8       bias_tap          [7:0] tap nearest 0.85 VDD               154
 9       full_scale_window [10:0] minimum, [26:16] maximum          575, 1054
 10      timeout           [15:0] bias, [31:16] training, periods   4096, 1024
@@ -797,9 +799,11 @@ Address Register          Fields                                   Reset
 The presets are those of ``model/presets.py``: index 4 * pre step + post
 step, pre in 0, -1, -2, -3, post in 0, -3, -6, -9 and main = 31 - |pre| -
 |post|. The reset values of bias_tap and full_scale_window suit a ladder from
-0.62 VDD to VDD at 0.7 V. The bench programs phase_margin, readback_window,
-bias_tap and full_scale_window from the model of each corner before it
-starts the sequence.
+0.62 VDD to VDD at 0.7 V. The bench programs phase_margin, bias_tap and
+full_scale_window from the model of each corner before it starts the
+sequence. readback_window keeps its reset value at every corner: windows 0,
+1, 1 and 1 at s = 0 to 3, which the clock-path runs read back at typical,
+slow and fast (section 4), because the logic cannot know its corner.
 
 7.4 Status
 ----------
@@ -1056,10 +1060,14 @@ The model (``model/``) takes at each corner, from block runs through the
 corner's netlists, the pulse response of the five cells with the bias and
 output network into the far-end load, the output impedance from an AC run at
 the pad, the levels of all 32 codes as the comparator reads them, the
-comparator offset, the ladder span and every clock and launch delay of the
-clock-path run. The model bench's sign-off run leaves the clock-path run out,
-because none of its rows reads a delay, and ``make model-params`` runs it
-(``-D clock_path=run``) for the parameter files. It cascades the transmitter's Norton source and output
+comparator offset, the ladder span, every clock and launch delay of the
+clock-path run, and, from the walking one read back on that run's timing,
+the window that the capture reads at each phase and the phases whose
+readback is right. The parameter check fails on a missing or out-of-range
+window. The model bench's sign-off run leaves the clock-path run and its
+readback out, because none of its rows reads a delay, and ``make
+model-params`` runs them (``-D clock_path=run``) for the parameter files.
+The lane runs them at its own corner. It cascades the transmitter's Norton source and output
 impedance with the channel's ABCD (from an ngspice AC run of the channel
 ladder) and the far end's 50 Ω ∥ 150 fF a side, so reflections at both pads
 are included. A check at typical against one transient of transmitter,

@@ -831,3 +831,24 @@ taken with the early one, and no common clock path gives back the 9.6 ps
 between them, so the inputs lost that much, and the placement moved. Not yet mended: a flop on reg_wdata before the preset decode
 would give it a whole load cycle, and it belongs with the search's split
 add to the next attempt at the flow's setup row, which stays pending.
+
+
+51. Training expected window 0 where the transistors read window 1
+==================================================================
+
+Training passes a phase when every stream reads its mark in the window that
+readback_window gives for that phase. The register reset to window 0 at
+every phase, the model's parameters held no window, the plant took window
+0 by default and the logic bench wrote the model's window into the
+register, so the logic and the model agreed with each other at every
+corner. The clock-path bench's readback sweep reads windows 0, 1, 1 and 1
+at s = 0 to 3 at typical, slow and fast (runs of the clock-path bench on
+commit f80b498, schematic), because the rank-1 samples of s = 1 to 3 lie in
+the next window. On the transistor readback only s = 0 would have passed,
+the phase with the least margin. Cause: a window assumed in the model where
+it had to be measured. Fix: the register resets to windows 0, 1, 1, 1 and
+the bench no longer writes it, because the logic cannot know its corner.
+The model bench reads the walking one back on its clock-path run's timing
+and keeps the windows and the transistor pass mask in the parameters, the
+plant's check fails on a missing window, and the logic bench's reset case
+fails if any corner's windows differ from the reset value.

@@ -396,7 +396,13 @@ that follows.
      - The windows that training expects come from the transistors at every
        corner, and the model takes each phase's window from the clock-path
        run of its corner.
-     - Open: readback rows, cocotb training on each corner's measured windows
+     - In part: readback_window resets to windows 0, 1, 1, 1, which the
+       clock-path runs read at every corner, and the logic bench's reset
+       case checks it against every corner's parameters; the model takes
+       the windows from the clock-path run's readback, and its parameter
+       check fails on a missing or out-of-range window
+       (tests/test_plant.py). Open: the readback rows, and cocotb training
+       ending with the transistor readback's pass mask (it needs T2)
    * - T2
      - The capture margin pools rank 1 over every phase. At s = 1 at slow
        stream 2 reaches rank 1 8.4 ps before ckr, inside its setup, and one

@@ -706,6 +706,13 @@ def clock_tables(timing):
     return rank1, delays
 
 
+def clock_readback(folder, includes, vdd, timing, full_scale_code=fullscale.RESET):
+    """Window read back at each phase and the pass mask of the transistor readback."""
+    readback = _function("benches.clock_path", "measure_readback")(Path(folder), includes, vdd,
+                                                                   timing, full_scale_code)
+    return _function("benches.clock_path", "readback_table")(readback)
+
+
 def comparator_offset(folder, includes):
     """Input-referred comparator offset in volts."""
     return float(_function("benches.trim_blocks", "comparator_offset")(includes, Path(folder)))

@@ -17,7 +17,6 @@ CELL_WEIGHTS = (16, 8, 4, 2, 1)
 TAPS = 256
 BIAS_FRACTION = 0.85
 READBACK_CELL = 4
-READBACK_WINDOW = (0, 0, 0, 0)
 READBACK_LATENCY = 3
 
 # Trim points in the order of the logic: (code, side), side 1 = outp
@@ -107,11 +106,21 @@ def check_params(params, source="parameters"):
         "half_window_ps": _numbers(source, "rank1.half_window_ps", rank1["half_window_ps"], 4),
     }
 
-    window = params.get("readback_window", list(READBACK_WINDOW))
+    # The window that the capture reads at each phase, from the clock-path
+    # run's readback at the same corner. No default: a window assumed is how
+    # training came to expect window 0 where the transistors read window 1.
+    if "readback_window" not in params:
+        raise ValueError(f"{source}: key 'readback_window' is missing")
+    window = params["readback_window"]
     if (not isinstance(window, list) or len(window) != 4
             or any(isinstance(w, bool) or w not in (0, 1, 2, 3) for w in window)):
         raise ValueError(f"{source}: readback_window must be four windows 0..3")
     checked["readback_window"] = [int(w) for w in window]
+    if "readback_pass_mask" in params:
+        mask = params["readback_pass_mask"]
+        if isinstance(mask, bool) or not isinstance(mask, int) or not 0 <= mask <= 15:
+            raise ValueError(f"{source}: readback_pass_mask must be a 4-bit mask")
+        checked["readback_pass_mask"] = mask
     return checked
 
 

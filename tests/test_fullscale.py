@@ -2,6 +2,7 @@
 # test_fullscale.py  tests of the full-scale trim's arithmetic
 # ==============================================================================
 
+import json
 from pathlib import Path
 
 import pytest
@@ -97,7 +98,11 @@ FIXED = Path(__file__).resolve().parent / "cases"
 def test_swing_step_on_measured_steps(name, answers, code):
     # At fast the bias's current rises 87% of the ideal step, so the first
     # answer falls two codes short and the third reading confirms the second.
-    params = plant.load_params(FIXED / f"model_{name}_dc_levels.json")
+    # The copy predates the readback windows in the parameters, so the
+    # windows of the clock-path runs are added; the swing step reads none.
+    path = FIXED / f"model_{name}_dc_levels.json"
+    params = plant.check_params({**json.loads(path.read_text()), "readback_window": [0, 1, 1, 1]},
+                                str(path))
     expected = plant.Plant(params).expected_swing()
     assert expected["answers"] == answers
     assert expected["code"] == code and expected["set"]

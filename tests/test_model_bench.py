@@ -70,6 +70,8 @@ def stand_ins(monkeypatch, with_clock=False):
 
     if with_clock:
         monkeypatch.setattr(blocks, "clock_timing", lambda *a: "timing")
+        monkeypatch.setattr(blocks, "clock_readback", lambda folder, includes, vdd, timing: (
+            {"window": [0, 1, 1, 1], "pass_mask": 0b1101} if timing == "timing" else None))
         monkeypatch.setattr(blocks, "clock_tables", lambda timing: (
             {"offset_ps": [[0.0] * 4] * 4, "half_window_ps": [70.0] * 4}, {"ck0": 20.0}))
         monkeypatch.setattr(blocks, "comparator_offset", lambda *a: 1e-3)
@@ -91,6 +93,10 @@ def test_model_on_a_clean_link(monkeypatch, tmp_path):
     assert figures["delay_ck0_ps"] == 20.0
     assert list(params) == list(model_bench.PARAM_KEYS)
     assert params["levels_v"]["padp"][31] == pytest.approx(0.5 + 0.0065 * 31)
+    # the walking one's readback on the clock path's own timing
+    assert params["readback_window"] == [0, 1, 1, 1]
+    assert params["readback_pass_mask"] == 0b1101
+    assert [figures[f"readback_window_s{s}"] for s in range(4)] == [0, 1, 1, 1]
 
 
 def test_dac_runs_take_the_trimmed_code(monkeypatch, tmp_path):

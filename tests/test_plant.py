@@ -253,6 +253,20 @@ def test_readback_reads_its_window_or_a_neighbour(params):
     assert slice_plant.readback([after, before, current], 0) == 0b1011
 
 
+def test_readback_reads_the_window_of_the_clock_path_run(params):
+    # the clock-path runs read window 0 at s = 0 and window 1 at s = 1 to 3
+    changed = copy.deepcopy(params)
+    changed["rank1"]["offset_ps"] = [[0.0] * 4 for _ in range(4)]
+    changed["readback_window"] = [0, 1, 1, 1]
+    slice_plant = plant.Plant(plant.check_params(changed), readback_latency=0)
+    weight1 = 16 * plant.READBACK_CELL
+    window1 = sum(1 << (weight1 + 4 * k + 1) for k in range(4))
+    window0 = sum(1 << (weight1 + 4 * k) for k in range(4))
+    for phase, expected in enumerate((0, 0b1111, 0b1111, 0b1111)):
+        assert slice_plant.readback([0, 0, window1], phase) == expected, phase
+    assert slice_plant.readback([0, 0, window0], 0) == 0b1111
+
+
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
@@ -278,6 +292,12 @@ def test_garbled_file_fails(tmp_path):
     (lambda p: p["rank1"]["offset_ps"].pop(), "four phases"),
     (lambda p: p.update(comparator_offset_v="3 mV"), "comparator_offset_v"),
     (lambda p: p.update(readback_window=[0, 1, 2, 4]), "readback_window"),
+    (lambda p: p.pop("readback_window"), "'readback_window' is missing"),
+    (lambda p: p.update(readback_window=[0, 1, 1]), "four windows"),
+    (lambda p: p.update(readback_window=[0, 1, -1, 1]), "four windows"),
+    (lambda p: p.update(readback_window=[0, True, 1, 1]), "four windows"),
+    (lambda p: p.update(readback_pass_mask=16), "4-bit mask"),
+    (lambda p: p.update(readback_pass_mask="1101"), "4-bit mask"),
     (lambda p: p.pop("full_scale_code"), "full_scale_code"),
     (lambda p: p.update(full_scale_code=32), "full_scale_code must be an integer 0..31"),
     (lambda p: p.update(full_scale_code=15.0), "full_scale_code must be an integer 0..31"),

@@ -16,6 +16,7 @@ HERE = Path(__file__).resolve().parent
 GENERATOR = ".venv/bin/python tests/cases/logic_params.py"
 
 WEIGHTS = (16, 8, 4, 2, 1)
+READBACK_WINDOW = (0, 1, 1, 1)
 CELL_ERROR = (0.004, -0.006, 0.008, -0.01, 0.012)
 COMPRESSION_PER_V = 0.08
 
@@ -59,6 +60,9 @@ def corner(name):
             "offset_ps": [[f + 40 * s for f in first] for s in range(4)],
             "half_window_ps": list(half),
         },
+        # the windows that the clock-path runs read at every corner, which
+        # the logic keeps as its reset value
+        "readback_window": list(READBACK_WINDOW),
         "ffe_preset": 6,
     }
 

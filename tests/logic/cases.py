@@ -4,6 +4,7 @@
 
 import copy
 import itertools
+import json
 import random
 from fractions import Fraction
 
@@ -113,6 +114,12 @@ async def reset_values_and_presets(dut):
     assert await harness.read(dut, harness.FULL_SCALE_CODE) == fullscale.RESET
     assert harness.value(dut.fs) == fullscale.RESET
     assert await harness.read(dut, harness.SWING_TARGET) == plant.SWING_TARGET
+    # The logic cannot know its corner, so its reset windows must be those
+    # that the clock-path run of every corner read back.
+    windows = await harness.read(dut, harness.READBACK_WINDOW)
+    for corner in ("tt", "slow", "fast"):
+        measured = plant.corner_params(corner)["readback_window"]
+        assert windows == harness.pack_windows(measured), f"{corner}: windows {measured}"
     await harness.write(dut, harness.FULL_SCALE_CODE, 27)
     await harness.cycles(dut, 1)  # fs leaves from a flop, one edge after the register
     assert harness.value(dut.fs) == 27
@@ -558,7 +565,11 @@ async def swing_third_reading_settles_fast(dut):
     # tests/cases/model_fast_dc_levels.json is a copy of the model bench's
     # fast parameters of commit d2beb7a, when the model took DC levels, with
     # outn steps of 90.68 and 106.13 ladder steps at codes 15 and 25.
-    params = plant.load_params(CASES / "model_fast_dc_levels.json")
+    # The copy predates the readback windows in the parameters, so the
+    # windows of the clock-path runs are added.
+    path = CASES / "model_fast_dc_levels.json"
+    params = plant.check_params({**json.loads(path.read_text()), "readback_window": [0, 1, 1, 1]},
+                                str(path))
     expected = await swing_case(dut, params, plant.Plant(params), (24, 26, 26), EXPECTED_DONE)
     assert expected["set"] and expected["code"] == 26
 

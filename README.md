@@ -86,7 +86,7 @@ netlist in `build/kit`):
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, 60 to 95 minutes on 8 cores; `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, about 45 to 55 minutes on the 8 cores of an otherwise idle machine (44 minutes for commit 8eccb41); `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make flow` takes the logic through the kit's stock OpenROAD
@@ -147,8 +147,11 @@ budget met at both corners (launch setup +44.8 ps at slow). Setup misses by
 0.102 ns at slow inside the ratio search, on the pending list with its
 attempts (`doc/attempts/flow_setup.rst`). The routed logic is drawn in
 `doc/plots/logic_layout.png`. The `.ci/run` on a clean clone of commit
-8112b50 with nothing else running took 92 minutes (5545 s), against the 60
-to 70 of the plan, before the planted layout fault added a second flow run
-after the rows. The readback with doubled wires is not mended yet.
+8eccb41 with nothing else running took 44 minutes (2616 s): pytest 62 s,
+the specification's rows 1575 s and the four planted faults 954 s, the
+layout fault's flow run among them. Training now expects the windows that
+the transistor readback gives (0, 1, 1, 1 at every corner, design note 51).
+The readback's rows and its setup allowance, and the readback with doubled
+wires, are not built yet.
 Everything not yet met is on the pending list with its
 reason.
