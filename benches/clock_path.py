@@ -11,7 +11,7 @@ import numpy as np
 
 from benches import runner
 from benches import slice_bench as sb
-from model import fullscale, spice
+from model import fullscale, plant, spice
 
 RESET_PHASE = 2
 PATH_CELLS = (16, 1)
@@ -543,19 +543,29 @@ def analyse_readback(waves, vdd, timing):
     return phases
 
 
-def readback_table(readback):
-    """Window read back at each phase, and the phases whose readback is right.
+def readback_table(readback, timing):
+    """Window that a sample inside its own window reads back at each phase,
+    and the phases whose readback training passes.
 
-    A phase passes when every stream's rank 1 holds the mark of the window
-    that the capture read and rb gives what rank 1 held, as training asks.
+    A phase whose samples lie beyond their half window reads a neighbouring
+    window, by the slip that the rank-1 table gives, so its own window is
+    the one read less that slip. A phase passes when its samples lie in
+    their own window, every stream's rank 1 holds the mark of the window
+    that the capture read, and rb gives what rank 1 held.
     """
     if sorted(readback) != list(range(4)):
         raise spice.SimulationError(f"the readback sweep read phases {sorted(readback)}, not 0 to 3")
-    mask = 0
-    for s, result in readback.items():
-        if result.expected == result.sampled == result.read:
+    table = rank1_table(timing)
+    windows, mask = [], 0
+    for s in range(4):
+        slips = [plant.window_slip(offset, half) for offset, half
+                 in zip(table["offset_ps"][s], table["half_window_ps"])]
+        slip = max(set(slips), key=slips.count)
+        result = readback[s]
+        windows.append((result.window - slip) % 4)
+        if slip == 0 and result.expected == result.sampled == result.read:
             mask |= 1 << s
-    return {"window": [readback[s].window for s in range(4)], "pass_mask": mask}
+    return {"window": windows, "pass_mask": mask}
 
 
 # ------------------------------------------------------------------------------
@@ -607,7 +617,7 @@ def report(timing, readback=None):
             figures[f"readback_kit_hold_s{s}_ps"] = result.kit_hold * 1e12
             figures[f"readback_runts_s{s}"] = result.runts
         figures["readback_errors"] = errors
-        figures["readback_pass_mask"] = readback_table(readback)["pass_mask"]
+        figures["readback_pass_mask"] = readback_table(readback, timing)["pass_mask"]
     return figures
 
 

@@ -187,11 +187,6 @@ def logic_full_scale_code(training):
     return fullscale.check_code(code, "the logic's full_scale_code")
 
 
-def transistor_mask(timing):
-    """Pass mask of the clock-path run: phases whose sample lies inside every window."""
-    return plant.pass_mask({"rank1": clock_path.rank1_table(timing)})
-
-
 def model_replay(params, training):
     """Model eye over the lane's symbols with the codes and preset the logic found."""
     pulse = np.asarray(params["pulse"]["far_v"], dtype=float)
@@ -237,12 +232,12 @@ def run_lane(folder, includes, vdd, corner, workers=None):
     figures["model_eye_height_mv"] = replay.eye_height_v * 1e3
     figures.update(agreement(replay.eye_height_v, figures["eye_height_mv"] / 1e3))
     # pass sets as masks, bit s for phase s
+    # The transistor mask and windows are those of the walking one read back
+    # in this lane's clock-path run. The model took the windows, and the
+    # logic keeps its own from reset.
     figures["model_pass_mask"] = plant.pass_mask(params)
-    figures["transistor_pass_mask"] = transistor_mask(timing)
+    figures["transistor_pass_mask"] = params["readback_pass_mask"]
     figures["logic_pass_mask"] = training.pass_mask
-    # the walking one read back on transistors in this lane's clock-path run,
-    # whose windows the model took and the logic keeps from reset
-    figures["readback_pass_mask"] = params["readback_pass_mask"]
     for s, window in enumerate(params["readback_window"]):
         figures[f"readback_window_s{s}"] = window
     figures["ffe_preset"] = training.preset

@@ -248,9 +248,11 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         runs.submit("zout", blocks.output_impedance, folder / "zout", includes, code)
         runs.submit("levels", blocks.levels_running, folder / "levels", includes, code)
 
-        # the walking one read back at every phase, on the clock path's timing
+        # rank 1's setup time, and the walking one read back at every phase
+        # on the clock path's timing
         read_back = False
         if clock_path:
+            runs.submit("rank1_setup", blocks.rank1_setup, folder / "rank1_setup", includes)
             try:
                 clocks = timing if timing is not None else runs.result("clock_path")
             except blocks.MissingFunction:
@@ -284,10 +286,12 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
         # blocks of other benches
         missing = []
         results = {}
-        for name in ("clock_path", "readback", "comparator", "ladder"):
+        for name in ("clock_path", "rank1_setup", "readback", "comparator", "ladder"):
             if name == "clock_path" and (timing is not None or not clock_path):
                 continue
             if name == "readback" and not read_back:
+                continue
+            if name == "rank1_setup" and not clock_path:
                 continue
             try:
                 results[name] = runs.result(name)
@@ -361,6 +365,9 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
     if timing is not None:
         try:
             params["rank1"], params["delays_ps"] = blocks.clock_tables(timing)
+            if "rank1_setup" in results:
+                params["rank1"]["setup_ps"] = results["rank1_setup"]
+                figures["rank1_setup_ps"] = results["rank1_setup"]
             for name, value in params["delays_ps"].items():
                 figures[f"delay_{name}_ps"] = value
         except blocks.MissingFunction as error:

@@ -535,5 +535,6 @@ echo "hold_ps = $&hold_ps"
 echo "bit_errors = $&errors"
 echo "bits_compared = $&compared"
 echo "lat_ok = $&lat_ok"
+echo "orodac_done"
 .endc
 .end

@@ -279,9 +279,17 @@ latencies (section 7.7).
 
 rb equals rank 1 of the weight-1 cell at every s and every corner. At slow
 with s = 1, rank 1 of stream 2 samples the wrong window, because its sample
-lies only 6.8 ps inside the window edge (74.5 less 67.8 ps). That phase is one that training must
-reject, and the legal test of the model (offset within the half window)
-leaves no allowance for the rank-1 setup time. Changing s while the clocks
+lies only 6.8 ps inside the window edge (74.5 less 67.8 ps), less than the
+rank-1 setup time. That phase is one that training must reject. The model
+takes a phase as legal only when every sample lies at least the rank-1 setup
+time after the edge where its window's data arrive, and before the edge
+where they leave. The setup time is that of the retimer bench's sweep of
+rank 1 (``benches/retimer_tran.sp``) at the same corner, which the model
+bench runs beside its clock path: 10.0, 14.6 and 7.6 ps at typical, slow and
+fast (the retimer bench in the sign-off run of commit e393d7e, schematic).
+With it the model passes s = 0, 2 and 3 at slow and every phase at typical
+and fast, as the transistor readback does, and the logic keeps s = 3 at
+slow. Changing s while the clocks
 run leaves runt pulses on ckr and ckb, so the logic drops the readback of the
 load period in which s changes.
 
@@ -870,7 +878,10 @@ Training sends code 1 in one symbol group of every load period and code 0
 elsewhere, after the FFE. The marked group steps through the four windows, 16
 load periods each, and the first 8 periods after each step are not compared,
 so each phase is read for 64 load periods. A phase passes when every stream
-reads its mark in readback_window[s] and nothing in the other windows. Three
+reads its mark in readback_window[s] and nothing in the other windows. The
+model's phase_margin of a phase is the distance of its worst sample from the
+arriving window edge less the rank-1 setup time, or from the leaving edge,
+whichever is less. Three
 passing phases keep the middle one. Of two neighbours, and of the middle two
 of four, the phase with the larger phase_margin is kept, the later one on a
 tie.
@@ -1061,7 +1072,8 @@ corner's netlists, the pulse response of the five cells with the bias and
 output network into the far-end load, the output impedance from an AC run at
 the pad, the levels of all 32 codes as the comparator reads them, the
 comparator offset, the ladder span, every clock and launch delay of the
-clock-path run, and, from the walking one read back on that run's timing,
+clock-path run, the rank-1 setup time of the retimer bench's sweep, and,
+from the walking one read back on that run's timing,
 the window that the capture reads at each phase and the phases whose
 readback is right. The parameter check fails on a missing or out-of-range
 window. The model bench's sign-off run leaves the clock-path run and its

@@ -852,3 +852,36 @@ The model bench reads the walking one back on its clock-path run's timing
 and keeps the windows and the transistor pass mask in the parameters, the
 plant's check fails on a missing window, and the logic bench's reset case
 fails if any corner's windows differ from the reset value.
+
+In the sign-off run of commit e393d7e the lane at slow with doubled wires
+read window 0 at s = 1, whose samples there lie beyond their half window,
+and its readback passed that phase, while the logic, expecting window 1,
+failed it on the model. The plant adds the rank-1 table's slip to the
+window of the parameters, so keeping the window read would count the slip
+twice. The parameters now keep the window that a sample inside its own
+window reads at each phase (the window read less the slip), and the
+transistor readback passes a phase only when its samples lie inside their
+own windows.
+
+
+52. A legal phase in the model that fails on transistors
+========================================================
+
+The model took a phase as legal when every rank-1 sample lay inside its
+window, however close to the edge. At slow the sample of s = 1 lies 6.8 ps
+after the edge where its window's data arrive (an offset of -67.8 ps
+against a 74.5 ps half window), and rank 1 of stream 2 took the window
+before on transistors (rank1_wrong_s1 = 1 in the clock-path run of commit
+f80b498 at slow, schematic), so the transistor readback passes s = 0, 2 and
+3 while the model passed all four and the logic kept s = 2 from the middle
+two. The retimer bench's sweep of rank 1 gives a setup time of 10.0, 14.6
+and 7.6 ps at typical, slow and fast (sign-off run of commit e393d7e,
+schematic). Cause: a window edge taken as sharp, with no allowance for the
+flop's setup. Fix: the model bench runs the retimer bench beside its clock
+path and keeps the setup time in the parameters, a sample less than that
+after the arriving edge takes the window before, and the phase margin on
+that side gives up the setup time. The model then passes s = 0, 2 and 3 at
+slow as the transistor readback does, and the logic keeps the middle of
+the three, s = 3, the phase that the clock-path bench also chooses there.
+At typical and fast the early side of s = 1 keeps 16.2 and 21.8 ps, more
+than the setup time, and every phase passes as on transistors.

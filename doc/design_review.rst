@@ -401,8 +401,10 @@ that follows.
        case checks it against every corner's parameters; the model takes
        the windows from the clock-path run's readback, and its parameter
        check fails on a missing or out-of-range window
-       (tests/test_plant.py). Open: the readback rows, and cocotb training
-       ending with the transistor readback's pass mask (it needs T2)
+       (tests/test_plant.py). The logic bench's nominal_model cases train
+       on each corner's measured windows and end with the transistor
+       readback's pass mask and the phase that the lane then runs. Open:
+       the readback rows
    * - T2
      - The capture margin pools rank 1 over every phase. At s = 1 at slow
        stream 2 reaches rank 1 8.4 ps before ckr, inside its setup, and one
@@ -412,8 +414,13 @@ that follows.
      - Rank-1 delays per phase, runts filtered on ckr, the capture setup
        subtracted, errors counted at legal phases only, and a setup
        allowance in the model's legal test.
-     - Open: one-block doubled-wire runs at slow for the divider and the
-       retimer (readback_capture_wire2x is pending)
+     - In part: the model's legal test gives up the rank-1 setup time of
+       the retimer bench's sweep at each corner, so s = 1 fails at slow in
+       the model as on transistors (tests/test_plant.py, the logic bench's
+       nominal_model_slow case). Open: per-phase rank-1 delays, runts on
+       ckr, the capture setup, errors at legal phases only, and the
+       one-block doubled-wire runs at slow for the divider and the retimer
+       (readback_capture_wire2x is pending)
    * - T3
      - The enable margin is measured against zero, but a leaf run at slow
        takes a ckb edge with en falling 25.3 ps before it, so the real slack

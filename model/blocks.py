@@ -706,11 +706,23 @@ def clock_tables(timing):
     return rank1, delays
 
 
+def rank1_setup(folder, includes):
+    """Rank-1 setup time in ps, from the sweep of the retimer's leaf run."""
+    deck = ROOT / "benches" / "retimer_tran.sp"
+    result = _function("benches.trim_blocks", "run_deck")(deck, includes, Path(folder),
+                                                          "retimer_tran")
+    setup = spice.measures(result, ("setup_ps",))["setup_ps"]
+    if not 0 < setup < 80:
+        raise spice.SimulationError(f"rank-1 setup of {setup} ps from {result.log} is not a "
+                                    f"setup time within half a window")
+    return setup
+
+
 def clock_readback(folder, includes, vdd, timing, full_scale_code=fullscale.RESET):
     """Window read back at each phase and the pass mask of the transistor readback."""
     readback = _function("benches.clock_path", "measure_readback")(Path(folder), includes, vdd,
                                                                    timing, full_scale_code)
-    return _function("benches.clock_path", "readback_table")(readback)
+    return _function("benches.clock_path", "readback_table")(readback, timing)
 
 
 def comparator_offset(folder, includes):

@@ -95,8 +95,9 @@ def check_params(params, source="parameters"):
     checked["ladder"] = {"bottom_v": bottom, "top_v": top, "taps": TAPS}
 
     rank1 = params["rank1"]
-    if not isinstance(rank1, dict) or not {"offset_ps", "half_window_ps"} <= set(rank1):
-        raise ValueError(f"{source}: rank1 must hold offset_ps and half_window_ps")
+    if (not isinstance(rank1, dict)
+            or not {"offset_ps", "half_window_ps", "setup_ps"} <= set(rank1)):
+        raise ValueError(f"{source}: rank1 must hold offset_ps, half_window_ps and setup_ps")
     offsets = rank1["offset_ps"]
     if not isinstance(offsets, list) or len(offsets) != 4:
         raise ValueError(f"{source}: rank1.offset_ps must hold four phases")
@@ -104,7 +105,10 @@ def check_params(params, source="parameters"):
         "offset_ps": [_numbers(source, f"rank1.offset_ps[{s}]", row, 4)
                       for s, row in enumerate(offsets)],
         "half_window_ps": _numbers(source, "rank1.half_window_ps", rank1["half_window_ps"], 4),
+        "setup_ps": _number(source, "rank1.setup_ps", rank1["setup_ps"]),
     }
+    if not 0 <= checked["rank1"]["setup_ps"] < min(checked["rank1"]["half_window_ps"]):
+        raise ValueError(f"{source}: rank1.setup_ps must lie from 0 to the half window")
 
     # The window that the capture reads at each phase, from the clock-path
     # run's readback at the same corner. No default: a window assumed is how
@@ -187,13 +191,23 @@ def corner_params(corner):
 # Phase training
 # ------------------------------------------------------------------------------
 
-def window_slip(offset, half_window):
-    """-1 reads the window before, +1 the window after, 0 a legal sample."""
-    if offset <= -half_window:
+def window_slip(offset, half_window, setup=0.0):
+    """-1 reads the window before, +1 the window after, 0 a legal sample.
+
+    A negative offset lies towards the edge where the window's data arrive.
+    A sample less than rank 1's setup time after that edge takes the window
+    before, as s = 1 does at slow on transistors.
+    """
+    if offset <= setup - half_window:
         return -1
     if offset >= half_window:
         return 1
     return 0
+
+
+def sample_slip(rank1, phase, stream):
+    return window_slip(rank1["offset_ps"][phase][stream], rank1["half_window_ps"][stream],
+                       rank1["setup_ps"])
 
 
 def window_shift(stream, phase):
@@ -206,8 +220,7 @@ def pass_mask(params):
     rank1 = params["rank1"]
     mask = 0
     for s in range(4):
-        if all(window_slip(rank1["offset_ps"][s][k], rank1["half_window_ps"][k]) == 0
-               for k in range(4)):
+        if all(sample_slip(rank1, s, k) == 0 for k in range(4)):
             mask |= 1 << s
     return mask
 
@@ -217,7 +230,10 @@ def phase_margins(params):
     rank1 = params["rank1"]
     margins = []
     for s in range(4):
-        worst = min(rank1["half_window_ps"][k] - abs(rank1["offset_ps"][s][k]) for k in range(4))
+        # to the arriving edge less the setup time, and to the leaving edge
+        worst = min(min(rank1["half_window_ps"][k] + rank1["offset_ps"][s][k] - rank1["setup_ps"],
+                        rank1["half_window_ps"][k] - rank1["offset_ps"][s][k])
+                    for k in range(4))
         margins.append(int(np.clip(np.floor(worst), 0, 255)))
     return margins
 
@@ -406,7 +422,7 @@ class Plant:
             return 0
         bits = 0
         for k in range(4):
-            slip = window_slip(rank1["offset_ps"][phase][k], rank1["half_window_ps"][k])
+            slip = sample_slip(rank1, phase, k)
             period, position = divmod(window + slip, 4)
             vector = history[index + period]
             bits |= (vector >> (16 * READBACK_CELL + 4 * k + position) & 1) << k

@@ -388,3 +388,29 @@ def test_running_gains_need_current_at_the_end_codes():
     ends = {node: values[list(blocks.RUNNING_CODES)] for node, values in dc.items()}
     with pytest.raises(blocks.BlockError, match="dacn carries no DC current"):
         blocks.running_gains(dc, ends)
+
+
+# ------------------------------------------------------------------------------
+# Rank-1 setup time
+# ------------------------------------------------------------------------------
+
+def fake_retimer_run(monkeypatch, tmp_path, text):
+    from benches import trim_blocks
+
+    def run_deck(deck, includes, folder, name):
+        assert Path(deck).name == "retimer_tran.sp" and Path(deck).is_file()
+        return spice.Result(folder=tmp_path, deck=tmp_path / "retimer_tran.sp",
+                            log=tmp_path / "retimer_tran.log", text=text)
+    monkeypatch.setattr(trim_blocks, "run_deck", run_deck)
+
+
+def test_rank1_setup_from_the_retimer_run(monkeypatch, tmp_path):
+    fake_retimer_run(monkeypatch, tmp_path, "setup_ps = 13.9\nhold_ps = 2.0\n")
+    assert blocks.rank1_setup(tmp_path, "* includes") == pytest.approx(13.9)
+
+
+@pytest.mark.parametrize("text", ["setup_ps = 0\n", "setup_ps = 95\n", "hold_ps = 2.0\n"])
+def test_rank1_setup_out_of_range_or_missing_fails(monkeypatch, tmp_path, text):
+    fake_retimer_run(monkeypatch, tmp_path, text)
+    with pytest.raises(spice.SimulationError, match="setup"):
+        blocks.rank1_setup(tmp_path, "* includes")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from model import fullscale, plant
+from tests.cases.logic_params import with_readback
 
 CORNERS = ("tt", "slow", "fast")
 
@@ -98,11 +99,10 @@ FIXED = Path(__file__).resolve().parent / "cases"
 def test_swing_step_on_measured_steps(name, answers, code):
     # At fast the bias's current rises 87% of the ideal step, so the first
     # answer falls two codes short and the third reading confirms the second.
-    # The copy predates the readback windows in the parameters, so the
-    # windows of the clock-path runs are added; the swing step reads none.
+    # The copy predates the readback windows and the rank-1 setup time in
+    # the parameters, so both are added; the swing step reads neither.
     path = FIXED / f"model_{name}_dc_levels.json"
-    params = plant.check_params({**json.loads(path.read_text()), "readback_window": [0, 1, 1, 1]},
-                                str(path))
+    params = plant.check_params(with_readback(json.loads(path.read_text())), str(path))
     expected = plant.Plant(params).expected_swing()
     assert expected["answers"] == answers
     assert expected["code"] == code and expected["set"]

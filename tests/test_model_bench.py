@@ -70,6 +70,7 @@ def stand_ins(monkeypatch, with_clock=False):
 
     if with_clock:
         monkeypatch.setattr(blocks, "clock_timing", lambda *a: "timing")
+        monkeypatch.setattr(blocks, "rank1_setup", lambda *a: 14.0)
         monkeypatch.setattr(blocks, "clock_readback", lambda folder, includes, vdd, timing: (
             {"window": [0, 1, 1, 1], "pass_mask": 0b1101} if timing == "timing" else None))
         monkeypatch.setattr(blocks, "clock_tables", lambda timing: (
@@ -96,6 +97,7 @@ def test_model_on_a_clean_link(monkeypatch, tmp_path):
     # the walking one's readback on the clock path's own timing
     assert params["readback_window"] == [0, 1, 1, 1]
     assert params["readback_pass_mask"] == 0b1101
+    assert params["rank1"]["setup_ps"] == 14.0 and figures["rank1_setup_ps"] == 14.0
     assert [figures[f"readback_window_s{s}"] for s in range(4)] == [0, 1, 1, 1]
 
 

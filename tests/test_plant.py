@@ -218,8 +218,29 @@ def test_window_shift_follows_the_rank2_latency(phase):
 
 
 def test_pass_mask_and_margins(params):
+    # the early side of s = 1 and s = 2 gives up the 10 ps setup time
     assert plant.pass_mask(params) == 0b1110
-    assert plant.phase_margins(params) == [0, 25, 65, 33]
+    assert plant.phase_margins(params) == [0, 15, 55, 33]
+
+
+@pytest.mark.parametrize("setup, slip", [(14.0, -1), (6.0, 0)])
+def test_sample_inside_the_setup_time_takes_the_window_before(setup, slip):
+    # s = 1 at slow: 67.8 ps before the window centre with a 74.5 ps half window
+    assert plant.window_slip(-67.8, 74.5, setup) == slip
+    assert plant.window_slip(67.8, 74.5, setup) == 0
+    assert plant.window_slip(74.5, 74.5, setup) == 1
+
+
+def test_sample_inside_the_setup_time_fails_its_phase(params):
+    changed = copy.deepcopy(params)
+    changed["rank1"]["offset_ps"] = [[52.5] * 4, [-67.8] * 4, [-27.7] * 4, [12.2] * 4]
+    changed["rank1"]["half_window_ps"] = [74.5] * 4
+    changed["rank1"]["setup_ps"] = 14.0
+    checked = plant.check_params(changed)
+    assert plant.pass_mask(checked) == 0b1101
+    margins = plant.phase_margins(checked)
+    assert margins == [22, 0, 32, 62]
+    assert plant.choose_phase(plant.pass_mask(checked), margins) == 3
 
 
 @pytest.mark.parametrize("mask, margins, chosen", [
@@ -290,6 +311,9 @@ def test_garbled_file_fails(tmp_path):
     (lambda p: p["ladder"].update(taps=128), "128 taps"),
     (lambda p: p["ladder"].update(top_v=0.2), "below its top"),
     (lambda p: p["rank1"]["offset_ps"].pop(), "four phases"),
+    (lambda p: p["rank1"].pop("setup_ps"), "setup_ps"),
+    (lambda p: p["rank1"].update(setup_ps=-1.0), "setup_ps must lie"),
+    (lambda p: p["rank1"].update(setup_ps=80.0), "setup_ps must lie"),
     (lambda p: p.update(comparator_offset_v="3 mV"), "comparator_offset_v"),
     (lambda p: p.update(readback_window=[0, 1, 2, 4]), "readback_window"),
     (lambda p: p.pop("readback_window"), "'readback_window' is missing"),

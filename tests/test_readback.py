@@ -312,17 +312,19 @@ def test_report_counts_readback_errors_of_every_phase():
 
 def test_readback_table_gives_windows_and_passing_phases():
     t = timing(ckr_delay=0.0)
-    table = clock_path.readback_table(clock_path.analyse_readback(sweep_waves(t), VDD, t))
-    assert table == {"window": [0, 1, 1, 1], "pass_mask": 0b1111}
+    table = clock_path.readback_table(clock_path.analyse_readback(sweep_waves(t), VDD, t), t)
+    # the sample of s = 0 sits on the edge where window 1 arrives, so it reads
+    # window 0 and fails; a sample inside its own window there reads window 1
+    assert table == {"window": [1, 1, 1, 1], "pass_mask": 0b1110}
 
 
 def test_readback_table_fails_a_phase_with_a_wrong_stream_or_sample():
     t = timing(ckr_delay=0.0)
     read_wrong = clock_path.analyse_readback(sweep_waves(t, wrong_stream=2), VDD, t)
-    assert clock_path.readback_table(read_wrong)["pass_mask"] == 0
+    assert clock_path.readback_table(read_wrong, t)["pass_mask"] == 0
     t = timing(ckr_delay=0.0, delays={"clock_buffer": 9 * PS})
     sampled_wrong = clock_path.analyse_readback(sweep_waves(t, wrong_sample=1), VDD, t)
-    assert clock_path.readback_table(sampled_wrong)["pass_mask"] == 0
+    assert clock_path.readback_table(sampled_wrong, t)["pass_mask"] == 0
 
 
 def test_readback_table_needs_every_phase():
@@ -330,4 +332,4 @@ def test_readback_table_needs_every_phase():
     phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
     del phases[3]
     with pytest.raises(spice.SimulationError, match="not 0 to 3"):
-        clock_path.readback_table(phases)
+        clock_path.readback_table(phases, t)

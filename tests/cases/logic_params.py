@@ -9,6 +9,7 @@
 # currents (7.98, 7.63 and 8.52 mA) come from schematic DC runs of the swing
 # bench's DAC and are not computed here.
 
+import copy
 import json
 from pathlib import Path
 
@@ -17,6 +18,9 @@ GENERATOR = ".venv/bin/python tests/cases/logic_params.py"
 
 WEIGHTS = (16, 8, 4, 2, 1)
 READBACK_WINDOW = (0, 1, 1, 1)
+# rank-1 setup in ps, those of the retimer bench's sweep in the sign-off run
+# of commit e393d7e (schematic)
+RANK1_SETUP = {"tt": 10.0, "slow": 14.6, "fast": 7.6}
 CELL_ERROR = (0.004, -0.006, 0.008, -0.01, 0.012)
 COMPRESSION_PER_V = 0.08
 
@@ -59,12 +63,21 @@ def corner(name):
         "rank1": {
             "offset_ps": [[f + 40 * s for f in first] for s in range(4)],
             "half_window_ps": list(half),
+            "setup_ps": RANK1_SETUP[name],
         },
         # the windows that the clock-path runs read at every corner, which
         # the logic keeps as its reset value
         "readback_window": list(READBACK_WINDOW),
         "ffe_preset": 6,
     }
+
+
+def with_readback(params):
+    """Copy of older model parameters with the readback windows and rank-1 setup time added."""
+    changed = copy.deepcopy(params)
+    changed["readback_window"] = list(READBACK_WINDOW)
+    changed["rank1"]["setup_ps"] = RANK1_SETUP[changed["corner"]]
+    return changed
 
 
 def main():

@@ -15,6 +15,7 @@ from cocotb.triggers import FallingEdge, ReadOnly
 from benches import clock_path
 from benches import logic_harness as harness
 from model import fullscale, pam4, plant, presets, rlm
+from tests.cases.logic_params import with_readback
 
 CASES = plant.ROOT / "tests" / "cases"
 EXPECTED_DONE = harness.BIAS_SETTLED | harness.SWING_SET | harness.PHASE_TRAINED | harness.TRIM_DONE
@@ -98,6 +99,19 @@ async def nominal(dut, params):
                   f"full-scale code {found['full_scale_code']}, swing {found['swing']}, "
                   f"codes {found['codes']}, full scale {found['full_scale']}, "
                   f"{found['periods']} load periods")
+    return found
+
+
+async def nominal_model(dut, corner):
+    # Training on the windows that the corner's clock-path run read back ends
+    # with the pass set of the transistor readback, and on the phase that the
+    # lane then runs.
+    params = plant.corner_params(corner)
+    found = await nominal(dut, params)
+    measured = params.get("readback_pass_mask")
+    assert measured is not None, f"{corner}: the parameters hold no transistor pass mask"
+    assert found["pass_mask"] == measured, \
+        f"{corner}: pass mask {found['pass_mask']:04b}, transistor readback {measured:04b}"
 
 
 # ------------------------------------------------------------------------------
@@ -326,17 +340,17 @@ async def nominal_case_fast(dut):
 
 @cocotb.test()
 async def nominal_model_tt(dut):
-    await nominal(dut, plant.corner_params("tt"))
+    await nominal_model(dut, "tt")
 
 
 @cocotb.test()
 async def nominal_model_slow(dut):
-    await nominal(dut, plant.corner_params("slow"))
+    await nominal_model(dut, "slow")
 
 
 @cocotb.test()
 async def nominal_model_fast(dut):
-    await nominal(dut, plant.corner_params("fast"))
+    await nominal_model(dut, "fast")
 
 
 # ------------------------------------------------------------------------------
@@ -565,11 +579,10 @@ async def swing_third_reading_settles_fast(dut):
     # tests/cases/model_fast_dc_levels.json is a copy of the model bench's
     # fast parameters of commit d2beb7a, when the model took DC levels, with
     # outn steps of 90.68 and 106.13 ladder steps at codes 15 and 25.
-    # The copy predates the readback windows in the parameters, so the
-    # windows of the clock-path runs are added.
+    # The copy predates the readback windows and the rank-1 setup time in
+    # the parameters, so both are added; the swing step reads neither.
     path = CASES / "model_fast_dc_levels.json"
-    params = plant.check_params({**json.loads(path.read_text()), "readback_window": [0, 1, 1, 1]},
-                                str(path))
+    params = plant.check_params(with_readback(json.loads(path.read_text())), str(path))
     expected = await swing_case(dut, params, plant.Plant(params), (24, 26, 26), EXPECTED_DONE)
     assert expected["set"] and expected["code"] == 26
 

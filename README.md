@@ -86,7 +86,7 @@ netlist in `build/kit`):
 | Command | What it does |
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures |
-| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, about 45 to 55 minutes on the 8 cores of an otherwise idle machine (44 minutes for commit 8eccb41); `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
+| `make test` | the test command: pytest, then `signoff run` on `signoff/orodac.toml`, about 45 to 60 minutes on the 8 cores of an otherwise idle machine (54 minutes for commit e393d7e, whose lanes read the walking one back); `signoff run` prints each check as it ends, and each bench's decks and logs are in `build/signoff/orodac/spec/BENCH/CORNER/` while it runs |
 | `make model-params` | reruns the model bench at every corner and rewrites `model/params/`, the bathtub and the training trace |
 
 Other targets: `make flow` takes the logic through the kit's stock OpenROAD
@@ -149,9 +149,13 @@ attempts (`doc/attempts/flow_setup.rst`). The routed logic is drawn in
 `doc/plots/logic_layout.png`. The `.ci/run` on a clean clone of commit
 8eccb41 with nothing else running took 44 minutes (2616 s): pytest 62 s,
 the specification's rows 1575 s and the four planted faults 954 s, the
-layout fault's flow run among them. Training now expects the windows that
-the transistor readback gives (0, 1, 1, 1 at every corner, design note 51).
-The readback's rows and its setup allowance, and the readback with doubled
-wires, are not built yet.
+layout fault's flow run among them. On commit e393d7e, whose lanes also
+read the walking one back at every phase, it took 54 minutes (3241 s), the
+rows 2264 s. Training now expects the windows that
+the transistor readback gives (0, 1, 1, 1 at every corner, design note 51),
+and the model's legal test allows for the rank-1 setup time, so at slow the
+model, like the transistor readback, fails s = 1 and the logic keeps s = 3
+(design note 52). The readback's rows and the readback with doubled wires
+are not built yet.
 Everything not yet met is on the pending list with its
 reason.
