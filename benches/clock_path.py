@@ -4,14 +4,15 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from benches import runner
+from benches import runner, trim_blocks
 from benches import slice_bench as sb
-from model import fullscale, plant, spice
+from model import blocks, fullscale, plant, spice
 
 RESET_PHASE = 2
 PATH_CELLS = (16, 1)
@@ -194,7 +195,7 @@ def constant_launch():
 def probes():
     nets = ["ck0", "ck90", "ck180", "ck270", "ld0", "ld180", "ld270", "ckr", "ckb",
             "p0", "p1", "p2", "p3", "sel0", "sel1", "sel2", "sel3",
-            "xrb.late", "held0"]
+            "xrb.early", "xrb.direct", "xrb.late", "xrb.en", "held0"]
     vectors = ["v(cki_p)"] + [f"v(xs.{n})" for n in nets] + [f"v({n})" for n in sb.LOGIC_CLOCKS]
     for weight in PATH_CELLS:
         for stream in range(4):
@@ -354,9 +355,24 @@ def analyse(waves, vdd, phase):
         "phase_select_ckr": ckr_delay,
         "phase_select_ckb": ckb_delay,
         "pulse_generator": pulse_delay,
-        "readback_enable": mean_delay("readback enable", edges_of("xrb.late"), clocks[2]),
         "readback_capture": mean_delay("readback capture", edges_of("held0"), ckb),
     }
+
+    # enable paths, each edge of each stage; at s = 2 the first select
+    # passes ld0 and the second late
+    ld0_falls = falls("ld0")
+    delays["divider_ld0_fall"] = mean_delay("ld0 fall", ld0_falls[ld0_falls > settled], ck0)
+    stages = (("readback_early", "xrb.early", lambda rising: clocks[3]),
+              ("readback_late", "xrb.late", lambda rising: clocks[2]),
+              ("readback_premux", "xrb.direct",
+               lambda rising: rises("ld0") if rising else falls("ld0")),
+              ("readback_select", "xrb.en",
+               lambda rising: rises("xrb.late") if rising else falls("xrb.late")))
+    for name, net, source in stages:
+        for rising, direction in ((True, "rise"), (False, "fall")):
+            edges = rises(net) if rising else falls(net)
+            delays[f"{name}_{direction}"] = mean_delay(f"{net} {direction}", edges[edges > ld0[0]],
+                                                       source(rising))
     for clock in sb.LOGIC_CLOCKS:
         edges = sb.crossings(time, waves[f"v({clock})"], mid, True)
         delays[f"divider_{clock}"] = mean_delay(clock, edges[edges > settled], ck0)
@@ -391,8 +407,65 @@ def analyse(waves, vdd, phase):
 
 
 # ------------------------------------------------------------------------------
+# Capture requirements
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CaptureRequirements:
+    """Leaf-run requirements of the capture flop on ckb, in s.
+
+    Setup is the least lead before a ckb edge, hold the least lag after it.
+    For the enable they are taken at the internal en node: a rise must lead
+    the first edge it enables and lag the edge before it, a fall must lead
+    the first edge it leaves out and lag the last edge it enables.
+    """
+    capture_setup: float
+    capture_hold: float
+    enable_rise_setup: float
+    enable_rise_hold: float
+    enable_fall_setup: float
+    enable_fall_hold: float
+
+
+LEAF_DECK = sb.ROOT / "benches" / "readback_tran.sp"
+LEAF_FIGURES = ("capture_setup_ps", "capture_hold_ps", "enable_rise_setup_ps",
+                "enable_rise_hold_ps", "enable_fall_setup_ps", "enable_fall_hold_ps")
+LEAF_RANGE_PS = (-80.0, 80.0)
+
+
+def requirements_from(figures, source="the readback leaf run"):
+    values = []
+    for name in LEAF_FIGURES:
+        value = figures.get(name)
+        if value is None:
+            raise spice.SimulationError(f"{source} gives no {name}")
+        if not LEAF_RANGE_PS[0] < value < LEAF_RANGE_PS[1]:
+            raise spice.SimulationError(f"{source}: {name} = {value} ps lies outside "
+                                        f"{LEAF_RANGE_PS[0]:g} to {LEAF_RANGE_PS[1]:g} ps")
+        values.append(value * 1e-12)
+    return CaptureRequirements(*values)
+
+
+def capture_requirements(folder, includes):
+    result = trim_blocks.run_deck(LEAF_DECK, includes, Path(folder), "readback_tran")
+    return requirements_from(spice.measures(result, LEAF_FIGURES), str(result.log))
+
+
+def rank1_setup(folder, includes):
+    """Rank-1 setup time in s, from the retimer bench's sweep at the same corner."""
+    return blocks.rank1_setup(Path(folder), includes) * 1e-12
+
+
+# ------------------------------------------------------------------------------
 # Readback sweep
 # ------------------------------------------------------------------------------
+
+@dataclass
+class EnableEdge:
+    rising: bool
+    lead: float               # to the next ckb edge
+    lag: float                # from the ckb edge before
+
 
 @dataclass
 class ReadbackPhase:
@@ -400,11 +473,30 @@ class ReadbackPhase:
     expected: tuple           # marks of the walking one, one a stream
     sampled: tuple            # marks held by rank 1 at the capture
     read: tuple               # marks read on rb
-    enable_margin: float      # enable edge to nearest ckb edge
-    capture_margin: float     # r1 change to the capturing ckb edge, either side
+    enable: tuple             # EnableEdge of each enable toggle in the load period
+    capture_lead: float       # least time from a settled r1 change to an enabled ckb edge
+    capture_lag: float        # least time from an enabled ckb edge to the next r1 change
     kit_setup: float          # last capture to the kit flop's clock
     kit_hold: float           # kit flop's clock to the next capture
     runts: int = 0            # ckb edges out of step after the change of s
+    ckr_runts: int = 0        # the same on ckr
+
+    @property
+    def enable_distance(self):
+        return min(min(edge.lead, edge.lag) for edge in self.enable)
+
+    def enable_margin(self, needs):
+        """Least slack of the enable's edges against the capture's requirement."""
+        margins = []
+        for edge in self.enable:
+            if edge.rising:
+                margins += [edge.lead - needs.enable_rise_setup, edge.lag - needs.enable_rise_hold]
+            else:
+                margins += [edge.lead - needs.enable_fall_setup, edge.lag - needs.enable_fall_hold]
+        return min(margins)
+
+    def capture_margin(self, needs):
+        return min(self.capture_lead - needs.capture_setup, self.capture_lag - needs.capture_hold)
 
 
 def walking_mark(load, stream, port):
@@ -469,6 +561,20 @@ def measure_readback(folder, includes, vdd, timing, full_scale_code):
     return analyse_readback(waves, vdd, timing)
 
 
+def in_step(found, name, phase):
+    """Edges in step with the last one of a load period, and the count left out.
+
+    A change of s while the clocks run leaves runt pulses on ckr and ckb.
+    """
+    if not len(found):
+        raise spice.SimulationError(f"s = {phase}: no {name} edge in the load period")
+    cycles = (found[-1] - found) / sb.CLOCK_PERIOD
+    edges = found[np.abs(cycles - np.round(cycles)) * sb.CLOCK_PERIOD < 5e-12]
+    if len(edges) < 3 or np.any(np.diff(edges) > 1.5 * sb.CLOCK_PERIOD):
+        raise spice.SimulationError(f"s = {phase}: {name} is not periodic")
+    return edges, len(found) - len(edges)
+
+
 def analyse_readback(waves, vdd, timing):
     time = waves["time"]
     mid = vdd / 2
@@ -479,49 +585,57 @@ def analyse_readback(waves, vdd, timing):
     def rises(name):
         return sb.crossings(time, waves[f"v({name})"], mid, True)
 
-    ckr = rises("xs.ckr")
-    ckb = rises("xs.ckb")
+    ckr_all = rises("xs.ckr")
+    ckb_all = rises("xs.ckb")
     kit_clock = rises("xs.ld270")
-    enable = sb.both_crossings(time, waves["v(xs.xrb.en)"], mid)
-
-    rank1 = []
+    enable_rises = rises("xs.xrb.en")
+    enable_falls = sb.crossings(time, waves["v(xs.xrb.en)"], mid, False)
+    rank1_edges = np.concatenate([sb.both_crossings(time, waves[f"v(xs.r1_{k})"], mid)
+                                  for k in range(4)])
+    # the capture flops settle from their power-up state before the first load
     held = []
     for k in range(4):
-        rank1.extend(delays_after(sb.both_crossings(time, waves[f"v(xs.r1_{k})"], mid), ckr))
-        held.extend(delays_after(sb.both_crossings(time, waves[f"v(xs.held{k})"], mid), ckb))
-    rank1 = np.array([d for d in rank1 if d < sb.CLOCK_PERIOD])
+        changes = sb.both_crossings(time, waves[f"v(xs.held{k})"], mid)
+        held.extend(delays_after(changes[changes > timing.ld0(0)], ckb_all))
     held = np.array([d for d in held if d < sb.CLOCK_PERIOD])
-    if not len(rank1) or not len(held):
-        raise spice.SimulationError("rank 1 or the capture flops never changed")
+    if not len(held):
+        raise spice.SimulationError("the capture flops never changed")
 
     phases = {}
     for phase, load in enumerate(READ_LOADS):
         start = timing.ld0(load)
         end = start + sb.LOAD_PERIOD
-        # A change of s while the clocks run leaves runt pulses on ckb, so
-        # only edges in step with the last one of the load period count.
-        found = ckb[(ckb > start) & (ckb < end - SWITCH_LEAD)]
-        if not len(found):
-            raise spice.SimulationError(f"s = {phase}: no ckb edge in the load period")
-        cycles = (found[-1] - found) / sb.CLOCK_PERIOD
-        edges = found[np.abs(cycles - np.round(cycles)) * sb.CLOCK_PERIOD < 5e-12]
-        if len(edges) < 3 or np.any(np.diff(edges) > 1.5 * sb.CLOCK_PERIOD):
-            raise spice.SimulationError(f"s = {phase}: ckb is not periodic")
-        periodic = edges[0] + sb.CLOCK_PERIOD * np.arange(-1, len(edges) + 1)
+        inside = (start, end - SWITCH_LEAD)
+        ckb, runts = in_step(ckb_all[(ckb_all > inside[0]) & (ckb_all < inside[1])], "ckb", phase)
+        ckr, ckr_runts = in_step(ckr_all[(ckr_all > inside[0]) & (ckr_all < inside[1])],
+                                 "ckr", phase)
+        periodic = ckb[0] + sb.CLOCK_PERIOD * np.arange(-1, len(ckb) + 1)
+        samples = ckr[0] + sb.CLOCK_PERIOD * np.arange(-1, len(ckr) + 1)
 
-        toggles = enable[(enable > start - SWITCH_LEAD / 2) & (enable < end - SWITCH_LEAD)]
-        if len(toggles) != 2:
-            raise spice.SimulationError(f"s = {phase}: the enable toggled {len(toggles)} times")
-        enable_margin = min(np.abs(periodic - t).min() for t in toggles)
+        # rank 1 of this phase alone, from its own load period
+        changes = rank1_edges[(rank1_edges > samples[1]) & (rank1_edges < inside[1])]
+        rank1 = delays_after(changes, samples)
+        rank1 = rank1[rank1 < sb.CLOCK_PERIOD]
+        if not len(rank1):
+            raise spice.SimulationError(f"s = {phase}: rank 1 never changed in its load period")
 
-        enabled = [e for e in edges if level("xs.xrb.en", e)]
+        toggles = [(t, True) for t in enable_rises] + [(t, False) for t in enable_falls]
+        toggles = sorted((t, rising) for t, rising in toggles
+                         if start - SWITCH_LEAD / 2 < t < inside[1])
+        if len(toggles) != 2 or toggles[0][1] is not True:
+            raise spice.SimulationError(f"s = {phase}: the enable toggled {len(toggles)} times, "
+                                        "not once up and once down")
+        enable = tuple(EnableEdge(rising, periodic[periodic > t][0] - t,
+                                  t - periodic[periodic <= t][-1]) for t, rising in toggles)
+
+        enabled = [e for e in ckb if level("xs.xrb.en", e)]
         if not enabled:
             raise spice.SimulationError(f"s = {phase}: no ckb edge is enabled")
-        capture_margin = np.inf
+        capture_lead = capture_lag = np.inf
         for e in enabled:
-            before = ckr[ckr < e][-1]
-            capture_margin = min(capture_margin, e - before - rank1.max(),
-                                 before + sb.CLOCK_PERIOD + rank1.min() - e)
+            before = samples[samples < e][-1]
+            capture_lead = min(capture_lead, e - before - rank1.max())
+            capture_lag = min(capture_lag, before + sb.CLOCK_PERIOD + rank1.min() - e)
 
         kit = kit_clock[(kit_clock > start) & (kit_clock < end)]
         if len(kit) != 1:
@@ -529,50 +643,147 @@ def analyse_readback(waves, vdd, timing):
         kit_setup = kit[0] - enabled[-1] - held.max()
         kit_hold = enabled[0] + sb.LOAD_PERIOD + held.min() - kit[0]
 
-        sample = ckr[ckr < enabled[-1]][-1]
+        sample = samples[samples < enabled[-1]][-1]
         window = timing.window_of(sample)
         read_load, port = divmod(window, 4)
         expected = tuple(walking_mark(read_load, k, port) for k in range(4))
         sampled = tuple(int(level(f"xs.r1_{k}", enabled[-1])) for k in range(4))
         read = tuple(int(not level(f"rb{k}", kit[0] + READ_DELAY)) for k in range(4))
         phases[phase] = ReadbackPhase(
-            window=port, expected=expected, sampled=sampled, read=read,
-            enable_margin=enable_margin,
-            capture_margin=capture_margin, kit_setup=kit_setup, kit_hold=kit_hold,
-            runts=len(found) - len(edges))
+            window=port, expected=expected, sampled=sampled, read=read, enable=enable,
+            capture_lead=capture_lead, capture_lag=capture_lag,
+            kit_setup=kit_setup, kit_hold=kit_hold, runts=runts, ckr_runts=ckr_runts)
     return phases
 
 
-def readback_table(readback, timing):
+# ------------------------------------------------------------------------------
+# Legal phases and the readback table
+# ------------------------------------------------------------------------------
+
+def phase_slips(timing, setup):
+    """Window slip of each stream at each phase, with rank 1's setup allowance."""
+    table = rank1_table(timing)
+    return [[plant.window_slip(offset, half, setup * 1e12)
+             for offset, half in zip(table["offset_ps"][s], table["half_window_ps"])]
+            for s in range(4)]
+
+
+def common_slip(slips):
+    """The slip that three or four streams share, else that of stream 0.
+
+    A phase whose streams disagree fails in any case. The rule only fixes
+    which window its table entry keeps.
+    """
+    for slip in set(slips):
+        if slips.count(slip) >= 3:
+            return slip
+    return slips[0]
+
+
+def readback_table(readback, timing, setup):
     """Window that a sample inside its own window reads back at each phase,
     and the phases whose readback training passes.
 
-    A phase whose samples lie beyond their half window reads a neighbouring
-    window, by the slip that the rank-1 table gives, so its own window is
-    the one read less that slip. A phase passes when its samples lie in
-    their own window, every stream's rank 1 holds the mark of the window
-    that the capture read, and rb gives what rank 1 held.
+    A phase is legal when every stream's sample lies inside its own window,
+    less rank 1's setup time on the arriving side, as the model's own test
+    takes it. A phase whose samples lie beyond their half window reads a
+    neighbouring window, by the slip, so its own window is the one read less
+    that slip. A phase passes when it is legal, every stream's rank 1 holds
+    the mark of the window that the capture read, and rb gives what rank 1
+    held.
     """
     if sorted(readback) != list(range(4)):
         raise spice.SimulationError(f"the readback sweep read phases {sorted(readback)}, not 0 to 3")
-    table = rank1_table(timing)
     windows, mask = [], 0
-    for s in range(4):
-        slips = [plant.window_slip(offset, half) for offset, half
-                 in zip(table["offset_ps"][s], table["half_window_ps"])]
-        slip = max(set(slips), key=slips.count)
+    for s, slips in enumerate(phase_slips(timing, setup)):
         result = readback[s]
-        windows.append((result.window - slip) % 4)
-        if slip == 0 and result.expected == result.sampled == result.read:
+        windows.append((result.window - common_slip(slips)) % 4)
+        if all(slip == 0 for slip in slips) and result.expected == result.sampled == result.read:
             mask |= 1 << s
     return {"window": windows, "pass_mask": mask}
+
+
+# ------------------------------------------------------------------------------
+# Readback by the model's equations
+# ------------------------------------------------------------------------------
+# The enable of phase s leaves ld0 directly (s = 1) or retimed on ck270
+# (s = 0) or on ck180 (s = 2, 3), then passes the selects. Each stage's
+# rise and fall delays come from the clock-path run, which holds s = 2, so
+# the first select is timed from ld0 and taken as the same from early, and
+# the second from late and taken as the same from the first.
+
+ENABLE_CLOCK = {0: 3, 2: 2, 3: 2}
+
+
+def enable_edges(timing, phase, load):
+    """Times at which the enable of `phase` rises and falls in load period `load`."""
+    d = timing.delays
+    ld0_rise = timing.ld0(load)
+    ld0_fall = (ld0_rise - d["divider_ld0"] + sb.LOAD_PERIOD / 2 + d["divider_ld0_fall"])
+    edges = []
+    for edge, direction in ((ld0_rise, "rise"), (ld0_fall, "fall")):
+        if phase == 1:
+            source = edge
+        else:
+            quarter = ENABLE_CLOCK[phase]
+            period = np.ceil((edge - timing.ck0_first - timing.phase_offset(quarter))
+                             / sb.CLOCK_PERIOD)
+            clock = timing.ck0(period) + timing.phase_offset(quarter)
+            stage = "readback_early" if phase == 0 else "readback_late"
+            source = clock + d[f"{stage}_{direction}"]
+        if phase < 2:
+            source += d[f"readback_premux_{direction}"]
+        edges.append(source + d[f"readback_select_{direction}"])
+    return tuple(edges)
+
+
+def predict_readback(timing, needs, setup, load=READ_LOADS[0]):
+    """Windows, pass mask and margins that the model predicts for the readback.
+
+    ckb is ck(90(s+2)) and ckr ck(90 s), each behind its measured buffer
+    delay. The capture takes the rank-1 sample of the last ckr edge before
+    the last ckb edge that the enable lets through.
+    """
+    slips = phase_slips(timing, setup)
+    rank1 = timing.delays["rank1_w1"]
+    windows, mask, enable_margins, capture_margins = [], 0, [], []
+    for s in range(4):
+        rise, fall = enable_edges(timing, s, load)
+        first = timing.ck0(np.floor((rise - timing.ck0_first) / sb.CLOCK_PERIOD) - 2)
+        ckb = first + timing.phase_offset((s + 2) % 4) + timing.ckb_delay \
+            + sb.CLOCK_PERIOD * np.arange(8)
+        ckr = first + timing.phase_offset(s) + timing.ckr_delay + sb.CLOCK_PERIOD * np.arange(8)
+        enabled = ckb[(ckb > rise) & (ckb < fall)]
+        if not len(enabled):
+            raise spice.SimulationError(f"s = {s}: the model's enable lets no ckb edge through")
+        margin = min(enabled[0] - rise - needs.enable_rise_setup,
+                     rise - ckb[ckb < rise][-1] - needs.enable_rise_hold,
+                     ckb[ckb > fall][0] - fall - needs.enable_fall_setup,
+                     fall - enabled[-1] - needs.enable_fall_hold)
+        capture = min(min(e - ckr[ckr < e][-1] - rank1 - needs.capture_setup,
+                          ckr[ckr < e][-1] + sb.CLOCK_PERIOD + rank1 - e - needs.capture_hold)
+                      for e in enabled)
+        port = timing.window_of(ckr[ckr < enabled[-1]][-1]) % 4
+        windows.append((port - common_slip(slips[s])) % 4)
+        if all(slip == 0 for slip in slips[s]) and margin >= 0 and capture >= 0:
+            mask |= 1 << s
+        enable_margins.append(margin)
+        capture_margins.append(capture)
+    return {"window": windows, "pass_mask": mask, "enable_margin": enable_margins,
+            "capture_margin": capture_margins}
+
+
+def model_mismatches(predicted, table):
+    """Phases whose window or pass bit differ between the model and the transistors."""
+    return sum(predicted["window"][s] != table["window"][s]
+               or (predicted["pass_mask"] ^ table["pass_mask"]) >> s & 1 for s in range(4))
 
 
 # ------------------------------------------------------------------------------
 # Bench entry
 # ------------------------------------------------------------------------------
 
-def report(timing, readback=None):
+def report(timing, readback=None, needs=None, setup=None):
     phase, margin = choose_phase(timing)
     figures = {
         "ckr_delay_ps": timing.ckr_delay * 1e12,
@@ -600,33 +811,62 @@ def report(timing, readback=None):
             figures[f"rank1_offset_s{s}_k{stream}_ps"] = value
     for name, value in delays_ps(timing).items():
         figures[f"delay_{name}_ps"] = value
-    if readback is not None:
-        errors = 0
-        for s, result in sorted(readback.items()):
-            legal = all(abs(offset) < half for offset, half
-                        in zip(table["offset_ps"][s], table["half_window_ps"]))
-            wrong = sum(a != b for a, b in zip(result.sampled, result.read))
+    if readback is None:
+        return figures
+    if needs is None or setup is None:
+        raise ValueError("the readback figures need the capture's requirements and rank 1's setup")
+
+    figures["rank1_setup_ps"] = setup * 1e12
+    for name, value in vars(needs).items():
+        figures[f"{name}_ps"] = value * 1e12
+    slips = phase_slips(timing, setup)
+    errors = 0
+    for s, result in sorted(readback.items()):
+        legal = all(slip == 0 for slip in slips[s])
+        wrong = sum(a != b for a, b in zip(result.sampled, result.read))
+        if legal:
             errors += wrong
-            figures[f"readback_legal_s{s}"] = int(legal)
-            figures[f"readback_window_s{s}"] = result.window
-            figures[f"readback_wrong_s{s}"] = wrong
-            figures[f"rank1_wrong_s{s}"] = sum(a != b for a, b in zip(result.expected, result.sampled))
-            figures[f"readback_enable_margin_s{s}_ps"] = result.enable_margin * 1e12
-            figures[f"readback_capture_margin_s{s}_ps"] = result.capture_margin * 1e12
-            figures[f"readback_kit_setup_s{s}_ps"] = result.kit_setup * 1e12
-            figures[f"readback_kit_hold_s{s}_ps"] = result.kit_hold * 1e12
-            figures[f"readback_runts_s{s}"] = result.runts
-        figures["readback_errors"] = errors
-        figures["readback_pass_mask"] = readback_table(readback, timing)["pass_mask"]
+        figures[f"readback_legal_s{s}"] = int(legal)
+        figures[f"readback_window_s{s}"] = result.window
+        figures[f"readback_wrong_s{s}"] = wrong
+        figures[f"rank1_wrong_s{s}"] = sum(a != b for a, b in zip(result.expected, result.sampled))
+        figures[f"readback_enable_distance_s{s}_ps"] = result.enable_distance * 1e12
+        figures[f"readback_enable_margin_s{s}_ps"] = result.enable_margin(needs) * 1e12
+        figures[f"readback_capture_margin_s{s}_ps"] = result.capture_margin(needs) * 1e12
+        figures[f"readback_kit_setup_s{s}_ps"] = result.kit_setup * 1e12
+        figures[f"readback_kit_hold_s{s}_ps"] = result.kit_hold * 1e12
+        figures[f"readback_runts_s{s}"] = result.runts + result.ckr_runts
+    figures["readback_errors"] = errors
+    legal_phases = [s for s in readback if all(slip == 0 for slip in slips[s])]
+    if legal_phases:
+        figures["readback_capture_margin_ps"] = min(
+            readback[s].capture_margin(needs) for s in legal_phases) * 1e12
+    figures["readback_enable_margin_ps"] = min(
+        result.enable_margin(needs) for result in readback.values()) * 1e12
+
+    measured = readback_table(readback, timing, setup)
+    predicted = predict_readback(timing, needs, setup)
+    for s in range(4):
+        figures[f"readback_table_window_s{s}"] = measured["window"][s]
+        figures[f"model_readback_window_s{s}"] = predicted["window"][s]
+        figures[f"model_enable_margin_s{s}_ps"] = predicted["enable_margin"][s] * 1e12
+        figures[f"model_capture_margin_s{s}_ps"] = predicted["capture_margin"][s] * 1e12
+    figures["readback_pass_mask"] = measured["pass_mask"]
+    figures["model_readback_pass_mask"] = predicted["pass_mask"]
+    figures["readback_model_mismatches"] = model_mismatches(predicted, measured)
     return figures
 
 
 def main():
     run = runner.environment("build/clock_path")
-    timing = measure(run.folder, run.includes, run.vdd, fullscale.RESET)
-    readback = measure_readback(run.folder / "readback", run.includes, run.vdd, timing,
-                                fullscale.RESET)
-    runner.print_figures(report(timing, readback), digits=4)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        needs = pool.submit(capture_requirements, run.folder / "leaf", run.includes)
+        setup = pool.submit(rank1_setup, run.folder / "rank1_setup", run.includes)
+        timing = measure(run.folder, run.includes, run.vdd, fullscale.RESET)
+        readback = measure_readback(run.folder / "readback", run.includes, run.vdd, timing,
+                                    fullscale.RESET)
+        figures = report(timing, readback, needs.result(), setup.result())
+    runner.print_figures(figures, digits=4)
 
 
 if __name__ == "__main__":

@@ -372,9 +372,10 @@ def run_corner(folder, includes, vdd, corner, level_codes=pam4.LEVEL_CODES, timi
                 figures[f"delay_{name}_ps"] = value
         except blocks.MissingFunction as error:
             missing.append(str(error))
-    if "readback" in results:
-        params["readback_window"] = results["readback"]["window"]
-        params["readback_pass_mask"] = results["readback"]["pass_mask"]
+    if "readback" in results and timing is not None and "rank1_setup" in results:
+        table = blocks.readback_table(results["readback"], timing, results["rank1_setup"])
+        params["readback_window"] = table["window"]
+        params["readback_pass_mask"] = table["pass_mask"]
         for s, window in enumerate(params["readback_window"]):
             figures[f"readback_window_s{s}"] = window
         figures["readback_pass_mask"] = params["readback_pass_mask"]

@@ -2,14 +2,18 @@
 * readback.sp  rank-1 capture on ckb for the readback flops
 * ==============================================================================
 
-.subckt readback r0 r1 r2 r3 ckb ck180 ld0 s1 h0 h1 h2 h3 vdd vss
+.subckt readback r0 r1 r2 r3 ckb ck180 ck270 ld0 s0 s1 h0 h1 h2 h3 vdd vss
 
 * ------------------------------------------------------------------------------
 * Load-rate enable
 * ------------------------------------------------------------------------------
-* ld0 serves s = 0 and 1. The ckb edges of s = 2 and 3 fall near ld0's own
-* edges, so for them ld0 is retimed on ck180, half a clock period later, and
-* delayed further to sit midway between their ckb edges. s1 selects.
+* ld0 serves s = 1. The ckb edges of s = 2 and 3 fall near ld0's own edges,
+* so for them ld0 is retimed on ck180, half a clock period later, and delayed
+* further to sit midway between their ckb edges. At s = 0 ld0 itself falls
+* only about 38 ps before a ckb edge at slow, with 25 ps needed by the
+* capture, so there ld0 is retimed on ck270. Its quarter-period offset from
+* ckb does not scale with the corner, and it puts the enable's edges near
+* the middle between two ckb edges. s0 and s1 select.
 
 * retime on ck180
 Nema    ea      ld0     vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07  $ stacked pull-up
@@ -31,14 +35,49 @@ Nd1n    delayed retimed vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2
 Nd2p    late    delayed vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 Nd2n    late    delayed vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 
-* select
+* retime on ck270
+Nfma    fa      ld0     vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07  $ as the ck180 stage
+Nfmb    fx      ck270   fa      vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfmc    fx      ld0     vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ light input load
+Nfmd    fb      fx      vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfme    fy      ck270   fb      vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfmf    fy      fx      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07
+Nfsa    fz      fy      vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07
+Nfsb    fz      ck270   fc      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfsc    fc      fy      vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfsd    early   fz      vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07  $ one AOI input
+Nfse    early   ck270   fe      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nfsf    fe      fz      vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+
+* select of s = 0, direct = s0 or s1 ? ld0 : early
+* At s = 2 the enable's AOI has its pull-up through late and the direct
+* input in parallel with s1b, so direct is held on ld0, which falls before
+* late, to keep that pull-up as strong as before the ck270 path was added.
+Nsoa    sh      s0      vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nsob    selb    s1      sh      vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nsoc    selb    s0      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nsod    selb    s1      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nsop    sel     selb    vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nson    sel     selb    vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
+Nqpa    qb      ld0     qh      vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07  $ drives one inverter
+Nqpb    qb      sel     qh      vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqpc    qh      early   vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqpd    qh      selb    vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqna    qb      ld0     qs      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqnb    qs      sel     vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqnc    qb      early   qt      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqnd    qt      selb    vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqip    direct  qb      vdd     vdd  pmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07  $ drives the enable AOI
+Nqin    direct  qb      vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+
+* select of the enable, en = s1 ? late : direct
 Nsip    s1b     s1      vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
 Nsin    s1b     s1      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
-Nupa    enb     ld0     enh     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07  $ drives four capture muxes
+Nupa    enb     direct  enh     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07  $ drives four capture muxes
 Nupb    enb     s1b     enh     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
 Nupc    enh     late    vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
 Nupd    enh     s1      vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
-Nuna    enb     ld0     ens     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
+Nuna    enb     direct  ens     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
 Nunb    ens     s1b     vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
 Nunc    enb     late    ent     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
 Nund    ent     s1      vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
@@ -182,6 +221,22 @@ Cw_ee     ee     vss {cwire*cscale}
 Cw_retimed retimed vss {cwire*cscale}
 Cw_delayed delayed vss {cwire*cscale}
 Cw_late   late   vss {cwire*cscale}
+Cw_fa     fa     vss {cwire*cscale}
+Cw_fx     fx     vss {cwire*cscale}
+Cw_fb     fb     vss {cwire*cscale}
+Cw_fy     fy     vss {cwire*cscale}
+Cw_fz     fz     vss {cwire*cscale}
+Cw_fc     fc     vss {cwire*cscale}
+Cw_fe     fe     vss {cwire*cscale}
+Cw_early  early  vss {cwire*cscale}
+Cw_sh     sh     vss {cwire*cscale}
+Cw_selb   selb   vss {cwire*cscale}
+Cw_sel    sel    vss {cwire*cscale}
+Cw_qb     qb     vss {cwire*cscale}
+Cw_qh     qh     vss {cwire*cscale}
+Cw_qs     qs     vss {cwire*cscale}
+Cw_qt     qt     vss {cwire*cscale}
+Cw_direct direct vss {cwire*cscale}
 Cw_s1b    s1b    vss {cwire*cscale}
 Cw_enb    enb    vss {cwire*cscale}
 Cw_enh    enh    vss {cwire*cscale}

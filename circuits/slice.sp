@@ -142,7 +142,7 @@ Xw1   a1_00 a1_01 a1_02 a1_03 a1_10 a1_11 a1_12 a1_13 a1_20 a1_21 a1_22 a1_23 a1
 + lat0 lat1 lat2 lat3 dacp dacn r1_0 r1_1 r1_2 r1_3 vdd vss dac_cell w=1
 
 * readback of rank 1, captured on ckb and read on ld270
-Xrb   r1_0 r1_1 r1_2 r1_3 ckb ck180 ld0 s1 held0 held1 held2 held3 vdd vss readback
+Xrb   r1_0 r1_1 r1_2 r1_3 ckb ck180 ck270 ld0 s0 s1 held0 held1 held2 held3 vdd vss readback
 XB0   vss vdd ld270 held0 rb0 DFFHQNx1_ASAP7_75t_R
 XB1   vss vdd ld270 held1 rb1 DFFHQNx1_ASAP7_75t_R
 XB2   vss vdd ld270 held2 rb2 DFFHQNx1_ASAP7_75t_R

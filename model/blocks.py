@@ -719,10 +719,14 @@ def rank1_setup(folder, includes):
 
 
 def clock_readback(folder, includes, vdd, timing, full_scale_code=fullscale.RESET):
+    """The walking one read back at every phase on transistors, per phase."""
+    return _function("benches.clock_path", "measure_readback")(Path(folder), includes, vdd,
+                                                               timing, full_scale_code)
+
+
+def readback_table(readback, timing, setup_ps):
     """Window read back at each phase and the pass mask of the transistor readback."""
-    readback = _function("benches.clock_path", "measure_readback")(Path(folder), includes, vdd,
-                                                                   timing, full_scale_code)
-    return _function("benches.clock_path", "readback_table")(readback, timing)
+    return _function("benches.clock_path", "readback_table")(readback, timing, setup_ps * 1e-12)
 
 
 def comparator_offset(folder, includes):

@@ -110,9 +110,10 @@ def check_params(params, source="parameters"):
     if not 0 <= checked["rank1"]["setup_ps"] < min(checked["rank1"]["half_window_ps"]):
         raise ValueError(f"{source}: rank1.setup_ps must lie from 0 to the half window")
 
-    # The window that the capture reads at each phase, from the clock-path
-    # run's readback at the same corner. No default: a window assumed is how
-    # training came to expect window 0 where the transistors read window 1.
+    # The window that the capture reads at each phase and the phases that
+    # pass, from the clock-path run's readback at the same corner. No
+    # default: a window assumed is how training came to expect window 0
+    # where the transistors read window 1.
     if "readback_window" not in params:
         raise ValueError(f"{source}: key 'readback_window' is missing")
     window = params["readback_window"]
@@ -120,11 +121,12 @@ def check_params(params, source="parameters"):
             or any(isinstance(w, bool) or w not in (0, 1, 2, 3) for w in window)):
         raise ValueError(f"{source}: readback_window must be four windows 0..3")
     checked["readback_window"] = [int(w) for w in window]
-    if "readback_pass_mask" in params:
-        mask = params["readback_pass_mask"]
-        if isinstance(mask, bool) or not isinstance(mask, int) or not 0 <= mask <= 15:
-            raise ValueError(f"{source}: readback_pass_mask must be a 4-bit mask")
-        checked["readback_pass_mask"] = mask
+    if "readback_pass_mask" not in params:
+        raise ValueError(f"{source}: key 'readback_pass_mask' is missing")
+    mask = params["readback_pass_mask"]
+    if isinstance(mask, bool) or not isinstance(mask, int) or not 0 <= mask <= 15:
+        raise ValueError(f"{source}: readback_pass_mask must be a 4-bit mask")
+    checked["readback_pass_mask"] = mask
     return checked
 
 

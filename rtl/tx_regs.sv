@@ -140,7 +140,7 @@ module tx_regs (
       level_codes     <= {5'd30, 5'd20, 5'd10, 5'd0};
       retimer_phase   <= 2'd2;
       phase_margin    <= '0;
-      readback_window <= 8'b01_01_01_00;  // windows 0, 1, 1, 1: the clock-path runs at every corner
+      readback_window <= 8'b01_01_01_01;  // windows 1, 1, 1, 1: the clock-path runs at every corner
       bias_tap        <= 8'd154;
       full_scale_code <= 5'd15;
       swing_target    <= SWING_TARGET_RESET;

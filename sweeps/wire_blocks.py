@@ -76,9 +76,10 @@ class Figure:
 
 # A delay is charged in full against the trained phase's sample margin, and so
 # is a shorter window. That is an upper bound, because a delay shared by both
-# edges of a window takes nothing from it. The readback capture margin is shown
-# only, because it pools rank 1's slowest change over all four phases, changes
-# while s switches included, and so moves without any capture moving.
+# edges of a window takes nothing from it. The readback's capture margin is the
+# least over the legal phases, each from its own load period, against the
+# capture flop's setup and hold, and its enable margin the least over every
+# phase against the capture's requirement.
 PHASE_MARGIN = "sample_margin_ps"
 
 FIGURES = {
@@ -90,9 +91,9 @@ FIGURES = {
         Figure("phase3_margin_ps",               "ps", "higher", 0),
         Figure("data_pulse_margin_ps",           "ps", "higher", 0),
         Figure("window_span_*_ps",               "ps", "higher", title="shortest window_span_ps"),
-        Figure("readback_capture_margin_s*_ps",  "ps", title="least readback_capture_margin_ps"),
-        Figure("readback_enable_margin_s*_ps",   "ps", "higher", 0,
-               title="least readback_enable_margin_ps"),
+        Figure("readback_capture_margin_ps",     "ps", "higher", 0),
+        Figure("readback_enable_margin_ps",      "ps", "higher", 0),
+        Figure("readback_model_mismatches",      "",   "lower",  0),
         Figure("readback_errors",                "",   "lower",  0),
         Figure("retimer_phase",                  ""),
         Figure("delay_clock_buffer_ps",          "ps", "either"),

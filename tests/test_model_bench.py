@@ -72,7 +72,10 @@ def stand_ins(monkeypatch, with_clock=False):
         monkeypatch.setattr(blocks, "clock_timing", lambda *a: "timing")
         monkeypatch.setattr(blocks, "rank1_setup", lambda *a: 14.0)
         monkeypatch.setattr(blocks, "clock_readback", lambda folder, includes, vdd, timing: (
-            {"window": [0, 1, 1, 1], "pass_mask": 0b1101} if timing == "timing" else None))
+            "readback" if timing == "timing" else None))
+        monkeypatch.setattr(blocks, "readback_table", lambda readback, timing, setup: (
+            {"window": [0, 1, 1, 1], "pass_mask": 0b1101}
+            if (readback, timing, setup) == ("readback", "timing", 14.0) else None))
         monkeypatch.setattr(blocks, "clock_tables", lambda timing: (
             {"offset_ps": [[0.0] * 4] * 4, "half_window_ps": [70.0] * 4}, {"ck0": 20.0}))
         monkeypatch.setattr(blocks, "comparator_offset", lambda *a: 1e-3)

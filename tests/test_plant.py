@@ -265,6 +265,7 @@ def test_readback_reads_its_window_or_a_neighbour(params):
     # stream 0 early at s = 0 reads window 3 of the period before
     changed = copy.deepcopy(params)
     changed["rank1"]["offset_ps"][0] = [-80.0, 0.0, 0.0, 80.0]
+    changed["readback_window"] = [0, 1, 1, 1]
     slice_plant = plant.Plant(plant.check_params(changed), readback_latency=0)
     weight1 = 16 * plant.READBACK_CELL
     before = 1 << (weight1 + 3)
@@ -275,7 +276,7 @@ def test_readback_reads_its_window_or_a_neighbour(params):
 
 
 def test_readback_reads_the_window_of_the_clock_path_run(params):
-    # the clock-path runs read window 0 at s = 0 and window 1 at s = 1 to 3
+    # window 0 at s = 0 and window 1 at s = 1 to 3
     changed = copy.deepcopy(params)
     changed["rank1"]["offset_ps"] = [[0.0] * 4 for _ in range(4)]
     changed["readback_window"] = [0, 1, 1, 1]
@@ -320,6 +321,7 @@ def test_garbled_file_fails(tmp_path):
     (lambda p: p.update(readback_window=[0, 1, 1]), "four windows"),
     (lambda p: p.update(readback_window=[0, 1, -1, 1]), "four windows"),
     (lambda p: p.update(readback_window=[0, True, 1, 1]), "four windows"),
+    (lambda p: p.pop("readback_pass_mask"), "'readback_pass_mask' is missing"),
     (lambda p: p.update(readback_pass_mask=16), "4-bit mask"),
     (lambda p: p.update(readback_pass_mask="1101"), "4-bit mask"),
     (lambda p: p.pop("full_scale_code"), "full_scale_code"),

@@ -163,11 +163,14 @@ def clock(time, edges, width=80 * PS):
 
 
 def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
-                late_enable=(100 * PS, 420 * PS), wrong_stream=None, wrong_sample=None):
+                late_enable=(100 * PS, 420 * PS), wrong_stream=None, wrong_sample=None,
+                slow=None, ckr_runt=None):
     """Waves of the sweep with ckr 10 ps + 40 s after ld0 and ckb 80 ps later.
 
     The sample read at s lies in window 0 of its load period for s = 0 and
-    in window 1 for s = 1, 2 and 3.
+    in window 1 for s = 1, 2 and 3. slow = (s, delay) gives rank 1 that
+    delay throughout the load period of s, and ckr_runt puts a runt ckr edge
+    25 ps into the load period of that s.
     """
     time = np.arange(0, t.ld0(6), 0.5 * PS)
     ckr, ckb, kit, en = [], [], [], []
@@ -180,6 +183,9 @@ def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
         rise, fall = enable if s < 2 else late_enable
         en.append((t.ld0(load) + rise, t.ld0(load) + fall))
     ckr_wave = clock(time, ckr)
+    if ckr_runt is not None:
+        runt = t.ld0(clock_path.READ_LOADS[ckr_runt]) + 25 * PS
+        ckr_wave = np.maximum(ckr_wave, square(time, [(runt, runt + 10 * PS)]))
     ckb_wave = clock(time, ckb)
     ckr_edges = sb.crossings(time, ckr_wave, VDD / 2)
     ckb_edges = sb.crossings(time, ckb_wave, VDD / 2)
@@ -211,6 +217,10 @@ def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
         for n, edge in enumerate(ckr_edges):
             if values[n] != level:
                 change = edge + rank1[n % 2]
+                if slow is not None:
+                    load = clock_path.READ_LOADS[slow[0]]
+                    if t.ld0(load) < edge < t.ld0(load + 1) - 60 * PS:
+                        change = edge + slow[1]
                 if level:
                     high.append((since, change))
                 level, since = values[n], change
@@ -232,6 +242,11 @@ def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
     return waves
 
 
+NEEDS = clock_path.CaptureRequirements(
+    capture_setup=10 * PS, capture_hold=8 * PS, enable_rise_setup=20 * PS,
+    enable_rise_hold=5 * PS, enable_fall_setup=25 * PS, enable_fall_hold=6 * PS)
+
+
 def test_sweep_reads_the_walking_one():
     t = timing(ckr_delay=0.0)
     phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
@@ -240,10 +255,12 @@ def test_sweep_reads_the_walking_one():
         assert result.sampled == result.expected
         assert sum(result.expected) == 1
     assert [phases[s].window for s in range(4)] == [0, 1, 1, 1]
-    # s = 0: enabled ckb at 90 and 250 ps, kit flop at 480 ps
+    # s = 0: enabled ckb at 90 and 250 ps after ckr at 10 and 170 ps, kit flop at 480 ps
     first = phases[0]
-    assert first.capture_margin == pytest.approx(60 * PS, abs=1 * PS)
-    assert first.enable_margin == pytest.approx(70 * PS, abs=1 * PS)
+    assert first.capture_lead == pytest.approx(60 * PS, abs=1 * PS)
+    assert first.capture_lag == pytest.approx(100 * PS, abs=1 * PS)
+    assert first.capture_margin(NEEDS) == pytest.approx(50 * PS, abs=1 * PS)
+    assert first.enable_distance == pytest.approx(70 * PS, abs=1 * PS)
     assert first.kit_setup == pytest.approx(220 * PS, abs=1 * PS)
     assert first.kit_hold == pytest.approx(260 * PS, abs=1 * PS)
 
@@ -258,28 +275,63 @@ def test_sweep_flags_a_wrong_stream():
 
 
 def test_sweep_tells_a_rank1_miss_from_a_readback_miss():
-    t = timing(ckr_delay=0.0, delays={"clock_buffer": 9 * PS})
+    t = timing(ckr_delay=0.0, delays=PATH_DELAYS)
     phases = clock_path.analyse_readback(sweep_waves(t, wrong_sample=1), VDD, t)
-    figures = clock_path.report(t, phases)
+    figures = clock_path.report(t, phases, NEEDS, 0.0)
     assert figures["readback_errors"] == 0
     assert [figures[f"rank1_wrong_s{s}"] for s in range(4)] == [1, 1, 1, 1]
 
 
-@pytest.mark.parametrize("rank1, margin", [
+@pytest.mark.parametrize("rank1, lead", [
     ((20 * PS, 50 * PS), 30 * PS),    # slow edges set the setup side
     ((50 * PS, 20 * PS), 30 * PS),
 ])
-def test_capture_margin_takes_the_latest_rank1_change(rank1, margin):
+def test_capture_lead_takes_the_latest_rank1_change(rank1, lead):
     t = timing(ckr_delay=0.0)
     phases = clock_path.analyse_readback(sweep_waves(t, rank1=rank1), VDD, t)
-    assert phases[0].capture_margin == pytest.approx(margin, abs=1 * PS)
+    assert phases[0].capture_lead == pytest.approx(lead, abs=1 * PS)
+    assert phases[0].capture_lag == pytest.approx(100 * PS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("slow_phase", [1, 3])
+def test_rank1_delay_is_taken_per_phase(slow_phase):
+    # one phase's slow resolution leaves the other phases' margins alone
+    t = timing(ckr_delay=0.0)
+    phases = clock_path.analyse_readback(sweep_waves(t, slow=(slow_phase, 70 * PS)), VDD, t)
+    for s, result in phases.items():
+        expected = 10 * PS if s == slow_phase else 60 * PS
+        assert result.capture_lead == pytest.approx(expected, abs=1 * PS)
+
+
+def test_ckr_runts_are_left_out():
+    t = timing(ckr_delay=0.0)
+    waves = sweep_waves(t, ckr_runt=1)
+    phases = clock_path.analyse_readback(waves, VDD, t)
+    assert phases[1].ckr_runts == 1
+    assert phases[1].capture_lead == pytest.approx(60 * PS, abs=1 * PS)
+    assert phases[0].ckr_runts == 0
 
 
 @pytest.mark.parametrize("enable", [(20 * PS, 360 * PS), (40 * PS, 330 * PS)])
-def test_enable_margin_takes_the_closer_edge(enable):
+def test_enable_distance_takes_the_closer_edge(enable):
     t = timing(ckr_delay=0.0)
     phases = clock_path.analyse_readback(sweep_waves(t, enable=enable), VDD, t)
-    assert phases[0].enable_margin == pytest.approx(50 * PS, abs=1 * PS)
+    assert phases[0].enable_distance == pytest.approx(50 * PS, abs=1 * PS)
+
+
+def test_enable_margin_against_each_requirement():
+    # rise 70 ps ahead of the edge it enables and 90 ps after the one before,
+    # fall 50 ps ahead of the edge it leaves out and 110 ps after the last one
+    t = timing(ckr_delay=0.0)
+    result = clock_path.analyse_readback(sweep_waves(t, enable=(20 * PS, 360 * PS)), VDD, t)[0]
+    needs = clock_path.CaptureRequirements(
+        capture_setup=0.0, capture_hold=0.0, enable_rise_setup=30 * PS,
+        enable_rise_hold=10 * PS, enable_fall_setup=35 * PS, enable_fall_hold=12 * PS)
+    assert result.enable_margin(needs) == pytest.approx(15 * PS, abs=1 * PS)
+    swapped = clock_path.CaptureRequirements(
+        capture_setup=0.0, capture_hold=0.0, enable_rise_setup=35 * PS,
+        enable_rise_hold=12 * PS, enable_fall_setup=30 * PS, enable_fall_hold=10 * PS)
+    assert result.enable_margin(swapped) == pytest.approx(20 * PS, abs=1 * PS)
 
 
 def test_flat_readback_clock_fails():
@@ -298,33 +350,75 @@ def test_missing_enable_fails():
         clock_path.analyse_readback(waves, VDD, t)
 
 
-def test_report_counts_readback_errors_of_every_phase():
-    t = timing(ckr_delay=0.0, delays={"clock_buffer": 9 * PS})
+def test_enable_that_never_falls_fails():
+    t = timing(ckr_delay=0.0)
+    waves = sweep_waves(t, enable=(20 * PS, 900 * PS))
+    with pytest.raises(spice.SimulationError, match="enable toggled"):
+        clock_path.analyse_readback(waves, VDD, t)
+
+
+def test_report_counts_readback_errors_at_legal_phases_only():
+    t = timing(ckr_delay=0.0, delays=PATH_DELAYS)
     phases = clock_path.analyse_readback(sweep_waves(t, wrong_stream=1), VDD, t)
-    figures = clock_path.report(t, phases)
+    figures = clock_path.report(t, phases, NEEDS, 0.0)
     legal = [figures[f"readback_legal_s{s}"] for s in range(4)]
     # the sample of s = 0 sits on the window edge, which the rank-1 table shows
     assert legal == [0, 1, 1, 1]
-    assert figures["readback_errors"] == 4
+    assert figures["readback_errors"] == 3
     assert figures["readback_wrong_s0"] == 1
     assert figures["rank1_wrong_s0"] == 0
+    assert figures["readback_enable_margin_s0_ps"] == pytest.approx(50.0, abs=1)
+    assert figures["readback_capture_margin_s0_ps"] == pytest.approx(50.0, abs=1)
+
+
+def test_report_needs_the_requirements():
+    t = timing(ckr_delay=0.0, delays=PATH_DELAYS)
+    phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
+    with pytest.raises(ValueError, match="requirements"):
+        clock_path.report(t, phases)
 
 
 def test_readback_table_gives_windows_and_passing_phases():
     t = timing(ckr_delay=0.0)
-    table = clock_path.readback_table(clock_path.analyse_readback(sweep_waves(t), VDD, t), t)
+    table = clock_path.readback_table(clock_path.analyse_readback(sweep_waves(t), VDD, t), t, 0.0)
     # the sample of s = 0 sits on the edge where window 1 arrives, so it reads
     # window 0 and fails; a sample inside its own window there reads window 1
     assert table == {"window": [1, 1, 1, 1], "pass_mask": 0b1110}
 
 
+def test_readback_table_takes_the_setup_allowance():
+    # samples 8 ps after the edge where their window arrives at s = 0
+    t = timing(ckr_delay=8 * PS)
+    phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
+    assert clock_path.readback_table(phases, t, 0.0)["pass_mask"] == 0b1111
+    table = clock_path.readback_table(phases, t, 10 * PS)
+    assert table["pass_mask"] == 0b1110
+    assert table["window"][0] == 1
+
+
 def test_readback_table_fails_a_phase_with_a_wrong_stream_or_sample():
     t = timing(ckr_delay=0.0)
     read_wrong = clock_path.analyse_readback(sweep_waves(t, wrong_stream=2), VDD, t)
-    assert clock_path.readback_table(read_wrong, t)["pass_mask"] == 0
+    assert clock_path.readback_table(read_wrong, t, 0.0)["pass_mask"] == 0
     t = timing(ckr_delay=0.0, delays={"clock_buffer": 9 * PS})
     sampled_wrong = clock_path.analyse_readback(sweep_waves(t, wrong_sample=1), VDD, t)
-    assert clock_path.readback_table(sampled_wrong, t)["pass_mask"] == 0
+    assert clock_path.readback_table(sampled_wrong, t, 0.0)["pass_mask"] == 0
+
+
+@pytest.mark.parametrize("slips, expected", [
+    ([0, 0, -1, -1], 0), ([-1, -1, 0, 0], -1), ([0, -1, -1, -1], -1), ([1, 0, 0, 0], 0)])
+def test_common_slip_of_split_streams(slips, expected):
+    assert clock_path.common_slip(slips) == expected
+
+
+def test_readback_table_fails_a_phase_split_two_to_two():
+    # streams 0 and 1 sample 8 ps after their window opens, streams 2 and 3 inside
+    starts = {(16, k): (0.0 if k < 2 else -20 * PS) for k in range(4)}
+    t = timing(starts=starts, ckr_delay=8 * PS)
+    phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
+    table = clock_path.readback_table(phases, t, 10 * PS)
+    assert not table["pass_mask"] & 1
+    assert table["window"][0] == (phases[0].window + 1) % 4
 
 
 def test_readback_table_needs_every_phase():
@@ -332,4 +426,100 @@ def test_readback_table_needs_every_phase():
     phases = clock_path.analyse_readback(sweep_waves(t), VDD, t)
     del phases[3]
     with pytest.raises(spice.SimulationError, match="not 0 to 3"):
-        clock_path.readback_table(phases, t)
+        clock_path.readback_table(phases, t, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Readback by the model's equations
+# ------------------------------------------------------------------------------
+# ck0 at 0, ld0 40 ps after it, ckr 35 ps and ckb 38 ps after their phases,
+# windows from 69 ps for 149 ps. Hand figures at load period 1:
+#   s = 0: en 820 to 1158 ps (ck270 retime), ckb 918 and 1078 enabled
+#   s = 1: en 712 to 1050 ps (ld0), ckb 798 and 958 enabled
+#   s = 2: en 772 to 1108 ps (ck180 retime), ckb 838 and 998 enabled
+#   s = 3: en 772 to 1108 ps, ckb 878 and 1038 enabled
+# and the last ckr before the last enabled edge in window 5 at every phase.
+
+PATH_DELAYS = {"divider_ld0": 40 * PS, "divider_ld0_fall": 42 * PS,
+               "readback_early_rise": 28 * PS, "readback_early_fall": 30 * PS,
+               "readback_late_rise": 30 * PS, "readback_late_fall": 32 * PS,
+               "readback_premux_rise": 10 * PS, "readback_premux_fall": 12 * PS,
+               "readback_select_rise": 22 * PS, "readback_select_fall": 36 * PS,
+               "rank1_w1": 20 * PS}
+
+
+def model_timing():
+    starts = {(16, k): 69 * PS for k in range(4)}
+    spans = {key: 149 * PS for key in starts}
+    t = timing(starts=starts, spans=spans, ckr_delay=35 * PS, delays=PATH_DELAYS)
+    t.ld0_first = 40 * PS
+    t.window_start = 69 * PS
+    t.ckb_delay = 38 * PS
+    return t
+
+
+def test_model_enable_edges():
+    t = model_timing()
+    hand = {0: (820, 1158), 1: (712, 1050), 2: (772, 1108), 3: (772, 1108)}
+    for s, (rise, fall) in hand.items():
+        assert np.array(clock_path.enable_edges(t, s, 1)) / PS == pytest.approx([rise, fall])
+
+
+def test_model_readback_windows_and_margins():
+    predicted = clock_path.predict_readback(model_timing(), NEEDS, 0.0)
+    assert predicted["window"] == [1, 1, 1, 1]
+    assert predicted["pass_mask"] == 0b1111
+    assert np.array(predicted["enable_margin"]) / PS == pytest.approx([55, 43, 25, 49])
+    assert np.array(predicted["capture_margin"]) / PS == pytest.approx([53, 53, 53, 53])
+
+
+def test_model_readback_with_the_setup_allowance():
+    # the sample of s = 1 lies 6 ps after its window opens
+    predicted = clock_path.predict_readback(model_timing(), NEEDS, 10 * PS)
+    assert predicted["pass_mask"] == 0b1101
+    assert predicted["window"] == [1, 2, 1, 1]
+
+
+def test_model_readback_fails_a_short_enable():
+    needs = clock_path.CaptureRequirements(**{**vars(NEEDS), "enable_fall_setup": 60 * PS})
+    predicted = clock_path.predict_readback(model_timing(), needs, 0.0)
+    assert predicted["pass_mask"] == 0b1011
+
+
+def test_model_mismatches_count_windows_and_pass_bits():
+    table = {"window": [1, 1, 1, 1], "pass_mask": 0b1101}
+    assert clock_path.model_mismatches({"window": [1, 1, 1, 1], "pass_mask": 0b1101}, table) == 0
+    assert clock_path.model_mismatches({"window": [1, 2, 1, 1], "pass_mask": 0b1101}, table) == 1
+    assert clock_path.model_mismatches({"window": [1, 2, 1, 1], "pass_mask": 0b1111}, table) == 1
+    assert clock_path.model_mismatches({"window": [0, 1, 1, 1], "pass_mask": 0b0101}, table) == 2
+
+
+def test_missing_path_delay_fails():
+    t = model_timing()
+    del t.delays["readback_premux_fall"]
+    with pytest.raises(KeyError):
+        clock_path.predict_readback(t, NEEDS, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Capture requirements
+# ------------------------------------------------------------------------------
+
+LEAF = {"capture_setup_ps": 12.0, "capture_hold_ps": 4.0, "enable_rise_setup_ps": 18.0,
+        "enable_rise_hold_ps": -3.0, "enable_fall_setup_ps": 25.3, "enable_fall_hold_ps": 2.0}
+
+
+def test_requirements_from_the_leaf_figures():
+    needs = clock_path.requirements_from(LEAF)
+    assert needs.enable_fall_setup == pytest.approx(25.3 * PS)
+    assert needs.enable_rise_hold == pytest.approx(-3 * PS)
+    assert needs.capture_setup == pytest.approx(12 * PS)
+
+
+@pytest.mark.parametrize("change", [{"capture_hold_ps": None}, {"enable_fall_setup_ps": 95.0},
+                                    {"capture_setup_ps": -120.0}])
+def test_missing_or_wild_leaf_figure_fails(change):
+    figures = {**LEAF, **change}
+    figures = {name: value for name, value in figures.items() if value is not None}
+    with pytest.raises(spice.SimulationError):
+        clock_path.requirements_from(figures)

@@ -101,10 +101,20 @@ def test_clock_path_entry(signoff_run, monkeypatch, capsys):
     from benches import clock_path
     monkeypatch.setattr(clock_path, "measure", lambda folder, includes, vdd, code: "timing")
     monkeypatch.setattr(clock_path, "measure_readback",
-                        lambda folder, includes, vdd, timing, code: (folder, timing))
-    monkeypatch.setattr(clock_path, "report", lambda timing, readback: {"readback_errors": 0})
+                        lambda folder, includes, vdd, timing, code: (folder.name, timing))
+    monkeypatch.setattr(clock_path, "capture_requirements",
+                        lambda folder, includes: f"needs from {folder.name}")
+    monkeypatch.setattr(clock_path, "rank1_setup", lambda folder, includes: 14e-12)
+    seen = {}
+
+    def report(timing, readback, needs, setup):
+        seen.update(timing=timing, readback=readback, needs=needs, setup=setup)
+        return {"readback_errors": 0}
+    monkeypatch.setattr(clock_path, "report", report)
     clock_path.main()
     assert capsys.readouterr().out == "readback_errors = 0\n"
+    assert seen == {"timing": "timing", "readback": ("readback", "timing"),
+                    "needs": "needs from leaf", "setup": 14e-12}
 
 
 def test_trim_path_entry_needs_the_corner(signoff_run, monkeypatch, capsys):

@@ -19,7 +19,7 @@ def params():
             "full_scale_code": 15, "levels_v": levels, "ladder": {"bottom_v": 0.434, "top_v": 0.700, "taps": 256},
             "comparator_offset_v": 0.0,
             "rank1": {"offset_ps": [[0.0] * 4] * 4, "half_window_ps": [20.0] * 4, "setup_ps": 5.0},
-            "readback_window": [0, 1, 1, 1]}
+            "readback_window": [0, 1, 1, 1], "readback_pass_mask": 15}
 
 
 def slots():

@@ -11,13 +11,17 @@
 
 import copy
 import json
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from model import plant  # noqa: E402
 GENERATOR = ".venv/bin/python tests/cases/logic_params.py"
 
 WEIGHTS = (16, 8, 4, 2, 1)
-READBACK_WINDOW = (0, 1, 1, 1)
+READBACK_WINDOW = (1, 1, 1, 1)
 # rank-1 setup in ps, those of the retimer bench's sweep in the sign-off run
 # of commit e393d7e (schematic)
 RANK1_SETUP = {"tt": 10.0, "slow": 14.6, "fast": 7.6}
@@ -49,7 +53,7 @@ def corner(name):
     vdd, temp, r_th, full_scale, offset, half, first = CORNERS[name]
     x = (vdd + 0.7) / 2
     padp, padn = pad_levels(x, r_th, full_scale)
-    return {
+    params = {
         "corner": name,
         "generator": GENERATOR,
         "vdd": vdd,
@@ -68,15 +72,20 @@ def corner(name):
         # the windows that the clock-path runs read at every corner, which
         # the logic keeps as its reset value
         "readback_window": list(READBACK_WINDOW),
+        "readback_pass_mask": 0,
         "ffe_preset": 6,
     }
+    # the transistor readback passes what the model's legal test passes
+    params["readback_pass_mask"] = plant.pass_mask(params)
+    return params
 
 
 def with_readback(params):
-    """Copy of older model parameters with the readback windows and rank-1 setup time added."""
+    """Copy of older model parameters with the readback windows, pass mask and rank-1 setup added."""
     changed = copy.deepcopy(params)
     changed["readback_window"] = list(READBACK_WINDOW)
     changed["rank1"]["setup_ps"] = RANK1_SETUP[changed["corner"]]
+    changed["readback_pass_mask"] = plant.pass_mask(changed)
     return changed
 
 

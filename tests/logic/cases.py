@@ -108,8 +108,7 @@ async def nominal_model(dut, corner):
     # lane then runs.
     params = plant.corner_params(corner)
     found = await nominal(dut, params)
-    measured = params.get("readback_pass_mask")
-    assert measured is not None, f"{corner}: the parameters hold no transistor pass mask"
+    measured = params["readback_pass_mask"]
     assert found["pass_mask"] == measured, \
         f"{corner}: pass mask {found['pass_mask']:04b}, transistor readback {measured:04b}"
 
