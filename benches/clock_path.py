@@ -478,6 +478,7 @@ class ReadbackPhase:
     capture_lag: float        # least time from an enabled ckb edge to the next r1 change
     kit_setup: float          # last capture to the kit flop's clock
     kit_hold: float           # kit flop's clock to the next capture
+    sample: float             # the ckr edge whose sample the capture holds
     runts: int = 0            # ckb edges out of step after the change of s
     ckr_runts: int = 0        # the same on ckr
 
@@ -652,7 +653,8 @@ def analyse_readback(waves, vdd, timing):
         phases[phase] = ReadbackPhase(
             window=port, expected=expected, sampled=sampled, read=read, enable=enable,
             capture_lead=capture_lead, capture_lag=capture_lag,
-            kit_setup=kit_setup, kit_hold=kit_hold, runts=runts, ckr_runts=ckr_runts)
+            kit_setup=kit_setup, kit_hold=kit_hold, sample=sample, runts=runts,
+            ckr_runts=ckr_runts)
     return phases
 
 
@@ -668,16 +670,25 @@ def phase_slips(timing, setup):
             for s in range(4)]
 
 
-def common_slip(slips):
-    """The slip that three or four streams share, else that of stream 0.
+def common_value(values):
+    """The value that three or four streams share, else that of stream 0.
 
     A phase whose streams disagree fails in any case. The rule only fixes
     which window its table entry keeps.
     """
-    for slip in set(slips):
-        if slips.count(slip) >= 3:
-            return slip
-    return slips[0]
+    for value in set(values):
+        if values.count(value) >= 3:
+            return value
+    return values[0]
+
+
+def own_window(timing, phase, sample):
+    """Window within the load period whose data rank 1 holds when the sample
+    lies inside its own window: the window of each stream's window centre
+    nearest the sample, as three or four streams give it.
+    """
+    offsets = rank1_table(timing)["offset_ps"][phase]
+    return common_value([timing.window_of(sample - offset * 1e-12) % 4 for offset in offsets])
 
 
 def readback_table(readback, timing, setup):
@@ -686,18 +697,17 @@ def readback_table(readback, timing, setup):
 
     A phase is legal when every stream's sample lies inside its own window,
     less rank 1's setup time on the arriving side, as the model's own test
-    takes it. A phase whose samples lie beyond their half window reads a
-    neighbouring window, by the slip, so its own window is the one read less
-    that slip. A phase passes when it is legal, every stream's rank 1 holds
-    the mark of the window that the capture read, and rb gives what rank 1
-    held.
+    takes it. The window kept is the one whose centre lies nearest the
+    sample, which a sample beyond its half window misses; the setup
+    allowance makes a phase illegal and moves no window. A phase passes when it is legal, every stream's rank 1 holds the mark of
+    the window that the capture read, and rb gives what rank 1 held.
     """
     if sorted(readback) != list(range(4)):
         raise spice.SimulationError(f"the readback sweep read phases {sorted(readback)}, not 0 to 3")
     windows, mask = [], 0
     for s, slips in enumerate(phase_slips(timing, setup)):
         result = readback[s]
-        windows.append((result.window - common_slip(slips)) % 4)
+        windows.append(own_window(timing, s, result.sample))
         if all(slip == 0 for slip in slips) and result.expected == result.sampled == result.read:
             mask |= 1 << s
     return {"window": windows, "pass_mask": mask}
@@ -763,8 +773,7 @@ def predict_readback(timing, needs, setup, load=READ_LOADS[0]):
         capture = min(min(e - ckr[ckr < e][-1] - rank1 - needs.capture_setup,
                           ckr[ckr < e][-1] + sb.CLOCK_PERIOD + rank1 - e - needs.capture_hold)
                       for e in enabled)
-        port = timing.window_of(ckr[ckr < enabled[-1]][-1]) % 4
-        windows.append((port - common_slip(slips[s])) % 4)
+        windows.append(own_window(timing, s, ckr[ckr < enabled[-1]][-1]))
         if all(slip == 0 for slip in slips[s]) and margin >= 0 and capture >= 0:
             mask |= 1 << s
         enable_margins.append(margin)

@@ -11,14 +11,14 @@ readback_tran: setup and hold of the readback capture and its enable
 * Enable frame f rises near ckb edge enable_first + 3f and falls near the edge
 * two periods later, leading both by enable_lead - enable_step x f.
 * rank1_delay and enable_delay are the typical delays from the sources to rk
-* and to en less that of the ckb driver, so the leads are those at typical.
-* At slow they come about 7 ps (data), 11 ps (en rise) and 17 ps (en fall)
-* lower, and at fast 4, 7 and 11 ps higher. en falls about 11 ps later than
-* it rises at typical, so its fall leads are that much lower. The rising
+* and to en less that of the ckb driver, so the leads are those at typical;
+* at the other corners the sweeps still hold both boundaries. The rising
 * enable's delay to h still grows above a 40 ps lead at typical, hence the
-* high start of the enable sweep.
+* high start of the enable sweep. Data leads run from -30 to +80 ps and the
+* enable's from +82 to -28 ps, which hold both boundaries at every corner
+* (about 4 minutes on one core).
 .param tck             = 400p
-.param rank1_delay     = 27p
+.param rank1_delay     = 0p
 .param enable_delay    = 30p
 .param data_first      = 3
 .param data_samples    = 56
@@ -26,7 +26,7 @@ readback_tran: setup and hold of the readback capture and its enable
 .param data_lead       = -30p
 .param data_interleave = 1p
 .param enable_first    = 3
-.param enable_frames   = 68
+.param enable_frames   = 56
 .param enable_step     = 2p
 .param enable_lead     = 82p
 
@@ -58,6 +58,22 @@ Nn2  out  mid  vss  vss  nmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej
 Cw_mid   mid   vss {cwire*cscale}
 .ends bench_buffer
 
+* Rank 1's last two stages: r1z's driver and the static copy that drives the
+* readback, with the latch's and the path select's inputs as its other load.
+.subckt rank1_stub in out vdd vss
+Np1  mid  in   vdd  vdd  pmos_slvt l=20n nfin=6 asej=1.74e-15 adej=1.74e-15 psej=6e-07 pdej=6e-07  $ as r1z's pull-up
+Nn1  mid  in   vss  vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07 pdej=2e-07
+Np2  out  mid  vdd  vdd  pmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07 pdej=3e-07  $ as r1's static copy
+Nn2  out  mid  vss  vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07 pdej=3e-07
+Np3  lat  out  vdd  vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07 pdej=2e-07  $ latch input
+Nn3  lat  out  vss  vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07 pdej=2e-07
+Np4  sel  out  vdd  vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07 pdej=2e-07  $ path select input
+Nn4  sel  out  vss  vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07 pdej=2e-07
+Cw_mid   mid   vss {cwire*cscale}
+Cw_lat   lat   vss {cwire*cscale}
+Cw_sel   sel   vss {cwire*cscale}
+.ends rank1_stub
+
 * The last two stages of the phase select's ckb path, so the capture flops see
 * the edge that the slice gives them and not that of a bench buffer.
 .subckt ckb_driver in out vdd vss
@@ -85,45 +101,36 @@ Rld0    supply  data_ld0   {1k*rscale}
 Vckb     sckb     0  PULSE(0 {vdd} {tck-5p}      10p 10p 70p  160p)
 Vck180   sck180   0  PULSE(0 {vdd} {tck-45p}     10p 10p 70p  160p)
 Vck270   sck270   0  PULSE(0 {vdd} {tck-5p}      10p 10p 70p  160p)
-Vld270   sld270   0  PULSE(0 {vdd} {tck+75p}     10p 10p 310p 640p)
 Rckb     sckb     ckb_in    {100*rscale}
 Rck180   sck180   ck180_in  {100*rscale}
 Rck270   sck270   ck270_in  {100*rscale}
-Rld270   sld270   ld270_in  {100*rscale}
 Xckbd    ckb_in   data_ckb    supply vss ckb_driver
 Xckbe    ckb_in   enable_ckb  supply vss ckb_driver
 Xck180   ck180_in ck180       supply vss bench_buffer
 Xck270   ck270_in ck270       supply vss bench_buffer
-Xld270   ld270_in ld270       supply vss bench_buffer
 
 * ------------------------------------------------------------------------------
-* Rank-1 sources
+* Rank-1 stand-ins
 * ------------------------------------------------------------------------------
-* Each rk is rank 1 of a weight-1 retimer, with rank 2 and the latch idle as in
-* retimer_tran. Data stages 0 and 1 take complementary bits that toggle every
-* rank-1 period, data_step shorter than ckb's, and stages 2 and 3 the same bits
-* data_interleave later, so each edge direction is swept in 1 ps steps. Two
-* periods of the rank-1 clock come before the first sample.
-Vckra   sckra   0  PULSE(0 {vdd} {data_clock-5p}                 10p 10p {data_period/2-10p} {data_period})
-Vckrb   sckrb   0  PULSE(0 {vdd} {data_clock+data_interleave-5p} 10p 10p {data_period/2-10p} {data_period})
-Vda0    sda0    0  PULSE(0 {vdd} {data_clock-data_period/2-5p}                 10p 10p {data_period-10p} {2*data_period})
-Vda1    sda1    0  PULSE({vdd} 0 {data_clock-data_period/2-5p}                 10p 10p {data_period-10p} {2*data_period})
-Vda2    sda2    0  PULSE(0 {vdd} {data_clock+data_interleave-data_period/2-5p} 10p 10p {data_period-10p} {2*data_period})
-Vda3    sda3    0  PULSE({vdd} 0 {data_clock+data_interleave-data_period/2-5p} 10p 10p {data_period-10p} {2*data_period})
+* Each rk is driven by a bench buffer, whose output edge is about as steep as
+* rank 1's. Data stages 0 and 1 take complementary bits that toggle every
+* data_period, data_step shorter than ckb's period, and stages 2 and 3 the
+* same bits data_interleave later, so each edge direction is swept in 1 ps
+* steps. Two data periods come before the first sample.
+Vda0    sda0    0  PULSE(0 {vdd} {data_clock-5p}                 10p 10p {data_period-10p} {2*data_period})
+Vda1    sda1    0  PULSE({vdd} 0 {data_clock-5p}                 10p 10p {data_period-10p} {2*data_period})
+Vda2    sda2    0  PULSE(0 {vdd} {data_clock+data_interleave-5p} 10p 10p {data_period-10p} {2*data_period})
+Vda3    sda3    0  PULSE({vdd} 0 {data_clock+data_interleave-5p} 10p 10p {data_period-10p} {2*data_period})
 
 * Enable stages change rk halfway between ckb edges. Stages 0 and 2 hold a
 * bit on edge enable_first + 3f that differs from the two edges before it, and
 * stages 1 and 3 on the edge after it, so the edges that the enable's rise and
 * fall decide both change h whenever they capture.
-Vckre   sckre   0  PULSE(0 {vdd} {enable_clock-5p} 10p 10p 70p 160p)
-Vde0    sde0    0  PULSE(0 {vdd} {enable_clock+160p*(enable_first-1)-85p} 10p 10p 150p 480p)
-Vde1    sde1    0  PULSE(0 {vdd} {enable_clock+160p*enable_first-85p}     10p 10p 150p 480p)
-Vde2    sde2    0  PULSE({vdd} 0 {enable_clock+160p*(enable_first-1)-85p} 10p 10p 150p 480p)
-Vde3    sde3    0  PULSE({vdd} 0 {enable_clock+160p*enable_first-85p}     10p 10p 150p 480p)
+Vde0    sde0    0  PULSE(0 {vdd} {enable_clock+160p*(enable_first-1)-5p} 10p 10p 150p 480p)
+Vde1    sde1    0  PULSE(0 {vdd} {enable_clock+160p*enable_first-5p}     10p 10p 150p 480p)
+Vde2    sde2    0  PULSE({vdd} 0 {enable_clock+160p*(enable_first-1)-5p} 10p 10p 150p 480p)
+Vde3    sde3    0  PULSE({vdd} 0 {enable_clock+160p*enable_first-5p}     10p 10p 150p 480p)
 
-Rckra   sckra   ckra_in  {100*rscale}
-Rckrb   sckrb   ckrb_in  {100*rscale}
-Rckre   sckre   ckre_in  {100*rscale}
 Rda0    sda0    da0_in   {100*rscale}
 Rda1    sda1    da1_in   {100*rscale}
 Rda2    sda2    da2_in   {100*rscale}
@@ -132,26 +139,14 @@ Rde0    sde0    de0_in   {100*rscale}
 Rde1    sde1    de1_in   {100*rscale}
 Rde2    sde2    de2_in   {100*rscale}
 Rde3    sde3    de3_in   {100*rscale}
-Xckra   ckra_in ckra  supply vss bench_buffer
-Xckrb   ckrb_in ckrb  supply vss bench_buffer
-Xckre   ckre_in ckre  supply vss bench_buffer
-Xda0    da0_in  da0   supply vss bench_buffer
-Xda1    da1_in  da1   supply vss bench_buffer
-Xda2    da2_in  da2   supply vss bench_buffer
-Xda3    da3_in  da3   supply vss bench_buffer
-Xde0    de0_in  de0   supply vss bench_buffer
-Xde1    de1_in  de1   supply vss bench_buffer
-Xde2    de2_in  de2   supply vss bench_buffer
-Xde3    de3_in  de3   supply vss bench_buffer
-
-XRd0    da0 ckra vss dq0 dqb0 data_r0   vss supply vss retimer w=1
-XRd1    da1 ckra vss dq1 dqb1 data_r1   vss supply vss retimer w=1
-XRd2    da2 ckrb vss dq2 dqb2 data_r2   vss supply vss retimer w=1
-XRd3    da3 ckrb vss dq3 dqb3 data_r3   vss supply vss retimer w=1
-XRe0    de0 ckre vss eq0 eqb0 enable_r0 vss supply vss retimer w=1
-XRe1    de1 ckre vss eq1 eqb1 enable_r1 vss supply vss retimer w=1
-XRe2    de2 ckre vss eq2 eqb2 enable_r2 vss supply vss retimer w=1
-XRe3    de3 ckre vss eq3 eqb3 enable_r3 vss supply vss retimer w=1
+Xda0    da0_in  data_r0    supply vss rank1_stub
+Xda1    da1_in  data_r1    supply vss rank1_stub
+Xda2    da2_in  data_r2    supply vss rank1_stub
+Xda3    da3_in  data_r3    supply vss rank1_stub
+Xde0    de0_in  enable_r0  supply vss rank1_stub
+Xde1    de1_in  enable_r1  supply vss rank1_stub
+Xde2    de2_in  enable_r2  supply vss rank1_stub
+Xde3    de3_in  enable_r3  supply vss rank1_stub
 
 * ------------------------------------------------------------------------------
 * Load frame of the enable instance
@@ -163,21 +158,15 @@ Rld0e   sld0    enable_ld0_in  {100*rscale}
 Xld0    enable_ld0_in enable_ld0 supply vss bench_buffer
 
 * ------------------------------------------------------------------------------
-* Readback instances and their kit flops
+* Readback instances
 * ------------------------------------------------------------------------------
+* Each h drives the D input of a kit flop, 0.56 fF in the kit's Liberty at
+* typical, which stands here as a capacitor.
 Xdata   data_r0 data_r1 data_r2 data_r3 data_ckb ck180 ck270 data_ld0 s0 s1
 +       data_h0 data_h1 data_h2 data_h3 supply vss readback
 Xenable enable_r0 enable_r1 enable_r2 enable_r3 enable_ckb ck180 ck270 enable_ld0 s0 s1
 +       enable_h0 enable_h1 enable_h2 enable_h3 supply vss readback
 
-XFd0    vss supply ld270 data_h0   data_q0   DFFHQNx1_ASAP7_75t_R
-XFd1    vss supply ld270 data_h1   data_q1   DFFHQNx1_ASAP7_75t_R
-XFd2    vss supply ld270 data_h2   data_q2   DFFHQNx1_ASAP7_75t_R
-XFd3    vss supply ld270 data_h3   data_q3   DFFHQNx1_ASAP7_75t_R
-XFe0    vss supply ld270 enable_h0 enable_q0 DFFHQNx1_ASAP7_75t_R
-XFe1    vss supply ld270 enable_h1 enable_q1 DFFHQNx1_ASAP7_75t_R
-XFe2    vss supply ld270 enable_h2 enable_q2 DFFHQNx1_ASAP7_75t_R
-XFe3    vss supply ld270 enable_h3 enable_q3 DFFHQNx1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -188,19 +177,13 @@ Cw_data_ld0    data_ld0    vss {cwire*cscale}
 Cw_sckb        sckb        vss {cwire*cscale}
 Cw_sck180      sck180      vss {cwire*cscale}
 Cw_sck270      sck270      vss {cwire*cscale}
-Cw_sld270      sld270      vss {cwire*cscale}
 Cw_ckb_in      ckb_in      vss {cwire*cscale}
 Cw_ck180_in    ck180_in    vss {cwire*cscale}
 Cw_ck270_in    ck270_in    vss {cwire*cscale}
-Cw_ld270_in    ld270_in    vss {cwire*cscale}
 Cw_data_ckb    data_ckb    vss {cwire*cscale}
 Cw_enable_ckb  enable_ckb  vss {cwire*cscale}
 Cw_ck180       ck180       vss {cwire*cscale}
 Cw_ck270       ck270       vss {cwire*cscale}
-Cw_ld270       ld270       vss {cwire*cscale}
-Cw_sckra       sckra       vss {cwire*cscale}
-Cw_sckrb       sckrb       vss {cwire*cscale}
-Cw_sckre       sckre       vss {cwire*cscale}
 Cw_sda0        sda0        vss {cwire*cscale}
 Cw_sda1        sda1        vss {cwire*cscale}
 Cw_sda2        sda2        vss {cwire*cscale}
@@ -209,9 +192,6 @@ Cw_sde0        sde0        vss {cwire*cscale}
 Cw_sde1        sde1        vss {cwire*cscale}
 Cw_sde2        sde2        vss {cwire*cscale}
 Cw_sde3        sde3        vss {cwire*cscale}
-Cw_ckra_in     ckra_in     vss {cwire*cscale}
-Cw_ckrb_in     ckrb_in     vss {cwire*cscale}
-Cw_ckre_in     ckre_in     vss {cwire*cscale}
 Cw_da0_in      da0_in      vss {cwire*cscale}
 Cw_da1_in      da1_in      vss {cwire*cscale}
 Cw_da2_in      da2_in      vss {cwire*cscale}
@@ -220,33 +200,6 @@ Cw_de0_in      de0_in      vss {cwire*cscale}
 Cw_de1_in      de1_in      vss {cwire*cscale}
 Cw_de2_in      de2_in      vss {cwire*cscale}
 Cw_de3_in      de3_in      vss {cwire*cscale}
-Cw_ckra        ckra        vss {cwire*cscale}
-Cw_ckrb        ckrb        vss {cwire*cscale}
-Cw_ckre        ckre        vss {cwire*cscale}
-Cw_da0         da0         vss {cwire*cscale}
-Cw_da1         da1         vss {cwire*cscale}
-Cw_da2         da2         vss {cwire*cscale}
-Cw_da3         da3         vss {cwire*cscale}
-Cw_de0         de0         vss {cwire*cscale}
-Cw_de1         de1         vss {cwire*cscale}
-Cw_de2         de2         vss {cwire*cscale}
-Cw_de3         de3         vss {cwire*cscale}
-Cw_dq0         dq0         vss {cwire*cscale}
-Cw_dq1         dq1         vss {cwire*cscale}
-Cw_dq2         dq2         vss {cwire*cscale}
-Cw_dq3         dq3         vss {cwire*cscale}
-Cw_dqb0        dqb0        vss {cwire*cscale}
-Cw_dqb1        dqb1        vss {cwire*cscale}
-Cw_dqb2        dqb2        vss {cwire*cscale}
-Cw_dqb3        dqb3        vss {cwire*cscale}
-Cw_eq0         eq0         vss {cwire*cscale}
-Cw_eq1         eq1         vss {cwire*cscale}
-Cw_eq2         eq2         vss {cwire*cscale}
-Cw_eq3         eq3         vss {cwire*cscale}
-Cw_eqb0        eqb0        vss {cwire*cscale}
-Cw_eqb1        eqb1        vss {cwire*cscale}
-Cw_eqb2        eqb2        vss {cwire*cscale}
-Cw_eqb3        eqb3        vss {cwire*cscale}
 Cw_data_r0     data_r0     vss {cwire*cscale}
 Cw_data_r1     data_r1     vss {cwire*cscale}
 Cw_data_r2     data_r2     vss {cwire*cscale}
@@ -266,21 +219,21 @@ Cw_enable_h0   enable_h0   vss {cwire*cscale}
 Cw_enable_h1   enable_h1   vss {cwire*cscale}
 Cw_enable_h2   enable_h2   vss {cwire*cscale}
 Cw_enable_h3   enable_h3   vss {cwire*cscale}
-Cw_data_q0     data_q0     vss {cwire*cscale}
-Cw_data_q1     data_q1     vss {cwire*cscale}
-Cw_data_q2     data_q2     vss {cwire*cscale}
-Cw_data_q3     data_q3     vss {cwire*cscale}
-Cw_enable_q0   enable_q0   vss {cwire*cscale}
-Cw_enable_q1   enable_q1   vss {cwire*cscale}
-Cw_enable_q2   enable_q2   vss {cwire*cscale}
-Cw_enable_q3   enable_q3   vss {cwire*cscale}
+Cd_data_h0     data_h0     vss 0.56f
+Cd_data_h1     data_h1     vss 0.56f
+Cd_data_h2     data_h2     vss 0.56f
+Cd_data_h3     data_h3     vss 0.56f
+Cd_enable_h0   enable_h0   vss 0.56f
+Cd_enable_h1   enable_h1   vss 0.56f
+Cd_enable_h2   enable_h2   vss 0.56f
+Cd_enable_h3   enable_h3   vss 0.56f
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 .control
 * ngspice finds no operating point for the TSPC nodes, so the run starts from uic.
-tran 1p 33.6n 0 1p uic
+tran 1p 28.0n 0 1p uic
 
 * Every crossing is searched only where the levels at the ends of its window,
 * or the minimum and maximum inside it, show that one exists, so no measure can

@@ -32,22 +32,22 @@ create_clock -name ld270      -period 640  -waveform {480 800}
 # Generated from the clock-path figures of model/params (slow and fast) and
 # the kit's SEQ RVT Liberty (SS and FF). Rerun python -m flow.latency.
 
-# ck0 to ld0 at slow 41.3 ps; lclk 54.9, word_clk 105.7, bank_ck0 54.9, bank_ck180 54.8, ld180 41.2, ld270 35.2
+# ck0 to ld0 at slow 41.3 ps; lclk 54.9, word_clk 105.8, bank_ck0 54.9, bank_ck180 54.8, ld180 41.2, ld270 35.2
 # ck0 to ld0 at fast 25.0 ps; lclk 29.0, word_clk 56.5, bank_ck0 29.0, bank_ck180 29.0, ld180 24.9, ld270 20.5
 
 set_clock_latency -source -early    4.05 [get_clocks load_clk]
-set_clock_latency -source -late    13.64 [get_clocks load_clk]
-set_clock_latency -source -early   31.54 [get_clocks word_clk]
-set_clock_latency -source -late    64.43 [get_clocks word_clk]
+set_clock_latency -source -late    13.63 [get_clocks load_clk]
+set_clock_latency -source -early   31.55 [get_clocks word_clk]
+set_clock_latency -source -late    64.45 [get_clocks word_clk]
 set_clock_latency -source -early    4.05 [get_clocks bank_ck0]
-set_clock_latency -source -late    13.64 [get_clocks bank_ck0]
-set_clock_latency -source -early    4.06 [get_clocks bank_ck180]
-set_clock_latency -source -late    13.45 [get_clocks bank_ck180]
+set_clock_latency -source -late    13.63 [get_clocks bank_ck0]
+set_clock_latency -source -early    4.05 [get_clocks bank_ck180]
+set_clock_latency -source -late    13.44 [get_clocks bank_ck180]
 set_clock_latency -source -early    0.00 [get_clocks ld0]
 set_clock_latency -source -late     0.00 [get_clocks ld0]
-set_clock_latency -source -early   -0.10 [get_clocks ld180]
+set_clock_latency -source -early   -0.11 [get_clocks ld180]
 set_clock_latency -source -late    -0.07 [get_clocks ld180]
-set_clock_latency -source -early   -6.08 [get_clocks ld270]
+set_clock_latency -source -early   -6.09 [get_clocks ld270]
 set_clock_latency -source -late    -4.42 [get_clocks ld270]
 
 set launch_setup    34.22

@@ -407,8 +407,8 @@ def test_readback_table_fails_a_phase_with_a_wrong_stream_or_sample():
 
 @pytest.mark.parametrize("slips, expected", [
     ([0, 0, -1, -1], 0), ([-1, -1, 0, 0], -1), ([0, -1, -1, -1], -1), ([1, 0, 0, 0], 0)])
-def test_common_slip_of_split_streams(slips, expected):
-    assert clock_path.common_slip(slips) == expected
+def test_common_value_of_split_streams(slips, expected):
+    assert clock_path.common_value(slips) == expected
 
 
 def test_readback_table_fails_a_phase_split_two_to_two():
@@ -474,10 +474,11 @@ def test_model_readback_windows_and_margins():
 
 
 def test_model_readback_with_the_setup_allowance():
-    # the sample of s = 1 lies 6 ps after its window opens
+    # the sample of s = 1 lies 6 ps after its window opens: the allowance
+    # fails the phase, and the window kept is still the one it lies in
     predicted = clock_path.predict_readback(model_timing(), NEEDS, 10 * PS)
     assert predicted["pass_mask"] == 0b1101
-    assert predicted["window"] == [1, 2, 1, 1]
+    assert predicted["window"] == [1, 1, 1, 1]
 
 
 def test_model_readback_fails_a_short_enable():

@@ -20,7 +20,7 @@ SUPPLY  = 0.7
 RAMP    = 10e-12
 TCQ     = 25e-12
 LATE    = 2 * TCQ
-STOP    = 34e-9
+STOP    = 28.0e-9
 SUFFIX  = {"p": 1e-12, "n": 1e-9, "": 1.0}
 
 
