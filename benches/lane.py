@@ -234,12 +234,14 @@ def run_lane(folder, includes, vdd, corner, workers=None):
     # pass sets as masks, bit s for phase s
     # The transistor mask and windows are those of the walking one read back
     # in this lane's clock-path run. The model took the windows, and the
-    # logic keeps its own from reset.
+    # logic keeps its own from reset, read back after training.
     figures["model_pass_mask"] = plant.pass_mask(params)
     figures["transistor_pass_mask"] = params["readback_pass_mask"]
     figures["logic_pass_mask"] = training.pass_mask
     for s, window in enumerate(params["readback_window"]):
         figures[f"readback_window_s{s}"] = window
+    for s, window in enumerate(training.windows):
+        figures[f"logic_readback_window_s{s}"] = window
     figures["ffe_preset"] = training.preset
     for index, code in enumerate(training.level_codes):
         figures[f"level_code{index}"] = code

@@ -88,6 +88,10 @@ def pack_windows(windows):
     return sum((w & 3) << (2 * i) for i, w in enumerate(windows))
 
 
+def unpack_windows(word):
+    return [(word >> (2 * i)) & 3 for i in range(4)]
+
+
 def value(handle):
     resolved = handle.value
     try:

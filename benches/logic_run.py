@@ -121,6 +121,7 @@ class Training:
     ratio: float
     full_scale_code: int
     swing_measured: tuple = ()
+    windows: tuple = ()       # readback_window after training, s = 0 to 3
     trace: dict = field(default_factory=dict, repr=False)
 
     @property
@@ -172,7 +173,8 @@ def train(params, iref_factor=1.0, folder=None):
                     status=answer["status"], pass_mask=answer["pass_mask"],
                     full_scale=answer["full_scale"], ratio=answer["ratio"],
                     full_scale_code=answer["full_scale_code"],
-                    swing_measured=tuple(answer["swing"]), trace=answer["trace"])
+                    swing_measured=tuple(answer["swing"]), windows=tuple(answer["windows"]),
+                    trace=answer["trace"])
 
 
 def launch_words(params, result, periods, source="prbs7", folder=None):

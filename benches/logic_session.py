@@ -47,10 +47,11 @@ async def train(dut, params, iref_factor):
     preset = int(params.get("ffe_preset", presets.OFF))
     await harness.write(dut, harness.FFE_PRESET, preset)
     taps = harness.unpack_taps(await harness.read(dut, harness.FFE))
+    windows = harness.unpack_windows(await harness.read(dut, harness.READBACK_WINDOW))
     number, span = found["ratio"]
     _answer({
         "phase": found["phase"], "codes": found["codes"], "preset": preset, "taps": taps,
-        "status": found["status"], "pass_mask": found["pass_mask"],
+        "status": found["status"], "pass_mask": found["pass_mask"], "windows": windows,
         "full_scale": found["full_scale"], "ratio": number / span if span > 0 else 0.0,
         "full_scale_code": found["full_scale_code"], "swing": found["swing"],
         "periods": periods,

@@ -8,10 +8,14 @@
 * Load-rate enable
 * ------------------------------------------------------------------------------
 * ld0 serves s = 1. The ckb edges of s = 2 and 3 fall near ld0's own edges,
-* so for them ld0 is retimed on ck180, half a clock period later, and delayed
-* further to sit midway between their ckb edges. At s = 0 ld0 itself falls
-* only about 38 ps before a ckb edge at slow, with 25 ps needed by the
-* capture, so there ld0 is retimed on ck270. Its quarter-period offset from
+* so for them ld0 is retimed on ck180, half a clock period later. The capture
+* needs en to rise about 59 ps and fall about 45 ps before a ckb edge at slow,
+* and lets it change up to about 20 ps before the edge before, so the retimed
+* enable goes to the select without a delay stage and the select is sized
+* for speed: at s = 2 it came 4.7 ps short at slow with a 10 ps delay stage
+* and the smaller select. At s = 0 ld0 itself falls
+* only about 38 ps before a ckb edge at slow, short of the 45 ps that the
+* capture needs, so there ld0 is retimed on ck270. Its quarter-period offset from
 * ckb does not scale with the corner, and it puts the enable's edges near
 * the middle between two ckb edges. s0 and s1 select.
 
@@ -25,15 +29,10 @@ Nemf    ey      ex      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2
 Nesa    ez      ey      vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07
 Nesb    ez      ck180   ec      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 Nesc    ec      ey      vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
-Nesd    retimed ez      vdd     vdd  pmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
-Nese    retimed ck180   ee      vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
-Nesf    ee      ez      vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
+Nesd    late    ez      vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07  $ drives the AOI's late inputs, 14 fins
+Nese    late    ck180   ee      vss  nmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
+Nesf    ee      ez      vss     vss  nmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07
 
-* delay
-Nd1p    delayed retimed vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ balanced, 10 ps at typical
-Nd1n    delayed retimed vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07
-Nd2p    late    delayed vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
-Nd2n    late    delayed vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 
 * retime on ck270
 Nfma    fa      ld0     vdd     vdd  pmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07  $ as the ck180 stage
@@ -67,20 +66,20 @@ Nqna    qb      ld0     qs      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5
 Nqnb    qs      sel     vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 Nqnc    qb      early   qt      vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
 Nqnd    qt      selb    vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
-Nqip    direct  qb      vdd     vdd  pmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07  $ drives the enable AOI
-Nqin    direct  qb      vss     vss  nmos_slvt l=20n nfin=2 asej=5.8e-16  adej=5.8e-16  psej=2e-07  pdej=2e-07
+Nqip    direct  qb      vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07 pdej=4e-07  $ drives the AOI's direct inputs, 14 fins
+Nqin    direct  qb      vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16 adej=8.7e-16 psej=3e-07 pdej=3e-07
 
 * select of the enable, en = s1 ? late : direct
 Nsip    s1b     s1      vdd     vdd  pmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
 Nsin    s1b     s1      vss     vss  nmos_slvt l=20n nfin=1 asej=2.9e-16  adej=2.9e-16  psej=1e-07  pdej=1e-07  $ static
-Nupa    enb     direct  enh     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07  $ drives four capture muxes
-Nupb    enb     s1b     enh     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
-Nupc    enh     late    vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
-Nupd    enh     s1      vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07
-Nuna    enb     direct  ens     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
-Nunb    ens     s1b     vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
-Nunc    enb     late    ent     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
-Nund    ent     s1      vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
+Nupa    enb     direct  enh     vdd  pmos_slvt l=20n nfin=8 asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07  $ a stack of two pulls enb up within the rise of the other path
+Nupb    enb     s1b     enh     vdd  pmos_slvt l=20n nfin=8 asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+Nupc    enh     late    vdd     vdd  pmos_slvt l=20n nfin=8 asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+Nupd    enh     s1      vdd     vdd  pmos_slvt l=20n nfin=8 asej=2.32e-15 adej=2.32e-15 psej=8e-07 pdej=8e-07
+Nuna    enb     direct  ens     vss  nmos_slvt l=20n nfin=6 asej=1.74e-15 adej=1.74e-15 psej=6e-07 pdej=6e-07  $ a stack of two pulls enb down through the en inverter and four muxes' enb gates, 23 fins
+Nunb    ens     s1b     vss     vss  nmos_slvt l=20n nfin=6 asej=1.74e-15 adej=1.74e-15 psej=6e-07 pdej=6e-07
+Nunc    enb     late    ent     vss  nmos_slvt l=20n nfin=6 asej=1.74e-15 adej=1.74e-15 psej=6e-07 pdej=6e-07
+Nund    ent     s1      vss     vss  nmos_slvt l=20n nfin=6 asej=1.74e-15 adej=1.74e-15 psej=6e-07 pdej=6e-07
 Neip    en      enb     vdd     vdd  pmos_slvt l=20n nfin=4 asej=1.16e-15 adej=1.16e-15 psej=4e-07  pdej=4e-07  $ drives four capture muxes
 Nein    en      enb     vss     vss  nmos_slvt l=20n nfin=3 asej=8.7e-16  adej=8.7e-16  psej=3e-07  pdej=3e-07
 
@@ -218,8 +217,6 @@ Cw_ey     ey     vss {cwire*cscale}
 Cw_ez     ez     vss {cwire*cscale}
 Cw_ec     ec     vss {cwire*cscale}
 Cw_ee     ee     vss {cwire*cscale}
-Cw_retimed retimed vss {cwire*cscale}
-Cw_delayed delayed vss {cwire*cscale}
 Cw_late   late   vss {cwire*cscale}
 Cw_fa     fa     vss {cwire*cscale}
 Cw_fx     fx     vss {cwire*cscale}
