@@ -181,10 +181,14 @@ enough at slow with doubled wire loads (design note 35).
 
 The clock-path bench (``benches/clock_path.py``) runs the whole slice with a
 toggling pattern, then a walking one on the weight-1 cell while s steps from
-0 to 3, read back through the capture flops and the kit flops. The table
-gives its figures (schematic) from ``signoff sim signoff/orodac.toml
+0 to 3, read back through the capture flops and the kit flops. Beside the
+slice it runs the readback's leaf bench (``benches/readback_tran.sp``), which
+gives the capture's own requirements, and the retimer bench's sweep of rank 1
+(``benches/retimer_tran.sp``), which gives rank 1's setup time. The tables
+give its figures (schematic) from ``signoff sim signoff/orodac.toml
 clock_path --corner tt`` (and ``slow``, ``fast``) on the circuits of commit
-f80b498. The figures of s = 0, 1, 2 and 3 are given in that order.
+94793c4, run with every core busy. The figures of s = 0, 1, 2 and 3 are
+given in that order.
 
 .. list-table::
    :header-rows: 1
@@ -198,46 +202,115 @@ f80b498. The figures of s = 0, 1, 2 and 3 are given in that order.
      - 3
      - 2
    * - Sampling margin to the nearer window edge (ps)
-     - 56.7
+     - 56.6
      - 62.3
      - 61.9
    * - Rank-1 offset from the window centre, s = 0 to 3 (ps)
      - 60.0, −60.2, −20.2, 19.8
-     - 52.5, −67.8, −27.7, 12.2
+     - 52.5, −67.8, −27.7, 12.3
      - 64.2, −56.0, −15.9, 24.1
    * - Half window (ps)
      - 76.5
      - 74.5
      - 77.8
+   * - Rank-1 setup time, retimer bench (ps)
+     - 10.0
+     - 14.6
+     - 7.6
    * - Closest data-pair edge to its own pulse (ps)
      - 22.6
      - 20.6
-     - 23.6
-   * - Window read back, s = 0 to 3
-     - 0, 1, 1, 1
-     - 0, 1, 1, 1
-     - 0, 1, 1, 1
-   * - Readback enable margin to ckb, s = 0 to 3 (ps)
-     - 49.0, 62.4, 61.0, 46.4
-     - 38.0, 69.1, 51.9, 66.2
-     - 55.7, 58.4, 69.9, 44.3
-   * - r1 change to the ckb capture, s = 0 to 3 (ps)
-     - 63.6, 63.4, 64.0, 63.9
-     - 58.4, 53.5, 58.6, 58.7
-     - 66.7, 66.8, 67.0, 66.8
-   * - Readback errors, walking one at every s
+     - 23.7
+   * - Legal phases (samples inside their windows less the setup time)
+     - 0, 1, 2, 3
+     - 0, 2, 3
+     - 0, 1, 2, 3
+   * - Window of each phase, s = 0 to 3
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+   * - Phases passed, transistor readback
+     - 0, 1, 2, 3
+     - 0, 2, 3
+     - 0, 1, 2, 3
+   * - Phases passed, model's equations on the run's delays
+     - 0, 1, 2, 3
+     - 0, 2, 3
+     - 0, 1, 2, 3
+   * - Readback errors at the legal phases
      - 0
      - 0
      - 0
 
-At typical, s = 2 and s = 3 lie 0.4 ps apart (56.3 and 56.7 ps), and the
-choice moved from 2 to 3 when the logic clocks were added to the divider.
-The window read back at s = 1 to 3 is window 1, because the rank-1
-samples of those phases lie in the next window. Training expected window 0
-at every phase until the windows of these runs became the reset value of
-readback_window (finding T1 of the review, design review section 6). The
-model takes each phase's window and the transistor readback's pass set
-from the readback of the clock-path run at the same corner (section 8).
+The readback's leaf bench sweeps rank 1's edge and the enable's two edges
+past ckb, 2 ps a step (1 ps for the data), on the capture flops that the
+slice uses, and takes an edge as taken or kept only where h settles within
+10% of its own clock-to-h. Setup is the least lead before the ckb edge that
+it must make, hold the least lag after the edge before that it must leave
+alone; a negative hold lets the edge come that much before that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capture requirement (readback leaf bench, schematic), ps
+     - Typical
+     - Slow
+     - Fast
+   * - r1 setup and hold
+     - 39.9, −16.8
+     - 56.8, −23.7
+     - 29.6, −11.6
+   * - en rise setup and hold
+     - 41.4, −15.5
+     - 57.5, −22.9
+     - 29.9, −12.0
+   * - en fall setup and hold
+     - 33.2, −13.2
+     - 45.0, −18.9
+     - 24.9, −8.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Readback margin against the requirement (clock path, schematic), ps
+     - Typical
+     - Slow
+     - Fast
+   * - Enable, s = 0 to 3
+     - 58.3, 37.8, 32.5, 47.8
+     - 34.3, 7.6, 15.0, 54.2
+     - 55.4, 57.6, 45.2, 44.6
+   * - Enable by the model's equations, s = 0 to 3
+     - 58.9, 38.0, 32.1, 48.4
+     - 35.9, 7.5, 14.0, 53.8
+     - 60.2, 58.0, 44.9, 44.8
+   * - Enable edge to the nearest ckb edge, s = 0 to 3
+     - 49.7, 71.0, 73.8, 34.7
+     - 55.0, 52.6, 67.6, 48.3
+     - 46.5, 66.1, 75.2, 35.7
+   * - Capture of r1, s = 0 to 3
+     - 23.8, 23.6, 24.3, 23.9
+     - 2.3, 2.0, 2.9, 2.5
+     - 37.1, 37.2, 37.5, 37.2
+
+The window of every phase is window 1: the rank-1 samples of s = 1 to 3 lie
+in the window after that of s = 0 by their offsets, and the enable of s = 0,
+retimed on ck270, lets through the ckb edges one period later than ld0
+itself did, so s = 0 reads window 1 as well. readback_window resets to
+1, 1, 1, 1, the windows that these runs read at every corner, so the logic
+needs no knowledge of its corner (finding T1 of the review, design review
+section 6). The model takes each phase's window and the transistor
+readback's pass set from the readback of the clock-path run at the same
+corner (section 8), and the bench also predicts both from the run's delays
+by the model's equations; the sign-off holds the two equal at slow.
+
+At typical, s = 2 and s = 3 lie 0.4 ps apart (56.3 and 56.6 ps), so the
+clock path's own choice is s = 3 while the logic, which keeps the better of
+the middle two of four passing phases, keeps s = 2 (section 7.6).
+
+The capture of r1 keeps only 2.0 to 2.9 ps at slow against a setup that the
+10% rule sets at 56.8 ps. ckb follows ckr by half a period at every phase,
+so the margin is the same at every s and does not depend on the enable.
 
 The divider gives the logic its clocks from inverter chains of their own,
 so the logic's clock trees never load the drivers of ld0 and ld180. lclk and
@@ -245,7 +318,8 @@ bank_ck0 share a first stage on the flop output that also drives ld0, and
 bank_ck180 has its own on the flop that drives ld180. Every deck loads each
 of them and word_clk with 10 fF for the root of its tree and the route. The
 table gives their delays from the ck0 edge that moves them (schematic, the
-clock-path runs of ``make model-params`` on the circuits of commit f80b498, which give the same figures as the runs above).
+clock-path runs of ``make model-params`` on the circuits of commit 94793c4,
+which give the same figures as the clock-path runs above).
 The flow's constraints take these delays less that of ld0 as the clocks'
 latencies (section 7.7).
 
@@ -270,10 +344,10 @@ latencies (section 7.7).
      - 29.0, 29.0, 29.0
    * - word_clk
      - 75.5
-     - 105.7
+     - 105.8
      - 56.5
    * - Launch flop clock-to-output
-     - 48.0
+     - 48.1
      - 68.0
      - 34.4
 
@@ -284,14 +358,13 @@ rank-1 setup time. That phase is one that training must reject. The model
 takes a phase as legal only when every sample lies at least the rank-1 setup
 time after the edge where its window's data arrive, and before the edge
 where they leave. The setup time is that of the retimer bench's sweep of
-rank 1 (``benches/retimer_tran.sp``) at the same corner, which the model
-bench runs beside its clock path: 10.0, 14.6 and 7.6 ps at typical, slow and
-fast (the retimer bench in the sign-off run of commit e393d7e, schematic).
-With it the model passes s = 0, 2 and 3 at slow and every phase at typical
-and fast, as the transistor readback does, and the logic keeps s = 3 at
-slow. Changing s while the clocks
-run leaves runt pulses on ckr and ckb, so the logic drops the readback of the
-load period in which s changes.
+rank 1 at the same corner, which the model bench and the clock-path bench
+run beside the clock path. With it the model passes s = 0, 2 and 3 at slow
+and every phase at typical and fast, as the transistor readback does, and
+the logic keeps s = 3 at slow. Readback errors count only at legal phases.
+Changing s while the clocks run leaves runt pulses on ckr and ckb, so the
+logic drops the readback of the load period in which s changes, and the
+bench drops those edges on both clocks.
 
 5. Output stage and DAC
 =======================
@@ -786,7 +859,7 @@ Address Register          Fields                                   Reset
 4       retimer_phase     [1:0] s                                  2
 5       status            [9:0], see section 7.4                    0
 6       phase_margin      [8s+7:8s] model margin of phase s, ps    0
-7       readback_window   [2s+1:2s] window read back at phase s    0, 1, 1, 1
+7       readback_window   [2s+1:2s] window read back at phase s    1, 1, 1, 1
 8       bias_tap          [7:0] tap nearest 0.85 VDD               154
 9       full_scale_window [10:0] minimum, [26:16] maximum          575, 1054
 10      timeout           [15:0] bias, [31:16] training, periods   4096, 1024
@@ -809,9 +882,9 @@ step, pre in 0, -1, -2, -3, post in 0, -3, -6, -9 and main = 31 - |pre| -
 |post|. The reset values of bias_tap and full_scale_window suit a ladder from
 0.62 VDD to VDD at 0.7 V. The bench programs phase_margin, bias_tap and
 full_scale_window from the model of each corner before it starts the
-sequence. readback_window keeps its reset value at every corner: windows 0,
-1, 1 and 1 at s = 0 to 3, which the clock-path runs read back at typical,
-slow and fast (section 4), because the logic cannot know its corner.
+sequence. readback_window keeps its reset value at every corner: window 1
+at s = 0 to 3, which the clock-path runs read back at typical, slow and
+fast (section 4), because the logic cannot know its corner.
 
 7.4 Status
 ----------
@@ -923,8 +996,41 @@ that is x or z. The model reference of the trim is ``model/rlm.py``, whose
 ``benches/logic_run.py`` gives the lane the logic's results:
 ``train(params)`` returns the phase, level codes, preset and status found on
 the model, and ``launch_words(params, result, periods)`` the launch vectors
-that the RTL then sends. ``benches/plot_training.py`` draws the training
+that the RTL then sends, and after training it reads readback_window back,
+so that the lane prints the logic's windows beside those of its own
+clock-path run. ``benches/plot_training.py`` draws the training
 trace in ``doc/plots/training_trace.png`` (made on the model of the typical corner).
+
+The table gives phase training on each corner's model (``model/params/``,
+written by ``make model-params`` on the circuits of commit 94793c4), beside
+the clock path's transistor readback of section 4. The logic's figures come
+from ``benches.logic_run.train`` on each parameter file (RTL in Icarus on
+the model); the logic bench's nominal_model cases check the same pass masks
+and phases in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase training
+     - Typical
+     - Slow
+     - Fast
+   * - Windows, transistor readback and readback_window after training
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+   * - Phases passed, transistor readback (model parameters)
+     - 0, 1, 2, 3
+     - 0, 2, 3
+     - 0, 1, 2, 3
+   * - Phases passed by the logic on the model
+     - 0, 1, 2, 3
+     - 0, 2, 3
+     - 0, 1, 2, 3
+   * - Phase kept
+     - 2
+     - 3
+     - 2
 
 7.7 Layout
 ----------
@@ -1324,8 +1430,8 @@ the clock-path run. Every other bench comes from the run on commit f21e77e
      - Figures
    * - lane, from the sign-off run
      - 54.4 / 50.1 / 59.8, doubled wires at slow 50.1
-   * - clock_path
-     - 22.0 / 20.9 / 23.7
+   * - clock_path, with its readback sweep and leaf runs (commit 94793c4)
+     - 15.0 / 14.0 / 16.4
    * - model, sign-off run without its clock path
      - 7.2 at typical (14.8 / 14.1 / 16.4 with it, commit f21e77e)
    * - dac
@@ -1344,6 +1450,14 @@ the clock-path run. Every other bench comes from the run on commit f21e77e
      - 1.6 / 1.3 / 1.7, 1.4 / 1.5 / 1.7, 2.4
    * - Faults: logic, model at three corners, return_loss at three corners
      - 2.4, 45.4 with the clock path (about 22 without it, three times the typical run, not measured), 10.6
+
+The clock-path figures are the user CPU time of ``signoff sim
+signoff/orodac.toml clock_path`` at each corner on the circuits of commit
+94793c4, three corners at once beside other runs: the slice's toggling run,
+the readback sweep, the readback's leaf bench (about 3 to 4 CPU minutes) and
+the retimer bench's sweep of rank 1. The sign-off runs it at slow alone,
+for the readback rows, against the 20 CPU minutes that the CPU budget gives
+it.
 
 On commit 6f76901 the logic bench took about 25 minutes on one core, against
 2.4 CPU minutes before, because every trim case now runs the ratio search's
@@ -1554,10 +1668,13 @@ keep full-scale code 8 at slow, where the logic and the model keep 9
 (section 5.2). Their slow rows are taken at the decks' own code, one below
 the lane's.
 
-With the divider's or the retimer's wire loads doubled, the clock-path
-bench's readback sweep loses its capture margin at slow (one readback error
-with the divider doubled, −40.1 ps of margin with the retimer doubled). The
-logic trains on that readback, so this is open.
+With the readback's own wire loads doubled, the clock-path bench at slow
+keeps no capture margin against the readback leaf bench's requirement
+(−13.1 to −14.0 ps at every phase) and s = 2 no enable margin (−10.6 ps),
+though the walking one is read back without error; the model's equations
+then pass no phase (design note 55). This is open. With the divider's or
+the retimer's wire loads doubled the legal phases keep their margins and
+read without error; the loss seen there before sat at the illegal s = 1.
 
 One stretch row is missed. The model's eye width at 1e-12 is 0.197 UI at
 slow against 0.2, with the preset chosen for the eye height at 1e-12. The

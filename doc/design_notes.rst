@@ -885,3 +885,94 @@ slow as the transistor readback does, and the logic keeps the middle of
 the three, s = 3, the phase that the clock-path bench also chooses there.
 At typical and fast the early side of s = 1 keeps 16.2 and 21.8 ps, more
 than the setup time, and every phase passes as on transistors.
+
+
+53. The readback's enable and capture checked against zero
+==========================================================
+
+The clock-path bench took the readback enable's margin as its distance from
+the nearest ckb edge, and the capture's margin as the time from the latest
+rank-1 change of the whole sweep to the capture, with no requirement of the
+capture flop in either. A leaf run at slow took a ckb edge although en fell
+25.3 ps before it, so the 38.0 ps that the enable of s = 0 (ld0 itself) kept
+at slow was not the slack it seemed, and one late resolution of rank 1 at
+the illegal s = 1 turned the pooled capture margin negative with one
+block's wires doubled (findings T2 and T3 of the review). Cause: margins
+measured against zero, and one figure pooled over legal and illegal
+phases. Fix: the readback's leaf bench (``benches/readback_tran.sp``)
+sweeps rank 1's edge and the enable's two edges past ckb on the slice's
+capture flops and gives their setup and hold at each corner, an edge
+counting only where h settles within 10% of its own clock-to-h; the
+clock-path bench runs it beside the slice and charges each phase's enable
+edges and captures, from that phase's own load period, against it, and
+counts errors at legal phases only. Its first version drove rk from eight
+weight-1 retimers and loaded h with the kit flops and took 14 minutes on
+one core; rank-1 stand-ins (rank 1's last two stages with the latch's and
+the select's inputs) and the flops' 0.56 fF gave the same figures within
+2 ps at typical and take about 4 minutes.
+
+Against the capture's 45.0 ps fall setup at slow the enable of s = 0 had
+no slack, so ld0 is retimed on ck270 for s = 0, whose offset from ckb does
+not scale with the corner, and a pre-select passes ld0 at s = 1 and 2 and
+the retimed enable at s = 0. Taken from s0 alone, the pre-select left the
+enable's pull-up at s = 2 running through a weaker path and cost s = 2
+8 ps at slow; it now passes ld0 whenever s0 or s1 is set. The windows were
+then read again: the enable of s = 0 lets through the ckb edges one period
+later than ld0 did, so every phase reads window 1 at every corner and
+readback_window resets to 1, 1, 1, 1. With that, the enable of s = 2 and
+3, ld0 retimed on ck180 and then delayed 10 ps, rose 4.7 ps too late for
+the capture's 59.4 ps rise setup at s = 2 at slow (clock-path run at slow
+on the circuits of commit e41971a, schematic), while s = 3, whose ckb is
+40 ps later, had 34.5 ps. The delay stage is gone and the select is sized
+for speed, which leaves s = 2 15.0 ps and s = 3 54.2 ps at slow (the
+clock-path runs on the circuits of commit 94793c4, datasheet section 4).
+
+The bench also took the flops' power-up settling, before the first load
+period, as a change of held, so the kit flop's setup figure came out too
+small at typical. Only changes after the first ld0 edge count now.
+
+
+54. A window moved by the rank-1 setup allowance
+================================================
+
+The readback table kept, at each phase, the window that the clock path's
+timing gives the captured sample, less the window slip that the model
+takes for it. With the setup allowance of design note 52 the model gives
+s = 1 at slow a slip of -1, although its sample lies 6.8 ps inside its own
+window by the timing, so the table kept window 2 there (model-params runs
+on the circuits of commit e41971a, schematic). The plant reads window 2
+less one, which is window 1, the logic's expectation, so training on the
+model would have passed s = 1 at slow where the transistor readback fails
+it. Cause: the allowance, which only makes a sample illegal, was also used
+to move its window. Fix: the window kept is that of the stream's window
+centre nearest the sample, taken as three or four streams give it, so the
+allowance fails the phase and moves no window. The table now gives window
+1 at every phase and corner, and the logic's pass set on the model at slow
+is s = 0, 2 and 3, as on transistors.
+
+
+55. The readback's capture margin lost with the divider's or retimer's wires doubled
+====================================================================================
+
+With the divider's or the retimer's wire loads doubled alone, the clock-path
+bench's readback sweep at slow made one error or put the capture margin at
+-40.1 ps (the one-block doubled-wire runs on commit bbad9fd). Cause: the
+bench took the latest rank-1 change of the whole sweep and counted errors at
+every phase, and at s = 1, which is illegal at slow, rank 1 of stream 2
+samples within its setup time of the window edge and resolves late. Fix: the
+per-phase figures of design note 53. In the one-block doubled-wire runs at
+slow on the circuits of commit 94793c4 (``doc/results/wire_blocks.rst``,
+schematic) the divider doubled leaves the legal phases 2.3 to 2.6 ps of
+capture margin with no error, while the illegal s = 1 falls to -9.1 ps, and
+the retimer doubled leaves 0.5 to 1.1 ps at the legal phases and -0.3 ps at
+s = 1, with no error. The anomaly sat at the illegal phase.
+
+With the readback's own wire loads doubled the leaf bench's requirements
+rise with them (r1 setup 72.8 ps, en rise setup 66.8 ps at slow), and every
+phase loses its capture margin (-13.1 to -14.0 ps) and s = 2 its enable
+margin (-10.6 ps), though the walking one is still read back without error
+at every phase. The model's equations then pass no phase, so the transistor
+pass set (s = 0, 2 and 3) and the model's differ at three phases. It stays
+on the pending list as readback_margin_wire2x: the capture follows rank 1
+by half a clock period less rank 1's delay at every phase, so a fix needs a
+faster capture stage rather than another enable.

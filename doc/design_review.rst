@@ -396,15 +396,18 @@ that follows.
      - The windows that training expects come from the transistors at every
        corner, and the model takes each phase's window from the clock-path
        run of its corner.
-     - In part: readback_window resets to windows 0, 1, 1, 1, which the
-       clock-path runs read at every corner, and the logic bench's reset
-       case checks it against every corner's parameters; the model takes
-       the windows from the clock-path run's readback, and its parameter
-       check fails on a missing or out-of-range window
-       (tests/test_plant.py). The logic bench's nominal_model cases train
-       on each corner's measured windows and end with the transistor
-       readback's pass mask and the phase that the lane then runs. Open:
-       the readback rows
+     - readback_window resets to windows 1, 1, 1, 1, which the clock-path
+       runs read at every corner, and the logic bench's reset case checks
+       it against every corner's parameters; the model takes the windows
+       and the transistor pass set from the clock-path run's readback, and
+       its parameter check fails on a missing or out-of-range window or a
+       missing pass mask (tests/test_plant.py). The logic bench's
+       nominal_model cases train on each corner's measured windows and end
+       with the transistor readback's pass mask and the phase that the
+       lane then runs. The readback rows at slow, clock_readback_errors
+       and clock_readback_model (the transistor windows and pass set equal
+       to the model's equations on the same run), and the lane's
+       transistor, model and logic pass sets and windows side by side
    * - T2
      - The capture margin pools rank 1 over every phase. At s = 1 at slow
        stream 2 reaches rank 1 8.4 ps before ckr, inside its setup, and one
@@ -414,13 +417,18 @@ that follows.
      - Rank-1 delays per phase, runts filtered on ckr, the capture setup
        subtracted, errors counted at legal phases only, and a setup
        allowance in the model's legal test.
-     - In part: the model's legal test gives up the rank-1 setup time of
-       the retimer bench's sweep at each corner, so s = 1 fails at slow in
-       the model as on transistors (tests/test_plant.py, the logic bench's
-       nominal_model_slow case). Open: per-phase rank-1 delays, runts on
-       ckr, the capture setup, errors at legal phases only, and the
-       one-block doubled-wire runs at slow for the divider and the retimer
-       (readback_capture_wire2x is pending)
+     - The model's legal test gives up the rank-1 setup time of the
+       retimer bench's sweep at each corner, so s = 1 fails at slow in the
+       model as on transistors (tests/test_plant.py, the logic bench's
+       nominal_model_slow case, and a model test that a sample inside the
+       allowance fails its phase in tests/test_readback.py). The
+       clock-path bench takes rank-1 delays per phase from that phase's
+       load period, filters runts on ckr and ckb, subtracts the capture's
+       setup from the readback's leaf bench at each corner and counts
+       errors at legal phases only (tests/test_readback.py). The one-block
+       doubled-wire runs at slow for the divider and the retimer keep
+       every legal phase's margin and read without error; the loss sat at
+       the illegal s = 1 (doc/results/wire_blocks.rst, design note 55)
    * - T3
      - The enable margin is measured against zero, but a leaf run at slow
        takes a ckb edge with en falling 25.3 ps before it, so the real slack
@@ -429,7 +437,14 @@ that follows.
      - Serious
      - The margin is measured against the capture's requirement at each
        corner, and the enable of s = 0 is retimed where it falls short.
-     - Open: readback sweep at slow with the readback's wires doubled
+     - The readback's leaf bench gives the capture's setup and hold for r1
+       and for both enable edges at each corner; the clock-path bench
+       charges every phase's enable edges against them
+       (readback_enable_margin_s*_ps, datasheet section 4) and prints their
+       distance from every ckb edge. The enable of s = 0 is retimed on
+       ck270, and at slow every legal phase keeps 15.0 ps or more (design
+       note 53). The readback sweep at slow with the readback's wires
+       doubled is in doc/results/wire_blocks.rst
    * - T4
      - The logic's load clock had no source of its own, a tree hung on ld0
        would load the launch-bank driver, and a constraint on the load clock
@@ -477,7 +492,10 @@ that follows.
        ckb against the 25.3 ps that the capture needs.
      - Serious
      - The enable is retimed on a quadrature clock (ck270 or ck0).
-     - Open: readback sweep at slow with the readback's wires doubled
+     - The enable of s = 0 is retimed on ck270 and the windows were taken
+       again (window 1 at every phase and corner); the readback rows at
+       slow, and the readback sweep at slow with the readback's wires
+       doubled in doc/results/wire_blocks.rst
    * - U2
      - One floor for 0.30 Vppd at 0.665 V is 0.333 Vppd at 0.735 V, so the
        weak-reference outcome depends on the corner.

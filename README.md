@@ -151,11 +151,13 @@ attempts (`doc/attempts/flow_setup.rst`). The routed logic is drawn in
 the specification's rows 1575 s and the four planted faults 954 s, the
 layout fault's flow run among them. On commit e393d7e, whose lanes also
 read the walking one back at every phase, it took 54 minutes (3241 s), the
-rows 2264 s. Training now expects the windows that
-the transistor readback gives (0, 1, 1, 1 at every corner, design note 51),
-and the model's legal test allows for the rank-1 setup time, so at slow the
-model, like the transistor readback, fails s = 1 and the logic keeps s = 3
-(design note 52). The readback's rows and the readback with doubled wires
-are not built yet.
+rows 2264 s. Training expects the windows that the transistor readback
+gives (1, 1, 1, 1 at every corner since the enable of s = 0 is retimed on
+ck270, design notes 51 and 53), and the model's legal test allows for the
+rank-1 setup time, so at slow the model, like the transistor readback,
+fails s = 1 and the logic keeps s = 3 (design note 52). The clock-path
+bench runs at slow in the sign-off with two readback rows: no readback
+error at a legal phase, and the transistor windows and pass set equal to
+those of the model's equations on the same run (datasheet section 4).
 Everything not yet met is on the pending list with its
 reason.
