@@ -1643,17 +1643,20 @@ in both cases on the stream whose rank 2 follows ckr by half a period.
 The blocks were also doubled one at a time on the shortest bench that
 carries each (``sweeps/wire_blocks.py``, results in
 ``doc/results/wire_blocks.rst``, schematic, clock-path, clocks, cml_mux,
-return-loss, swing and ladder benches at slow and typical). Ranked by the
-share of the baseline's margin taken, the five largest movements at slow
-are: the divider doubled makes one readback error in the clock-path sweep
-(0 to 1); the retimer doubled takes the least readback capture margin from
-46.9 to −40.1 ps; the divider doubled takes phase 1's sample margin from 8.4
-to 3.2 ps; the pulse generator doubled raises the largest gate overlap from
-13.9 to 15.2 ps against 16 ps; the static mux doubled takes phase 1's margin
-to 5.1 ps. Phase 1 is not the trained phase at any corner. The readback is
-what the logic trains on, and the lane trains on the model, so a readback
-error would not show in the lane. The readback capture is the first margin
-that the doubled wires close, and it is not mended yet (section 12).
+return-loss, swing and ladder benches at slow and typical, on the circuits
+of commit 94793c4). Ranked by the share of the baseline's margin taken, the
+five largest movements at slow are all on the clock-path bench: the
+readback doubled makes the model's equations differ from the transistor
+readback at three phases (0 to 3), takes the readback's capture margin from
+2.3 to −13.7 ps and its enable margin from 7.6 to −10.6 ps, though the
+walking one is still read without error; the divider doubled takes phase
+1's sample margin from 6.8 to 1.6 ps; and the retimer doubled takes the
+capture margin to 0.5 ps. Phase 1 is illegal at slow and not the trained
+phase at any corner. With the divider or the retimer doubled every legal
+phase keeps its readback margins and reads without error, where the sweep
+on commit bbad9fd, which pooled the phases, showed an error and −40.1 ps
+(design note 55). The readback's own doubled wires are the first margin
+that the doubled wires close, and they are not mended yet (section 12).
 
 12. Open items
 ==============

@@ -976,3 +976,11 @@ pass set (s = 0, 2 and 3) and the model's differ at three phases. It stays
 on the pending list as readback_margin_wire2x: the capture follows rank 1
 by half a clock period less rank 1's delay at every phase, so a fix needs a
 faster capture stage rather than another enable.
+
+The sweep first recorded that run as failed and dropped its figures,
+because ``signoff sim`` exits 1 when a bench misses one of its rows, and the
+clock-path bench now has rows. A run that misses rows has finished, so the
+sweep now keeps its figures and lists the rows it missed, keeps each run's
+exit code beside its log, and can judge the runs of a sweep again from
+their folders (``--reread``), which gave the results above without running
+them again.

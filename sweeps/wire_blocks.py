@@ -364,6 +364,7 @@ class Run:
     words: list
     figures: dict = None      # figure name -> value
     failure: str = None
+    missed: tuple = ()        # rows of the configuration that the run missed
 
 
 def command(bench, corner, folder):
@@ -454,6 +455,33 @@ def same(a, b, tolerance=2e-3):
     return abs(a - b) <= tolerance * max(abs(a), abs(b)) + 1e-15
 
 
+MISSED = re.compile(r"^row (\S+), missed")
+EXIT_FILE = "signoff.exit"
+
+
+def judge(result, output, returncode, folder):
+    """Figures of a finished run into result, or its failure.
+
+    signoff sim exits 1 when the bench misses one of the configuration's
+    rows. Such a run finished and its figures stand, with the rows it
+    missed; any other non-zero exit, or a run without its summary line,
+    fails.
+    """
+    try:
+        shown = summary_line(output, result.bench, result.corner)
+        missed = tuple(m.group(1) for m in map(MISSED.match, output.splitlines()) if m)
+        finished = returncode == 0 or (returncode == 1 and missed)
+        if not finished or shown is None:
+            tail = output.strip().splitlines()[-3:]
+            raise WireError(f"exit {returncode}: " + " / ".join(tail))
+        result.missed = missed
+        result.figures = read_figures(run_logs(folder, result.bench, result.corner),
+                                      FIGURES[result.bench], shown)
+    except WireError as error:
+        result.failure = str(error)
+    return result
+
+
 def run_one(tree, block, bench, corner, folder):
     words = command(bench, corner, folder)
     result = Run(block, bench, corner, words)
@@ -461,15 +489,30 @@ def run_one(tree, block, bench, corner, folder):
     output = done.stdout + done.stderr
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "signoff.log").write_text(output)
-    try:
-        shown = summary_line(done.stdout, bench, corner)
-        if done.returncode != 0 or shown is None:
-            tail = output.strip().splitlines()[-3:]
-            raise WireError(f"exit {done.returncode}: " + " / ".join(tail))
-        result.figures = read_figures(run_logs(folder, bench, corner), FIGURES[bench], shown)
-    except WireError as error:
-        result.failure = str(error)
-    return result
+    (Path(folder) / EXIT_FILE).write_text(f"{done.returncode}\n")
+    return judge(result, output, done.returncode, folder)
+
+
+def reread_one(block, bench, corner, folder):
+    """A run of an earlier sweep, judged again from its folder without running it.
+
+    A folder without its exit code, from a sweep before the code was kept,
+    counts as exit 0 where its log holds the summary line and no missed
+    row, and as exit 1 where it holds missed rows.
+    """
+    folder = Path(folder)
+    result = Run(block, bench, corner, command(bench, corner, folder))
+    log = folder / "signoff.log"
+    if not log.is_file():
+        result.failure = f"{log} is missing"
+        return result
+    output = log.read_text()
+    code = folder / EXIT_FILE
+    if code.is_file():
+        returncode = int(code.read_text().strip())
+    else:
+        returncode = 1 if any(MISSED.match(line) for line in output.splitlines()) else 0
+    return judge(result, output, returncode, folder)
 
 
 def jobs_for(blocks, corners):
@@ -483,12 +526,14 @@ def jobs_for(blocks, corners):
     return sorted(work, key=lambda job: BENCH_ORDER.index(job[1]))
 
 
-def run_all(trees, blocks, corners, out_root, jobs):
+def run_all(trees, blocks, corners, out_root, jobs, reread=False):
     out_root = Path(out_root).resolve()
 
     def start(job):
         block, bench, corner = job
         folder = out_root / (block or "baseline") / f"{bench}_{corner}"
+        if reread:
+            return reread_one(block, bench, corner, folder)
         return run_one(trees[block], block, bench, corner, folder)
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -675,9 +720,10 @@ RANKING = (
     "of the same bench, which is an upper bound, because a delay shared by both "
     "edges of a window takes nothing from it. A share above 100% crosses the "
     "bound. A figure already past its bound at the baseline is not ranked, and a "
-    "count that leaves zero ranks first. The readback capture margin is shown "
-    "but not ranked, because it pools rank 1's slowest change over all four "
-    "phases, changes while s switches included.")
+    "count that leaves zero ranks first. The readback's capture margin is the "
+    "least over the legal phases, each against the capture's setup and hold "
+    "from the readback's leaf bench at the same wire loads, and its enable "
+    "margin the least over every phase against the same requirement.")
 
 BOUNDS = (
     "The table gives the bounds. Return loss and swing are the specification's "
@@ -731,7 +777,18 @@ def write(table, results, corners, path, generator=COMMAND, source="an unrecorde
                         "Movement", "Share"), body)
     lines.append("")
 
-    heading = "4. Failed runs"
+    heading = "4. Rows missed"
+    lines += [heading, "-" * len(heading), ""]
+    missed = [r for r in results if r.missed and not r.failure]
+    if missed:
+        lines += ["Each line is a run that finished but missed rows of the configuration; "
+                  "its figures stand in the tables above.", ""]
+        for r in missed:
+            lines += [f"{r.block or 'baseline'} {r.bench} {r.corner}: {', '.join(r.missed)}", ""]
+    else:
+        lines += ["No run missed a row of the configuration.", ""]
+
+    heading = "5. Failed runs"
     lines += [heading, "-" * len(heading), ""]
     failed = [r for r in results if r.failure]
     if failed:
@@ -751,12 +808,25 @@ def write(table, results, corners, path, generator=COMMAND, source="an unrecorde
 # Entry
 # ------------------------------------------------------------------------------
 
+def reread_source(results):
+    """The commit named by the results of the sweep whose runs are read again."""
+    if not results.is_file():
+        raise WireError(f"{results} is missing, so the runs' commit is unknown")
+    match = re.search(r" on (commit \S+?(?: with uncommitted changes in [^.]+)?)\. Do not edit\.",
+                      results.read_text().splitlines()[0])
+    if not match:
+        raise WireError(f"{results} does not name the commit of its runs")
+    return match.group(1) + ", its runs' logs read again"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=runner.jobs, default=3)
     parser.add_argument("--corner", default="slow", help="corners, with commas between them")
     parser.add_argument("--out", default="build/wire_blocks")
     parser.add_argument("--results", default=str(RESULTS))
+    parser.add_argument("--reread", action="store_true",
+                        help="judge the runs already in --out again, without running them")
     parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
     args = parser.parse_args(argv)
     runner.known(parser, args.blocks, list(BLOCKS), "block")
@@ -765,12 +835,16 @@ def main(argv=None):
         parser.error("--corner takes tt, slow and fast, with commas between them")
 
     try:
-        source = snapshot(Path.cwd())
-        trees = prepare(Path.cwd(), args.out, args.blocks)
+        if args.reread:
+            source = reread_source(Path(args.results))
+            trees = {}
+        else:
+            source = snapshot(Path.cwd())
+            trees = prepare(Path.cwd(), args.out, args.blocks)
     except WireError as error:
         print(f"wire blocks: {error}", file=sys.stderr)
         return 2
-    results = run_all(trees, args.blocks, corners, args.out, args.jobs)
+    results = run_all(trees, args.blocks, corners, args.out, args.jobs, reread=args.reread)
     table = rows(results, args.blocks, corners)
     words = " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])
     write(table, results, corners, Path(args.results), generator=words, source=source)
