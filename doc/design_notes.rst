@@ -984,3 +984,20 @@ sweep now keeps its figures and lists the rows it missed, keeps each run's
 exit code beside its log, and can judge the runs of a sweep again from
 their folders (``--reread``), which gave the results above without running
 them again.
+
+
+56. The doubled-wire lane loses its readback capture (open)
+===========================================================
+
+In the sign-off run of commit a7a72f6 on a clean clone, the lane at slow
+with every wire load doubled stopped in its clock-path run: held0, the
+readback's capture of stream 0, stays at 0 V to 0.25 V for the whole
+toggling run at s = 2, so the bench finds no readback capture delay and the
+stretch rows eye_height_wire2x and eye_width_wire2x give no value. With the
+nominal wires, and with any one block's wires doubled alone, the readback
+captures at every phase (clock-path runs and the one-block sweep on commit
+94793c4). The cause is not separated yet. The change to the readback in
+94793c4, a faster enable select without the delay stage, moved the enable
+of s = 2 about 15 ps earlier, and the doubled-wire lane has not been run
+since; that change is the first suspect. It stands on the pending list as
+lane_wire2x_readback.
