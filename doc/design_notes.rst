@@ -998,6 +998,6 @@ nominal wires, and with any one block's wires doubled alone, the readback
 captures at every phase (clock-path runs and the one-block sweep on commit
 94793c4). The cause is not separated yet. The change to the readback in
 94793c4, a faster enable select without the delay stage, moved the enable
-of s = 2 about 15 ps earlier, and the doubled-wire lane has not been run
-since; that change is the first suspect. It stands on the pending list as
+of s = 2 about 15 ps earlier, and no doubled-wire lane ran between that
+change and this sign-off run; that change is the first suspect. It stands on the pending list as
 lane_wire2x_readback.

@@ -158,6 +158,9 @@ rank-1 setup time, so at slow the model, like the transistor readback,
 fails s = 1 and the logic keeps s = 3 (design note 52). The clock-path
 bench runs at slow in the sign-off with two readback rows: no readback
 error at a legal phase, and the transistor windows and pass set equal to
-those of the model's equations on the same run (datasheet section 4).
+those of the model's equations on the same run (datasheet section 4). The `.ci/run` on a clean clone of commit a7a72f6 with nothing else running
+took 47 minutes (2804 s) and ended SIGNOFF OPEN; in it the lane at slow
+with every wire doubled lost its readback capture, so the doubled-wire
+stretch rows gave no value (design note 56, on the pending list).
 Everything not yet met is on the pending list with its
 reason.
