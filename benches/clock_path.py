@@ -29,6 +29,10 @@ TOGGLED_CELL = 8
 TOGGLED_STREAM = 3
 TOGGLED_PORTS = (0, 3)
 
+# Launch polarity: least count of rank-1 samples followed to the data pairs,
+# two, so that both bit values are sent
+POLARITY_SAMPLES = 2
+
 # Readback sweep: load period read at s = 0, 1, 2, 3, and the lead of each
 # s change on the ld0 that opens it
 READ_LOADS = (1, 2, 3, 4)
@@ -90,8 +94,8 @@ class ClockTiming:
     pulse_delay: float        # p0 rising after ck0 rising
     spans: dict               # (weight, stream) -> shortest interval between mux output edges
     data_pulse_margin: float  # closest data-pair edge to its own pulse, either side
-    mux_inverts: bool
-    retimer_inverts: bool
+    rank1_inverts: bool       # rank 1 holds the complement of the launch bit
+    polarity_errors: int = 0  # samples sent on outn's switch with the complement of their bit
     window_starts: dict = field(default_factory=dict)  # (weight, stream) -> first boundary
     data_pulse: dict = field(default_factory=dict)     # (weight, stream) -> closest edge
     delays: dict = field(default_factory=dict)         # path name -> mean delay, s
@@ -238,6 +242,34 @@ def mean_delay(name, edges, clock, limit=sb.CLOCK_PERIOD):
     return float(delays.mean())
 
 
+def launch_polarity_errors(waves, mid, phase, ck0, ckr, ckr_delay, window_start, pulse_delay):
+    """Rank-1 samples of the path cells sent with the complement of their launch bit.
+
+    Under the constant launch, window w holds launch bit w mod 2. Bit 1 must
+    reach the switch on outn, which d<k> gates, in the pulse that sends the
+    sample. Windows from the second load period on hold bits that the launch
+    flops took.
+    """
+    time = waves["time"]
+    errors, followed = 0, 0
+    for sample in ckr[ckr > window_start + 4 * sb.CLOCK_PERIOD]:
+        window = int(np.floor((sample - window_start) / sb.CLOCK_PERIOD))
+        period = int(np.argmin(np.abs(ck0 - (sample - ckr_delay - phase * sb.CLOCK_PERIOD / 4))))
+        middles = [ck0[0] + (period + stream_offset(k, phase)) * sb.CLOCK_PERIOD
+                   + k * sb.UI + pulse_delay + sb.UI / 2 for k in range(4)]
+        if max(middles) > time[-1]:
+            break
+        followed += 1
+        for weight in PATH_CELLS:
+            for stream, middle in enumerate(middles):
+                sent = np.interp(middle, time, waves[f"v(xs.xw{weight}.d{stream})"]) > mid
+                errors += int(sent != window % 2)
+    if followed < POLARITY_SAMPLES:
+        raise spice.SimulationError(f"the run sends {followed} samples whose polarity can be "
+                                    f"followed, fewer than {POLARITY_SAMPLES}")
+    return errors
+
+
 def analyse(waves, vdd, phase):
     time = waves["time"]
     mid = vdd / 2
@@ -306,23 +338,18 @@ def analyse(waves, vdd, phase):
             starts[(weight, stream)] = ld0[0] + (edges[0] - ld0[0]) % sb.CLOCK_PERIOD
     window_start = max(starts.values())
 
-    # mux polarity: input 1 holds launch bit 1, so its launch flop output is 0
-    mid_window1 = window_start + 5.5 * sb.CLOCK_PERIOD
-    y1 = np.interp(mid_window1, time, waves["v(xs.xw16.y0)"])
-    mux_inverts = bool(y1 > mid)
-
-    # retimer polarity: compare the data pair with the sampled mux output
-    sample = ckr[ckr > window_start + 5 * sb.CLOCK_PERIOD][0]
-    stream = 0
-    offset = stream_offset(stream, phase)
-    sampled = np.interp(sample, time, waves["v(xs.xw16.y0)"]) > mid
-    pulse_start = sample - ckr_delay - phase * sb.CLOCK_PERIOD / 4 + offset * sb.CLOCK_PERIOD
-    sent = np.interp(pulse_start + sb.UI / 2, time, waves["v(xs.xw16.d0)"]) > mid
-    retimer_inverts = bool(sampled != sent)
-
-    # data-pair edges against their own pulse
     p0 = rises("p0")
     pulse_delay = p0[p0 > ck0[0]][0] - ck0[0]
+
+    # rank-1 polarity, from the mux output that rank 1 samples: input 1
+    # holds launch bit 1
+    mid_window1 = window_start + 5.5 * sb.CLOCK_PERIOD
+    rank1_inverts = bool(np.interp(mid_window1, time, waves["v(xs.xw16.y0)"]) < mid)
+
+    polarity_errors = launch_polarity_errors(waves, mid, phase, ck0, ckr, ckr_delay,
+                                             window_start, pulse_delay)
+
+    # data-pair edges against their own pulse
     data_pulse = {}
     for weight in PATH_CELLS:
         for stream in range(4):
@@ -401,7 +428,7 @@ def analyse(waves, vdd, phase):
         ck0_first=ck0[0], ck_offsets=tuple(offsets), ckr_delay=ckr_delay,
         ld0_first=ld0[0], window_start=window_start, pulse_delay=pulse_delay,
         spans=spans, data_pulse_margin=margin,
-        mux_inverts=mux_inverts, retimer_inverts=retimer_inverts,
+        rank1_inverts=rank1_inverts, polarity_errors=polarity_errors,
         window_starts=starts, data_pulse=data_pulse, delays=delays,
         ckb_delay=ckb_delay)
 
@@ -506,16 +533,14 @@ def walking_mark(load, stream, port):
 
 
 def walking_launch(timing, loads):
-    """Launch steps that put the walking one on the weight-1 cell's mux outputs."""
-    level_of = (lambda mark: mark) if timing.mux_inverts else (lambda mark: 1 - mark)
+    """Launch steps of the walking one on the weight-1 cell, as the logic launches it."""
     launch = {}
     for stream in range(4):
         for port in range(4):
-            steps = [(0.0, level_of(walking_mark(0, stream, port)))]
+            steps = [(0.0, walking_mark(0, stream, port))]
             for load in range(1, loads + 1):
                 launch_edge = timing.ld0(load) - (sb.LOAD_PERIOD / 2 if port < 2 else 0.0)
-                steps.append((launch_edge - sb.LOAD_PERIOD / 2,
-                              level_of(walking_mark(load, stream, port))))
+                steps.append((launch_edge - sb.LOAD_PERIOD / 2, walking_mark(load, stream, port)))
             launch[(1, stream, port)] = steps
     return launch
 
@@ -648,8 +673,9 @@ def analyse_readback(waves, vdd, timing):
         window = timing.window_of(sample)
         read_load, port = divmod(window, 4)
         expected = tuple(walking_mark(read_load, k, port) for k in range(4))
-        sampled = tuple(int(level(f"xs.r1_{k}", enabled[-1])) for k in range(4))
-        read = tuple(int(not level(f"rb{k}", kit[0] + READ_DELAY)) for k in range(4))
+        sampled = tuple(int(level(f"xs.r1_{k}", enabled[-1]) != timing.rank1_inverts)
+                        for k in range(4))
+        read = tuple(int(level(f"rb{k}", kit[0] + READ_DELAY)) for k in range(4))
         phases[phase] = ReadbackPhase(
             window=port, expected=expected, sampled=sampled, read=read, enable=enable,
             capture_lead=capture_lead, capture_lag=capture_lag,
@@ -803,7 +829,8 @@ def report(timing, readback=None, needs=None, setup=None):
         "data_pulse_margin_ps": timing.data_pulse_margin * 1e12,
         "retimer_phase": phase,
         "sample_margin_ps": margin * 1e12,
-        "mux_inverts": int(timing.mux_inverts),
+        "rank1_inverts": int(timing.rank1_inverts),
+        "launch_polarity_errors": timing.polarity_errors,
     }
     for (weight, stream), span in sorted(timing.spans.items()):
         figures[f"window_span_w{weight}_k{stream}_ps"] = span * 1e12

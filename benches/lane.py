@@ -53,12 +53,13 @@ def vectors_needed(plan):
     return max(window for _, _, window, _ in plan) // 4 + 1
 
 
-def launch_steps(timing, vectors, invert):
+def launch_steps(timing, vectors):
     """PWL steps of every launch pin from the logic's launch vectors.
 
     Vector m goes to load period m: inputs 2 and 3 are launched on ld0 of
     period m and inputs 0 and 1 on the ld180 before it, so each pin changes
-    half a load period before its launch edge.
+    half a load period before its launch edge. Every pin takes the logic's
+    bit as it is.
     """
     steps = {}
     for load, vector in enumerate(vectors):
@@ -68,7 +69,7 @@ def launch_steps(timing, vectors, invert):
             for cell, weight in enumerate(sb.WEIGHTS):
                 for stream in range(4):
                     bit = vector >> (16 * cell + 4 * stream + port) & 1
-                    steps.setdefault((weight, stream, port), []).append((change, bit ^ int(invert)))
+                    steps.setdefault((weight, stream, port), []).append((change, bit))
     return steps
 
 
@@ -135,8 +136,7 @@ class LanePlan:
         return self.timing.ck0(period) + stream * sb.UI + self.timing.pulse_delay
 
     def settings(self, initial):
-        invert = not (self.timing.mux_inverts ^ self.timing.retimer_inverts)
-        steps = launch_steps(self.timing, self.vectors, invert)
+        steps = launch_steps(self.timing, self.vectors)
         stop = self.emitted(self.start + SYMBOLS) + TAIL
         return sb.BenchSettings(stop=stop, full_scale_code=self.full_scale_code, phase=self.phase,
                                 latched=self.latched, launch=steps, initial=initial)

@@ -29,13 +29,6 @@ MARGIN_TAPS = 3
 FIRST_CLOCK_LOADS = 3
 DECISIONS = 2
 
-# The launch flops' QN outputs, the static mux and the retimer together put
-# launch bit 0 on a unit's outn switch (clock-path bench). The bench holds that
-# polarity instead of measuring it first, because the clock-path run would not
-# leave the whole run within its 60 minutes. A reversed polarity holds the
-# complementary code, which the DAC node check catches.
-LAUNCH_INVERTED = True
-
 # One load period holds four clock periods, so the ripple of the held code
 # averages out of the tracked means.
 TRACK_WINDOW = sb.LOAD_PERIOD
@@ -217,14 +210,14 @@ def trim_point(includes, params, code, outp, tap, folder):
     return nodes
 
 
-def held_launch(code, invert):
-    """Every launch pin of every cell holding one code."""
+def held_launch(code):
+    """Every launch pin of every cell holding one code, as the logic holds it."""
     steps = {}
     for weight in sb.WEIGHTS:
         bit = (code // weight) & 1
         for stream in range(4):
             for port in range(4):
-                steps[(weight, stream, port)] = [(0.0, bit ^ int(invert))]
+                steps[(weight, stream, port)] = [(0.0, bit)]
     return steps
 
 
@@ -265,7 +258,7 @@ def hold_bias(text, vbn, release):
     return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
 
 
-def reading_settings(code, outp, tap, invert, initial, full_scale_code, slots):
+def reading_settings(code, outp, tap, initial, full_scale_code, slots):
     # The tap is held across both polarities, as at a bisection's last step,
     # where both polarities read the same tap or its neighbour.
     if slots[0].swap:
@@ -281,7 +274,7 @@ def reading_settings(code, outp, tap, invert, initial, full_scale_code, slots):
     phase = clock_path.RESET_PHASE
     return sb.BenchSettings(stop=stop_time(slots), full_scale_code=full_scale_code, phase=phase,
                             latched=clock_path.latched_streams(phase),
-                            launch=held_launch(code, invert), initial=initial, tap=tap, trim=trim,
+                            launch=held_launch(code), initial=initial, tap=tap, trim=trim,
                             probes=tuple(PROBES.values()))
 
 
@@ -388,13 +381,13 @@ def case_result(waves, params, case, vdd, slots):
     return {"read": decisions(waves, vdd, slots), "expected": above, "nodes": nodes}
 
 
-def run_case(folder, includes, vdd, params, invert, bias, case, full_scale_code, slots):
+def run_case(folder, includes, vdd, params, bias, case, full_scale_code, slots):
     code, outp, tap, above = case
     folder = Path(folder)
     initial = dict(bias)
     initial.update(control_levels(outp, tap, vdd))
     initial.update(trim_point(includes, params, code, outp, tap, folder))
-    settings = reading_settings(code, outp, tap, invert, initial, full_scale_code, slots)
+    settings = reading_settings(code, outp, tap, initial, full_scale_code, slots)
     text, vectors = sb.deck(settings, includes, title="orodac trim path")
     spice.run(hold_bias(text, bias["xs.vbn"], bias_release(slots)), folder, "trim_path")
     return case_result(read_waves(folder, vectors), params, case, vdd, slots)
@@ -467,7 +460,7 @@ def run_trim_path(folder, includes, vdd, params):
     with ThreadPoolExecutor(len(cases)) as pool:
         results = list(pool.map(
             lambda item: run_case(folder / f"case{item[0]}", includes, vdd, params,
-                                  LAUNCH_INVERTED, bias, item[1], full_scale_code, slots),
+                                  bias, item[1], full_scale_code, slots),
             enumerate(cases)))
     return summary(params, timing, slots, cases, results, bias["xs.vbn"])
 

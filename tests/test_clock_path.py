@@ -18,7 +18,7 @@ def timing(ckr_delay, spans):
     return clock_path.ClockTiming(
         ck0_first=0.0, ck_offsets=(40e-12, 80e-12, 120e-12), ckr_delay=ckr_delay,
         ld0_first=0.0, window_start=0.0, pulse_delay=20e-12, spans=spans,
-        data_pulse_margin=30e-12, mux_inverts=False, retimer_inverts=False)
+        data_pulse_margin=30e-12, rank1_inverts=True)
 
 
 def test_crossings_of_a_ramp_pair():
@@ -139,3 +139,55 @@ def test_bias_point_without_its_nodes_fails(monkeypatch, tmp_path):
         folder=folder, deck=folder / "b.sp", log=folder / "b.log", text="v(vbn) = 0.3\n"))
     with pytest.raises(spice.SimulationError, match="bias operating point"):
         sb.bias_point("* no models", tmp_path, 15)
+
+
+# ------------------------------------------------------------------------------
+# Launch polarity
+# ------------------------------------------------------------------------------
+
+def polarity_waves(stop, sent_of):
+    """Data pairs that hold sent_of(bit, weight, stream) through each sample's pulse.
+
+    ck0 rises every 160 ps from 0, ckr 90 ps later at s = 2, windows open
+    5 ps after ck0, so the sample of period n reads window n, bit n mod 2.
+    """
+    time = np.arange(0, stop, 0.5e-12)
+    ck0 = np.arange(0, stop, sb.CLOCK_PERIOD)
+    ckr = ck0 + 90e-12
+    waves = {"time": time}
+    for weight in clock_path.PATH_CELLS:
+        for stream in range(4):
+            wave = np.zeros_like(time)
+            for n in range(len(ck0)):
+                middle = (n + clock_path.stream_offset(stream, 2)) * sb.CLOCK_PERIOD \
+                    + stream * sb.UI + 20e-12 + sb.UI / 2
+                inside = np.abs(time - middle) < 30e-12
+                wave[inside] = 0.7 * sent_of(n % 2, weight, stream)
+            waves[f"v(xs.xw{weight}.d{stream})"] = wave
+    return waves, ck0, ckr
+
+
+def polarity_errors(stop, sent_of):
+    waves, ck0, ckr = polarity_waves(stop, sent_of)
+    return clock_path.launch_polarity_errors(waves, 0.35, 2, ck0, ckr, 10e-12, 5e-12, 20e-12)
+
+
+def test_launch_bit_on_outn_is_no_error():
+    assert polarity_errors(2e-9, lambda bit, weight, stream: bit) == 0
+
+
+def test_complement_on_outn_counts_every_sample():
+    # samples from window 4 whose pulses end before 2 ns: periods 4 to 9
+    errors = polarity_errors(2e-9, lambda bit, weight, stream: 1 - bit)
+    assert errors == 6 * 2 * 4
+
+
+def test_one_wrong_stream_of_one_cell():
+    errors = polarity_errors(2e-9, lambda bit, weight, stream:
+                             1 - bit if (weight, stream) == (1, 3) else bit)
+    assert errors == 6
+
+
+def test_run_too_short_for_polarity_fails():
+    with pytest.raises(spice.SimulationError, match="polarity"):
+        polarity_errors(1.0e-9, lambda bit, weight, stream: bit)

@@ -19,8 +19,6 @@ class Timing:
     ld0_first = 300e-12
     window_start = 310e-12
     pulse_delay = 20e-12
-    mux_inverts = True
-    retimer_inverts = False
 
     def ck0(self, period):
         return self.ck0_first + period * sb.CLOCK_PERIOD
@@ -52,16 +50,15 @@ def test_vector_round_trip():
     assert [[plant.code_of_vector(vector, w, k) for k in range(4)] for w in range(4)] == codes
 
 
-def test_launch_steps_time_and_inversion():
+def test_launch_steps_carry_the_logic_bits_unchanged():
     timing = Timing()
     vector = 1 << (16 * 4 + 4 * 2 + 3)          # weight-1 cell, stream 2, input 3
-    steps = lane.launch_steps(timing, [0, vector], invert=True)
-    assert steps[(1, 2, 3)] == [(timing.ld0(0) - sb.LOAD_PERIOD / 2, 1),
-                                (timing.ld0(1) - sb.LOAD_PERIOD / 2, 0)]
+    steps = lane.launch_steps(timing, [0, vector])
+    assert steps[(1, 2, 3)] == [(timing.ld0(0) - sb.LOAD_PERIOD / 2, 0),
+                                (timing.ld0(1) - sb.LOAD_PERIOD / 2, 1)]
+    assert steps[(16, 0, 0)][1][1] == 0
     # inputs 0 and 1 change half a load period earlier
     assert steps[(16, 0, 1)][1][0] == pytest.approx(timing.ld0(1) - sb.LOAD_PERIOD)
-    plain = lane.launch_steps(timing, [0, vector], invert=False)
-    assert plain[(1, 2, 3)][1][1] == 1 and plain[(16, 0, 0)][1][1] == 0
 
 
 def test_emitted_codes_follow_the_sampled_window():

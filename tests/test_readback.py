@@ -19,7 +19,7 @@ def timing(starts=None, spans=None, ckr_delay=15 * PS, delays=None):
     return clock_path.ClockTiming(
         ck0_first=0.0, ck_offsets=(40 * PS, 80 * PS, 120 * PS), ckr_delay=ckr_delay,
         ld0_first=0.0, window_start=20 * PS, pulse_delay=20 * PS, spans=spans,
-        data_pulse_margin=30 * PS, mux_inverts=True, retimer_inverts=False,
+        data_pulse_margin=30 * PS, rank1_inverts=True,
         window_starts=starts, delays=delays or {})
 
 
@@ -112,19 +112,18 @@ def test_phase_steps_switch_before_each_read():
     assert [level for _, level in s1[1:]] == [0, 0, 1, 1]
 
 
-@pytest.mark.parametrize("inverts, level_of_mark", [(True, 1), (False, 0)])
-def test_walking_launch_polarity_and_timing(inverts, level_of_mark):
+def test_walking_launch_carries_the_logic_mark():
     t = timing()
-    t.mux_inverts = inverts
     launch = clock_path.walking_launch(t, 2)
     # load 1, port 1 is marked on stream 0 and launched on the ld180 before ld0(1)
     time, level = launch[(1, 0, 1)][1]
     assert time == pytest.approx(t.ld0(1) - 640 * PS)
-    assert level == level_of_mark
+    assert level == 1
     time, level = launch[(1, 1, 2)][1]
     assert time == pytest.approx(t.ld0(1) - 320 * PS)
-    assert level == level_of_mark
-    assert launch[(1, 2, 2)][1][1] == 1 - level_of_mark
+    assert level == 1
+    assert launch[(1, 2, 2)][1][1] == 0
+    assert set(launch) == {(1, k, j) for k in range(4) for j in range(4)}
 
 
 def test_sweep_deck_drives_s_by_pwl():
@@ -204,13 +203,15 @@ def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
 
     for k in range(4):
         # rank 1 toggles every period, except that it holds the walking one's
-        # mark at each captured sample, and alternates between the two delays
+        # mark at each captured sample, as the launch flop's QN where rank 1
+        # inverts, and alternates between the two delays
         values = []
         for n in range(len(ckr_edges)):
             if n in captured:
                 s, load = captured[n]
                 mark = clock_path.walking_mark(load, k, ports[s])
-                values.append(1 - mark if k == wrong_sample else mark)
+                held = 1 - mark if k == wrong_sample else mark
+                values.append(held ^ int(t.rank1_inverts))
             else:
                 values.append(n % 2)
         high, level, since = [], 0, 0.0
@@ -230,15 +231,15 @@ def sweep_waves(t, rank1=(20 * PS, 20 * PS), enable=(20 * PS, 330 * PS),
         held = [edge + 10 * PS for edge in ckb_edges]
         waves[f"v(xs.held{k})"] = square(time, list(zip(held[::2], held[1::2])))
 
-        # rb low where the stream carries the mark of the captured window
-        low = []
+        # rb high where the stream carries the mark of the captured window
+        high = []
         for s, load in enumerate(clock_path.READ_LOADS):
             mark = clock_path.walking_mark(load, k, ports[s])
             if k in (wrong_stream, wrong_sample):
                 mark = 1 - mark
             if mark:
-                low.append((kit[s] + 50 * PS, kit[s] + 600 * PS))
-        waves[f"v(rb{k})"] = VDD - square(time, low)
+                high.append((kit[s] + 50 * PS, kit[s] + 600 * PS))
+        waves[f"v(rb{k})"] = square(time, high)
     return waves
 
 

@@ -58,12 +58,12 @@ def test_cases_bracket_the_level():
 
 
 def test_held_launch_holds_each_weight_bit():
-    steps = tp.held_launch(21, invert=False)
+    steps = tp.held_launch(21)
     assert steps[(16, 0, 0)] == [(0.0, 1)]
     assert steps[(8, 3, 2)] == [(0.0, 0)]
     assert steps[(4, 1, 1)] == [(0.0, 1)]
     assert steps[(1, 2, 3)] == [(0.0, 1)]
-    assert tp.held_launch(21, invert=True)[(16, 0, 0)] == [(0.0, 0)]
+    assert tp.held_launch(10)[(16, 0, 0)] == [(0.0, 0)]
     assert len(steps) == 5 * 16
 
 
@@ -107,7 +107,7 @@ def test_schedule_follows_the_sequencer():
 
 def test_deck_clocks_and_swaps_on_the_schedule():
     first, second = slots()
-    settings = tp.reading_settings(31, False, 40, False, {}, 17, [first, second])
+    settings = tp.reading_settings(31, False, 40, {}, 17, [first, second])
     assert settings.trim["swap"] == [(0.0, 0), (second.start, 1)]
     assert settings.trim["comp_clock"] == [(first.rise, 1), (first.fall, 0),
                                            (second.rise, 1), (second.fall, 0)]
@@ -119,11 +119,11 @@ def test_deck_clocks_and_swaps_on_the_schedule():
 def test_first_decision_must_be_straight():
     first, second = slots()
     with pytest.raises(ValueError):
-        tp.reading_settings(31, False, 40, False, {}, 17, [second, first])
+        tp.reading_settings(31, False, 40, {}, 17, [second, first])
 
 
 def test_reading_runs_at_the_full_scale_code_it_is_given():
-    settings = tp.reading_settings(31, False, 40, False, {}, 17, slots())
+    settings = tp.reading_settings(31, False, 40, {}, 17, slots())
     assert settings.full_scale_code == 17
     text, _ = sb.deck(settings, "* no models")
     assert "Vfs0 fs0_src 0 {vdd}\n" in text and "Vfs4 fs4_src 0 {vdd}\n" in text
@@ -136,7 +136,7 @@ def test_bias_held_until_the_judged_slot_opens():
     with pytest.raises(ValueError):
         tp.bias_release([first])
 
-    settings = tp.reading_settings(31, False, 40, False, {}, 17, slots())
+    settings = tp.reading_settings(31, False, 40, {}, 17, slots())
     text, _ = sb.deck(settings, "* no models")
     held = tp.hold_bias(text, 0.3317, second.start)
     assert "Vbias_hold bias_hold 0 0.3317000\n" in held
