@@ -37,10 +37,13 @@ XM2   m20 m21 m22 m23 sel0 sel1 sel2 sel3 y2 vdd vss static_mux
 XM3   m30 m31 m32 m33 sel0 sel1 sel2 sel3 y3 vdd vss static_mux
 
 * retimers, rank 2 of stream k on ck(90(k+2))
-XR0   y0 ckr ck180 d0 d0b r0 lat0 vdd vss retimer w={w}
-XR1   y1 ckr ck270 d1 d1b r1 lat1 vdd vss retimer w={w}
-XR2   y2 ckr ck0   d2 d2b r2 lat2 vdd vss retimer w={w}
-XR3   y3 ckr ck90  d3 d3b r3 lat3 vdd vss retimer w={w}
+* The kit flop has only QN, so y<k> and rank 1 carry the complement of the
+* launch bit. The retimer's complement output therefore drives d<k>, the
+* outn side of the CML mux, and a launch bit of 1 puts the unit on outn.
+XR0   y0 ckr ck180 d0b d0 r0 lat0 vdd vss retimer w={w}
+XR1   y1 ckr ck270 d1b d1 r1 lat1 vdd vss retimer w={w}
+XR2   y2 ckr ck0   d2b d2 r2 lat2 vdd vss retimer w={w}
+XR3   y3 ckr ck90  d3b d3 r3 lat3 vdd vss retimer w={w}
 
 * current-steering mux
 XC    d0 d0b d1 d1b d2 d2b d3 d3b p0 p1 p2 p3 vbn outp outn vdd vss cml_mux w={w}
