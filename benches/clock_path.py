@@ -95,7 +95,7 @@ class ClockTiming:
     spans: dict               # (weight, stream) -> shortest interval between mux output edges
     data_pulse_margin: float  # closest data-pair edge to its own pulse, either side
     rank1_inverts: bool       # rank 1 holds the complement of the launch bit
-    polarity_errors: int = 0  # samples sent on outn's switch with the complement of their bit
+    polarity_errors: int      # samples sent on outn's switch with the complement of their bit
     window_starts: dict = field(default_factory=dict)  # (weight, stream) -> first boundary
     data_pulse: dict = field(default_factory=dict)     # (weight, stream) -> closest edge
     delays: dict = field(default_factory=dict)         # path name -> mean delay, s

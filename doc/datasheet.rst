@@ -21,7 +21,9 @@ quarter-rate path, so all five switch together from one set of clocks:
 - four static 4:1 muxes, selected by 160 ps windows from the divider, make
   four 6.25 Gb/s streams;
 - four two-rank TSPC retimers sample all streams on one trained phase ckr and
-  retime stream k true and complement on ck(90(k+2));
+  retime stream k true and complement on ck(90(k+2)). The kit flop has only
+  a QN output, so the retimer's complement output carries the launch bit and
+  drives the outn side of the CML mux;
 - in the CML mux, two-input ANDs gate the pair of stream k with pulse pk, and
   each AND drives one switch directly on the cell's current source.
 
@@ -106,7 +108,8 @@ input through a source impedance with real edges.
        follows ckr by 90 or 180 degrees
    * - a<w>_<k><j>
      - in
-     - launch bit of cell w (16, 8, 4, 2, 1), stream k, mux input j
+     - launch bit of cell w (16, 8, 4, 2, 1), stream k, mux input j. A 1
+       steers the cell's current to outn in the bit's symbol
    * - padp, padn
      - out
      - differential pad, 50 Ω a side to VDD behind the T-coil
@@ -181,13 +184,17 @@ enough at slow with doubled wire loads (design note 35).
 
 The clock-path bench (``benches/clock_path.py``) runs the whole slice with a
 toggling pattern, then a walking one on the weight-1 cell while s steps from
-0 to 3, read back through the capture flops and the kit flops. Beside the
+0 to 3, read back through the capture flops and the kit flops. Both patterns
+reach the launch pins as the logic launches them, a mark being a launch bit
+of 1, and rb is read as the logic reads it. In the toggling run every
+rank-1 sample of the weight-16 and weight-1 cells is followed to its pulse,
+where a launch bit of 1 must be on d<k>, the outn side of the CML mux. Beside the
 slice it runs the readback's leaf bench (``benches/readback_tran.sp``), which
 gives the capture's own requirements, and the retimer bench's sweep of rank 1
 (``benches/retimer_tran.sp``), which gives rank 1's setup time. The tables
 give its figures (schematic) from ``signoff sim signoff/orodac.toml
 clock_path --corner tt`` (and ``slow``, ``fast``) on the circuits of commit
-94793c4, run with every core busy. The figures of s = 0, 1, 2 and 3 are
+f00bfc5, run with every core busy. The figures of s = 0, 1, 2 and 3 are
 given in that order.
 
 .. list-table::
@@ -219,8 +226,12 @@ given in that order.
      - 7.6
    * - Closest data-pair edge to its own pulse (ps)
      - 22.6
-     - 20.6
-     - 23.7
+     - 20.3
+     - 23.6
+   * - Followed rank-1 samples sent with the complement of their launch bit
+     - 0
+     - 0
+     - 0
    * - Legal phases (samples inside their windows less the setup time)
      - 0, 1, 2, 3
      - 0, 2, 3
@@ -277,21 +288,21 @@ alone; a negative hold lets the edge come that much before that edge.
      - Slow
      - Fast
    * - Enable, s = 0 to 3
-     - 58.3, 37.8, 32.5, 47.8
-     - 34.3, 7.6, 15.0, 54.2
-     - 55.4, 57.6, 45.2, 44.6
+     - 59.0, 38.0, 33.2, 47.7
+     - 35.1, 7.6, 15.9, 55.2
+     - 55.4, 57.7, 45.9, 44.5
    * - Enable by the model's equations, s = 0 to 3
      - 58.9, 38.0, 32.1, 48.4
      - 35.9, 7.5, 14.0, 53.8
      - 60.2, 58.0, 44.9, 44.8
    * - Enable edge to the nearest ckb edge, s = 0 to 3
-     - 49.7, 71.0, 73.8, 34.7
-     - 55.0, 52.6, 67.6, 48.3
-     - 46.5, 66.1, 75.2, 35.7
+     - 49.6, 71.1, 74.6, 34.5
+     - 54.8, 52.7, 67.8, 47.4
+     - 46.4, 65.5, 75.5, 35.6
    * - Capture of r1, s = 0 to 3
-     - 23.8, 23.6, 24.3, 23.9
-     - 2.3, 2.0, 2.9, 2.5
-     - 37.1, 37.2, 37.5, 37.2
+     - 23.8, 23.9, 24.3, 23.9
+     - 2.4, 2.2, 3.2, 2.6
+     - 37.1, 37.3, 37.5, 37.2
 
 The window of every phase is window 1: the rank-1 samples of s = 1 to 3 lie
 in the window after that of s = 0 by their offsets, and the enable of s = 0,
@@ -308,7 +319,7 @@ At typical, s = 2 and s = 3 lie 0.4 ps apart (56.3 and 56.6 ps), so the
 clock path's own choice is s = 3 while the logic, which keeps the better of
 the middle two of four passing phases, keeps s = 2 (section 7.6).
 
-The capture of r1 keeps only 2.0 to 2.9 ps at slow against a setup that the
+The capture of r1 keeps only 2.2 to 3.2 ps at slow against a setup that the
 10% rule sets at 56.8 ps. ckb follows ckr by half a period at every phase,
 so the margin is the same at every s and does not depend on the enable.
 
@@ -318,7 +329,7 @@ bank_ck0 share a first stage on the flop output that also drives ld0, and
 bank_ck180 has its own on the flop that drives ld180. Every deck loads each
 of them and word_clk with 10 fF for the root of its tree and the route. The
 table gives their delays from the ck0 edge that moves them (schematic, the
-clock-path runs of ``make model-params`` on the circuits of commit 94793c4,
+clock-path runs of ``make model-params`` on the circuits of commit f00bfc5,
 which give the same figures as the clock-path runs above).
 The flow's constraints take these delays less that of ld0 as the clocks'
 latencies (section 7.7).
@@ -351,7 +362,9 @@ latencies (section 7.7).
      - 68.0
      - 34.4
 
-rb equals rank 1 of the weight-1 cell at every s and every corner. At slow
+rb gives the launch bit of the weight-1 cell's window that the capture
+read, at every s and every corner. Rank 1 holds its complement, as the
+launch flop's QN left it, and the kit flop's QN turns it back. At slow
 with s = 1, rank 1 of stream 2 samples the wrong window, because its sample
 lies only 6.8 ps inside the window edge (74.5 less 67.8 ps), less than the
 rank-1 setup time. That phase is one that training must reject. The model
@@ -629,10 +642,9 @@ model's level at the trimmed code.
 
 The table compares two sets of runs. The first took the model's DC levels
 (``signoff sim signoff/orodac.toml trim_path --corner X`` on commit
-d7f347e). The second took the levels with clocks running (section 8), on
-model parameters at codes 16, 10 and 26 made by the model bench of this
-session before its swing step counted on the ladder, which later moved slow
-to code 9 (design note 42). Both are schematic.
+d7f347e). The second took the levels with clocks running (section 8) in
+``model/params``, at the trimmed codes 16, 9 and 26, on commit f00bfc5, with
+code 31 on the launch pins as the logic holds it. Both are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -650,25 +662,25 @@ to code 9 (design note 42). Both are schematic.
      - −1.98
      - −0.98
    * - DAC node less the model's clocked level (mV)
-     - 0.07
+     - 0.08
      - −0.11
      - −0.02
    * - Sense node less the model's clocked level (mV)
      - −0.19
-     - 0.02 to 0.03
+     - 0.03 to 0.04
      - −0.27
    * - Tap less the ideal tap, clocked-level runs (mV)
      - 0.00
-     - 0.03
+     - −0.01 to 0.02
      - 0.00
    * - vbn less its operating point at the decision, clocked-level runs (mV)
      - −0.04
      - 0.07
      - 0.08
    * - Wall time on a loaded machine, clocked-level runs (min)
-     - 72
-     - 68
-     - 78
+     - 18
+     - 18
+     - 21
 
 With the sequencer's timing the hold node no longer remembers the previous
 voltage: the two runs of a corner, 7 taps apart, agree to 0.013 mV. Against
@@ -1002,7 +1014,7 @@ clock-path run. ``benches/plot_training.py`` draws the training
 trace in ``doc/plots/training_trace.png`` (made on the model of the typical corner).
 
 The table gives phase training on each corner's model (``model/params/``,
-written by ``make model-params`` on the circuits of commit 94793c4), beside
+written by ``make model-params`` on the circuits of commit f00bfc5), beside
 the clock path's transistor readback of section 4. The logic's figures come
 from ``benches.logic_run.train`` on each parameter file (RTL in Icarus on
 the model); the logic bench's nominal_model cases check the same pass masks
@@ -1305,8 +1317,10 @@ the kit flops, the channel and the far end (50 Ω a side to 0.7 V behind
 150 fF). The far end is decoded at the widest eye and compared with the
 symbols sent. A run of 127 symbols proves no low error rate, and ngspice's
 devices are silent in transient, so no error rate is given. The table gives
-the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
-(schematic, the model figure marked).
+the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X
+--at cwire=0.15e-15`` on commit f00bfc5, which runs the nominal wire load
+alone (schematic, the model figure marked). The launch pins take the
+logic's vectors as the logic emits them.
 
 .. list-table::
    :header-rows: 1
@@ -1332,14 +1346,14 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 26
      -
    * - Smallest eye height (mV)
-     - 29.50
-     - 29.01
-     - 27.14
+     - 27.79
+     - 28.22
+     - 28.73
      - ≥ 25
    * - Smallest eye width (UI)
-     - 0.476
-     - 0.463
-     - 0.488
+     - 0.481
+     - 0.461
+     - 0.497
      - ≥ 0.25
    * - Model eye height, same symbols and codes (mV, model)
      - 30.98
@@ -1347,23 +1361,23 @@ the lane's figures from ``signoff sim signoff/orodac.toml lane --corner X``
      - 30.65
      - within 20%
    * - Model eye error (%)
-     - 5.0
-     - 7.8
-     - 13.0
+     - 11.5
+     - 10.9
+     - 6.7
      - ≤ 20
    * - Energy from the slice supply (pJ/bit)
-     - 0.130
-     - 0.104
-     - 0.173
+     - 0.131
+     - 0.105
+     - 0.174
      - ≤ 1.2 at typical
    * - Retimer phase s trained by the logic
      - 2
-     - 2
+     - 3
      - 2
      -
    * - Pass mask of the model, the clock path and the logic (bit s)
      - 1111, 1111, 1111
-     - 1111, 1111, 1111
+     - 1101, 1101, 1101
      - 1111, 1111, 1111
      -
    * - Level codes trimmed by the logic
@@ -1386,9 +1400,9 @@ The lane runs at the full-scale code that the logic found on the model, 16,
 9 and 26 at typical, slow and fast, which is the model bench's own code at
 every corner now that the bench counts its readings as the logic does
 (design note 42). The trim raised the fast corner's eye from 23.2 mV at the
-fixed current to 27.14 mV, and the attempts are recorded with the row. The
-figures come from the sign-off run of ``.ci/run`` on a clean clone of commit
-88ad99b. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
+fixed current to above 25 mV, and the attempts are recorded with the row.
+In the same runs the lane spent 14 to 16 minutes wall before the deck and
+24 to 27 CPU minutes in all, beside three other lanes. The lane's 20-80% pad edge is not given, because the post-cursor tap puts a step
 into every transition at the pad. The model bench gives the pulse's edge.
 
 The energy is the mean power from the slice's own supply over the 127
@@ -1396,6 +1410,39 @@ compared symbols, divided by 50 Gb/s. The far-end termination supplies part
 of the DAC current through the channel, and that share is not counted. The
 comparator, ladder and sense switch are in the slice with comp_en low, so the
 lane carries their load on the DAC node and their leakage.
+
+The held-code bench (``benches/held_code.py``) runs the whole slice for
+3.2 ns with every launch pin at 1 and full-scale code 31, the point at which
+the sequencer's bias check holds the DAC, and takes the means over the last
+load period. A launch bit of 1 must put its unit on outn, so code 31 puts
+the whole current on outn and the far end reads positive. The DAC nodes are
+compared with the logic bench's model at the same codes, and outn with the
+bias check's tap, the tap nearest 0.85 VDD on the model's ladder. The table
+gives its figures from ``signoff sim signoff/orodac.toml held_code --corner
+tt`` (schematic, the model's level marked). The rows run at typical alone,
+and the run took about 10 minutes on one core of a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (held_code, typical)
+     - Value
+     - Limit
+   * - DAC nodes outp, outn (V)
+     - 0.700, 0.431
+     -
+   * - outn of the model at code 31 and full-scale code 31 (V, model)
+     - 0.433
+     -
+   * - Pad and far end, p − n (V)
+     - 0.257, 0.247
+     - far end ≥ 0.15
+   * - DAC nodes nearer the model's level of code 0 than of code 31
+     - 0
+     - 0
+   * - outn below the bias check's tap (mV)
+     - 163.6
+     - ≥ 0
 
 The lane prints its own CPU time: deck_cpu_s_per_bit is the transistor
 deck's CPU time over the bits it simulates, and lane_cpu_s_per_bit the whole

@@ -1001,3 +1001,47 @@ captures at every phase (clock-path runs and the one-block sweep on commit
 of s = 2 about 15 ps earlier, and no doubled-wire lane ran between that
 change and this sign-off run; that change is the first suspect. It stands on the pending list as
 lane_wire2x_readback.
+
+
+57. The slice sent every symbol inverted
+========================================
+
+With the logic's launch vectors on the launch pins as the logic emits them,
+the far end decoded 3 minus the level sent, and with every launch pin at 1
+the full scale went to outp. The sequencer's bias check, which holds code
+31 and waits for outn to fall below its tap, would then never pass, and its
+time-out would end the start-up before training and trim. Cause: the
+launch flops are the kit's DFFHQNx1, whose only output is QN, and the static
+mux, both retimer ranks and the CML mux keep the sense, so a launch bit of 1
+steered its unit to outp and code c put 31 − c units on outn. The lane, the
+trim-path and the clock-path benches each inverted the launch bits before
+the slice, which stood in for an inverter that the slice does not contain,
+and the logic bench's model holds the stated polarity, so no bench showed
+it.
+
+The benches now drive the logic's bits unchanged and read rb as the logic
+reads it, and four new rows catch the fault. On the circuits of commit
+d8bdf43, before the fix (schematic, ``signoff sim`` at one corner each): the
+held-code bench at typical, every launch pin at 1 and
+full-scale code 31, gave −0.247 V at the far end, both DAC nodes nearer the
+model's levels of code 0 than of code 31, and outn 105.2 mV above the bias
+check's tap; the clock-path bench at slow sent all 24 rank-1 samples it
+followed with the complement of their launch bit on the outn side, while
+its readback still read the walking one without error; the lane at typical
+decoded 127 symbol errors in 127 with its eye at −55.6 mV; and the
+trim-path bench at typical stopped with the DAC node at 0.700 V where the
+model puts code 31 at 0.487 V.
+
+Fix: in each DAC cell the retimer's complement output drives d<k>, the outn
+side of the CML mux, and its true output d<k>b. The two rank-2 outputs are
+built alike and load alike, so the data pair's timing hardly moves (the
+closest data-pair edge to its pulse went from 20.6 to 20.3 ps at slow), and
+rank 1, which the readback samples, is not touched: rb still gives the
+launch bit through the readback flop's QN, as training expects. An inverter
+after each launch flop would also have mended the sense, at 80 gates, a gate
+delay in every launch path and an inverted rb. After the fix the held-code
+bench gives +0.247 V at the far end, outn 2.0 mV from the model and
+163.6 mV below the tap, the clock-path bench sends every followed sample
+with its launch bit at all three corners with the readback unchanged, and
+the lane decodes no error in 127 symbols at typical, slow and fast (eyes of
+27.8, 28.2 and 28.7 mV), all on the circuits of commit f00bfc5.

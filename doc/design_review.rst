@@ -512,3 +512,9 @@ that follows.
        README. The flow routes on six threads, so that the planted layout
        fault's flow run after the rows takes about 16 minutes where three
        threads took about 45
+   * - U4
+     - Kit flops give only QN, so launch bit 1 steered its unit to outp;
+       benches inverted the bits and hid it.
+     - Serious
+     - The retimer's complement drives the outn side.
+     - held_code rows, clock_launch_polarity, lanes on unchanged logic bits

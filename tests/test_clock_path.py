@@ -18,7 +18,7 @@ def timing(ckr_delay, spans):
     return clock_path.ClockTiming(
         ck0_first=0.0, ck_offsets=(40e-12, 80e-12, 120e-12), ckr_delay=ckr_delay,
         ld0_first=0.0, window_start=0.0, pulse_delay=20e-12, spans=spans,
-        data_pulse_margin=30e-12, rank1_inverts=True)
+        data_pulse_margin=30e-12, rank1_inverts=True, polarity_errors=0)
 
 
 def test_crossings_of_a_ramp_pair():

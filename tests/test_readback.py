@@ -19,7 +19,7 @@ def timing(starts=None, spans=None, ckr_delay=15 * PS, delays=None):
     return clock_path.ClockTiming(
         ck0_first=0.0, ck_offsets=(40 * PS, 80 * PS, 120 * PS), ckr_delay=ckr_delay,
         ld0_first=0.0, window_start=20 * PS, pulse_delay=20 * PS, spans=spans,
-        data_pulse_margin=30 * PS, rank1_inverts=True,
+        data_pulse_margin=30 * PS, rank1_inverts=True, polarity_errors=0,
         window_starts=starts, delays=delays or {})
 
 
@@ -266,6 +266,21 @@ def test_sweep_reads_the_walking_one():
     assert first.kit_hold == pytest.approx(260 * PS, abs=1 * PS)
 
 
+@pytest.mark.parametrize("inverts", [True, False])
+def test_rank1_sense_is_taken_from_the_timing_run(inverts):
+    t = timing(ckr_delay=0.0)
+    t.rank1_inverts = inverts
+    waves = sweep_waves(t)
+    phases = clock_path.analyse_readback(waves, VDD, t)
+    assert all(result.sampled == result.expected for result in phases.values())
+    # the same waves read with the other sense hold the complement of every mark
+    t.rank1_inverts = not inverts
+    phases = clock_path.analyse_readback(waves, VDD, t)
+    for result in phases.values():
+        assert result.sampled == tuple(1 - mark for mark in result.expected)
+        assert result.read == result.expected
+
+
 def test_sweep_flags_a_wrong_stream():
     t = timing(ckr_delay=0.0)
     phases = clock_path.analyse_readback(sweep_waves(t, wrong_stream=2), VDD, t)
@@ -367,6 +382,7 @@ def test_report_counts_readback_errors_at_legal_phases_only():
     assert legal == [0, 1, 1, 1]
     assert figures["readback_errors"] == 3
     assert figures["readback_wrong_s0"] == 1
+    assert figures["launch_polarity_errors"] == 0 and figures["rank1_inverts"] == 1
     assert figures["rank1_wrong_s0"] == 0
     assert figures["readback_enable_margin_s0_ps"] == pytest.approx(50.0, abs=1)
     assert figures["readback_capture_margin_s0_ps"] == pytest.approx(50.0, abs=1)

@@ -38,9 +38,15 @@ The datasheet is `doc/datasheet.rst`. The design review table is
 
 The table gives every row of the specification at the three corners. Lane
 and block figures are schematic (transistors with estimated wire loads, no
-layout). Model figures are marked. Each comes from the `signoff run` of
-`.ci/run` on a clean clone of commit 8112b50, whose circuits and logic are
-those of this commit. The model and the logic trim the full-scale current to
+layout). Model figures are marked. The lane, held-code and clock-path rows
+come from `signoff sim` of their benches on commit f00bfc5 (the lanes with
+`--at cwire=0.15e-15`, the nominal wire load alone), with the logic's launch
+vectors on the launch pins as the logic emits them. Every other figure comes
+from the `signoff run` of `.ci/run` on a clean clone of commit 8112b50.
+The swing, return-loss, dac and model benches hold none of the blocks
+changed since (divider, readback and the slice's wiring). The logic and its
+constraints have changed since, as the status below gives, and the
+doubled-wire lane is open (design note 56). The model and the logic trim the full-scale current to
 codes 16, 9 and 26 at typical, slow and fast, and the lane, dac and model
 benches run there. The swing and return-loss decks run the same swing step
 on their own levels, counted on the corner's ladder string, and keep 16, 8
@@ -56,10 +62,12 @@ tips it one code lower (design note 44).
 | Worst level-mismatch ratio after trim, 16 seeds (dac) | 0.983 | 0.985 | 0.980 | ≥ 0.93 (0.96 stretch) |
 | Mismatch samples / threshold sigma, mV (dac) | 16 / 9.89 | 16 / 9.89 | 16 / 9.89 | ≥ 16 / 9.5 to 10.5 |
 | PRBS7 symbol errors in 127 (lane) | 0 | 0 | 0 | 0 |
-| Smallest far-end eye height, mV (lane) | 28.23 | 28.65 | 26.34 | ≥ 25 |
-| Smallest far-end eye width, UI (lane) | 0.478 | 0.464 | 0.493 | ≥ 0.25 |
-| Energy from the slice supply, pJ/bit (lane) | 0.130 | 0.104 | 0.173 | ≤ 1.2 at typical |
-| Model eye against the transistor eye, % (lane, model) | 9.8 | 9.2 | 16.4 | ≤ 20 |
+| Smallest far-end eye height, mV (lane) | 27.79 | 28.22 | 28.73 | ≥ 25 |
+| Smallest far-end eye width, UI (lane) | 0.481 | 0.461 | 0.497 | ≥ 0.25 |
+| Energy from the slice supply, pJ/bit (lane) | 0.131 | 0.105 | 0.174 | ≤ 1.2 at typical |
+| Model eye against the transistor eye, % (lane, model) | 11.5 | 10.9 | 6.7 | ≤ 20 |
+| Every launch pin at 1: far end, V / DAC nodes nearer the model's code 0 / outn below the bias tap, mV (held_code) | 0.247 / 0 / 163.6 | | | ≥ 0.15 / 0 / ≥ 0 at typical |
+| Rank-1 samples sent with the complement of their launch bit (clock_path) | 0 | 0 | 0 | 0 at slow |
 | Doubled wire loads: symbol errors / eye height, mV / eye width, UI (lane) | | 0 / 28.89 / 0.453 | | 0, ≥ 25, ≥ 0.25 at slow (stretch) |
 | Doubled wire loads: return loss, dB (return_loss) | | 10.74 | 18.95 | ≥ 7 (stretch) |
 | Smallest eye height, 127-symbol replay, mV (model) | 30.98 | 31.29 | 30.65 | ≥ 25 |
@@ -68,11 +76,11 @@ tips it one code lower (design note 44).
 | Flow setup / hold slack, ns, route violations, derate, % (flow, layout) | -0.088 / +0.021 / 0 / 5 | | | ≥ 0 / ≥ 0 / 0 / ≥ 5 |
 
 Every binding row is met at every corner. The stretch row of the eye width
-at 1e-12 misses at slow (0.197 UI). The lane trained retimer phase 2 and
-level codes 0, 10, 20 and 30 with preset 3 at every corner (phase 3 with the
-doubled wires). The far-end eyes in `doc/plots/eye_tt.png`,
+at 1e-12 misses at slow (0.197 UI). The logic trained retimer phase 2, 3 and
+2 at typical, slow and fast, and level codes 0, 10, 20 and 30 with preset 3
+at every corner. The far-end eyes in `doc/plots/eye_tt.png`,
 `doc/plots/eye_slow.png` and `doc/plots/eye_fast.png` are drawn by
-`benches/plot_eye.py` from the lanes of that sign-off run. The statistical eye and bathtub at slow are in `doc/plots/bathtub_slow.png` and
+`benches/plot_eye.py` from the lanes of commit f00bfc5. The statistical eye and bathtub at slow are in `doc/plots/bathtub_slow.png` and
 the training trace in `doc/plots/training_trace.png`, both drawn from the
 model parameters of this commit, and the channel's loss is in
 `doc/plots/channel_loss.png`.
@@ -129,8 +137,11 @@ scikit-rf, matplotlib, pytest and cocotb (versions in `requirements.txt`). scipy
 
 The lane carries 127 PRBS7 symbols without error at every corner, at the
 full-scale code, phase, level codes and preset that the logic found on each
-corner's model, and every binding row of the specification is met on
-schematic. The logic has been rebuilt for the stock OpenROAD flow: the FFE
+corner's model, with the logic's launch vectors on the launch pins as the
+logic emits them, and every binding row of the specification is met on
+schematic. A launch bit of 1 puts its unit on outn: the kit flop has only
+QN, so each cell's retimer drives the outn side of its CML mux from its
+complement output (design note 57). The logic has been rebuilt for the stock OpenROAD flow: the FFE
 takes its products from a shadow-built table kept as 62q + r on sixteen
 load-clock lanes that take the two halves of a word in turn, the trim's
 ratio search runs on one shared adder in a module of its own, and the host
