@@ -102,7 +102,8 @@ wire-blocks: venv netlists
 	$(PY) -m sweeps.wire_blocks -j $(shell nproc) --corner slow,tt
 
 # Trim readings of the whole slice against model/params, outside the sign-off
-# because each corner costs about 1.5 CPU hours (two 10.8 ns runs of the slice).
+# because each corner runs the slice twice for 10.8 ns, side by side (17 to 21
+# minutes a corner for commit f00bfc5, three corners at once beside other runs).
 trim-path: venv netlists
 	for corner in tt slow fast; do \
 	  signoff sim $(CONFIG) trim_path --corner $$corner --out build/trim_path/$$corner || exit 1; \
